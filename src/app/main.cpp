@@ -1,0 +1,160 @@
+// ----------------------------------------------------------------------
+// main.cpp: the olclocktree command
+// ----------------------------------------------------------------------
+#include <fmt/format.h>
+
+#include <CLI/CLI.hpp>
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "char/driver.hpp"
+#include "liberty/corner.hpp"
+#include "liberty/writer.hpp"
+#include "spice/pool.hpp"
+
+namespace fs = std::filesystem;
+using namespace olct;
+
+namespace {
+
+struct KitFolders {
+  std::string cells = "decks/cells.toml";
+};
+
+Corner corner_of(const std::map<std::string, KitSpec>& kits) {
+  auto hd = kits.find("hd"), hdll = kits.find("hdll");
+  if (hd == kits.end() || hdll == kits.end()) throw std::runtime_error("the cell list needs both kits, hd and hdll");
+  return select_corner(hd->second.liberty, hdll->second.liberty);
+}
+
+const KitSpec& kit_of(const std::map<std::string, KitSpec>& kits, const std::string& key) {
+  auto found = kits.find(key);
+  if (found == kits.end()) throw std::runtime_error(fmt::format("kit {} is not in the cell list", key));
+  return found->second;
+}
+
+void print_corner(const Corner& corner) {
+  std::cout << fmt::format("corner       {}\nprocess      {}\nvoltage      {} V\ntemperature  {} C\n", corner.name,
+                           corner.process, corner.voltage, corner.temperature);
+  for (const KitHeader* header : {&corner.hd, &corner.hdll})
+    std::cout << fmt::format(
+        "{:<36} thresholds in {}/{} out {}/{} slew {}-{} % derate {} units {} {} {}{}\n", header->library,
+        header->input_threshold_pct_rise, header->input_threshold_pct_fall, header->output_threshold_pct_rise,
+        header->output_threshold_pct_fall, header->slew_lower_threshold_pct_rise,
+        header->slew_upper_threshold_pct_rise, header->slew_derate_from_library, header->time_unit,
+        header->pulling_resistance_unit, header->capacitive_load_scale, header->capacitive_load_name);
+}
+
+// A cell left out of a library must stand on the pending list by name
+bool named_in_pending(const std::string& pending, const std::string& cell) {
+  std::ifstream in(pending);
+  if (!in) throw std::runtime_error(fmt::format("{}: cannot open the pending list", pending));
+  std::string line;
+  while (std::getline(in, line)) {
+    std::string key = line.substr(0, line.find_first_of(" \t"));
+    if (key.find(cell) != std::string::npos) return true;
+  }
+  return false;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  CLI::App app{"olclocktree: clock tree timing on characterised sky130 tables"};
+  app.require_subcommand(1);
+  std::string cells = "decks/cells.toml";
+  app.add_option("--cells", cells, "cell list")->capture_default_str();
+
+  auto* corner_command = app.add_subcommand("corner", "print the shared low-supply corner");
+
+  auto* char_command = app.add_subcommand("characterise", "simulate the driver tables of one kit");
+  std::string kit_key, decks = "decks", extracted = "build/extracted", char_dir = "build/char", runs = "build/runs";
+  unsigned jobs = 0;
+  char_command->add_option("--kit", kit_key, "hd or hdll")->required();
+  char_command->add_option("--decks", decks)->capture_default_str();
+  char_command->add_option("--extracted", extracted)->capture_default_str();
+  char_command->add_option("--char", char_dir)->capture_default_str();
+  char_command->add_option("--runs", runs, "run folders")->capture_default_str();
+  char_command->add_option("-j,--jobs", jobs, "workers, at most nproc (0: nproc)")->capture_default_str();
+  std::vector<std::string> only_cells;
+  std::size_t first_points = 3;
+  char_command->add_option("--cell", only_cells, "characterise only these cells");
+  char_command->add_option("--first-points", first_points, "points an axis before refinement")->capture_default_str();
+
+  auto* lib_command = app.add_subcommand("liberty", "write one kit's library from build/char");
+  std::string lib_dir = "build/lib", pending = "signoff/pending";
+  lib_command->add_option("--kit", kit_key, "hd or hdll")->required();
+  lib_command->add_option("--char", char_dir)->capture_default_str();
+  lib_command->add_option("--out", lib_dir)->capture_default_str();
+  lib_command->add_option("--pending", pending)->capture_default_str();
+
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    auto kits = read_cells(cells);
+    Corner corner = corner_of(kits);
+
+    if (*corner_command) {
+      print_corner(corner);
+      return 0;
+    }
+
+    if (*char_command) {
+      KitSpec kit = kit_of(kits, kit_key);
+      if (!only_cells.empty()) {
+        std::vector<DriverSpec> kept;
+        for (const auto& driver : kit.drivers)
+          if (std::find(only_cells.begin(), only_cells.end(), driver.name) != only_cells.end()) kept.push_back(driver);
+        if (kept.size() != only_cells.size()) throw std::runtime_error("a --cell is not a driver of the kit");
+        kit.drivers = kept;
+      }
+      const char* root = std::getenv("PDK_ROOT");
+      if (!root) throw std::runtime_error("$PDK_ROOT is not set");
+      CharOptions options;
+      options.corner = corner;
+      options.models = (fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice").string();
+      options.decks = decks;
+      options.extracted = extracted;
+      options.char_dir = char_dir;
+      options.first_points = first_points;
+      if (!fs::exists(options.models)) throw std::runtime_error(fmt::format("{}: no model library", options.models));
+      SpicePool pool((fs::path(runs) / kit.key).string(), jobs);
+      auto start = std::chrono::steady_clock::now();
+      std::cout << fmt::format("characterising {} drivers of {} at {} on {} workers\n", kit.drivers.size(), kit.key,
+                               corner.name, pool.workers());
+      CharSummary summary = characterise_drivers(kit, options, pool);
+      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      int bad = 0;
+      for (const auto& table : summary.tables) bad += table.status != "pass";
+      std::cout << fmt::format("{}: {} tables, {} ngspice runs, {} points, {:.0f} s, {} not passed\n", kit.key,
+                               summary.tables.size(), summary.runs, summary.points, seconds, bad);
+      return 0;
+    }
+
+    if (*lib_command) {
+      const KitSpec& kit = kit_of(kits, kit_key);
+      std::string generator = fmt::format("olclocktree liberty --kit {} --char {} --out {}", kit.key, char_dir, lib_dir);
+      std::vector<std::string> left_out;
+      LibraryModel library = assemble_library(kit, corner, char_dir, generator, left_out);
+      std::string path = (fs::path(lib_dir) / (library.name + ".lib")).string();
+      write_liberty_file(library, path);
+      std::cout << fmt::format("wrote {} with {} cells\n", path, library.cells.size());
+      int unlisted = 0;
+      for (const std::string& line : left_out) {
+        std::string cell = line.substr(0, line.find(':'));
+        bool listed = named_in_pending(pending, cell);
+        unlisted += !listed;
+        std::cout << fmt::format("left out {}{}\n", line, listed ? "" : " (not named in the pending list)");
+      }
+      return unlisted ? 3 : 0;
+    }
+  } catch (const std::exception& error) {
+    std::cerr << "olclocktree: " << error.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

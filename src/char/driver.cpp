@@ -1,0 +1,494 @@
+// ----------------------------------------------------------------------
+// driver.cpp: clock driver characterisation and library assembly
+// ----------------------------------------------------------------------
+#include "char/driver.hpp"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <regex>
+#include <sstream>
+#include <toml++/toml.hpp>
+
+#include "liberty/lef.hpp"
+#include "spice/deck.hpp"
+#include "spice/measure.hpp"
+
+namespace olct {
+
+namespace fs = std::filesystem;
+
+// ----------------------------------------------------------------------
+// Cell list
+// ----------------------------------------------------------------------
+
+namespace {
+
+std::string expand(const std::string& text, const std::string& where) {
+  std::string out = text;
+  std::size_t at = out.find("$PDK_ROOT");
+  if (at != std::string::npos) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw std::runtime_error(fmt::format("{}: $PDK_ROOT is not set", where));
+    out.replace(at, 9, root);
+  }
+  return out;
+}
+
+std::string need_string(const toml::table& table, const std::string& key, const std::string& where) {
+  auto value = table[key].value<std::string>();
+  if (!value || value->empty()) throw std::runtime_error(fmt::format("{}: {} is missing", where, key));
+  return *value;
+}
+
+std::string lower(std::string text) {
+  for (char& letter : text) letter = char(std::tolower(static_cast<unsigned char>(letter)));
+  return text;
+}
+
+}  // namespace
+
+std::map<std::string, KitSpec> read_cells(const std::string& path) {
+  toml::table root;
+  try {
+    root = toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(fmt::format("{}:{}: {}", path, error.source().begin.line, error.description()));
+  }
+  std::map<std::string, KitSpec> kits;
+  for (const auto& [key, node] : root) {
+    const toml::table* table = node.as_table();
+    std::string where = fmt::format("{} [{}]", path, key.str());
+    if (!table) throw std::runtime_error(fmt::format("{}: is no table", where));
+    KitSpec kit;
+    kit.key = std::string(key.str());
+    kit.library = need_string(*table, "library", where);
+    kit.liberty = expand(need_string(*table, "liberty", where), where);
+    kit.lef = expand(need_string(*table, "lef", where), where);
+    const toml::array* drivers = (*table)["drivers"].as_array();
+    if (!drivers || drivers->empty()) throw std::runtime_error(fmt::format("{}: drivers is missing", where));
+    for (const auto& entry : *drivers) {
+      const toml::table* cell = entry.as_table();
+      if (!cell) throw std::runtime_error(fmt::format("{}: a driver is no table", where));
+      kit.drivers.push_back({need_string(*cell, "name", where), need_string(*cell, "input", where),
+                             need_string(*cell, "output", where), need_string(*cell, "function", where)});
+    }
+    kits[kit.key] = kit;
+  }
+  return kits;
+}
+
+double unit_scale(const std::string& unit) {
+  static const std::regex form(R"(^\s*([0-9.eE+-]+)?\s*([a-zA-Z]+)\s*$)");
+  std::smatch match;
+  if (!std::regex_match(unit, match, form)) throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
+  double count = match[1].matched ? std::stod(match[1]) : 1.0;
+  std::string name = lower(match[2]);
+  static const std::map<std::string, double> scales = {
+      {"s", 1},      {"ms", 1e-3},  {"us", 1e-6},  {"ns", 1e-9}, {"ps", 1e-12}, {"f", 1},     {"pf", 1e-12},
+      {"ff", 1e-15}, {"nf", 1e-9},  {"uf", 1e-6},  {"v", 1},     {"mv", 1e-3},  {"a", 1},     {"ma", 1e-3},
+      {"ua", 1e-6},  {"ohm", 1},    {"kohm", 1e3}, {"w", 1},     {"mw", 1e-3},  {"uw", 1e-6}, {"nw", 1e-9},
+      {"pw", 1e-12}};
+  auto found = scales.find(name);
+  if (found == scales.end()) throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
+  return count * found->second;
+}
+
+// ----------------------------------------------------------------------
+// Decks
+// ----------------------------------------------------------------------
+
+namespace {
+
+struct Estimate {
+  double intercept = 50e-12;  // output slew at no load
+  double slope = 2e4;         // output slew per farad
+  double slew(double load) const { return intercept + slope * load; }
+};
+
+struct TableJob {
+  const KitSpec* kit = nullptr;
+  const KitHeader* header = nullptr;
+  const DriverSpec* cell = nullptr;
+  std::string edge;        // output edge
+  std::string input_edge;
+  std::string netlist;
+  std::string ports;
+  Estimate estimate;
+  TablePlan plan{{1, 2}, {1, 2}};
+  TableRecord record;
+  bool active = true;
+  bool pin_measured = false;
+};
+
+const KitHeader& header_of(const Corner& corner, const std::string& kit) {
+  if (kit == "hd") return corner.hd;
+  if (kit == "hdll") return corner.hdll;
+  throw std::runtime_error(fmt::format("kit {} has no header in the corner record", kit));
+}
+
+// Port list of the extracted subcircuit, mapped onto the deck's nodes
+std::string port_nodes(const std::string& netlist, const DriverSpec& cell) {
+  std::ifstream in(netlist);
+  if (!in) throw std::runtime_error(fmt::format("{}: cannot open the extracted netlist", netlist));
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string card, name;
+    words >> card >> name;
+    if (lower(card) != ".subckt" || name != cell.name) continue;
+    std::string port, nodes;
+    while (words >> port) {
+      std::string node;
+      if (port == cell.input) node = lower(cell.input);
+      else if (port == cell.output) node = lower(cell.output);
+      else if (port == "VGND" || port == "VNB") node = "vgnd";
+      else if (port == "VPWR" || port == "VPB") node = "vpwr";
+      else throw std::runtime_error(fmt::format("{}: port {} of {} has no node in the deck", netlist, port, cell.name));
+      nodes += (nodes.empty() ? "" : " ") + node;
+    }
+    return nodes;
+  }
+  throw std::runtime_error(fmt::format("{}: no .subckt {}", netlist, cell.name));
+}
+
+struct Levels {
+  double vdd, v0, v1, vin, vout, vfirst, vsecond, ramp_per_slew;
+};
+
+Levels levels_of(const KitHeader& header, double vdd, const std::string& input_edge, const std::string& edge) {
+  bool in_rise = input_edge == "rise", out_rise = edge == "rise";
+  Levels levels{};
+  levels.vdd = vdd;
+  levels.v0 = in_rise ? 0 : vdd;
+  levels.v1 = in_rise ? vdd : 0;
+  levels.vin = vdd * (in_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
+  levels.vout = vdd * (out_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100;
+  double lower_out = out_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+  double upper_out = out_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+  levels.vfirst = vdd * (out_rise ? lower_out : upper_out) / 100;
+  levels.vsecond = vdd * (out_rise ? upper_out : lower_out) / 100;
+  double lower_in = in_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+  double upper_in = in_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+  levels.ramp_per_slew = 100.0 / (upper_in - lower_in);
+  return levels;
+}
+
+const double ramp_start = 20e-12;
+
+std::string point_block(const std::string& block, const TableJob& job, const Levels& levels, int id, double slew,
+                        double load, bool charge) {
+  double t1 = ramp_start + slew * levels.ramp_per_slew;
+  double out_slew = job.estimate.slew(load);
+
+  // step bound from the expected output edge: 40 steps over its 20-80 % time
+  double tmax = out_slew / 40;
+  double tstop = t1 + 1e-9 + 5 * out_slew;
+  std::map<std::string, std::string> values = {
+      {"ID", std::to_string(id)},
+      {"SLEW", spice_number(slew)},
+      {"LOAD", spice_number(load)},
+      {"V0", spice_number(levels.v0)},
+      {"V1", spice_number(levels.v1)},
+      {"T0", spice_number(ramp_start)},
+      {"T1", spice_number(t1)},
+      {"TSTEP", spice_number(tmax)},
+      {"TSTOP", spice_number(tstop)},
+      {"TMAX", spice_number(tmax)},
+      {"INPUT", lower(job.cell->input)},
+      {"OUTPUT", lower(job.cell->output)},
+      {"VIN", spice_number(levels.vin)},
+      {"VOUT", spice_number(levels.vout)},
+      {"VFIRST", spice_number(levels.vfirst)},
+      {"VSECOND", spice_number(levels.vsecond)},
+      {"IN_EDGE", job.input_edge},
+      {"OUT_EDGE", job.edge},
+      {"CHARGE", charge ? fmt::format("meas tran q_{} integ i(vin) from=0 to={}", id, spice_number(tstop)) : ""},
+  };
+  return fill_template(block, values, "driver_point.inc");
+}
+
+std::string table_deck(const std::string& deck, const TableJob& job, const CharOptions& options, const Levels& levels,
+                       const std::string& points) {
+  std::map<std::string, std::string> values = {
+      {"CELL", job.cell->name},
+      {"EDGE", job.edge},
+      {"CORNER", options.corner.name},
+      {"MODELS", options.model_cards},
+      {"NETLIST", fs::absolute(job.netlist).string()},
+      {"TEMP", spice_number(options.corner.temperature)},
+      {"VDD", spice_number(levels.vdd)},
+      {"INPUT", lower(job.cell->input)},
+      {"OUTPUT", lower(job.cell->output)},
+      {"V0", spice_number(levels.v0)},
+      {"PORTS", job.ports},
+      {"POINTS", points},
+  };
+  return fill_template(deck, values, "driver_table.sp");
+}
+
+std::string grid_text(const std::vector<double>& axis, double scale, const char* unit) {
+  std::string text;
+  for (double value : axis) text += fmt::format("{}{:.4g}", text.empty() ? "" : " ", value / scale);
+  return fmt::format("{} [{}]", text, unit);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Characterisation
+// ----------------------------------------------------------------------
+
+CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOptions& options, SpicePool& pool) {
+  std::string deck_text = read_text((fs::path(options.decks) / "driver_table.sp").string());
+  std::string block_text = read_text((fs::path(options.decks) / "driver_point.inc").string());
+  long runs_before = pool.runs();
+  CharOptions expanded = options;
+  expanded.model_cards = fmt::format("* {} section {}\n{}", options.models, options.corner.process,
+                                     model_section(options.models, options.corner.process));
+
+  std::vector<TableJob> jobs;
+  for (const KitSpec& kit : kits)
+    for (const DriverSpec& cell : kit.drivers)
+      for (const char* edge : {"rise", "fall"}) {
+      TableJob job;
+      job.kit = &kit;
+      job.header = &header_of(options.corner, kit.key);
+      job.cell = &cell;
+      job.edge = edge;
+      job.input_edge = cell.inverting() ? (job.edge == "rise" ? "fall" : "rise") : job.edge;
+      job.netlist = (fs::path(options.extracted) / (cell.name + ".spice")).string();
+      job.ports = port_nodes(job.netlist, cell);
+      job.record.cell = cell.name;
+      job.record.edge = job.edge;
+      job.record.input_edge = job.input_edge;
+      job.record.corner = options.corner.name;
+      jobs.push_back(std::move(job));
+    }
+
+  auto fail = [](TableJob& job, const std::string& why) {
+    job.active = false;
+    job.record.status = "failed";
+    job.record.detail = why;
+  };
+
+  // probe: output slew at three loads sets the load axis and the step bounds
+  const std::vector<double> probe_loads = {10e-15, 100e-15, 1000e-15};
+  std::vector<SpiceJob> decks;
+  for (TableJob& job : jobs) {
+    Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
+    std::string points;
+    for (std::size_t k = 0; k < probe_loads.size(); ++k)
+      points += point_block(block_text, job, levels, int(k), options.slew_first, probe_loads[k], false);
+    decks.push_back({fmt::format("{}.{}.probe", job.cell->name, job.edge), table_deck(deck_text, job, expanded, levels, points)});
+  }
+  auto results = pool.run(decks);
+  std::map<std::string, double> max_load;
+  for (std::size_t index = 0; index < jobs.size(); ++index) {
+    TableJob& job = jobs[index];
+    ++job.record.runs;
+    try {
+      if (results[index].exit_code != 0)
+        throw MeasureError(fmt::format("{}: ngspice exit {}", results[index].deck_path, results[index].exit_code));
+      MeasureLog log = parse_log(results[index].log);
+      std::vector<double> slews;
+      for (std::size_t k = 0; k < probe_loads.size(); ++k)
+        slews.push_back(require_measure(log, fmt::format("s_{}", k), results[index].deck_path));
+      double slope = (slews[2] - slews[1]) / (probe_loads[2] - probe_loads[1]);
+      if (!(slope > 0)) throw MeasureError(fmt::format("{}: output slew does not grow with load", results[index].deck_path));
+      job.estimate.slope = slope;
+      job.estimate.intercept = std::max(5e-12, slews[0] - slope * probe_loads[0]);
+      double reach = probe_loads[1] + (options.slew_at_max_load - slews[1]) / slope;
+      reach = std::round(reach * 1e17) / 1e17;
+      auto& least = max_load[job.cell->name];
+      least = least == 0 ? reach : std::min(least, reach);
+    } catch (const std::exception& error) {
+      fail(job, error.what());
+    }
+  }
+
+  // first grid, geometric on both axes
+  for (TableJob& job : jobs) {
+    if (!job.active) continue;
+    double last_load = max_load[job.cell->name];
+    if (!(last_load > options.load_first * 4)) {
+      fail(job, fmt::format("load axis ends at {:.3g} F", last_load));
+      continue;
+    }
+    job.plan = TablePlan(geometric_axis(options.slew_first, options.slew_last, options.first_points),
+                         geometric_axis(options.load_first, last_load, options.first_points), options.rule);
+    job.record.pin_slew = job.plan.slews()[options.first_points / 2];
+    job.record.pin_load = job.plan.loads()[options.first_points / 2];
+  }
+
+  // passes: simulate what the plan needs, then split missing intervals
+  while (std::any_of(jobs.begin(), jobs.end(), [](const TableJob& job) { return job.active; })) {
+    decks.clear();
+    std::vector<std::size_t> owners;
+    std::vector<std::vector<PointKey>> asked;
+    for (std::size_t index = 0; index < jobs.size(); ++index) {
+      TableJob& job = jobs[index];
+      if (!job.active) continue;
+      Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
+      std::vector<PointKey> points = job.plan.needed();
+      std::string blocks;
+      for (std::size_t k = 0; k < points.size(); ++k) {
+        bool charge = !job.pin_measured && points[k] == PointKey{job.record.pin_slew, job.record.pin_load};
+        blocks += point_block(block_text, job, levels, int(k), points[k].first, points[k].second, charge);
+      }
+      decks.push_back({fmt::format("{}.{}.pass{}", job.cell->name, job.edge, job.record.passes),
+                       table_deck(deck_text, job, expanded, levels, blocks)});
+      owners.push_back(index);
+      asked.push_back(points);
+    }
+    results = pool.run(decks);
+
+    for (std::size_t run = 0; run < owners.size(); ++run) {
+      TableJob& job = jobs[owners[run]];
+      ++job.record.runs;
+      ++job.record.passes;
+      try {
+        const SpiceResult& result = results[run];
+        if (result.exit_code != 0)
+          throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
+        MeasureLog log = parse_log(result.log);
+        for (std::size_t k = 0; k < asked[run].size(); ++k) {
+          std::string where = fmt::format("{} point {}", result.deck_path, k);
+          Sample sample{require_measure(log, fmt::format("d_{}", k), where),
+                        require_measure(log, fmt::format("s_{}", k), where)};
+          if (!(sample.delay > 0) || !(sample.slew > 0))
+            throw MeasureError(fmt::format("{}: delay {:.4g} s, slew {:.4g} s", where, sample.delay, sample.slew));
+          job.plan.add(asked[run][k], sample);
+          if (asked[run][k] == PointKey{job.record.pin_slew, job.record.pin_load} && !job.pin_measured) {
+            double charge = require_measure(log, fmt::format("q_{}", k), where);
+
+            // i(vin) is negative while the source charges the pin
+            double capacitance = (job.input_edge == "rise" ? -charge : charge) / options.corner.voltage;
+            if (!(capacitance > 0))
+              throw MeasureError(fmt::format("{}: pin charge {:.4g} C has the wrong sense", where, charge));
+            job.record.pin_capacitance = capacitance;
+            job.pin_measured = true;
+          }
+        }
+        RefineResult step = job.plan.refine();
+        job.record.worst_percent = step.worst_percent;
+        job.record.detail = step.worst_where;
+        if (step.done) {
+          job.record.status = "pass";
+          job.active = false;
+        } else if (step.capped) {
+          job.record.status = "miss";
+          job.active = false;
+        }
+      } catch (const std::exception& error) {
+        fail(job, error.what());
+      }
+    }
+  }
+
+  // records
+  CharSummary summary;
+  for (TableJob& job : jobs) {
+    if (job.record.status != "failed") {
+      job.record.slews = job.plan.slews();
+      job.record.loads = job.plan.loads();
+      job.record.samples = job.plan.samples();
+    }
+    write_record(job.record, record_path(options.char_dir, job.kit->key, job.cell->name, job.edge));
+    summary.points += long(job.record.samples.size());
+    std::cout << fmt::format("{:<30} {:<4} {:<6} grid {:>2} x {:<2} runs {:>2} points {:>4}  worst {:.2f} % {}\n",
+                             job.cell->name, job.edge, job.record.status, job.record.slews.size(),
+                             job.record.loads.size(), job.record.runs, job.record.samples.size(),
+                             job.record.worst_percent, job.record.detail);
+    if (job.record.status != "failed") {
+      std::cout << "    slews " << grid_text(job.record.slews, 1e-12, "ps") << "\n";
+      std::cout << "    loads " << grid_text(job.record.loads, 1e-15, "fF") << "\n";
+    }
+    summary.tables.push_back(job.record);
+  }
+  summary.runs = pool.runs() - runs_before;
+  return summary;
+}
+
+// ----------------------------------------------------------------------
+// Library assembly
+// ----------------------------------------------------------------------
+
+LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const std::string& char_dir,
+                              const std::string& generator, std::vector<std::string>& left_out) {
+  LibraryModel library;
+  library.header = header_of(corner, kit.key);
+  library.corner = corner;
+  library.name = fmt::format("{}__{}", kit.library, corner.name);
+  library.generator = generator;
+  double time = unit_scale(library.header.time_unit);
+  double capacitance = library.header.capacitive_load_scale * unit_scale(library.header.capacitive_load_name);
+
+  for (const DriverSpec& driver : kit.drivers) {
+    TableRecord rise = read_record(record_path(char_dir, kit.key, driver.name, "rise"));
+    TableRecord fall = read_record(record_path(char_dir, kit.key, driver.name, "fall"));
+    std::string missed;
+    for (const TableRecord* record : {&rise, &fall}) {
+      if (record->cell != driver.name || record->corner != corner.name)
+        throw StoreError(fmt::format("record of {} {} holds {} at {}", driver.name, record->edge, record->cell,
+                                     record->corner));
+      if (record->status != "pass")
+        missed += fmt::format("{}{} table {}: {:.2f} % ({})", missed.empty() ? "" : "; ", record->edge,
+                              record->status, record->worst_percent, record->detail);
+    }
+    if (!missed.empty()) {
+      left_out.push_back(fmt::format("{}: {}", driver.name, missed));
+      continue;
+    }
+
+    auto table = [&](const TableRecord& record, bool want_delay) {
+      Table out;
+      for (double slew : record.slews) out.index_1.push_back(slew / time);
+      for (double load : record.loads) out.index_2.push_back(load / capacitance);
+      for (double slew : record.slews)
+        for (double load : record.loads) {
+          const Sample& sample = record.samples.at({slew, load});
+          out.values.push_back((want_delay ? sample.delay : sample.slew) / time);
+        }
+      out.check_shape();
+      return out;
+    };
+
+    CellModel cell;
+    cell.name = driver.name;
+    cell.area = lef_area(kit.lef, driver.name);
+    PinModel input;
+    input.name = driver.input;
+    input.direction = "input";
+    const TableRecord& from_rise = rise.input_edge == "rise" ? rise : fall;
+    const TableRecord& from_fall = rise.input_edge == "rise" ? fall : rise;
+    input.rise_capacitance = from_rise.pin_capacitance / capacitance;
+    input.fall_capacitance = from_fall.pin_capacitance / capacitance;
+    PinModel output;
+    output.name = driver.output;
+    output.direction = "output";
+    output.function = driver.function;
+    output.max_capacitance = std::min(rise.loads.back(), fall.loads.back()) / capacitance;
+    output.max_transition = std::min(rise.slews.back(), fall.slews.back()) / time;
+    cell.pins = {input, output};
+
+    ArcModel arc;
+    arc.related_pin = driver.input;
+    arc.timing_sense = driver.inverting() ? "negative_unate" : "positive_unate";
+    arc.cell_rise = table(rise, true);
+    arc.rise_transition = table(rise, false);
+    arc.cell_fall = table(fall, true);
+    arc.fall_transition = table(fall, false);
+    cell.arcs = {arc};
+    library.cells.push_back(cell);
+  }
+  return library;
+}
+
+}  // namespace olct

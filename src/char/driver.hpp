@@ -1,0 +1,70 @@
+// ----------------------------------------------------------------------
+// driver.hpp: clock driver characterisation and library assembly
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/store.hpp"
+#include "liberty/corner.hpp"
+#include "liberty/model.hpp"
+#include "spice/pool.hpp"
+
+namespace olct {
+
+struct DriverSpec {
+  std::string name;
+  std::string input;
+  std::string output;
+  std::string function;  // Liberty function of the output
+  bool inverting() const { return !function.empty() && function[0] == '!'; }
+};
+
+struct KitSpec {
+  std::string key;      // hd or hdll
+  std::string library;  // olclocktree_hd
+  std::string liberty;  // kit Liberty folder
+  std::string lef;
+  std::vector<DriverSpec> drivers;
+};
+
+// Reads decks/cells.toml; $PDK_ROOT in paths is expanded and must be set
+std::map<std::string, KitSpec> read_cells(const std::string& path);
+
+struct CharOptions {
+  Corner corner;
+  std::string models;       // sky130.lib.spice of libs.tech/combined
+  std::string model_cards;  // its section for the corner's process, filled in by the characteriser
+  std::string decks;      // decks folder
+  std::string extracted;  // build/extracted
+  std::string char_dir;   // build/char
+  double slew_first = 5e-12;
+  double slew_last = 5e-9;
+  double load_first = 0.5e-15;
+  double slew_at_max_load = 5e-9;
+  std::size_t first_points = 3;
+  SplitRule rule;
+};
+
+struct CharSummary {
+  std::vector<TableRecord> tables;
+  long runs = 0;
+  long points = 0;
+};
+
+// Characterises every driver of the kits, both output edges, through one
+// pool, and writes one record per table into char_dir/KIT. A table whose point fails is written
+// with status failed; one that still misses at the cap with status miss.
+CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOptions& options, SpicePool& pool);
+
+// Builds the library from the records. Cells with a table that did not pass
+// are left out and named in left_out with their measured error.
+LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const std::string& char_dir,
+                              const std::string& generator, std::vector<std::string>& left_out);
+
+// Scale of a Liberty unit string to SI: "1ns" -> 1e-9, "1pf" -> 1e-12
+double unit_scale(const std::string& unit);
+
+}  // namespace olct

@@ -1,0 +1,49 @@
+// ----------------------------------------------------------------------
+// store.hpp: raw characterisation tables in build/char
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "char/grid.hpp"
+
+namespace olct {
+
+class StoreError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// One output edge of one cell, as measured: every simulated point, the
+// final grid, the refinement verdict and the input pin's charge over swing
+struct TableRecord {
+  std::string cell;
+  std::string edge;        // output edge: rise or fall
+  std::string input_edge;  // input edge that causes it
+  std::string corner;
+  std::string status;      // pass, miss or failed
+  std::string detail;      // worst miss or the failure
+  double worst_percent = 0;
+  std::vector<double> slews;  // final grid, seconds
+  std::vector<double> loads;  // final grid, farads
+  std::map<PointKey, Sample> samples;
+  double pin_capacitance = 0;  // farads, input_edge
+  double pin_slew = 0;
+  double pin_load = 0;
+  long runs = 0;    // ngspice processes of this table
+  long passes = 0;
+};
+
+void write_record(const TableRecord& record, const std::string& path);
+
+// Throws StoreError naming the file and line on any line it cannot read,
+// on a missing field, and on a grid point without a sample
+TableRecord read_record(const std::string& path);
+
+std::string record_path(const std::string& char_dir, const std::string& kit, const std::string& cell,
+                        const std::string& edge);
+
+}  // namespace olct

@@ -1,0 +1,33 @@
+/* Tiny header-only Liberty fixture for olclocktree corner tests */
+library (tiny_hdll__ff_100C_1v95) {
+    delay_model : table_lookup;
+    time_unit : 1ns;
+    voltage_unit : 1V;
+    leakage_power_unit : 1nW;
+    current_unit : 1mA;
+    pulling_resistance_unit : 1kohm;
+    capacitive_load_unit(1.0000000000, pf);
+    default_operating_conditions : ff_100C_1v95;
+    operating_conditions (ff_100C_1v95) {
+        voltage : 1.9500000000;
+        process : 1.0000000000;
+        temperature : 100.000000000;
+    }
+    voltage_map(VPWR, 1.9500000000);
+    voltage_map(VGND, 0.0000000000);
+    input_threshold_pct_fall : "50.000000000";
+    input_threshold_pct_rise : "50.000000000";
+    nom_process : "1.0000000000";
+    nom_temperature : "100.000000000";
+    nom_voltage : "1.9500000000";
+    output_threshold_pct_fall : "50.000000000";
+    output_threshold_pct_rise : "50.000000000";
+    slew_derate_from_library : "1.0000000000";
+    slew_lower_threshold_pct_fall : "20.000000000";
+    slew_lower_threshold_pct_rise : "20.000000000";
+    slew_upper_threshold_pct_fall : "80.00000000";
+    slew_upper_threshold_pct_rise : "80.00000000";
+    cell (tiny_hdll__dummy_1) {
+        area : 1.0;
+    }
+}
