@@ -71,10 +71,11 @@ int main(int argc, char** argv) {
 
   auto* corner_command = app.add_subcommand("corner", "print the shared low-supply corner");
 
-  auto* char_command = app.add_subcommand("characterise", "simulate the driver tables of one kit");
+  auto* char_command = app.add_subcommand("characterise", "simulate the driver tables of the kits through one pool");
+  std::vector<std::string> kit_keys = {"hd", "hdll"};
   std::string kit_key, decks = "decks", extracted = "build/extracted", char_dir = "build/char", runs = "build/runs";
   unsigned jobs = 0;
-  char_command->add_option("--kit", kit_key, "hd or hdll")->required();
+  char_command->add_option("--kit", kit_keys, "hd, hdll or both")->capture_default_str();
   char_command->add_option("--decks", decks)->capture_default_str();
   char_command->add_option("--extracted", extracted)->capture_default_str();
   char_command->add_option("--char", char_dir)->capture_default_str();
@@ -104,14 +105,21 @@ int main(int argc, char** argv) {
     }
 
     if (*char_command) {
-      KitSpec kit = kit_of(kits, kit_key);
-      if (!only_cells.empty()) {
-        std::vector<DriverSpec> kept;
-        for (const auto& driver : kit.drivers)
-          if (std::find(only_cells.begin(), only_cells.end(), driver.name) != only_cells.end()) kept.push_back(driver);
-        if (kept.size() != only_cells.size()) throw std::runtime_error("a --cell is not a driver of the kit");
-        kit.drivers = kept;
+      std::vector<KitSpec> chosen;
+      std::size_t found_cells = 0;
+      for (const std::string& key : kit_keys) {
+        KitSpec kit = kit_of(kits, key);
+        if (!only_cells.empty()) {
+          std::vector<DriverSpec> kept;
+          for (const auto& driver : kit.drivers)
+            if (std::find(only_cells.begin(), only_cells.end(), driver.name) != only_cells.end()) kept.push_back(driver);
+          found_cells += kept.size();
+          kit.drivers = kept;
+        }
+        if (!kit.drivers.empty()) chosen.push_back(kit);
       }
+      if (!only_cells.empty() && found_cells != only_cells.size())
+        throw std::runtime_error("a --cell is not a driver of the chosen kits");
       const char* root = std::getenv("PDK_ROOT");
       if (!root) throw std::runtime_error("$PDK_ROOT is not set");
       CharOptions options;
@@ -122,15 +130,21 @@ int main(int argc, char** argv) {
       options.char_dir = char_dir;
       options.first_points = first_points;
       if (!fs::exists(options.models)) throw std::runtime_error(fmt::format("{}: no model library", options.models));
-      SpicePool pool((fs::path(runs) / kit.key).string(), jobs);
+      SpicePool pool(runs, jobs);
       auto start = std::chrono::steady_clock::now();
-      std::cout << fmt::format("characterising {} drivers of {} at {} on {} workers\n", kit.drivers.size(), kit.key,
-                               corner.name, pool.workers());
-      CharSummary summary = characterise_drivers(kit, options, pool);
+      std::size_t drivers = 0;
+      std::string names;
+      for (const auto& kit : chosen) {
+        drivers += kit.drivers.size();
+        names += (names.empty() ? "" : " ") + kit.key;
+      }
+      std::cout << fmt::format("characterising {} drivers of {} at {} on {} workers\n", drivers, names, corner.name,
+                               pool.workers());
+      CharSummary summary = characterise_drivers(chosen, options, pool);
       double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
       int bad = 0;
       for (const auto& table : summary.tables) bad += table.status != "pass";
-      std::cout << fmt::format("{}: {} tables, {} ngspice runs, {} points, {:.0f} s, {} not passed\n", kit.key,
+      std::cout << fmt::format("{}: {} tables, {} ngspice runs, {} points, {:.0f} s, {} not passed\n", names,
                                summary.tables.size(), summary.runs, summary.points, seconds, bad);
       return 0;
     }

@@ -133,7 +133,8 @@ const KitHeader& header_of(const Corner& corner, const std::string& kit) {
   throw std::runtime_error(fmt::format("kit {} has no header in the corner record", kit));
 }
 
-// Port list of the extracted subcircuit, mapped onto the deck's nodes
+}  // namespace
+
 std::string port_nodes(const std::string& netlist, const DriverSpec& cell) {
   std::ifstream in(netlist);
   if (!in) throw std::runtime_error(fmt::format("{}: cannot open the extracted netlist", netlist));
@@ -157,6 +158,8 @@ std::string port_nodes(const std::string& netlist, const DriverSpec& cell) {
   }
   throw std::runtime_error(fmt::format("{}: no .subckt {}", netlist, cell.name));
 }
+
+namespace {
 
 struct Levels {
   double vdd, v0, v1, vin, vout, vfirst, vsecond, ramp_per_slew;
@@ -239,7 +242,55 @@ std::string grid_text(const std::vector<double>& axis, double scale, const char*
   return fmt::format("{} [{}]", text, unit);
 }
 
+TableJob make_job(const KitSpec& kit, const DriverSpec& cell, const std::string& edge, const CharOptions& options) {
+  TableJob job;
+  job.kit = &kit;
+  job.header = &header_of(options.corner, kit.key);
+  job.cell = &cell;
+  job.edge = edge;
+  job.input_edge = cell.inverting() ? (edge == "rise" ? "fall" : "rise") : edge;
+  job.netlist = (fs::path(options.extracted) / (cell.name + ".spice")).string();
+  job.ports = port_nodes(job.netlist, cell);
+  job.record.cell = cell.name;
+  job.record.edge = job.edge;
+  job.record.input_edge = job.input_edge;
+  job.record.corner = options.corner.name;
+  return job;
+}
+
+std::string model_cards(const CharOptions& options) {
+  return fmt::format("* {} section {}\n{}", options.models, options.corner.process,
+                     model_section(options.models, options.corner.process));
+}
+
 }  // namespace
+
+double charge_over_swing(double charge, const std::string& input_edge, double swing, const std::string& where) {
+  // i(vin) is negative while the source charges the pin
+  double capacitance = (input_edge == "rise" ? -charge : charge) / swing;
+  if (!(capacitance > 0))
+    throw MeasureError(fmt::format("{}: pin charge {:.4g} C has the wrong sense", where, charge));
+  return capacitance;
+}
+
+double measure_pin_capacitance(const KitSpec& kit, const DriverSpec& cell, const std::string& input_edge, double slew,
+                               double load, const CharOptions& options, SpicePool& pool) {
+  std::string deck_text = read_text((fs::path(options.decks) / "driver_table.sp").string());
+  std::string block_text = read_text((fs::path(options.decks) / "driver_point.inc").string());
+  CharOptions expanded = options;
+  expanded.model_cards = model_cards(options);
+  std::string edge = cell.inverting() ? (input_edge == "rise" ? "fall" : "rise") : input_edge;
+  TableJob job = make_job(kit, cell, edge, options);
+  Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
+  std::string points = point_block(block_text, job, levels, 0, slew, load, true);
+  auto results = pool.run({{fmt::format("{}.{}.pin", cell.name, input_edge), table_deck(deck_text, job, expanded, levels, points)}});
+  const SpiceResult& result = results.at(0);
+  if (result.exit_code != 0)
+    throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
+  MeasureLog log = parse_log(result.log);
+  return charge_over_swing(require_measure(log, "q_0", result.deck_path), input_edge, options.corner.voltage,
+                           result.deck_path);
+}
 
 // ----------------------------------------------------------------------
 // Characterisation
@@ -250,27 +301,12 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
   std::string block_text = read_text((fs::path(options.decks) / "driver_point.inc").string());
   long runs_before = pool.runs();
   CharOptions expanded = options;
-  expanded.model_cards = fmt::format("* {} section {}\n{}", options.models, options.corner.process,
-                                     model_section(options.models, options.corner.process));
+  expanded.model_cards = model_cards(options);
 
   std::vector<TableJob> jobs;
   for (const KitSpec& kit : kits)
     for (const DriverSpec& cell : kit.drivers)
-      for (const char* edge : {"rise", "fall"}) {
-      TableJob job;
-      job.kit = &kit;
-      job.header = &header_of(options.corner, kit.key);
-      job.cell = &cell;
-      job.edge = edge;
-      job.input_edge = cell.inverting() ? (job.edge == "rise" ? "fall" : "rise") : job.edge;
-      job.netlist = (fs::path(options.extracted) / (cell.name + ".spice")).string();
-      job.ports = port_nodes(job.netlist, cell);
-      job.record.cell = cell.name;
-      job.record.edge = job.edge;
-      job.record.input_edge = job.input_edge;
-      job.record.corner = options.corner.name;
-      jobs.push_back(std::move(job));
-    }
+      for (const char* edge : {"rise", "fall"}) jobs.push_back(make_job(kit, cell, edge, options));
 
   auto fail = [](TableJob& job, const std::string& why) {
     job.active = false;
@@ -367,12 +403,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
           job.plan.add(asked[run][k], sample);
           if (asked[run][k] == PointKey{job.record.pin_slew, job.record.pin_load} && !job.pin_measured) {
             double charge = require_measure(log, fmt::format("q_{}", k), where);
-
-            // i(vin) is negative while the source charges the pin
-            double capacitance = (job.input_edge == "rise" ? -charge : charge) / options.corner.voltage;
-            if (!(capacitance > 0))
-              throw MeasureError(fmt::format("{}: pin charge {:.4g} C has the wrong sense", where, charge));
-            job.record.pin_capacitance = capacitance;
+            job.record.pin_capacitance = charge_over_swing(charge, job.input_edge, options.corner.voltage, where);
             job.pin_measured = true;
           }
         }

@@ -64,6 +64,20 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
 LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const std::string& char_dir,
                               const std::string& generator, std::vector<std::string>& left_out);
 
+// Port list of the extracted subcircuit mapped onto the deck's nodes
+// (input and output by name in lower case, bulk and supply on vgnd, vpwr)
+std::string port_nodes(const std::string& netlist, const DriverSpec& cell);
+
+// Input pin capacitance by charge over swing from the charge that the
+// input source delivered (ngspice's i(vin) sign). Throws MeasureError on
+// a charge of the wrong sense.
+double charge_over_swing(double charge, const std::string& input_edge, double swing, const std::string& where);
+
+// One point of the driver deck with the charge measure: the pin
+// capacitance that the characteriser writes for that input edge
+double measure_pin_capacitance(const KitSpec& kit, const DriverSpec& cell, const std::string& input_edge, double slew,
+                               double load, const CharOptions& options, SpicePool& pool);
+
 // Scale of a Liberty unit string to SI: "1ns" -> 1e-9, "1pf" -> 1e-12
 double unit_scale(const std::string& unit);
 

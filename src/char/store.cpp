@@ -118,7 +118,8 @@ TableRecord read_record(const std::string& path) {
     if (!seen.insert(key).second) throw StoreError(fmt::format("{}: {} given twice", where, key));
   }
   if (!ended) throw StoreError(fmt::format("{}: no end line, the file is cut short", path));
-  for (const char* key : {"cell", "edge", "input_edge", "corner", "status", "slews", "loads", "pin_capacitance"})
+  for (const char* key : {"cell", "edge", "input_edge", "corner", "status", "worst_percent", "detail", "runs", "passes",
+                          "slews", "loads", "pin_capacitance"})
     if (!seen.count(key)) throw StoreError(fmt::format("{}: no {} line", path, key));
   if (record.status != "pass" && record.status != "miss" && record.status != "failed")
     throw StoreError(fmt::format("{}: status '{}' is none of pass, miss, failed", path, record.status));

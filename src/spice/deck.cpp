@@ -54,7 +54,7 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 std::string model_section(const std::string& library, const std::string& section) {
   std::ifstream in(library);
   if (!in) throw DeckError(fmt::format("{}: cannot open the model library", library));
-  fs::path folder = fs::path(library).parent_path();
+  fs::path folder = fs::absolute(library).parent_path();
   std::string line, out;
   bool inside = false, found = false;
   int number = 0;

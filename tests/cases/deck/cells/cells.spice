@@ -1,0 +1,2 @@
+* cells.spice: tiny cell models
+.param cell_scale=1

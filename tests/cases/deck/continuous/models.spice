@@ -1,0 +1,2 @@
+* models.spice: tiny fet models
+.param fet_scale=1

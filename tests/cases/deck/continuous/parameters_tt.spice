@@ -1,0 +1,2 @@
+* parameters_tt.spice: typical fet parameters
+.param fet_shift_tt=0

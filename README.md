@@ -1,0 +1,52 @@
+# olclocktree
+
+olclocktree is a clock-tree timer for the sky130 standard-cell kits. It
+characterises its own delay and slew tables with ngspice, writes them as
+Liberty, and times clock nets from those tables. The first users are moving
+clock trees from sky130_fd_sc_hd to sky130_fd_sc_hdll at the lowest supply
+that both kits ship, ss_n40C_1v44, where the kit's own Liberty runs slower
+than its SPICE models. The libraries therefore come from the project's own
+runs of the extracted cell netlists, never from the kit's tables.
+
+## 1. Commands
+
+Both commands start from a clean clone and do all of their own set-up.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make run`  | Builds, extracts the cell netlists, characterises both kits afresh and writes build/lib/olclocktree_hdll__ss_n40C_1v44.lib and build/lib/olclocktree_hd__ss_n40C_1v44.lib |
+| `make test` | Runs the unit tests with ctest, then `signoff run` on signoff/hdll.toml and signoff/hd.toml |
+
+`JOBS=N` limits the ngspice workers (default: one a core). `.ci/run`
+installs the Debian packages, runs both commands and prints the step times.
+
+## 2. Required tools
+
+The build needs CMake, a C++17 compiler, Eigen 3, GoogleTest, CLI11, fmt,
+toml++ and zlib, all from Debian's packages. The flow needs these tools on
+PATH and `$PDK_ROOT` pointing at the kits (sky130A and sky130_fd_sc_hdll).
+
+| Tool      | Used for |
+|-----------|----------|
+| ngspice   | every table, pin capacitance and test simulation |
+| sta       | the writer's tests (OpenSTA reads each library) |
+| yosys     | the writer's tests (Yosys reads each library) |
+| signoff   | extraction of the cell netlists and sign-off of the libraries |
+
+signoff is the project's sign-off and is required. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands on signoff/pending, the list of unmet figures
+and unbuilt parts, which CI prints.
+
+## 3. Layout
+
+| Folder        | Contents |
+|---------------|----------|
+| src/liberty   | corner selection from the kits' headers, tables, LEF area, Liberty writer |
+| src/spice     | deck templates, ngspice worker pool, log parsing |
+| src/char      | grids and refinement, table records, driver characterisation |
+| decks         | SPICE deck templates and the cell list |
+| lib           | committed copies of the written libraries (`make lib-sample`) |
+| signoff       | signoff configurations, locked limits and the pending list |
+| tests         | unit tests, test cases, planted faults |
+| doc           | datasheet of the characterisation and the design review record |
