@@ -88,7 +88,17 @@ double unit_scale(const std::string& unit) {
   static const std::regex form(R"(^\s*([0-9.eE+-]+)?\s*([a-zA-Z]+)\s*$)");
   std::smatch match;
   if (!std::regex_match(unit, match, form)) throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
-  double count = match[1].matched ? std::stod(match[1]) : 1.0;
+  double count = 1.0;
+  if (match[1].matched) {
+    std::size_t used = 0;
+    try {
+      count = std::stod(match[1].str(), &used);
+    } catch (const std::logic_error&) {
+      used = 0;
+    }
+    if (used != std::size_t(match[1].length()) || !(count > 0))
+      throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
+  }
   std::string name = lower(match[2]);
   static const std::map<std::string, double> scales = {
       {"s", 1},      {"ms", 1e-3},  {"us", 1e-6},  {"ns", 1e-9}, {"ps", 1e-12}, {"f", 1},     {"pf", 1e-12},

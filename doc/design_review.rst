@@ -1,0 +1,293 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst: review findings and their coverage
+.. ----------------------------------------------------------------------
+
+======================
+Design review record
+======================
+
+olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
+sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
+time clock trees from SPEF against those tables. Its plan has had two design
+reviews. This record gives every finding of both, the change taken, and the
+test or run that covers it at issue 2.
+
+At issue 2 the corner reader, the driver characteriser with its grid
+refinement, pin capacitance by charge over swing, the Liberty writer for
+clkbuf_2, clkbuf_8, clkinv_4 and buf_4 of each kit, and the signoff
+configurations with the planted rise and fall swap of clkbuf_8 are built. Every
+other part stands on signoff/pending under its own row, and a finding whose part
+is not built is covered by nothing yet.
+
+1. First review
+===============
+
+The first design review gave twelve findings, and the plan was changed for each
+of them. They are listed below with the fix recorded in that review and the
+present coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 7 27 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No flip-flop in the hdll library
+     - The sixteen hd dfxtp_1 sinks of an hdll tree are in no hdll library, so
+       timing stops at the first sink and dfflibmap leaves the counter's
+       flip-flops unmapped.
+     - high
+     - Every timer run loads both written libraries. The hdll mapping test maps
+       flip-flops from the hd library and requires every cell to come from one
+       of the two (architecture, sections 1 and 3).
+     - Not built yet, pending rows olclocktree:yosys_map and
+       hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+   * - 2
+     - Constraint searches cannot return a negative hold and fail on their own
+       probes
+     - The kit's hd dfxtp_1 hold is -69 ps (D rise) at 10 ps slews, yet a
+       bisection started at the clock edge returns 0, and probes without a Q
+       edge failed the cell.
+     - high
+     - Signed brackets, the capture limit searched first, a probe without
+       capture counted as an outcome, only the final point required to measure,
+       stop at 0.5 ps (architecture, section 4.4).
+     - Not built yet, pending row
+       hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+   * - 3
+     - Layer RC rule rejects vias and passes a 1000x fault on upper metals
+     - A via of zero length stops a clean tree. A met5 segment 1000 times too
+       large (17.8 ohm/um) lies inside the band of li1.
+     - high
+     - A route file gives each resistor's layer, width and length. Wires are
+       held to their own layer, vias to their cut. Without a route file the run
+       stops unless --no-layer-check is given. The planted fault sits on met5 or
+       wide met3 (architecture, section 5.2).
+     - Not built yet, pending rows olclocktree:spef and
+       olclocktree:fault:segment_r
+   * - 4
+     - Interconnect delay is never checked on its own
+     - About 5 ps of met2 wire behind a 505 ps hd clkbuf_2 delay is hidden in a
+       5 % bound on the sum, so a wire delay of zero or of double passes.
+     - medium
+     - accuracy_stage compares the driver pin crossing and every pin-to-pin
+       interconnect delay apart, from one ngspice run. One case has a branch of
+       600 um or more. A planted patch halves interconnect delay
+       (architecture, sections 7.2 and 7.3).
+     - Not built yet, pending row olclocktree:transistor_runs
+   * - 5
+     - Skew is wrong when inverting and buffering leaves are mixed
+     - Under a clkbuf_8 root with two clkbuf_2 and two clkinv_4 leaves, the
+       sinks under the inverters capture from the root's falling edge, half a
+       period later.
+     - high
+     - Each sink records the root edge of its capture edge. Arrivals from the
+       falling edge get period times duty added and are marked (architecture,
+       section 6.3).
+     - Not built yet, pending row olclocktree:skew_report
+   * - 6
+     - Thevenin fit has three unknowns for two targets
+     - hdll clkbuf_2 rising into 83.3 fF is matched by any R_d from 0 to
+       15.9 kohm, so the result follows the starting point.
+     - high
+     - R_d is taken from the delay slope between the grid loads around Ceff,
+       and Newton fits only start time and duration (architecture,
+       section 5.4). Case 4 of section 2 amends this rule.
+     - Not built yet, pending row olclocktree:ceff
+   * - 7
+     - A failed stage drops its sinks without notice
+     - hdll clkbuf_2 into 138 fF gives a pin slew beyond a 3 ns table, the
+       subtree gets no arrival and the skew over the other sinks is too small.
+     - high
+     - Any stage failure or sink without an arrival ends the run non-zero,
+       names the stage and writes no report. Tables reach 5 ns (architecture,
+       sections 4.3 and 6.2).
+     - Not built yet, pending row olclocktree:tree_timing
+   * - 8
+     - CI time does not close
+     - Some 3,250 to 5,700 runs, each paying model start-up, and a writer fault
+       that characterises again, take 59 to 110 min against 60 min.
+     - medium
+     - One ngspice process per table, looping in .control. Raw measurements
+       kept in build/char and the Liberty written in a separate step. 3 by 3
+       constraint tables. The first landing measures the time on 2 cores
+       (architecture, sections 4.1 and 10).
+     - In part. One process per table, the records in build/char and the
+       separate Liberty step are built, and the issue-2 CI time is measured in
+       doc/characterisation.rst. The constraint tables are not built yet,
+       pending row hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+   * - 9
+     - accuracy_skew misses a factor of 2, and its sink names flip on ties
+     - A 96 ps skew held to 5 % of a 1.14 ns insertion delay (57 ps) passes at
+       48 ps. Symmetric leaves tie, and the tool and ngspice break ties
+       differently.
+     - medium
+     - Skew within 2 ps or 25 % of the reference skew, whichever is larger.
+       Names compared only where the reference's latest or earliest sink leads
+       the next by more than 2 ps. A planted patch halves the skew
+       (architecture, sections 7.2 and 7.3).
+     - Not built yet, pending row olclocktree:skew_report
+   * - 10
+     - The midpoint rule has no floor and no cap
+     - 2 % of a 17 ps slew is 0.34 ps, below the kit's own scatter of about
+       0.8 %, so noise keeps splitting (clkinv_4 reached 14 by 14).
+     - medium
+     - Split only when the miss exceeds 2.5 % or 1 ps, whichever is larger.
+       Stop at 12 points an axis. A table that still misses is left out and
+       listed (architecture, section 4.3).
+     - GridRefine.NoisyTableStopsWithinCap (1 % noise),
+       GridRefine.MissJustPastSplits, GridRefine.MissJustUnderDoesNotSplit,
+       GridRefine.SmallValueMissUnderOnePicosecondDoesNotSplit,
+       GridRefine.SmallValueMissPastOnePicosecondSplits,
+       GridRefine.AxisOneUnderCapStillGrows,
+       GridRefine.CappedAxisDoesNotGrow (tests/unit/test_grid.cpp),
+       AssembleLibrary.MissedTableLeavesTheCellOut
+       (tests/unit/test_assemble.cpp)
+   * - 11
+     - The setup budget adds settled clock-to-Q to a setup taken at the least
+       D-to-Q
+     - At the setup point clock-to-Q is still pushed out, so the setup slack is
+       overstated by the push-out.
+     - high
+     - T_Cmax in the setup budget is the clock-to-Q at the setup point, written
+       beside the library. T_Cmin stays settled (architecture, sections 4.4 and
+       6.4). Case 1 of section 2 amends this rule.
+     - Not built yet, pending rows olclocktree:budgets and
+       hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+   * - 12
+     - Pi hand calculation on a short ladder
+     - A ladder of 100 lumped sections is itself 2.5 % off the continuous-line
+       pi, so a 0.1 % bound fails on correct code.
+     - low
+     - A two-segment tree worked exactly, and a 1000-section ladder within
+       0.5 % (architecture, section 5.3).
+     - Not built yet, pending row olclocktree:pi_model
+
+The two planted patches of findings 4 and 9 (interconnect delay halved, skew
+halved) land with accuracy_stage and accuracy_skew and stand on the pending
+list as olclocktree:fault:wire_delay_half and olclocktree:fault:skew_half. Note that the 5 ns table reach of finding 7 is already in the
+built grid (section 3.1), although no test holds it yet.
+
+2. Second review
+================
+
+A second reading of the plan gave the five cases below. No simulation was run
+for it. Each case holds for the plan, none of the parts concerned is built, and
+the rule of each fix goes into the issue that builds the part. Cases 4 and 5 are
+shown from the project's own data in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 35 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - T_Cmax ignores the Q load. setup.csv holds clock-to-Q at the setup point
+       against CLK slew and D slew, at the search's own Q load only. A larger Q
+       load in clock.toml makes the setup budget report a pass that is a fail.
+     - high
+     - Store the push-out (clock-to-Q at the setup point less the settled
+       clock-to-Q at the same load). T_Cmax is the settled table value at the
+       Q load of clock.toml plus the push-out.
+     - Not built yet, pending row olclocktree:review2:case1
+   * - 2
+     - T_Cmin is taken at the earliest sink, which need not have the least
+       clock-to-Q. A sink with a slow clock slew has a larger clock-to-Q, and
+       the hold slack is then overstated.
+     - high
+     - Evaluate the terms at the clock slew of every sink. The least
+       clock-to-Q gives T_Cmin, and the largest values give T_Cmax, T_setup and
+       T_hold.
+     - Not built yet, pending row olclocktree:review2:case2
+   * - 3
+     - Under an inverting root, insertion delay includes half a period, which
+       also widens the bounds of accuracy_path and accuracy_skew.
+     - medium
+     - Keep the time of the root edge apart from the delay and add it only
+       when skew is formed. Insertion delay is reported, and both accuracy
+       bounds are applied, without it.
+     - Not built yet, pending row olclocktree:review2:case3
+   * - 4
+     - R_d from the delay slope can leave the Thevenin fit without a solution
+       at heavy loads. A step through R_d already has a 20-80 % slew of
+       1.386 R_d Ceff, which can exceed the table slew.
+     - high
+     - Cap R_d at 0.9 x slew / (1.386 x Ceff) before the fit, and test the fit
+       at the largest table load of every driver on both edges.
+     - Not built yet, pending row olclocktree:review2:case4
+   * - 5
+     - Internal power subtracts the load's C V\ :sup:`2` on a falling output
+       too, although the supply delivers it only on a rising output.
+     - medium
+     - Subtract C V\ :sup:`2` on rising outputs only. Check internal power on
+       each edge, leakage and min_pulse_width at one point against a hand
+       calculation or a second simulation.
+     - Not built yet, pending row olclocktree:review2:case5
+
+3. One-point runs
+=================
+
+3.1 Case 4, Thevenin resistance at the largest load
+---------------------------------------------------
+
+The figures below were computed from the build/char records of the
+characterisation run of 2026-12-22,
+build/char/hdll/sky130_fd_sc_hdll__clkbuf_2.rise.tsv and
+build/char/hdll/sky130_fd_sc_hdll__clkbuf_2.fall.tsv. R_d is the delay slope
+over the last load interval of the grid at the fastest and the slowest input
+slew. The largest load stands for Ceff, which is the pure-capacitance case.
+
+======  ======  ==================  ======  ============  ==========  ======  =======
+Output  Input   Load interval       R_d     Step slew     Table slew  Step /  R_d cap
+edge    slew    (fF)                (kohm)  1.386 R_d C   (ns)        table   (kohm)
+                                            (ns)
+======  ======  ==================  ======  ============  ==========  ======  =======
+rise    5 ps     11.44 to 261.89    14.29   5.189         5.000       1.038   12.39
+rise    5 ns     11.44 to 261.89    14.30   5.193         5.001       1.038   12.40
+fall    5 ps    136.67 to 261.89     4.68   1.701         1.646       1.033    4.08
+fall    5 ns    136.67 to 261.89     4.68   1.699         1.648       1.031    4.09
+======  ======  ==================  ======  ============  ==========  ======  =======
+
+On both edges and at both ends of the slew axis a step through R_d is already
+3 to 4 % slower than the table slew, so no ramp duration can meet the table and
+the fit has no solution. This confirms case 4. The rising grid has only three
+loads, but the slope over the midpoint sample at 136.67 fF to 261.89 fF is also
+14.29 kohm. The ratio exceeds 0.9 from 27 fF up on the falling edge and
+exceeds 1.0 from 136.67 fF up on the rising edge, so the cap, not the slope,
+sets R_d over the upper part of both tables.
+
+3.2 Case 5, supply charge per output edge
+-----------------------------------------
+
+One ngspice run of the extracted sky130_fd_sc_hdll__clkbuf_2 used the combined
+sky130A models (section ss) at -40 C, VPWR at 1.44 V, 100 fF on X and straight
+input ramps of 100 ps 20-80 %, rising at 1 ns and falling at 13 ns. The VPWR
+current was integrated over 12 ns from each input edge. The output delay and
+slew were 1.646 ns and 1.936 ns rising, 0.832 ns and 0.643 ns falling.
+
+The charge drawn from VPWR on each edge is compared below with C V = 144.0 fC
+(C V\ :sup:`2` = 207.4 fJ). The plan rule subtracts C V\ :sup:`2` from
+Q x VDD on both edges, and the fixed rule on the rising edge only.
+
+=======  ============  ===========  ==============  ===================  ===================
+Output   VPWR charge   Q x VDD      Q less load     Internal energy,     Internal energy,
+edge     Q (fC)        (fJ)         share (fC)      plan rule (fJ)       fixed rule (fJ)
+=======  ============  ===========  ==============  ===================  ===================
+rise     148.97        214.52       4.97            7.16                 7.16
+fall     7.70          11.09        7.70            -196.27              11.09
+=======  ============  ===========  ==============  ===================  ===================
+
+On the rising output the supply delivers C V plus about 5 fC of internal charge.
+On the falling output it delivers 7.7 fC of internal and short-circuit charge,
+about 5 % of C V, so the rule of the plan gives the falling edge an internal
+energy of -196 fJ. This confirms case 5. Leakage was 4.3 pA with A low and
+10.9 pA with A high, under 0.14 fC over either window, and is not subtracted.
