@@ -13,47 +13,15 @@
 #include <gtest/gtest.h>
 
 #include "liberty/corner.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
+using namespace olct::test;
 
 namespace {
 
 const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/corner";
-
-// A fresh empty folder under the system temp folder, removed at scope end
-class TempDir {
- public:
-  explicit TempDir(const std::string& tag) {
-    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    path_ = fs::temp_directory_path() /
-            ("olct_corner_" + std::string(info->name()) + "_" + tag + "_" + std::to_string(::getpid()));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  std::string str() const { return path_.string(); }
-  fs::path operator/(const std::string& name) const { return path_ / name; }
-
- private:
-  fs::path path_;
-};
-
-std::string slurp(const fs::path& p) {
-  std::ifstream in(p, std::ios::binary);
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-void write_text(const fs::path& p, const std::string& text) {
-  std::ofstream out(p, std::ios::binary);
-  out << text;
-  ASSERT_TRUE(out.good()) << p;
-}
 
 void write_gzip(const fs::path& p, const std::string& text) {
   gzFile f = gzopen(p.string().c_str(), "wb");

@@ -15,38 +15,13 @@
 #include <gtest/gtest.h>
 
 #include "liberty/writer.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
+using namespace olct::test;
 
 namespace {
-
-class TempDir {
- public:
-  TempDir() {
-    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    path_ = fs::temp_directory_path() /
-            ("olct_writer_" + std::string(info->name()) + "_" + std::to_string(::getpid()));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  fs::path operator/(const std::string& name) const { return path_ / name; }
-  const fs::path& path() const { return path_; }
-
- private:
-  fs::path path_;
-};
-
-std::string slurp(const fs::path& p) {
-  std::ifstream in(p, std::ios::binary);
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
 
 // Table over the given axes with values base + a*i + b*j (all distinct)
 Table make_table(std::vector<double> i1, std::vector<double> i2, double base, double a, double b) {
