@@ -19,9 +19,8 @@ CHARACTERISED := build/char/.done
 
 .PHONY: run test build char lib lib-sample unit signoff corner clean
 
-run: build $(EXTRACTED)
-	rm -f $(CHARACTERISED)
-	$(MAKE) --no-print-directory $(CHARACTERISED) lib corner
+run: char
+	$(MAKE) --no-print-directory lib corner
 	@echo "libraries written:"
 	@for lib in $(LIBS); do echo "  $$lib"; done
 

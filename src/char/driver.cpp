@@ -252,13 +252,19 @@ std::string grid_text(const std::vector<double>& axis, double scale, const char*
   return fmt::format("{} [{}]", text, unit);
 }
 
+// The edge on the other side of the cell; the mapping is its own inverse
+std::string edge_through(const DriverSpec& cell, const std::string& edge) {
+  if (!cell.inverting()) return edge;
+  return edge == "rise" ? "fall" : "rise";
+}
+
 TableJob make_job(const KitSpec& kit, const DriverSpec& cell, const std::string& edge, const CharOptions& options) {
   TableJob job;
   job.kit = &kit;
   job.header = &header_of(options.corner, kit.key);
   job.cell = &cell;
   job.edge = edge;
-  job.input_edge = cell.inverting() ? (edge == "rise" ? "fall" : "rise") : edge;
+  job.input_edge = edge_through(cell, edge);
   job.netlist = (fs::path(options.extracted) / (cell.name + ".spice")).string();
   job.ports = port_nodes(job.netlist, cell);
   job.record.cell = cell.name;
@@ -268,9 +274,25 @@ TableJob make_job(const KitSpec& kit, const DriverSpec& cell, const std::string&
   return job;
 }
 
-std::string model_cards(const CharOptions& options) {
-  return fmt::format("* {} section {}\n{}", options.models, options.corner.process,
-                     model_section(options.models, options.corner.process));
+// Deck templates and the options with the corner's model cards filled in
+struct Decks {
+  std::string table;
+  std::string point;
+  CharOptions options;
+};
+
+Decks load_decks(const CharOptions& options) {
+  Decks decks{read_text((fs::path(options.decks) / "driver_table.sp").string()),
+              read_text((fs::path(options.decks) / "driver_point.inc").string()), options};
+  decks.options.model_cards = fmt::format("* {} section {}\n{}", options.models, options.corner.process,
+                                          model_section(options.models, options.corner.process));
+  return decks;
+}
+
+MeasureLog checked_log(const SpiceResult& result) {
+  if (result.exit_code != 0)
+    throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
+  return parse_log(result.log);
 }
 
 }  // namespace
@@ -285,19 +307,14 @@ double charge_over_swing(double charge, const std::string& input_edge, double sw
 
 double measure_pin_capacitance(const KitSpec& kit, const DriverSpec& cell, const std::string& input_edge, double slew,
                                double load, const CharOptions& options, SpicePool& pool) {
-  std::string deck_text = read_text((fs::path(options.decks) / "driver_table.sp").string());
-  std::string block_text = read_text((fs::path(options.decks) / "driver_point.inc").string());
-  CharOptions expanded = options;
-  expanded.model_cards = model_cards(options);
-  std::string edge = cell.inverting() ? (input_edge == "rise" ? "fall" : "rise") : input_edge;
-  TableJob job = make_job(kit, cell, edge, options);
+  Decks decks = load_decks(options);
+  TableJob job = make_job(kit, cell, edge_through(cell, input_edge), options);
   Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
-  std::string points = point_block(block_text, job, levels, 0, slew, load, true);
-  auto results = pool.run({{fmt::format("{}.{}.pin", cell.name, input_edge), table_deck(deck_text, job, expanded, levels, points)}});
+  std::string points = point_block(decks.point, job, levels, 0, slew, load, true);
+  auto results = pool.run(
+      {{fmt::format("{}.{}.pin", cell.name, input_edge), table_deck(decks.table, job, decks.options, levels, points)}});
   const SpiceResult& result = results.at(0);
-  if (result.exit_code != 0)
-    throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
-  MeasureLog log = parse_log(result.log);
+  MeasureLog log = checked_log(result);
   return charge_over_swing(require_measure(log, "q_0", result.deck_path), input_edge, options.corner.voltage,
                            result.deck_path);
 }
@@ -307,11 +324,8 @@ double measure_pin_capacitance(const KitSpec& kit, const DriverSpec& cell, const
 // ----------------------------------------------------------------------
 
 CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOptions& options, SpicePool& pool) {
-  std::string deck_text = read_text((fs::path(options.decks) / "driver_table.sp").string());
-  std::string block_text = read_text((fs::path(options.decks) / "driver_point.inc").string());
+  Decks templates = load_decks(options);
   long runs_before = pool.runs();
-  CharOptions expanded = options;
-  expanded.model_cards = model_cards(options);
 
   std::vector<TableJob> jobs;
   for (const KitSpec& kit : kits)
@@ -331,8 +345,8 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
     Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
     std::string points;
     for (std::size_t k = 0; k < probe_loads.size(); ++k)
-      points += point_block(block_text, job, levels, int(k), options.slew_first, probe_loads[k], false);
-    decks.push_back({fmt::format("{}.{}.probe", job.cell->name, job.edge), table_deck(deck_text, job, expanded, levels, points)});
+      points += point_block(templates.point, job, levels, int(k), options.slew_first, probe_loads[k], false);
+    decks.push_back({fmt::format("{}.{}.probe", job.cell->name, job.edge), table_deck(templates.table, job, templates.options, levels, points)});
   }
   auto results = pool.run(decks);
   std::map<std::string, double> max_load;
@@ -340,9 +354,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
     TableJob& job = jobs[index];
     ++job.record.runs;
     try {
-      if (results[index].exit_code != 0)
-        throw MeasureError(fmt::format("{}: ngspice exit {}", results[index].deck_path, results[index].exit_code));
-      MeasureLog log = parse_log(results[index].log);
+      MeasureLog log = checked_log(results[index]);
       std::vector<double> slews;
       for (std::size_t k = 0; k < probe_loads.size(); ++k)
         slews.push_back(require_measure(log, fmt::format("s_{}", k), results[index].deck_path));
@@ -386,10 +398,10 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
       std::string blocks;
       for (std::size_t k = 0; k < points.size(); ++k) {
         bool charge = !job.pin_measured && points[k] == PointKey{job.record.pin_slew, job.record.pin_load};
-        blocks += point_block(block_text, job, levels, int(k), points[k].first, points[k].second, charge);
+        blocks += point_block(templates.point, job, levels, int(k), points[k].first, points[k].second, charge);
       }
       decks.push_back({fmt::format("{}.{}.pass{}", job.cell->name, job.edge, job.record.passes),
-                       table_deck(deck_text, job, expanded, levels, blocks)});
+                       table_deck(templates.table, job, templates.options, levels, blocks)});
       owners.push_back(index);
       asked.push_back(points);
     }
@@ -401,9 +413,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
       ++job.record.passes;
       try {
         const SpiceResult& result = results[run];
-        if (result.exit_code != 0)
-          throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
-        MeasureLog log = parse_log(result.log);
+        MeasureLog log = checked_log(result);
         for (std::size_t k = 0; k < asked[run].size(); ++k) {
           std::string where = fmt::format("{} point {}", result.deck_path, k);
           Sample sample{require_measure(log, fmt::format("d_{}", k), where),
