@@ -1,0 +1,65 @@
+// ----------------------------------------------------------------------
+// reader.hpp: Liberty group reader, cells and pins
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace olct {
+
+class LibertyError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// One Liberty group as parsed: name (args) { attributes and subgroups }.
+// Simple attributes keep their value text unquoted; complex attributes
+// (index_1 ("..."), values (...)) keep each argument unquoted.
+struct LibertyGroup {
+  std::string type;                 // "cell", "pin", "timing", ...
+  std::vector<std::string> args;    // group arguments, unquoted
+  std::map<std::string, std::string> simple;
+  std::multimap<std::string, std::vector<std::string>> complex;
+  std::vector<LibertyGroup> groups;
+  int line = 0;
+
+  const std::string* attribute(const std::string& name) const;
+};
+
+struct LibertyPin {
+  std::string name;
+  std::string direction;            // input, output, inout, internal
+  bool clock = false;               // clock : true
+  double capacitance = 0;           // farads; 0 when absent
+  double rise_capacitance = 0;      // farads; capacitance when absent
+  double fall_capacitance = 0;
+  std::string function;
+};
+
+struct LibertyCell {
+  std::string name;
+  std::vector<LibertyPin> pins;
+  bool sequential = false;          // holds an ff or latch group
+  int line = 0;
+
+  const LibertyPin* find_pin(const std::string& name) const;
+};
+
+struct LibertyLibrary {
+  std::string path;
+  std::string name;
+  double capacitance_scale = 1e-12; // farads per capacitive_load_unit
+  LibertyGroup root;
+  std::map<std::string, LibertyCell> cells;
+
+  const LibertyCell* find_cell(const std::string& name) const;
+};
+
+// Reads a Liberty file, plain or gzipped. Throws LibertyError naming the
+// file and line on a syntax error, an unterminated group or a bad number.
+LibertyLibrary read_liberty(const std::string& path);
+
+}  // namespace olct

@@ -1,0 +1,4 @@
+// ----------------------------------------------------------------------
+// techlef.cpp: layer RC bands from the kit's min and max technology LEF
+// ----------------------------------------------------------------------
+#include "parasitics/techlef.hpp"
