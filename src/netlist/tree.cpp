@@ -2,3 +2,200 @@
 // tree.cpp: clock tree graph from a root port to the sinks
 // ----------------------------------------------------------------------
 #include "netlist/tree.hpp"
+
+#include <map>
+#include <set>
+
+#include <fmt/format.h>
+
+namespace olct {
+namespace {
+
+struct PinOnNet {
+  std::size_t instance = 0;
+  std::string pin;
+};
+
+class TreeBuilder {
+ public:
+  TreeBuilder(const VerilogModule& module, const std::vector<const LibertyLibrary*>& libraries)
+      : module_(module), libraries_(libraries), cells_(module.instances.size(), nullptr) {
+    for (std::size_t k = 0; k < module.instances.size(); ++k) {
+      instance_index_.emplace(module.instances[k].name, k);
+      for (const auto& [pin, net] : module.instances[k].connections)
+        if (!net.empty()) pins_on_net_[net].push_back({k, pin});
+    }
+    for (const auto& port : module.ports) ports_.emplace(port.name, &port);
+  }
+
+  ClockTree build(const std::string& root_port) {
+    auto found = ports_.find(root_port);
+    if (found == ports_.end())
+      throw NetlistError(fmt::format("{}: module {} has no port {}", module_.path, module_.name, root_port));
+    const VerilogPort& port = *found->second;
+    if (port.direction != "input")
+      fail(port.line, fmt::format("root port {} is declared {}, not input", root_port, port.direction));
+
+    ClockTree tree;
+    tree.root_port = root_port;
+    TreeStage root;
+    root.net = root_port;
+    tree.stages.push_back(root);
+
+    // Stages are appended while the loop runs, so it walks them breadth first
+    for (std::size_t index = 0; index < tree.stages.size(); ++index) {
+      const int line = index == 0 ? port.line : driver_line(tree.stages[index]);
+      check_drivers(tree.stages[index], line);
+      std::vector<TreeLoad> loads = loads_of(tree.stages[index], line);
+
+      for (auto& load : loads) {
+        if (load.sink) {
+          ++tree.sink_count;
+          continue;
+        }
+        TreeStage next = stage_through(load, tree.stages[index], static_cast<int>(index));
+        load.next_stage = static_cast<int>(tree.stages.size());
+        tree.stages.push_back(std::move(next));
+      }
+      tree.stages[index].loads = std::move(loads);
+    }
+    return tree;
+  }
+
+ private:
+  [[noreturn]] void fail(int line, const std::string& message) const {
+    throw NetlistError(fmt::format("{}:{}: {}", module_.path, line, message));
+  }
+
+  int driver_line(const TreeStage& stage) const {
+    return module_.instances[instance_index_.at(stage.driver_instance)].line;
+  }
+
+  const LibertyCell& cell_of(std::size_t index) {
+    if (cells_[index]) return *cells_[index];
+    const VerilogInstance& instance = module_.instances[index];
+    for (const LibertyLibrary* library : libraries_)
+      if (const LibertyCell* cell = library->find_cell(instance.cell)) {
+        cells_[index] = cell;
+        return *cell;
+      }
+    fail(instance.line, fmt::format("cell {} of instance {} is in none of the loaded libraries", instance.cell,
+                                    instance.name));
+  }
+
+  const LibertyPin& pin_of(std::size_t index, const std::string& pin) {
+    const LibertyCell& cell = cell_of(index);
+    const LibertyPin* found = cell.find_pin(pin);
+    if (!found)
+      fail(module_.instances[index].line,
+           fmt::format("pin {} of instance {} is not a pin of cell {}", pin, module_.instances[index].name, cell.name));
+    return *found;
+  }
+
+  // Any output pin other than the stage's own driver is a second driver
+  void check_drivers(const TreeStage& stage, int line) {
+    const bool root = stage.driver_instance.empty();
+    if (!root && ports_.count(stage.net)) {
+      const VerilogPort& port = *ports_.at(stage.net);
+      if (port.direction == "output")
+        fail(line, fmt::format("clock net {} leaves the module through output port {}", stage.net, port.name));
+      fail(line, fmt::format("net {} has two drivers: port {} ({}) and {}.{}", stage.net, port.name,
+                             port.direction, stage.driver_instance, stage.driver_output));
+    }
+    auto found = pins_on_net_.find(stage.net);
+    if (found == pins_on_net_.end()) fail(line, fmt::format("net {} on the clock tree has no loads", stage.net));
+
+    for (const auto& [index, pin] : found->second) {
+      const VerilogInstance& instance = module_.instances[index];
+      if (!root && instance.name == stage.driver_instance && pin == stage.driver_output) continue;
+      const LibertyPin& library_pin = pin_of(index, pin);
+      if (library_pin.direction == "output")
+        fail(instance.line,
+             fmt::format("net {} has two drivers: {} and {}.{}", stage.net,
+                         root ? fmt::format("port {}", stage.net)
+                              : fmt::format("{}.{}", stage.driver_instance, stage.driver_output),
+                         instance.name, pin));
+    }
+  }
+
+  std::vector<TreeLoad> loads_of(const TreeStage& stage, int line) {
+    std::vector<TreeLoad> loads;
+    for (const auto& [index, pin] : pins_on_net_.at(stage.net)) {
+      const VerilogInstance& instance = module_.instances[index];
+      if (!stage.driver_instance.empty() && instance.name == stage.driver_instance && pin == stage.driver_output)
+        continue;
+      const LibertyCell& cell = cell_of(index);
+      const LibertyPin& library_pin = pin_of(index, pin);
+
+      if (!reached_.insert(index).second)
+        fail(instance.line, fmt::format("instance {} ({}) is reached twice by the clock, at pin {} on net {}",
+                                        instance.name, cell.name, pin, stage.net));
+
+      TreeLoad load;
+      load.instance = instance.name;
+      load.cell = cell.name;
+      load.pin = pin;
+      if (cell.sequential) {
+        if (!library_pin.clock)
+          fail(instance.line, fmt::format("clock net {} reaches pin {} of {} ({}), which is not a clock pin",
+                                          stage.net, pin, instance.name, cell.name));
+        load.sink = true;
+      } else if (library_pin.direction != "input") {
+        fail(instance.line, fmt::format("clock net {} reaches pin {} of {} ({}), which is {}, not an input",
+                                        stage.net, pin, instance.name, cell.name,
+                                        library_pin.direction.empty() ? "without direction" : library_pin.direction));
+      }
+      loads.push_back(std::move(load));
+    }
+    if (loads.empty()) fail(line, fmt::format("net {} on the clock tree has no loads", stage.net));
+    return loads;
+  }
+
+  TreeStage stage_through(const TreeLoad& load, const TreeStage& parent, int parent_index) {
+    const std::size_t index = instance_index_.at(load.instance);
+    const VerilogInstance& instance = module_.instances[index];
+    const LibertyCell& cell = cell_of(index);
+
+    std::vector<const LibertyPin*> outputs;
+    for (const auto& pin : cell.pins)
+      if (pin.direction == "output") outputs.push_back(&pin);
+    if (outputs.size() != 1)
+      fail(instance.line, fmt::format("cell {} of instance {} has {} output pins; the clock tree needs exactly one",
+                                      cell.name, instance.name, outputs.size()));
+    const std::string& output = outputs.front()->name;
+
+    std::string net;
+    for (const auto& [pin, connected] : instance.connections)
+      if (pin == output) net = connected;
+    if (net.empty())
+      fail(instance.line, fmt::format("output {} of {} ({}) is left open, so its clock net has no driver", output,
+                                      instance.name, cell.name));
+
+    TreeStage stage;
+    stage.net = net;
+    stage.driver_instance = instance.name;
+    stage.driver_cell = cell.name;
+    stage.driver_input = load.pin;
+    stage.driver_output = output;
+    stage.level = parent.level + 1;
+    stage.parent = parent_index;
+    return stage;
+  }
+
+  const VerilogModule& module_;
+  const std::vector<const LibertyLibrary*>& libraries_;
+  std::vector<const LibertyCell*> cells_;
+  std::map<std::string, std::vector<PinOnNet>> pins_on_net_;
+  std::map<std::string, const VerilogPort*> ports_;
+  std::map<std::string, std::size_t> instance_index_;
+  std::set<std::size_t> reached_;
+};
+
+}  // namespace
+
+ClockTree build_clock_tree(const VerilogModule& module, const std::vector<const LibertyLibrary*>& libraries,
+                           const std::string& root_port) {
+  return TreeBuilder(module, libraries).build(root_port);
+}
+
+}  // namespace olct
