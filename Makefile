@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
 # Makefile: build, characterisation and test targets
 # ----------------------------------------------------------------------
-# make run    builds, extracts the netlists, characterises both kits afresh and writes the libraries
+# make run    builds, extracts the netlists, characterises both kits afresh, writes the libraries
+#             and runs the RC checks of every tree case
 # make test   runs the unit tests, then signoff run on both configurations; it characterises
 #             first only when build/char holds no finished run
 #
@@ -16,50 +17,66 @@ CORNER    := ss_n40C_1v44
 LIBS      := $(foreach kit,$(KITS),build/lib/olclocktree_$(kit)__$(CORNER).lib)
 EXTRACTED := build/extracted/.done
 CHARACTERISED := build/char/.done
+TREES     := h16 long_branch mixed_leaves vias
 
-.PHONY: run test build char lib lib-sample unit signoff corner clean
+.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases clean
 
 run: char
 	$(MAKE) --no-print-directory lib corner
 	@echo "libraries written:"
 	@for lib in $(LIBS); do echo "  $$lib"; done
+	$(MAKE) --no-print-directory check-cases
 
 test: unit signoff
 
 # A build folder copied from another checkout (signoff's fault copies)
 # holds a cache that names the other source tree, so it is configured afresh
-build:
+configure:
 	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/CMakeCache.txt; then \
 	  echo "$(BUILD) was configured for another source tree; configuring afresh"; rm -rf $(BUILD); fi
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+
+build: configure
 	cmake --build $(BUILD) -j $$(nproc)
+
+# the command alone, for steps that only run it (the faults rebuild with this)
+tool: configure
+	cmake --build $(BUILD) -j $$(nproc) --target olclocktree
 
 $(EXTRACTED): decks/cells.toml
 	signoff extract signoff/hdll.toml $$(sed -n 's/.*name = "\(sky130_fd_sc_hdll__[a-z0-9_]*\)".*/\1/p' decks/cells.toml)
 	signoff extract signoff/hd.toml $$(sed -n 's/.*name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)".*/\1/p' decks/cells.toml)
 	touch $@
 
-$(CHARACTERISED): | build $(EXTRACTED)
+$(CHARACTERISED): | tool $(EXTRACTED)
 	rm -rf build/char build/runs
 	$(TOOL) characterise -j $(JOBS)
 	touch $@
 
-char: build $(EXTRACTED)
+char: tool $(EXTRACTED)
 	rm -f $(CHARACTERISED)
 	$(MAKE) --no-print-directory $(CHARACTERISED)
 
-lib: build $(CHARACTERISED)
+lib: tool $(CHARACTERISED)
 	@for kit in $(KITS); do $(TOOL) liberty --kit $$kit || exit 1; done
 
-corner: build
+corner: tool
 	$(TOOL) corner
+
+# generated tree cases in tests/cases, committed with their generator
+cases: tool
+	@for tree in $(TREES); do $(TOOL) gen-tree $$tree || exit 1; done
+
+check-cases: tool
+	@for tree in $(TREES); do echo "== olclocktree check tests/cases/tree_$$tree"; \
+	  $(TOOL) check tests/cases/tree_$$tree || exit 1; done
 
 # committed samples in lib/, which signoff compares with build/lib
 lib-sample: lib
 	mkdir -p lib
 	cp $(LIBS) lib/
 
-unit: build $(EXTRACTED)
+unit: build $(EXTRACTED) lib
 	ctest --test-dir $(BUILD) --output-on-failure -j $$(nproc)
 
 signoff: lib

@@ -10,14 +10,16 @@ olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
 sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
 time clock trees from SPEF against those tables. Its plan has had two design
 reviews. This record gives every finding of both, the change taken, and the
-test or run that covers it at issue 2.
+test or run that covers it at issue 4.
 
 At issue 2 the corner reader, the driver characteriser with its grid
 refinement, pin capacitance by charge over swing, the Liberty writer for
 clkbuf_2, clkbuf_8, clkinv_4 and buf_4 of each kit, and the signoff
-configurations with the planted rise and fall swap of clkbuf_8 are built. Every
-other part stands on signoff/pending under its own row, and a finding whose part
-is not built is covered by nothing yet.
+configurations with the planted rise and fall swap of clkbuf_8 were built.
+Issue 4 added the SPEF, Liberty and Verilog readers, the clock tree graph, the
+RC checks with the route file, the four generated tree cases and the planted
+1000 times met5 resistor. Every other part stands on signoff/pending under its
+own row, and a finding whose part is not built is covered by nothing yet.
 
 1. First review
 ===============
@@ -68,8 +70,10 @@ present coverage.
        held to their own layer, vias to their cut. Without a route file the run
        stops unless --no-layer-check is given. The planted fault sits on met5 or
        wide met3 (architecture, section 5.2).
-     - Not built yet, pending rows olclocktree:spef and
-       olclocktree:fault:segment_r
+     - RcCheck tests of each band edge at 1.24 and 1.26 times, the clean
+       met1 to met5 via stack (RcCheck and tests/cases/tree_vias), and the
+       segment_r fault of signoff/hdll.toml, whose check-cases run fails on
+       the met5 resistor of tree_vias
    * - 4
      - Interconnect delay is never checked on its own
      - About 5 ps of met2 wire behind a 505 ps hd clkbuf_2 delay is hidden in a
@@ -79,7 +83,10 @@ present coverage.
        interconnect delay apart, from one ngspice run. One case has a branch of
        600 um or more. A planted patch halves interconnect delay
        (architecture, sections 7.2 and 7.3).
-     - Not built yet, pending row olclocktree:transistor_runs
+     - In part. tests/cases/tree_long_branch has a 620 um met2 branch
+       (TreeCases.LongBranchHasSixHundredMicronsOnOneLayer). accuracy_stage
+       and the halved-interconnect patch are not built, pending rows
+       olclocktree:transistor_runs and olclocktree:fault:wire_delay_half
    * - 5
      - Skew is wrong when inverting and buffering leaves are mixed
      - Under a clkbuf_8 root with two clkbuf_2 and two clkinv_4 leaves, the
@@ -89,7 +96,9 @@ present coverage.
      - Each sink records the root edge of its capture edge. Arrivals from the
        falling edge get period times duty added and are marked (architecture,
        section 6.3).
-     - Not built yet, pending row olclocktree:skew_report
+     - In part. tests/cases/tree_mixed_leaves holds the failing case
+       (TreeCases.MixedLeavesHasBothLeafCells). Skew is not built, pending
+       row olclocktree:skew_report
    * - 6
      - Thevenin fit has three unknowns for two targets
      - hdll clkbuf_2 rising into 83.3 fF is matched by any R_d from 0 to

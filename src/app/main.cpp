@@ -14,16 +14,15 @@
 #include "char/driver.hpp"
 #include "liberty/corner.hpp"
 #include "liberty/writer.hpp"
+#include "parasitics/rc_check.hpp"
+#include "spef/spef.hpp"
 #include "spice/pool.hpp"
+#include "treegen/generate.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
 
 namespace {
-
-struct KitFolders {
-  std::string cells = "decks/cells.toml";
-};
 
 Corner corner_of(const std::map<std::string, KitSpec>& kits) {
   auto hd = kits.find("hd"), hdll = kits.find("hdll");
@@ -61,6 +60,41 @@ bool named_in_pending(const std::string& pending, const std::string& cell) {
   return false;
 }
 
+// The one SPEF of a case folder, or the file itself
+fs::path spef_of(const fs::path& case_path) {
+  if (fs::is_regular_file(case_path)) return case_path;
+  if (!fs::is_directory(case_path)) throw std::runtime_error(fmt::format("{}: no such case", case_path.string()));
+  std::vector<fs::path> found;
+  for (const auto& entry : fs::directory_iterator(case_path))
+    if (entry.path().extension() == ".spef") found.push_back(entry.path());
+  if (found.size() != 1)
+    throw std::runtime_error(fmt::format("{}: holds {} SPEF files, not one", case_path.string(), found.size()));
+  return found.front();
+}
+
+int check_case(const fs::path& case_path, const std::string& interconnect, bool no_layer_check) {
+  fs::path spef_path = spef_of(case_path);
+  fs::path route_path = fs::path(spef_path).replace_extension(".route");
+  Spef spef = read_spef(spef_path.string());
+
+  RcReport report;
+  if (no_layer_check) {
+    report = check_rc(spef, nullptr, nullptr);
+  } else {
+    if (!fs::exists(route_path))
+      throw std::runtime_error(fmt::format(
+          "{}: no route file beside the SPEF, so the layer rule cannot run (--no-layer-check runs the other rules "
+          "and the report says that it was left out)",
+          route_path.string()));
+    TechLefFiles files = read_interconnect(interconnect);
+    TechBands bands = read_tech_bands(files.min, files.max);
+    RouteFile route = read_route(route_path.string());
+    report = check_rc(spef, &route, &bands);
+  }
+  std::cout << format_rc_report(report);
+  return report.passed() ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -93,9 +127,41 @@ int main(int argc, char** argv) {
   lib_command->add_option("--out", lib_dir)->capture_default_str();
   lib_command->add_option("--pending", pending)->capture_default_str();
 
+  auto* check_command = app.add_subcommand("check", "RC checks of a case's SPEF and route file");
+  std::string case_path, interconnect = "decks/interconnect.toml";
+  bool no_layer_check = false;
+  check_command->add_option("case", case_path, "case folder or SPEF file")->required();
+  check_command->add_option("--interconnect", interconnect)->capture_default_str();
+  check_command->add_flag("--no-layer-check", no_layer_check, "run without a route file; the layer rule is left out");
+
+  auto* gen_command = app.add_subcommand("gen-tree", "write one generated clock tree case");
+  std::string tree_kind, tree_out;
+  unsigned tree_seed = 0;
+  gen_command->add_option("kind", tree_kind, "h16, long_branch, mixed_leaves or vias")->required();
+  gen_command->add_option("--out", tree_out, "case folder (default tests/cases/tree_KIND)");
+  gen_command->add_option("--seed", tree_seed, "seed (default: the kind's own)");
+  gen_command->add_option("--interconnect", interconnect)->capture_default_str();
+
   CLI11_PARSE(app, argc, argv);
 
   try {
+    if (*check_command) return check_case(case_path, interconnect, no_layer_check);
+
+    if (*gen_command) {
+      const TreeKind* kind = nullptr;
+      for (const auto& known : tree_kinds())
+        if (known.name == tree_kind) kind = &known;
+      if (!kind) throw std::runtime_error(fmt::format("gen-tree: no tree kind {}", tree_kind));
+      std::string command = "olclocktree gen-tree " + kind->name;
+      if (gen_command->count("--seed") && tree_seed != kind->seed) command += fmt::format(" --seed {}", tree_seed);
+      else tree_seed = kind->seed;
+      if (tree_out.empty()) tree_out = "tests/cases/tree_" + kind->name;
+      TechLefFiles files = read_interconnect(interconnect);
+      generate_tree_case(kind->name, tree_seed, read_tech_bands(files.nom, files.nom), tree_out, command);
+      std::cout << fmt::format("wrote {} ({}, seed {})\n", tree_out, kind->name, tree_seed);
+      return 0;
+    }
+
     auto kits = read_cells(cells);
     Corner corner = corner_of(kits);
 

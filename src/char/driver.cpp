@@ -84,6 +84,20 @@ std::map<std::string, KitSpec> read_cells(const std::string& path) {
   return kits;
 }
 
+TechLefFiles read_interconnect(const std::string& path) {
+  toml::table root;
+  try {
+    root = toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(fmt::format("{}:{}: {}", path, error.source().begin.line, error.description()));
+  }
+  const toml::table* files = root["techlef"].as_table();
+  std::string where = fmt::format("{} [techlef]", path);
+  if (!files) throw std::runtime_error(fmt::format("{}: is missing", where));
+  return {expand(need_string(*files, "min", where), where), expand(need_string(*files, "nom", where), where),
+          expand(need_string(*files, "max", where), where)};
+}
+
 double unit_scale(const std::string& unit) {
   static const std::regex form(R"(^\s*([0-9.eE+-]+)?\s*([a-zA-Z]+)\s*$)");
   std::smatch match;

@@ -33,6 +33,14 @@ struct KitSpec {
 // Reads decks/cells.toml; $PDK_ROOT in paths is expanded and must be set
 std::map<std::string, KitSpec> read_cells(const std::string& path);
 
+// Technology LEF files of decks/interconnect.toml, $PDK_ROOT expanded
+struct TechLefFiles {
+  std::string min;
+  std::string nom;
+  std::string max;
+};
+TechLefFiles read_interconnect(const std::string& path);
+
 struct CharOptions {
   Corner corner;
   std::string models;       // sky130.lib.spice of libs.tech/combined

@@ -4,12 +4,16 @@
 #pragma once
 
 #include <gtest/gtest.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
+
+#include "char/driver.hpp"
 
 namespace olct::test {
 
@@ -53,5 +57,49 @@ inline void write_text(const std::filesystem::path& path, const std::string& tex
   out << text;
   ASSERT_TRUE(out.good()) << path;
 }
+
+// Runs a shell command with its output merged into log; returns the exit
+// status, or -1 when the command did not exit normally
+inline int run_command(const std::string& command, const std::filesystem::path& log, std::string& output) {
+  const int status = std::system((command + " > '" + log.string() + "' 2>&1").c_str());
+  output = slurp(log);
+  return (status != -1 && WIFEXITED(status)) ? WEXITSTATUS(status) : -1;
+}
+
+// True when signoff/pending holds a row whose key is exactly key
+inline bool pending_lists(const std::string& key) {
+  std::ifstream pending(std::filesystem::path(OLCT_SOURCE_DIR) / "signoff/pending");
+  EXPECT_TRUE(pending) << "signoff/pending cannot be read";
+  std::string line;
+  while (std::getline(pending, line))
+    if (line.substr(0, line.find_first_of(" \t")) == key) return true;
+  return false;
+}
+
+// The message of the Error that the function throws; a test failure when it
+// throws none
+template <class Error, class Function>
+std::string thrown_message(Function&& function) {
+  try {
+    function();
+  } catch (const Error& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "nothing was thrown";
+  return "";
+}
+
+// The kit's technology LEF of one corner (min, nom or max), as
+// decks/interconnect.toml names it
+inline std::string techlef_path(const std::string& corner) {
+  TechLefFiles files = read_interconnect(std::string(OLCT_SOURCE_DIR) + "/decks/interconnect.toml");
+  if (corner == "min") return files.min;
+  if (corner == "nom") return files.nom;
+  if (corner == "max") return files.max;
+  ADD_FAILURE() << "no technology LEF corner " << corner;
+  return "";
+}
+
+inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace olct::test

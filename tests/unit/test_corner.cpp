@@ -30,16 +30,9 @@ void write_gzip(const fs::path& p, const std::string& text) {
   ASSERT_EQ(gzclose(f), Z_OK);
 }
 
-// Message of the CornerError that f throws; fails the test if none is thrown
 template <class F>
 std::string error_of(F&& f) {
-  try {
-    f();
-  } catch (const CornerError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no CornerError thrown";
-  return "";
+  return olct::test::thrown_message<CornerError>(f);
 }
 
 // A minimal valid header with the given corner, voltage and temperature

@@ -27,13 +27,7 @@ std::string kit_path(const std::string& tail) {
 
 template <class F>
 std::string error_of(F&& f) {
-  try {
-    f();
-  } catch (const LibertyError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no LibertyError thrown";
-  return "";
+  return olct::test::thrown_message<LibertyError>(f);
 }
 
 // Writes the text to a temp file and returns the message of the read's error

@@ -12,6 +12,7 @@
 #include "char/driver.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
@@ -47,11 +48,7 @@ fs::path run_folder(const std::string& name) {
 // row under which nothing misses fails, since it must be removed
 void expect_within_or_listed(double measured, double reference, double bound, const std::string& key,
                              const std::string& what) {
-  std::ifstream pending(source / "signoff/pending");
-  ASSERT_TRUE(pending) << "signoff/pending cannot be read";
-  bool listed = false;
-  std::string line;
-  while (std::getline(pending, line)) listed |= line.substr(0, line.find_first_of(" \t")) == key;
+  bool listed = olct::test::pending_lists(key);
   double error = std::fabs(measured - reference) / reference;
   std::string text = fmt::format("{}: {:.4g} fF against {:.4g} fF, {:.1f} % apart (bound {:.0f} %)", what,
                                  measured * 1e15, reference * 1e15, 100 * error, 100 * bound);

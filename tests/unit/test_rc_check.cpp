@@ -24,15 +24,8 @@ namespace {
 
 const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/rc/";
 
-std::string techlef(const std::string& corner) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) ADD_FAILURE() << "PDK_ROOT is not set; it must name the PDK folder (e.g. /opt/pdk)";
-  return std::string(root ? root : "") + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__" + corner +
-         ".tlef";
-}
-
 const TechBands& kit_bands() {
-  static const TechBands bands = read_tech_bands(techlef("min"), techlef("max"));
+  static const TechBands bands = read_tech_bands(olct::test::techlef_path("min"), olct::test::techlef_path("max"));
   return bands;
 }
 
@@ -324,7 +317,7 @@ TEST(RcCheck, PlantedMet5ResistorFailsItsOwnLayer) {
 }
 
 TEST(RcCheck, LayerFindingFormat) {
-  const TechBands bands = read_tech_bands(techlef("nom"), techlef("max"));
+  const TechBands bands = read_tech_bands(olct::test::techlef_path("nom"), olct::test::techlef_path("max"));
   const Layer& met5 = nominal().at("met5");
   const double farads_per_um = (met5.area_pf_per_um2 * 1.6 + 2 * met5.edge_pf_per_um) * 1e-12;
 

@@ -10,21 +10,16 @@
 
 using namespace olct;
 
+using olct::test::contains;
+
 namespace {
 
 const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/rc/";
 
 std::string error_of(const std::string& path) {
-  try {
-    read_route(path);
-  } catch (const RouteError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no error for " << path;
-  return "";
+  return olct::test::thrown_message<RouteError>([&] { read_route(path); });
 }
 
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // A two-row file with the given third line
 std::string with_row(const test::TempDir& dir, const std::string& row) {

@@ -22,13 +22,7 @@ namespace {
 const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/spef/";
 
 std::string error_of(const std::string& path) {
-  try {
-    read_spef(path);
-  } catch (const SpefError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no SpefError for " << path;
-  return "";
+  return olct::test::thrown_message<SpefError>([&] { read_spef(path); });
 }
 
 // The message must begin with "path:line:"

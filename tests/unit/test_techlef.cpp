@@ -13,28 +13,16 @@
 
 using namespace olct;
 
+using olct::test::contains;
+
 namespace {
 
 const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/rc/";
 
-std::string techlef(const std::string& corner) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) ADD_FAILURE() << "PDK_ROOT is not set; it must name the PDK folder (e.g. /opt/pdk)";
-  return std::string(root ? root : "") + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__" + corner +
-         ".tlef";
-}
-
 std::string error_of(const std::string& min_path, const std::string& max_path) {
-  try {
-    read_tech_bands(min_path, max_path);
-  } catch (const TechLefError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no error for " << min_path << " and " << max_path;
-  return "";
+  return olct::test::thrown_message<TechLefError>([&] { read_tech_bands(min_path, max_path); });
 }
 
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
 
@@ -44,7 +32,7 @@ bool contains(const std::string& text, const std::string& part) { return text.fi
 
 // Expected values read from the kit's min and max files by grep
 TEST(TechBands, RealMinMaxLayers) {
-  const TechBands bands = read_tech_bands(techlef("min"), techlef("max"));
+  const TechBands bands = read_tech_bands(olct::test::techlef_path("min"), olct::test::techlef_path("max"));
 
   std::set<std::string> names;
   for (const auto& [name, band] : bands.layers) names.insert(name);
@@ -80,12 +68,12 @@ TEST(TechBands, RealMinMaxLayers) {
   EXPECT_EQ(licon->cut_ohms_max, 0);
 
   EXPECT_EQ(bands.find("nwell"), nullptr);
-  EXPECT_EQ(bands.min_path, techlef("min"));
-  EXPECT_EQ(bands.max_path, techlef("max"));
+  EXPECT_EQ(bands.min_path, olct::test::techlef_path("min"));
+  EXPECT_EQ(bands.max_path, olct::test::techlef_path("max"));
 }
 
 TEST(TechBands, NominalReadAsBothCorners) {
-  const TechBands bands = read_tech_bands(techlef("nom"), techlef("nom"));
+  const TechBands bands = read_tech_bands(olct::test::techlef_path("nom"), olct::test::techlef_path("nom"));
   const LayerBand* met5 = bands.find("met5");
   ASSERT_NE(met5, nullptr);
   EXPECT_DOUBLE_EQ(met5->sheet_ohms_min, 0.0285);

@@ -22,13 +22,7 @@ const std::string kCases = kSource + "/tests/cases/netlist";
 
 template <class F>
 std::string error_of(F&& f) {
-  try {
-    f();
-  } catch (const NetlistError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no NetlistError thrown";
-  return "";
+  return olct::test::thrown_message<NetlistError>(f);
 }
 
 bool starts_with(const std::string& text, const std::string& head) { return text.rfind(head, 0) == 0; }

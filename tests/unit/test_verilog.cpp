@@ -21,13 +21,7 @@ using Connections = std::vector<std::pair<std::string, std::string>>;
 
 template <class F>
 std::string error_of(F&& f) {
-  try {
-    f();
-  } catch (const NetlistError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no NetlistError thrown";
-  return "";
+  return olct::test::thrown_message<NetlistError>(f);
 }
 
 bool starts_with(const std::string& text, const std::string& head) { return text.rfind(head, 0) == 0; }

@@ -126,13 +126,6 @@ std::string group_of(const std::string& text, const std::string& head) {
   return "";
 }
 
-// Runs a shell command, returning its exit status and merged output
-int run(const std::string& command, const fs::path& log, std::string& output) {
-  const int status = std::system((command + " > '" + log.string() + "' 2>&1").c_str());
-  output = slurp(log);
-  return (status != -1 && WIFEXITED(status)) ? WEXITSTATUS(status) : -1;
-}
-
 bool on_path(const std::string& tool) {
   return std::system(("command -v " + tool + " > /dev/null 2>&1").c_str()) == 0;
 }
@@ -323,7 +316,7 @@ TEST(WriteLibertyTools, OpenStaReadsWithoutWarning) {
                      << "puts \"olct cells: [llength [get_lib_cells olct_test__ss_n40C_1v44/*]]\"\n"
                      << "exit\n";
   std::string output;
-  const int rc = run("sta -no_init -no_splash -exit '" + tcl.string() + "'", dir / "sta.log", output);
+  const int rc = run_command("sta -no_init -no_splash -exit '" + tcl.string() + "'", dir / "sta.log", output);
   EXPECT_EQ(rc, 0) << output;
   EXPECT_NE(output.find("olct cells: 2"), std::string::npos) << output;
   EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
@@ -336,7 +329,7 @@ TEST(WriteLibertyTools, YosysReadsIt) {
   const fs::path lib = dir / "olct_test.lib";
   write_liberty_file(synthetic_library(), lib.string());
   std::string output;
-  const int rc = run("yosys -q -p \"read_liberty -lib " + lib.string() + "\"", dir / "yosys.log", output);
+  const int rc = run_command("yosys -q -p \"read_liberty -lib " + lib.string() + "\"", dir / "yosys.log", output);
   EXPECT_EQ(rc, 0) << output;
   EXPECT_EQ(output.find("ERROR"), std::string::npos) << output;
   EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
@@ -378,7 +371,7 @@ TEST(WriteLibertyTools, OpenStaInterpolatesTheTablesOwnAxes) {
                      << "report_dcalc -from ui/A -to ui/Y -digits 9\n"
                      << "exit\n";
   std::string output;
-  const int rc = run("sta -no_init -no_splash -exit '" + tcl.string() + "'", dir / "sta.log", output);
+  const int rc = run_command("sta -no_init -no_splash -exit '" + tcl.string() + "'", dir / "sta.log", output);
   ASSERT_EQ(rc, 0) << output;
   EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
   // OpenSTA holds tables in single precision: agree to 1e-6 ns

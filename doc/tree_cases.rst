@@ -1,0 +1,83 @@
+.. ----------------------------------------------------------------------
+.. tree_cases.rst: generated clock tree cases and their RC checks
+.. ----------------------------------------------------------------------
+
+==========================
+Tree cases datasheet
+==========================
+
+The tree cases are small clock trees that the timer and its accuracy tests
+run on. ``olclocktree gen-tree KIND`` writes each one from a fixed seed into
+tests/cases/tree_KIND, and ``make cases`` writes all four. A case is timed in
+both kits from the same wires, so the hdll and hd netlists carry the same
+instance names and differ only in the driver cells. Every sink is the CLK pin
+of sky130_fd_sc_hd__dfxtp_1.
+
+1. Files
+========
+
+Each case folder holds the files below. Every file names the command that
+wrote it in its first line.
+
+============  ================================================================
+File          Content
+============  ================================================================
+tree.spef     every clock net from port clk to the sinks, IEEE 1481 with a
+              name map, node coordinates and coupling capacitors
+tree.route    the layer, width and length of every SPEF resistor
+              (doc/route_file.rst)
+tree_hdll.v   structural netlist with sky130_fd_sc_hdll drivers
+tree_hd.v     the same netlist with sky130_fd_sc_hd drivers
+clock.toml    root port and slew, period, duty, logic delays, data slew and
+              Q load of the budgets
+============  ================================================================
+
+Wire resistance and capacitance come from the kit's nominal technology LEF
+(sheet resistance over width, area and edge capacitance over length). Wires
+are cut into segments of at most 25 um, each pin reaches its routing layer
+through one resistor per cut, and where two clock nets run side by side a
+fifth of the smaller segment's capacitance becomes a coupling capacitor.
+
+2. Cases
+========
+
+The four cases are listed below. The wire capacitance is the range over the
+case's nets as ``olclocktree check`` reports it (the check-cases step of
+.ci/run), without pin capacitance.
+
+=============  ====  =====  =========  ===========================================
+Case           Nets  Sinks  Wire (fF)  Purpose
+=============  ====  =====  =========  ===========================================
+h16            6     16     15 to 49   an H-tree whose root tap and arms are
+                                       offset, so the latest and earliest sinks
+                                       differ clearly
+long_branch    4     8      6 to 51    a 620 um met2 branch from a clkbuf_2 to
+                                       one sink, about 15 ps of wire delay
+mixed_leaves   6     16     17 to 48   two clkbuf_2 and two clkinv_4 leaves under
+                                       one clkbuf_8, sinks on both root edges
+vias           6     12     4 to 45    a met5 trunk of 1.6 um and met3 bars of
+                                       1.2 um, reached through every cut from mcon
+                                       to via4
+=============  ====  =====  =========  ===========================================
+
+A unit test writes every case again and compares each file with the committed
+one, so a change to the generator must be followed by ``make cases``. The same
+tests build the clock tree of each netlist and require that every SPEF net
+connects exactly the pins of its stage.
+
+3. Checks of a case
+===================
+
+``olclocktree check CASE`` holds every net to the rules of the architecture's
+RC checks and stops at the end with ``RC check PASS`` or ``RC check FAIL``
+and the number of findings. All four cases pass. The planted fault of
+signoff/hdll.toml (tests/faults/segment_r_1000.patch) makes the generator
+write the first met5 resistor of tree_vias 1000 times too large, and the check
+then fails on that resistor at 17.81 ohm/um against the met5 band of 0.0099 to
+0.0280 ohm/um.
+
+OpenSTA reads each case with both written libraries (tcl/read_views.tcl), and
+each net's wire capacitance from report_net agrees with the SPEF reader's sum
+within 0.1 %. The hd library does not hold dfxtp_1 yet, so OpenSTA links the
+sinks as black boxes with warning 198. That warning stands on signoff/pending
+as olclocktree:opensta_spef until the flip-flop is characterised.

@@ -14,7 +14,7 @@ Both commands start from a clean clone and do all of their own set-up.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make run`  | Builds, extracts the cell netlists, characterises both kits afresh and writes build/lib/olclocktree_hdll__ss_n40C_1v44.lib and build/lib/olclocktree_hd__ss_n40C_1v44.lib |
+| `make run`  | Builds, extracts the cell netlists, characterises both kits afresh, writes build/lib/olclocktree_hdll__ss_n40C_1v44.lib and build/lib/olclocktree_hd__ss_n40C_1v44.lib, and runs `olclocktree check` on every tree case in tests/cases |
 | `make test` | Runs the unit tests with ctest, then `signoff run` on signoff/hdll.toml and signoff/hd.toml |
 
 `JOBS=N` limits the ngspice workers (default: one a core). `.ci/run`
@@ -45,8 +45,31 @@ and unbuilt parts, which CI prints.
 | src/liberty   | corner selection from the kits' headers, tables, LEF area, Liberty writer |
 | src/spice     | deck templates, ngspice worker pool, log parsing |
 | src/char      | grids and refinement, table records, driver characterisation |
+| src/spef      | SPEF reader |
+| src/netlist   | structural Verilog reader, clock tree graph |
+| src/parasitics | technology LEF bands, route files, RC checks |
+| src/treegen   | generator of the tree cases |
+| tcl           | OpenSTA scripts |
 | decks         | SPICE deck templates and the cell list |
 | lib           | committed copies of the written libraries (`make lib-sample`) |
 | signoff       | signoff configurations, locked limits and the pending list |
-| tests         | unit tests, test cases, planted faults |
+| tests         | unit tests, test cases (the generated trees in tests/cases/tree_*), planted faults |
 | doc           | datasheet of the characterisation and the design review record |
+
+## 4. Tree cases and RC checks
+
+A tree case is a folder with one SPEF, its route file, a netlist for each kit
+(tree_hdll.v and tree_hd.v, the same instance names) and clock.toml. The four
+committed cases are written by `make cases` (`olclocktree gen-tree KIND` with
+each kind's fixed seed), and a unit test regenerates them and compares every
+file.
+
+`olclocktree check CASE` reads the SPEF and the route file beside it and prints
+the RC check report. Every net is held to these rules: resistances above zero,
+capacitances not negative, every node reached from the driver pin through
+resistors, no resistor loop, the declared total within 0.1 % of the summed
+capacitors, and each resistor within its own layer's band from the kit's min
+and max technology LEF with 25 % margin. Coupling capacitors are grounded with
+a factor of 1, and the report says so. Without a route file the command stops,
+unless `--no-layer-check` is given, and the report then says that the layer
+rule was not run. doc/route_file.rst gives the route file's format.
