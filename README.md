@@ -40,21 +40,21 @@ and unbuilt parts, which CI prints.
 
 ## 3. Layout
 
-| Folder        | Contents |
-|---------------|----------|
-| src/liberty   | corner selection from the kits' headers, tables, LEF area, Liberty writer |
-| src/spice     | deck templates, ngspice worker pool, log parsing |
-| src/char      | grids and refinement, table records, driver characterisation |
-| src/spef      | SPEF reader |
-| src/netlist   | structural Verilog reader, clock tree graph |
+| Folder         | Contents |
+|----------------|----------|
+| src/liberty    | corner selection from the kits' headers, tables, LEF area, Liberty reader and writer |
+| src/spice      | deck templates, ngspice worker pool, log parsing |
+| src/char       | grids and refinement, table records, driver characterisation |
+| src/spef       | SPEF reader |
+| src/netlist    | structural Verilog reader, clock tree graph |
 | src/parasitics | technology LEF bands, route files, RC checks |
-| src/treegen   | generator of the tree cases |
-| tcl           | OpenSTA scripts |
-| decks         | SPICE deck templates and the cell list |
-| lib           | committed copies of the written libraries (`make lib-sample`) |
-| signoff       | signoff configurations, locked limits and the pending list |
-| tests         | unit tests, test cases (the generated trees in tests/cases/tree_*), planted faults |
-| doc           | datasheet of the characterisation and the design review record |
+| src/treegen    | generator of the tree cases |
+| tcl            | OpenSTA scripts |
+| decks          | SPICE deck templates and the cell list |
+| lib            | committed copies of the written libraries (`make lib-sample`) |
+| signoff        | signoff configurations, locked limits and the pending list |
+| tests          | unit tests, test cases (the generated trees in tests/cases/tree_*), planted faults |
+| doc            | datasheets of the characterisation, the tree cases and the route file, and the design review record |
 
 ## 4. Tree cases and RC checks
 
