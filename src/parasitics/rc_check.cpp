@@ -66,6 +66,10 @@ std::string capacitor_element(const SpefCapacitor& capacitor) {
 
 std::string route_key(const std::string& net, const std::string& resistor) { return net + " " + resistor; }
 
+std::string row_size(const RouteRow& row) {
+  return fmt::format("{} w {:.2f} um l {:.2f} um", row.layer, row.width_um, row.length_um);
+}
+
 bool is_driver(const SpefConnection& connection) {
   if (connection.kind == SpefConnection::Kind::pin) return connection.direction == 'O';
   return connection.direction == 'I';
@@ -291,7 +295,7 @@ class Checker {
           row.line);
       return false;
     }
-    const std::string size = fmt::format("{} w {:.2f} um l {:.2f} um", row.layer, row.width_um, row.length_um);
+    const std::string size = row_size(row);
     if (band->cut) {
       if (row.length_um > 0) {
         add("layer", net, element, size + ": via row has a length", row.line);
@@ -319,7 +323,7 @@ class Checker {
     const LayerBand* band = bands_->find(row.layer);
     if (!row_usable(net.name, element, row, band)) return;
 
-    const std::string size = fmt::format("{} w {:.2f} um l {:.2f} um", row.layer, row.width_um, row.length_um);
+    const std::string size = row_size(row);
     if (band->cut) {
       const double low = band->cut_ohms_min * (1 - margin);
       const double high = band->cut_ohms_max * (1 + margin);
