@@ -1,0 +1,4 @@
+// ----------------------------------------------------------------------
+// playback.cpp: placeholder until its implementation lands
+// ----------------------------------------------------------------------
+#include "reference/playback.hpp"
