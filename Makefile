@@ -19,7 +19,7 @@ EXTRACTED := build/extracted/.done
 CHARACTERISED := build/char/.done
 TREES     := h16 long_branch mixed_leaves vias
 
-.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases clean
+.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases pi-tests pi-check clean
 
 run: char
 	$(MAKE) --no-print-directory lib corner
@@ -70,6 +70,15 @@ cases: tool
 check-cases: tool
 	@for tree in $(TREES); do echo "== olclocktree check tests/cases/tree_$$tree"; \
 	  $(TOOL) check tests/cases/tree_$$tree || exit 1; done
+
+# pi hand calculation and playback alone (the pi_swap fault reruns these)
+PI_TESTS := test_pi test_accuracy_pi_playback
+
+pi-tests: configure
+	cmake --build $(BUILD) -j $$(nproc) --target $(PI_TESTS)
+
+pi-check: pi-tests $(EXTRACTED) lib
+	@status=0; for test in $(PI_TESTS); do $(BUILD)/tests/unit/$$test || status=1; done; exit $$status
 
 # committed samples in lib/, which signoff compares with build/lib
 lib-sample: lib

@@ -12,8 +12,12 @@
 #include <iostream>
 
 #include "char/driver.hpp"
+#include "dcalc/stage.hpp"
 #include "liberty/corner.hpp"
 #include "liberty/writer.hpp"
+#include "netlist/case.hpp"
+#include "netlist/tree.hpp"
+#include "netlist/verilog.hpp"
 #include "parasitics/rc_check.hpp"
 #include "spef/spef.hpp"
 #include "spice/pool.hpp"
@@ -95,6 +99,68 @@ int check_case(const fs::path& case_path, const std::string& interconnect, bool 
   return report.passed() ? 0 : 1;
 }
 
+// ----------------------------------------------------------------------
+// reduce
+// ----------------------------------------------------------------------
+
+std::string reduction_row(const TreeStage& stage, const StageReduction& reduction) {
+  const PiModel& pi = reduction.pi;
+  std::string driver = stage.driver_instance.empty() ? "port" : stage.driver_instance;
+  std::string row = fmt::format("{:<10} {:<7} {:<4} {:>9.3f} {:>9.2f} {:>9.3f}", stage.net, driver, reduction.edge,
+                                pi.c_near * 1e15, pi.resistance, pi.c_far * 1e15);
+  if (!reduction.driven) return row + (pi.lumped ? "  lumped" : "") + "\n";
+  const CeffResult& ceff = reduction.ceff;
+  const Thevenin& source = reduction.thevenin;
+  return row + fmt::format(" {:>9.3f} {:>9.3f} {:>9.1f} {:>9.1f} {:>9.1f} {:>9.1f} {:<3} {:>9.1f} {:>9.1f}{}\n",
+                           ceff.ceff_delay * 1e15, ceff.ceff_slew * 1e15, ceff.delay * 1e12, ceff.slew * 1e12,
+                           source.slope_resistance, source.resistance, source.capped ? "yes" : "no",
+                           source.start * 1e12, source.ramp * 1e12, pi.lumped ? "  lumped" : "");
+}
+
+// Every stage of a case in each kit, both net edges. A stage that cannot be
+// reduced is printed with its reason and makes the command exit 1.
+int reduce_case(const std::string& folder, const std::vector<std::string>& kits, const std::string& lib_dir,
+                const Corner& corner, double slew_override) {
+  CaseFiles files = find_case(folder);
+  ClockSettings clock = read_clock(files.clock);
+  Spef spef = read_spef(files.spef);
+  double input_slew = slew_override > 0 ? slew_override * 1e-9 : clock.root_slew;
+
+  // Numbers come from the written libraries alone. The kits' own files are
+  // read after them only so that the tree reaches sinks not yet written.
+  std::vector<LibertyLibrary> libraries;
+  for (const char* kit : {"hdll", "hd"})
+    libraries.push_back(
+        read_liberty((fs::path(lib_dir) / fmt::format("olclocktree_{}__{}.lib", kit, corner.name)).string()));
+  libraries.push_back(read_liberty(corner.hdll.file));
+  libraries.push_back(read_liberty(corner.hd.file));
+  std::vector<const LibertyLibrary*> structure, views;
+  for (const auto& library : libraries) structure.push_back(&library);
+  views = {structure[0], structure[1]};
+
+  int failed = 0;
+  for (const std::string& kit : kits) {
+    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), structure, clock.root_port);
+    std::cout << fmt::format("== {} {}: {} stages, input slew {:.1f} ps at every driver input\n", folder, kit,
+                             tree.stages.size(), input_slew * 1e12);
+    std::cout << fmt::format("{:<10} {:<7} {:<4} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:<3} {:>9} {:>9}\n",
+                             "net", "driver", "edge", "Cnear fF", "R ohm", "Cfar fF", "Ceffd fF", "Ceffs fF",
+                             "delay ps", "slew ps", "Rslope", "Rd ohm", "cap", "start ps", "ramp ps");
+    for (const TreeStage& stage : tree.stages) {
+      for (const char* edge : {"rise", "fall"}) {
+        try {
+          std::cout << reduction_row(stage, reduce_stage(stage, spef, views, edge, input_slew));
+        } catch (const std::exception& error) {
+          ++failed;
+          std::cout << fmt::format("{:<10} not reduced: {}\n", stage.net, error.what());
+        }
+      }
+    }
+  }
+  if (failed) std::cout << fmt::format("{} stage edges not reduced\n", failed);
+  return failed ? 1 : 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -142,6 +208,14 @@ int main(int argc, char** argv) {
   gen_command->add_option("--seed", tree_seed, "seed (default: the kind's own)");
   gen_command->add_option("--interconnect", interconnect)->capture_default_str();
 
+  auto* reduce_command = app.add_subcommand("reduce", "pi model, Ceff and Thevenin driver of every stage of a case");
+  std::vector<std::string> reduce_kits = {"hdll", "hd"};
+  double reduce_slew_ns = 0;
+  reduce_command->add_option("case", case_path, "case folder")->required();
+  reduce_command->add_option("--kit", reduce_kits, "hdll, hd or both")->capture_default_str();
+  reduce_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
+  reduce_command->add_option("--slew", reduce_slew_ns, "input slew in ns at every driver (default: the root slew)");
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -164,6 +238,11 @@ int main(int argc, char** argv) {
 
     auto kits = read_cells(cells);
     Corner corner = corner_of(kits);
+
+    if (*reduce_command) {
+      for (const std::string& key : reduce_kits) kit_of(kits, key);
+      return reduce_case(case_path, reduce_kits, lib_dir, corner, reduce_slew_ns);
+    }
 
     if (*corner_command) {
       print_corner(corner);

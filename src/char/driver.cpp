@@ -211,6 +211,9 @@ const double ramp_start = 20e-12;
 
 std::string point_block(const std::string& block, const TableJob& job, const Levels& levels, int id, double slew,
                         double load, bool charge) {
+  // The pin charge is taken while the input ramps and not after it. The
+  // Miller charge that a loaded output draws later reaches a driving net
+  // only after its edge, so counting it would slow the net's slew.
   double t1 = ramp_start + slew * levels.ramp_per_slew;
   double out_slew = job.estimate.slew(load);
 
@@ -236,7 +239,9 @@ std::string point_block(const std::string& block, const TableJob& job, const Lev
       {"VSECOND", spice_number(levels.vsecond)},
       {"IN_EDGE", job.input_edge},
       {"OUT_EDGE", job.edge},
-      {"CHARGE", charge ? fmt::format("meas tran q_{} integ i(vin) from=0 to={}", id, spice_number(tstop)) : ""},
+      {"CHARGE", charge ? fmt::format("meas tran q_{} integ i(vin) from={} to={}", id, spice_number(ramp_start),
+                                      spice_number(t1))
+                        : ""},
   };
   return fill_template(block, values, "driver_point.inc");
 }

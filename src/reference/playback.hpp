@@ -41,4 +41,8 @@ struct PlaybackResult {
 // MeasureError on a failed run or measure.
 PlaybackResult play_back(const PlaybackSetup& setup, SpicePool& pool);
 
+// The same for several setups, whose decks go to the pool in one batch.
+// Results are in the order of setups.
+std::vector<PlaybackResult> play_back(const std::vector<PlaybackSetup>& setups, SpicePool& pool);
+
 }  // namespace olct

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// test_command.cpp: the check and gen-tree commands
+// test_command.cpp: the check, gen-tree and reduce commands
 // ----------------------------------------------------------------------
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -7,6 +7,11 @@
 #include <filesystem>
 #include <string>
 
+#include "dcalc/stage.hpp"
+#include "liberty/reader.hpp"
+#include "netlist/case.hpp"
+#include "netlist/verilog.hpp"
+#include "spef/spef.hpp"
 #include "support.hpp"
 
 namespace fs = std::filesystem;
@@ -118,4 +123,62 @@ TEST(GenTreeCommand, UnknownKindWritesNothing) {
   EXPECT_NE(olclocktree("gen-tree nokit --out " + out.string(), folder, output), 0) << output;
   EXPECT_TRUE(contains(output, "no tree kind nokit")) << output;
   EXPECT_FALSE(fs::exists(out));
+}
+
+// ----------------------------------------------------------------------
+// reduce
+// ----------------------------------------------------------------------
+
+TEST(ReduceCommand, EveryStageOfEveryCase) {
+  TempDir folder;
+  const std::string key = "olclocktree:reduce_sink_nets";
+  bool missed = false;
+  for (const char* name : {"tree_h16", "tree_long_branch", "tree_mixed_leaves", "tree_vias"}) {
+    std::string output;
+    int status = olclocktree(fmt::format("reduce tests/cases/{}", name), folder, output);
+    EXPECT_TRUE(contains(output, "n_root ")) << output;
+    if (status != 0 || contains(output, "not reduced")) {
+      missed = true;
+      if (!pending_lists(key)) ADD_FAILURE() << name << ": stages not reduced and not listed\n" << output;
+    }
+  }
+  if (missed) std::cout << "listed miss " << key << "\n";
+  else EXPECT_FALSE(pending_lists(key)) << key << " is listed but every stage was reduced";
+}
+
+// The printed root net row against the same reduction done here
+TEST(ReduceCommand, RootNetRowMatchesTheLibraryCall) {
+  TempDir folder;
+  std::string output;
+  olclocktree("reduce tests/cases/tree_long_branch --kit hd", folder, output);
+
+  std::string case_folder = (source / "tests/cases/tree_long_branch").string();
+  olct::CaseFiles files = olct::find_case(case_folder);
+  olct::ClockSettings clock = olct::read_clock(files.clock);
+  olct::Spef spef = olct::read_spef(files.spef);
+  olct::LibertyLibrary hdll = olct::read_liberty((source / "build/lib/olclocktree_hdll__ss_n40C_1v44.lib").string());
+  olct::LibertyLibrary hd = olct::read_liberty((source / "build/lib/olclocktree_hd__ss_n40C_1v44.lib").string());
+  olct::LibertyLibrary pins = olct::read_liberty((source / "tests/cases/liberty/tree_cells.lib").string());
+  olct::ClockTree tree = olct::build_clock_tree(olct::read_verilog(files.netlist("hd")), {&hdll, &hd, &pins}, "clk");
+  ASSERT_GE(tree.stages.size(), 2u);
+  const olct::TreeStage& stage = tree.stages[1];
+  ASSERT_EQ(stage.net, "n_root");
+
+  for (const char* edge : {"rise", "fall"}) {
+    olct::StageReduction reduction = olct::reduce_stage(stage, spef, {&hdll, &hd}, edge, clock.root_slew);
+    std::string row = fmt::format("n_root     root    {:<4} {:>9.3f} {:>9.2f} {:>9.3f} {:>9.3f} {:>9.3f} {:>9.1f}",
+                                  edge, reduction.pi.c_near * 1e15, reduction.pi.resistance,
+                                  reduction.pi.c_far * 1e15, reduction.ceff.ceff_delay * 1e15,
+                                  reduction.ceff.ceff_slew * 1e15, reduction.ceff.delay * 1e12);
+    EXPECT_TRUE(contains(output, row)) << row << "\n" << output;
+  }
+}
+
+TEST(ReduceCommand, MissingCaseOrUnknownKitFails) {
+  TempDir folder;
+  std::string output;
+  EXPECT_NE(olclocktree(fmt::format("reduce '{}'", folder.file("absent")), folder, output), 0);
+  EXPECT_TRUE(contains(output, "no such case folder")) << output;
+  EXPECT_NE(olclocktree("reduce tests/cases/tree_h16 --kit nokit", folder, output), 0);
+  EXPECT_TRUE(contains(output, "kit nokit is not in the cell list")) << output;
 }
