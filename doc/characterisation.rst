@@ -54,17 +54,25 @@ with room. One interval an axis is split in each pass, and an axis stops at
 12 points. A table that still misses at the cap is left out of the library
 and named on the pending list with its error.
 
-Input pin capacitance is the charge that the input source delivers over one
-edge divided by the swing. It is taken at the middle slew of the first grid
-(158.1 ps) and its middle load.
+Input pin capacitance is the charge that the input source delivers while its
+ramp crosses the swing, divided by the swing. It is taken at the middle slew
+of the first grid (158.1 ps) and its middle load. The charge is integrated
+from the ramp's start to its end and not over the whole window, because the
+Miller charge that a cell draws once its own output switches reaches the
+driving net after that net's edge. Counted as pin capacitance, it made the
+pi model of the mixed-leaf root net 5.3 % slower in slew than the net with
+its clkinv_4 loads at transistor level (doc/delay_calculation.rst,
+section 5.1).
 
 2. Results
 ==========
 
 The table below gives the final grid of each table (slew by load points), the
 load axis end, the input pin capacitance per input edge, and the largest
-refinement miss and signoff arcs error of the cell. All figures come from run
-ci-1 (section 3). The refinement miss is the worst interpolated midpoint
+refinement miss and signoff arcs error of the cell. The pin capacitances come
+from ``make char`` at commit 725f177 on 2026-12-22, which took them while the
+input ramps. Every other figure comes from run ci-1 (section 3), whose tables
+that run repeated point for point. The refinement miss is the worst interpolated midpoint
 against its simulated value in the last pass. The arcs error is the largest
 difference between a table value and signoff's own ngspice run, over the grid
 and off-grid points that signoff picked.
@@ -73,14 +81,14 @@ and off-grid points that signoff picked.
 Cell           Rise      Fall      Max load   Cap, A rise   Cap, A fall   Refine    Arcs
                grid      grid      (fF)       (fF)          (fF)          miss (%)  (%)
 =============  ========  ========  =========  ============  ============  ========  =======
-hdll clkbuf_2  7 x 3     5 x 7      261.9     2.256         2.257         2.43      0.42
-hdll clkbuf_8  6 x 3     6 x 6      986.1     4.066         4.066         2.38      1.21
-hdll clkinv_4  10 x 11   12 x 11    790.2     10.750        10.739        2.31      1.35
-hdll buf_4     7 x 3     6 x 5      531.0     2.460         2.460         2.40      0.47
-hd clkbuf_2    7 x 4     7 x 7      297.3     2.115         2.115         2.25      1.19
-hd clkbuf_8    7 x 3     6 x 6     1118.9     3.792         3.791         2.32      1.18
-hd clkinv_4    10 x 11   12 x 10    898.9     9.817         9.810         3.18      0.52
-hd buf_4       7 x 3     7 x 5      604.8     2.328         2.328         2.44      0.86
+hdll clkbuf_2  7 x 3     5 x 7      261.9     2.011         1.787         2.43      0.42
+hdll clkbuf_8  6 x 3     6 x 6      986.1     3.623         3.332         2.38      1.21
+hdll clkinv_4  10 x 11   12 x 11    790.2     9.516         8.649         2.31      1.35
+hdll buf_4     7 x 3     6 x 5      531.0     2.186         1.965         2.40      0.47
+hd clkbuf_2    7 x 4     7 x 7      297.3     1.889         1.681         2.25      1.19
+hd clkbuf_8    7 x 3     6 x 6     1118.9     3.358         3.110         2.32      1.18
+hd clkinv_4    10 x 11   12 x 10    898.9     8.626         7.947         3.18      0.52
+hd buf_4       7 x 3     7 x 5      604.8     2.063         1.857         2.44      0.86
 =============  ========  ========  =========  ============  ============  ========  =======
 
 The refinement miss of hd clkinv_4 rise (3.18 %) is at 81.6 ps slew and 0.5 fF,
@@ -146,20 +154,26 @@ the architecture (section 10) budgets for it.
 
 signoff compares pin capacitance only roughly (within a factor of 1.35), so
 the unit tests compare it at one point with two other methods. The results
-below are from a run of the test_pincap binary on 2026-12-22, built from commit 67cca13.
+below are from a run of the test_pincap binary built from commit 725f177 on
+2026-12-22.
 
-=========================================  ==================  ========  =======
-Check                                      Reference           Error     Bound
-=========================================  ==================  ========  =======
-Plain 5 fF input through the driver deck   5 fF                under 1 %  1 %
-hdll clkbuf_2 A against an AC run          2.275 fF            0.9 %     10 %
-=========================================  ==================  ========  =======
+=========================================  ==================  ==========  =======
+Check                                      Reference           Error       Bound
+=========================================  ==================  ==========  =======
+Plain 5 fF input through the driver deck   5 fF                under 1 %   1 %
+hdll clkbuf_2 A rise against an AC run     2.275 fF            -11.6 %     10 %
+hdll clkbuf_2 A fall against an AC run     2.275 fF            -21.5 %     10 %
+=========================================  ==================  ==========  =======
 
 The AC run sweeps the input's DC bias over the swing in 10 mV steps and
 averages the capacitance from the imaginary input admittance by the trapezoid
 rule. It runs at 1 Hz. At 1 MHz the same average is 16 % low (1.94 fF), because
 near its threshold the input stage's pole lies below 1 MHz at this corner and
-its Miller charge is lost.
+its Miller charge is lost. The 1 Hz average counts all of that Miller charge,
+while the transient pin charge counts only what arrives during the input ramp,
+so both edges now miss the 10 % bound. The miss stands on signoff/pending as
+olclocktree:pincap_ac. When the charge was integrated over the whole window,
+the same comparison gave 0.9 % (commit 67cca13).
 
 5. Limits and notes
 ===================

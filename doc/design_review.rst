@@ -10,7 +10,7 @@ olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
 sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
 time clock trees from SPEF against those tables. Its plan has had two design
 reviews. This record gives every finding of both, the change taken, and the
-test or run that covers it at issue 4.
+test or run that covers it at issue 5.
 
 At issue 2 the corner reader, the driver characteriser with its grid
 refinement, pin capacitance by charge over swing, the Liberty writer for
@@ -18,7 +18,9 @@ clkbuf_2, clkbuf_8, clkinv_4 and buf_4 of each kit, and the signoff
 configurations with the planted rise and fall swap of clkbuf_8 were built.
 Issue 4 added the SPEF, Liberty and Verilog readers, the clock tree graph, the
 RC checks with the route file, the four generated tree cases and the planted
-1000 times met5 resistor. Every other part stands on signoff/pending under its
+1000 times met5 resistor. Issue 5 added the pi model, Ceff, the Thevenin
+driver, the pi playback in ngspice and the planted near and far swap. Every
+other part stands on signoff/pending under its
 own row, and a finding whose part is not built is covered by nothing yet.
 
 1. First review
@@ -107,7 +109,10 @@ present coverage.
      - R_d is taken from the delay slope between the grid loads around Ceff,
        and Newton fits only start time and duration (architecture,
        section 5.4). Case 4 of section 2 amends this rule.
-     - Not built yet, pending row olclocktree:ceff
+     - Thevenin.FitDoesNotDependOnStartResistance fits hdll clkbuf_2 rising
+       and falling into 83.3 fF from 1 and 20 kohm, equal to 1e-6. The
+       shielded-net part of accuracy_stage comes with the wire solver, pending
+       row olclocktree:mna
    * - 7
      - A failed stage drops its sinks without notice
      - hdll clkbuf_2 into 138 fF gives a pin slew beyond a 3 ns table, the
@@ -175,7 +180,8 @@ present coverage.
      - low
      - A two-segment tree worked exactly, and a 1000-section ladder within
        0.5 % (architecture, section 5.3).
-     - Not built yet, pending row olclocktree:pi_model
+     - Pi.HandCalculationTwoSegments (1e-9), Pi.LadderOf1000SectionsIsUniformLine
+       (0.5 %), and accuracy_pi_playback on n_root of every case
 
 The two planted patches of findings 4 and 9 (interconnect delay halved, skew
 halved) land with accuracy_stage and accuracy_skew and stand on the pending
@@ -232,7 +238,10 @@ shown from the project's own data in section 3.
      - high
      - Cap R_d at 0.9 x slew / (1.386 x Ceff) before the fit, and test the fit
        at the largest table load of every driver on both edges.
-     - Not built yet, pending row olclocktree:review2:case4
+     - thevenin_load.every_driver_at_its_largest_load: the cap binds at all 16
+       points, and the fit agrees with ngspice within 0.14 %
+       (doc/delay_calculation.rst, section 5.2). Thevenin.CapBindsOnlyPastItsLimit
+       tests each side of the cap
    * - 5
      - Internal power subtracts the load's C V\ :sup:`2` on a falling output
        too, although the supply delivers it only on a rising output.

@@ -1,0 +1,161 @@
+.. ----------------------------------------------------------------------
+.. delay_calculation.rst: pi models, Ceff and the Thevenin driver
+.. ----------------------------------------------------------------------
+
+=============================
+Delay calculation datasheet
+=============================
+
+Each stage of a clock tree is a driver cell and the RC net that it drives.
+The net is reduced to a pi model by moment matching, the driver's delay and
+slew tables are iterated against that pi for an effective capacitance, and
+the driver is then written as a Thevenin source for the wire solver. Every
+number comes from the written libraries in build/lib and the case's SPEF.
+
+1. Pi model
+===========
+
+The driving-point admittance moments y1, y2 and y3 are taken at the driver
+pin by path tracing, in one pass over the tree. Ground capacitors count at
+their node, coupling capacitors at their own net's node with a factor of 1
+(the same as the RC checks), and each load pin adds its Liberty capacitance at
+its node: rise_capacitance for a rising net and fall_capacitance for a falling
+one. The pi follows O'Brien and Savarino.
+
+=========  ====================
+Element    Value
+=========  ====================
+C_far      y2^2 / y3
+C_near     y1 - C_far
+R          -y3^2 / y2^3
+=========  ====================
+
+A net whose resistors carry no capacitance has y2 = 0 and no pi. It is
+reduced to a lumped load of y1, and the reduction says so. Moments that no RC
+tree can give (y1 < 0, y2 > 0, y3 < 0, or C_near below zero by more than
+rounding) are refused, as are a node that the driver pin does not reach, a
+resistor loop and a load pin that is not on the net.
+
+2. Effective capacitance
+========================
+
+The iteration follows Qian, Pullela and Pillage. The driver's output is taken
+as a saturated ramp whose 20-80 % time is the slew table's at the trial Ceff
+and at the stage's input slew. Ceff carries the same charge as the pi model
+up to the ramp's 50 % point.
+
+    Ceff = C_near + C_far (1 - (tau / t) (1 - exp(-t / tau))),  tau = R C_far
+
+Here t is the time from the ramp's start to its 50 % point. The iteration
+starts at C_near + C_far and stops when Ceff moves by less than 0.01 %. It
+fails after 30 steps. A second Ceff, matched up to the ramp's 80 % point,
+gives the slew. A lookup outside a table is refused, never extrapolated, and
+slews read from a library are converted with its slew_derate_from_library
+(input slews are divided by it before indexing, and table slews multiplied).
+
+3. Thevenin driver
+==================
+
+The driver is a ramp of the full swing behind a resistance R_d, after
+Dartu, Menezes and Pileggi. R_d is the delay table's slope against load
+between the two grid loads around Ceff, at the stage's input slew, and is then
+capped at 0.9 x slew / (1.386 x Ceff). The start time and duration of the ramp
+are fitted by a 2 by 2 Newton iteration of at most 30 steps, so that the
+source driving Ceff gives the table's delay and slew at Ceff. Newton's
+starting point comes from an assumed driver resistance, and the result does
+not depend on it (the Thevenin uniqueness test starts from 1 and 20 kohm).
+
+4. The reduce command
+=====================
+
+``olclocktree reduce CASE`` reads the case's SPEF, both netlists and both
+written libraries, and prints one row per stage and net edge for each kit.
+The input slew at every driver is the case's root slew unless ``--slew NS``
+is given, because slews are propagated only by the timer. The columns are
+listed below.
+
+==========  ==========================================================
+Column      Meaning
+==========  ==========================================================
+Cnear fF    C_near of the pi
+R ohm       R of the pi
+Cfar fF     C_far of the pi
+Ceffd fF    Ceff for the delay (50 % point)
+Ceffs fF    Ceff for the slew (80 % point)
+delay ps    table delay at Ceffd
+slew ps     table slew at Ceffs
+Rslope      R_d from the delay slope, before the cap
+Rd ohm      R_d after the cap
+cap         whether the cap bound
+start ps    start of the source ramp after the input's 50 % crossing
+ramp ps     duration of the source ramp, 0 to 100 %
+==========  ==========================================================
+
+The root port's net has no driver cell and shows the pi alone. The written
+libraries do not hold the sink flip-flop yet, so every leaf net is printed as
+not reduced and the command exits 1. This stands on signoff/pending as
+olclocktree:reduce_sink_nets. The kits' own Liberty files are read only so
+that the tree graph reaches those sinks. No number is taken from them.
+
+5. Results
+==========
+
+5.1 Pi playback
+---------------
+
+accuracy_pi_playback runs the root cell of every tree case at transistor
+level (its extracted netlist) from a ramp of the case's root slew (200 ps)
+into two loads in one ngspice run: the pi model of n_root, and every R and C
+of n_root with each load cell at transistor level. The driver pin's delay and
+slew must agree within 5 % or 2 ps, whichever is larger. The worst errors per
+kit and edge are given below, from a run of test_accuracy_pi_playback built
+from commit 725f177 on 2026-12-22 (16 decks on 4 workers, 5.0 s). The pi is
+the slower of the two in 30 of the 32 figures.
+
+======  ======  ===================================  ===================================
+Kit     Edge    Worst delay error                    Worst slew error
+======  ======  ===================================  ===================================
+hd      rise    -0.33 % (tree_mixed_leaves, 1.8 ps)  +1.35 % (tree_long_branch, 1.8 ps)
+hd      fall    +0.41 % (tree_mixed_leaves, 2.3 ps)  +1.12 % (tree_mixed_leaves, 1.8 ps)
+hdll    rise    -0.64 % (tree_mixed_leaves, 3.9 ps)  +1.32 % (tree_long_branch, 2.0 ps)
+hdll    fall    +0.42 % (tree_mixed_leaves, 2.7 ps)  +1.09 % (tree_mixed_leaves, 1.9 ps)
+======  ======  ===================================  ===================================
+
+Before the pin capacitance was taken while the input ramps
+(doc/characterisation.rst, section 1), the same test missed on
+tree_mixed_leaves with a falling input, by +5.33 % (hd) and +5.46 % (hdll) on
+slew. The two clkinv_4 loads were written at 9.8 fF (hd) and 10.7 fF (hdll),
+which counted the Miller charge that their output stage draws after the
+driver's edge. With the Liberty pin capacitances in place of the
+transistor-level loads, the full net and the pi agreed to four digits, so the
+miss lay in the pin capacitance and not in the reduction.
+
+5.2 Thevenin at the largest load
+--------------------------------
+
+thevenin_load fits every driver of both kits on both edges at the largest load
+of its delay table, at an input slew between two grid points (the geometric
+mean of the two points around the middle of the axis), and compares the
+source into that load with ngspice of the extracted netlist into the same
+capacitor. The cap bound at all 16 points, with the slope resistance 12 to
+16 % above it. In a run of test_thevenin_load built from commit 725f177 on
+2026-12-22, the worst delay error was +0.14 % (hdll clkbuf_2 falling, 1828.0
+against 1825.4 ps) and the worst slew error 0.01 %.
+
+5.3 Ceff on a shielded net
+--------------------------
+
+test_ceff drives 1 mm of minimum-width met1 (892.9 ohm and 84.74 fF from the
+nominal technology LEF, a pi of 14.12 fF, 428.6 ohm and 70.62 fF) with the hdll
+clkbuf_2 at a 5 ps input slew. Ceff for the delay is 0.942 of the total on the
+falling edge and 0.981 on the rising edge. The resistance is small against the
+4 to 14 kohm of the driver, so this net is only lightly shielded.
+
+6. Limits and notes
+===================
+
+The playback covers n_root of each case, the only nets whose loads are all in
+the written libraries. The leaf nets, the 620 um branch of tree_long_branch
+among them, load dfxtp_1 and are played back once the hd library holds it.
+The Ceff and Thevenin figures at the stage level are compared with ngspice by
+accuracy_stage, which comes with the wire solver.

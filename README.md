@@ -47,14 +47,16 @@ and unbuilt parts, which CI prints.
 | src/char       | grids and refinement, table records, driver characterisation |
 | src/spef       | SPEF reader |
 | src/netlist    | structural Verilog reader, clock tree graph |
-| src/parasitics | technology LEF bands, route files, RC checks |
+| src/parasitics | technology LEF bands, route files, RC checks, moments and pi models |
+| src/dcalc      | effective capacitance, Thevenin driver, reduction of each tree stage |
+| src/reference  | transistor-level playback of a driver into the pi model and the full net |
 | src/treegen    | generator of the tree cases |
 | tcl            | OpenSTA scripts |
 | decks          | SPICE deck templates and the cell list |
 | lib            | committed copies of the written libraries (`make lib-sample`) |
 | signoff        | signoff configurations, locked limits and the pending list |
 | tests          | unit tests, test cases (the generated trees in tests/cases/tree_*), planted faults |
-| doc            | datasheets of the characterisation, the tree cases and the route file, and the design review record |
+| doc            | datasheets of the characterisation, the tree cases, the route file and the delay calculation, and the design review record |
 
 ## 4. Tree cases and RC checks
 
@@ -73,3 +75,15 @@ and max technology LEF with 25 % margin. Coupling capacitors are grounded with
 a factor of 1, and the report says so. Without a route file the command stops,
 unless `--no-layer-check` is given, and the report then says that the layer
 rule was not run. doc/route_file.rst gives the route file's format.
+
+## 5. Pi models and the driver
+
+`olclocktree reduce CASE` reduces every net of a case to a pi model by moment
+matching, iterates the driver's effective capacitance against the written
+tables, and fits the Thevenin driver that the wire solver will use. It prints
+one row per stage and net edge for each kit. Every number comes from the
+written libraries in build/lib, so `make run` must have written them first.
+The leaf nets load dfxtp_1, which the written libraries do not hold yet, so
+they are printed as not reduced and the command exits 1.
+doc/delay_calculation.rst gives the method and the ngspice playback of the pi
+models.
