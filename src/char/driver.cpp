@@ -151,13 +151,31 @@ struct TableJob {
   bool pin_measured = false;
 };
 
-const KitHeader& header_of(const Corner& corner, const std::string& kit) {
+}  // namespace
+
+const KitHeader& kit_header(const Corner& corner, const std::string& kit) {
   if (kit == "hd") return corner.hd;
   if (kit == "hdll") return corner.hdll;
   throw std::runtime_error(fmt::format("kit {} has no header in the corner record", kit));
 }
 
-}  // namespace
+EdgeLevels edge_levels(const KitHeader& header, double vdd, const std::string& input_edge, const std::string& edge) {
+  bool in_rise = input_edge == "rise", out_rise = edge == "rise";
+  EdgeLevels levels{};
+  levels.vdd = vdd;
+  levels.v0 = in_rise ? 0 : vdd;
+  levels.v1 = in_rise ? vdd : 0;
+  levels.vin = vdd * (in_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
+  levels.vout = vdd * (out_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100;
+  double lower_out = out_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+  double upper_out = out_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+  levels.vfirst = vdd * (out_rise ? lower_out : upper_out) / 100;
+  levels.vsecond = vdd * (out_rise ? upper_out : lower_out) / 100;
+  double lower_in = in_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+  double upper_in = in_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+  levels.ramp_per_slew = 100.0 / (upper_in - lower_in);
+  return levels;
+}
 
 std::string port_nodes(const std::string& netlist, const DriverSpec& cell) {
   std::ifstream in(netlist);
@@ -185,31 +203,9 @@ std::string port_nodes(const std::string& netlist, const DriverSpec& cell) {
 
 namespace {
 
-struct Levels {
-  double vdd, v0, v1, vin, vout, vfirst, vsecond, ramp_per_slew;
-};
-
-Levels levels_of(const KitHeader& header, double vdd, const std::string& input_edge, const std::string& edge) {
-  bool in_rise = input_edge == "rise", out_rise = edge == "rise";
-  Levels levels{};
-  levels.vdd = vdd;
-  levels.v0 = in_rise ? 0 : vdd;
-  levels.v1 = in_rise ? vdd : 0;
-  levels.vin = vdd * (in_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
-  levels.vout = vdd * (out_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100;
-  double lower_out = out_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-  double upper_out = out_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-  levels.vfirst = vdd * (out_rise ? lower_out : upper_out) / 100;
-  levels.vsecond = vdd * (out_rise ? upper_out : lower_out) / 100;
-  double lower_in = in_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-  double upper_in = in_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-  levels.ramp_per_slew = 100.0 / (upper_in - lower_in);
-  return levels;
-}
-
 const double ramp_start = 20e-12;
 
-std::string point_block(const std::string& block, const TableJob& job, const Levels& levels, int id, double slew,
+std::string point_block(const std::string& block, const TableJob& job, const EdgeLevels& levels, int id, double slew,
                         double load, bool charge) {
   // The pin charge is taken while the input ramps and not after it. The
   // Miller charge that a loaded output draws later reaches a driving net
@@ -246,7 +242,7 @@ std::string point_block(const std::string& block, const TableJob& job, const Lev
   return fill_template(block, values, "driver_point.inc");
 }
 
-std::string table_deck(const std::string& deck, const TableJob& job, const CharOptions& options, const Levels& levels,
+std::string table_deck(const std::string& deck, const TableJob& job, const CharOptions& options, const EdgeLevels& levels,
                        const std::string& points) {
   std::map<std::string, std::string> values = {
       {"CELL", job.cell->name},
@@ -280,7 +276,7 @@ std::string edge_through(const DriverSpec& cell, const std::string& edge) {
 TableJob make_job(const KitSpec& kit, const DriverSpec& cell, const std::string& edge, const CharOptions& options) {
   TableJob job;
   job.kit = &kit;
-  job.header = &header_of(options.corner, kit.key);
+  job.header = &kit_header(options.corner, kit.key);
   job.cell = &cell;
   job.edge = edge;
   job.input_edge = edge_through(cell, edge);
@@ -328,7 +324,7 @@ double measure_pin_capacitance(const KitSpec& kit, const DriverSpec& cell, const
                                double load, const CharOptions& options, SpicePool& pool) {
   Decks decks = load_decks(options);
   TableJob job = make_job(kit, cell, edge_through(cell, input_edge), options);
-  Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
+  EdgeLevels levels = edge_levels(*job.header, options.corner.voltage, job.input_edge, job.edge);
   std::string points = point_block(decks.point, job, levels, 0, slew, load, true);
   auto results = pool.run(
       {{fmt::format("{}.{}.pin", cell.name, input_edge), table_deck(decks.table, job, decks.options, levels, points)}});
@@ -361,7 +357,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
   const std::vector<double> probe_loads = {10e-15, 100e-15, 1000e-15};
   std::vector<SpiceJob> decks;
   for (TableJob& job : jobs) {
-    Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
+    EdgeLevels levels = edge_levels(*job.header, options.corner.voltage, job.input_edge, job.edge);
     std::string points;
     for (std::size_t k = 0; k < probe_loads.size(); ++k)
       points += point_block(templates.point, job, levels, int(k), options.slew_first, probe_loads[k], false);
@@ -412,7 +408,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
     for (std::size_t index = 0; index < jobs.size(); ++index) {
       TableJob& job = jobs[index];
       if (!job.active) continue;
-      Levels levels = levels_of(*job.header, options.corner.voltage, job.input_edge, job.edge);
+      EdgeLevels levels = edge_levels(*job.header, options.corner.voltage, job.input_edge, job.edge);
       std::vector<PointKey> points = job.plan.needed();
       std::string blocks;
       for (std::size_t k = 0; k < points.size(); ++k) {
@@ -493,7 +489,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
 LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const std::string& char_dir,
                               const std::string& generator, std::vector<std::string>& left_out) {
   LibraryModel library;
-  library.header = header_of(corner, kit.key);
+  library.header = kit_header(corner, kit.key);
   library.corner = corner;
   library.name = fmt::format("{}__{}", kit.library, corner.name);
   library.generator = generator;

@@ -72,6 +72,17 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
 LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const std::string& char_dir,
                               const std::string& generator, std::vector<std::string>& left_out);
 
+// Threshold voltages of one edge through a cell, from the kit's header
+struct EdgeLevels {
+  double vdd, v0, v1, vin, vout, vfirst, vsecond;
+  double ramp_per_slew;  // full ramp time over the 20-80 % (slew threshold) time
+};
+EdgeLevels edge_levels(const KitHeader& header, double vdd, const std::string& input_edge,
+                       const std::string& output_edge);
+
+// The kit's header in the corner record (hd or hdll)
+const KitHeader& kit_header(const Corner& corner, const std::string& kit);
+
 // Port list of the extracted subcircuit mapped onto the deck's nodes
 // (input and output by name in lower case, bulk and supply on vgnd, vpwr)
 std::string port_nodes(const std::string& netlist, const DriverSpec& cell);

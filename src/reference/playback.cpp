@@ -83,37 +83,9 @@ const DriverSpec* find_driver(const Shared& shared, const std::string& cell) {
   return nullptr;
 }
 
-const KitHeader& header_of(const Corner& corner, const std::string& kit) {
-  if (kit == "hd") return corner.hd;
-  if (kit == "hdll") return corner.hdll;
-  throw std::runtime_error(fmt::format("kit {} is neither hd nor hdll", kit));
-}
-
 // ----------------------------------------------------------------------
-// Levels and timing
+// Timing
 // ----------------------------------------------------------------------
-
-struct Levels {
-  double vdd, v0, v1, vin, vout, vfirst, vsecond, ramp_per_slew;
-};
-
-Levels levels_of(const KitHeader& header, double vdd, const std::string& input_edge, const std::string& output_edge) {
-  bool in_rise = input_edge == "rise", out_rise = output_edge == "rise";
-  Levels levels{};
-  levels.vdd = vdd;
-  levels.v0 = in_rise ? 0 : vdd;
-  levels.v1 = in_rise ? vdd : 0;
-  levels.vin = vdd * (in_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
-  levels.vout = vdd * (out_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100;
-  double lower_out = out_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-  double upper_out = out_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-  levels.vfirst = vdd * (out_rise ? lower_out : upper_out) / 100;
-  levels.vsecond = vdd * (out_rise ? upper_out : lower_out) / 100;
-  double lower_in = in_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-  double upper_in = in_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-  levels.ramp_per_slew = 100.0 / (upper_in - lower_in);
-  return levels;
-}
 
 const double ramp_start = 20e-12;
 
@@ -205,7 +177,7 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
   if (setup.input_edge != "rise" && setup.input_edge != "fall")
     throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
   if (!(setup.input_slew > 0)) throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
-  const KitHeader& header = header_of(shared.corner, setup.kit);
+  const KitHeader& header = kit_header(shared.corner, setup.kit);
 
   // case, tree and net
   CaseFiles files = find_case(setup.case_folder);
@@ -230,7 +202,7 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
 
   output_edge = setup.input_edge;
   if (driver->inverting()) output_edge = setup.input_edge == "rise" ? "fall" : "rise";
-  Levels levels = levels_of(header, shared.corner.voltage, setup.input_edge, output_edge);
+  EdgeLevels levels = edge_levels(header, shared.corner.voltage, setup.input_edge, output_edge);
 
   // pi model
   std::string root = driver_node(stage);

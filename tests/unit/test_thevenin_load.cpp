@@ -44,28 +44,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-// Threshold voltages of one edge through the cell, as the characteriser sets them
-struct Levels {
-  double v0, v1, vin, vout, vfirst, vsecond, ramp_per_slew;
-};
-
-Levels levels_of(const KitHeader& header, double vdd, const std::string& input_edge, const std::string& edge) {
-  bool in_rise = input_edge == "rise", out_rise = edge == "rise";
-  Levels levels{};
-  levels.v0 = in_rise ? 0 : vdd;
-  levels.v1 = in_rise ? vdd : 0;
-  levels.vin = vdd * (in_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
-  levels.vout = vdd * (out_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100;
-  double lower_out = out_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-  double upper_out = out_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-  levels.vfirst = vdd * (out_rise ? lower_out : upper_out) / 100;
-  levels.vsecond = vdd * (out_rise ? upper_out : lower_out) / 100;
-  double lower_in = in_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-  double upper_in = in_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-  levels.ramp_per_slew = 100.0 / (upper_in - lower_in);
-  return levels;
-}
-
 // Fraction of the swing travelled when the output passes voltage
 double travelled(double voltage, double vdd, const std::string& edge) {
   return edge == "rise" ? voltage / vdd : 1 - voltage / vdd;
@@ -135,7 +113,7 @@ TEST(thevenin_load, every_driver_at_its_largest_load) {
 
         double vdd = corner.voltage;
         std::string input_edge = arc.input_edge(edge);
-        Levels levels = levels_of(header, vdd, input_edge, edge);
+        EdgeLevels levels = edge_levels(header, vdd, input_edge, edge);
         try {
           point.driver = fit_thevenin(arc, edge, point.input_slew, point.load);
           point.model_delay = thevenin_crossing(point.driver, point.load, travelled(levels.vout, vdd, edge));
