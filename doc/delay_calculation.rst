@@ -151,11 +151,34 @@ clkbuf_2 at a 5 ps input slew. Ceff for the delay is 0.942 of the total on the
 falling edge and 0.981 on the rising edge. The resistance is small against the
 4 to 14 kohm of the driver, so this net is only lightly shielded.
 
-6. Limits and notes
-===================
+6. Probes and limits
+====================
 
-The playback covers n_root of each case, the only nets whose loads are all in
-the written libraries. The leaf nets, the 620 um branch of tree_long_branch
-among them, load dfxtp_1 and are played back once the hd library holds it.
-The Ceff and Thevenin figures at the stage level are compared with ngspice by
-accuracy_stage, which comes with the wire solver.
+Three more stages probe the method where the committed cases do not reach.
+They are written for the tests in tests/cases/stage_pin_dominated,
+stage_fast_edge and stage_shielded, and run in the same way as the playback.
+Their misses stand on signoff/pending and do not fail CI, because no gate
+names them. The figures below come from a run of test_accuracy_pi_playback
+built from the working tree of commit 725f177 with the probes added, on
+2026-12-22.
+
+===================  ==================================  =======================  ==============================
+Stage                Load                                Compared                 Worst result
+===================  ==================================  =======================  ==============================
+stage_pin_dominated  5 fF of wire, six clkinv_4, 200 ps  pi against full net      slew +6.78 % (hd rise), miss
+stage_fast_edge      1 fF of wire, one clkinv_4, 20 ps   pi against full net      slew +5.76 % (hdll rise), miss
+stage_shielded       1 mm met1, four clkbuf_2, 200 ps    pi against full net      within 5 % on every edge
+stage_shielded       the same                            table slew at slew Ceff  -10.17 % (hd fall), miss
+===================  ==================================  =======================  ==============================
+
+The first two show that one pin capacitance per edge is too large for the
+slew when receiver pins carry most of a net's load on a rising edge. The
+third shows that the slew read from the table at the slew Ceff is too fast on
+a shielded net, although the pi model itself is sound. The timer will take
+slews from the wire solver's waveform, and accuracy_stage, which comes with
+it, holds the driver pin to ngspice.
+
+The playback gate covers n_root of each case, the only nets whose loads are
+all in the written libraries. The leaf nets, the 620 um branch of
+tree_long_branch among them, load dfxtp_1 and are played back once the hd
+library holds it.

@@ -9,8 +9,8 @@ Design review record
 olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
 sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
 time clock trees from SPEF against those tables. Its plan has had two design
-reviews. This record gives every finding of both, the change taken, and the
-test or run that covers it at issue 5.
+reviews, and the work of issue 5 one more. This record gives every finding,
+the change taken, and the test or run that covers it at issue 5.
 
 At issue 2 the corner reader, the driver characteriser with its grid
 refinement, pin capacitance by charge over swing, the Liberty writer for
@@ -309,3 +309,76 @@ On the falling output it delivers 7.7 fC of internal and short-circuit charge,
 about 5 % of C V, so the rule of the plan gives the falling edge an internal
 energy of -196 fJ. This confirms case 5. Leakage was 4.3 pA with A low and
 10.9 pA with A high, under 0.14 fC over either window, and is not subtracted.
+
+4. Review of issue 5
+====================
+
+The pin capacitance window, the pi model, Ceff and the Thevenin driver of
+issue 5 were given to one design reviewer with the requirements and the plan
+alone. The reviewer ran its failing cases in ngspice on the written libraries
+and the extracted netlists. Its four findings are listed below. The probe
+cases are in tests/cases/stage_pin_dominated, stage_fast_edge and
+stage_shielded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - One pin capacitance per edge cannot match both the delay and the slew
+       of a net whose load is mostly receiver pins
+     - hd clkbuf_8 at a 200 ps rising input into 5 fF of wire and six hd
+       clkinv_4: the pi is 1.7 % early in delay and 6.8 % slow in slew against
+       the transistor-level loads. A 20 ps input into one clkinv_4 gives
+       +5.4 % in slew.
+     - high
+     - None in issue 5. The candidate is a receiver capacitance for the delay
+       (charge to the 50 % point) and one for the slew (50 to 80 %), tabulated
+       against input slew, with a pi for each. It changes the written Liberty,
+       which signoff and OpenSTA must read, and the Ceff iteration.
+     - pi_playback_probe.receiver_dominated_root_nets, a listed miss under
+       olclocktree:pi_playback_receivers
+   * - R2
+     - The pin capacitance holds only at its measuring point (158.1 ps, the
+       table's middle load)
+     - The hd clkinv_4 rising-input charge over its ramp is 7.59 fF at 10 ps,
+       8.63 fF at 158.1 ps and 9.79 fF at 700 ps. The mixed-leaf root net
+       rises in 355 ps (hd), where the written value is 7.6 % low.
+     - medium
+     - None in issue 5, for the reason of R1, whose fix tabulates the
+       capacitance against slew. The committed root nets pass the playback on
+       both edges (worst 1.35 %), because the pins are a quarter of their
+       load.
+     - accuracy_pi_playback (committed cases) and the 20 ps and 200 ps probes
+       of R1
+   * - R3
+     - The table slew at the slew Ceff, and a Thevenin source fitted into the
+       delay Ceff, misplace the driver pin's slew on a shielded net
+     - hd clkbuf_8 at 200 ps into 1 mm of minimum-width met1 with four
+       clkbuf_2 at the far end: the table slew at the slew Ceff is 10.2 %
+       fast on the falling edge against the transistor-level run, while the
+       pi itself plays back within 5 %. No Ceff up to the net's total reaches
+       the slew.
+     - high
+     - The timer must take slews from the wire solver's waveform, and
+       accuracy_stage must hold a shielded net. Both come with the MNA
+       solver. The reviewer's second proposal, Ceff from the Thevenin's own
+       waveform, is untested.
+     - ceff_probe.shielded_net_against_transistor_level, a listed miss under
+       olclocktree:ceff_shielded; accuracy_stage, pending row olclocktree:mna
+   * - R4
+     - With the AC cross-check missed, no test held the pin capacitance to
+       its use
+     - The AC comparison of hdll clkbuf_2 misses by 11.6 % and 21.5 % and
+       stands on the pending list as olclocktree:pincap_ac.
+     - low
+     - Stage-level probes with transistor-level receivers were added at 20 ps
+       and 200 ps (R1).
+     - pi_playback_probe.receiver_dominated_root_nets
+

@@ -15,8 +15,10 @@
 #include <vector>
 
 #include "char/driver.hpp"
+#include "dcalc/stage.hpp"
 #include "liberty/reader.hpp"
 #include "netlist/case.hpp"
+#include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
 #include "reference/playback.hpp"
 #include "spef/spef.hpp"
@@ -132,6 +134,116 @@ TEST(accuracy_pi_playback, root_net_of_every_case) {
     EXPECT_LE(std::fabs(slew_error), bound_of(result.full_slew)) << where << ": slew";
   }
   std::cout << fmt::format("{} decks on {} workers in {:.1f} s\n", results.size(), pool.workers(), seconds);
+}
+
+// ----------------------------------------------------------------------
+// Receiver-dominated probes
+// ----------------------------------------------------------------------
+
+// Root nets whose load is mostly clkinv_4 input pins: six of them on 5 fF of
+// wire at a 200 ps root slew, and one on 1 fF at 20 ps. A single pin
+// capacitance per edge cannot match both the delay and the slew there, so
+// a miss is listed rather than failing CI.
+TEST(pi_playback_probe, receiver_dominated_root_nets) {
+  expect_flow_outputs();
+  ASSERT_FALSE(HasFailure());
+  const std::string key = "olclocktree:pi_playback_receivers";
+
+  std::vector<PlaybackSetup> setups;
+  for (const char* name : {"stage_pin_dominated", "stage_fast_edge"})
+    for (const char* kit : {"hd", "hdll"})
+      for (const char* edge : {"rise", "fall"}) setups.push_back(setup_for(source / "tests/cases" / name, kit, edge));
+
+  TempDir runs;
+  SpicePool pool(runs.file("runs"), requested_workers());
+  std::vector<PlaybackResult> results = play_back(setups, pool);
+  ASSERT_EQ(results.size(), setups.size());
+
+  int misses = 0;
+  for (std::size_t k = 0; k < results.size(); ++k) {
+    const PlaybackSetup& setup = setups[k];
+    const PlaybackResult& result = results[k];
+    double delay_error = result.pi_delay - result.full_delay;
+    double slew_error = result.pi_slew - result.full_slew;
+    bool missed = std::fabs(delay_error) > bound_of(result.full_delay) ||
+                  std::fabs(slew_error) > bound_of(result.full_slew);
+    misses += missed;
+    std::cout << fmt::format("{:<20} {:<4} {:<4} delay {:>8.2f} / {:>8.2f} ps {:>6.2f} %  slew {:>8.2f} / {:>8.2f} ps "
+                             "{:>6.2f} %{}\n",
+                             fs::path(setup.case_folder).filename().string(), setup.kit, setup.input_edge,
+                             result.pi_delay * 1e12, result.full_delay * 1e12, 100 * delay_error / result.full_delay,
+                             result.pi_slew * 1e12, result.full_slew * 1e12, 100 * slew_error / result.full_slew,
+                             missed ? "  miss" : "");
+  }
+  if (misses) {
+    EXPECT_TRUE(pending_lists(key)) << misses << " probes miss 5 % or 2 ps and " << key << " is not listed";
+    std::cout << "listed miss " << key << "\n";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " is listed but every probe passed";
+  }
+}
+
+// ----------------------------------------------------------------------
+// Shielded net
+// ----------------------------------------------------------------------
+
+// hd and hdll clkbuf_8 into 1 mm of minimum-width met1 with four clkbuf_2 at
+// its far end. The pi must still play back within 5 % or 2 ps. The table
+// delay and slew at the two Ceffs, which reduce prints, are compared with the
+// same transistor-level run, and a miss there is listed.
+TEST(ceff_probe, shielded_net_against_transistor_level) {
+  expect_flow_outputs();
+  ASSERT_FALSE(HasFailure());
+  const std::string key = "olclocktree:ceff_shielded";
+  const fs::path folder = source / "tests/cases/stage_shielded";
+
+  std::vector<PlaybackSetup> setups;
+  for (const char* kit : {"hd", "hdll"})
+    for (const char* edge : {"rise", "fall"}) setups.push_back(setup_for(folder, kit, edge));
+  TempDir runs;
+  SpicePool pool(runs.file("runs"), requested_workers());
+  std::vector<PlaybackResult> results = play_back(setups, pool);
+  ASSERT_EQ(results.size(), setups.size());
+
+  CaseFiles files = find_case(folder.string());
+  Spef spef = read_spef(files.spef);
+  std::vector<LibertyLibrary> libraries;
+  for (const char* kit : {"hdll", "hd"})
+    libraries.push_back(read_liberty((source / fmt::format("build/lib/olclocktree_{}__{}.lib", kit, corner_name)).string()));
+  libraries.push_back(read_liberty((source / "tests/cases/liberty/tree_cells.lib").string()));
+  std::vector<const LibertyLibrary*> written = {&libraries[0], &libraries[1]};
+  std::vector<const LibertyLibrary*> structure = {&libraries[0], &libraries[1], &libraries[2]};
+
+  int misses = 0;
+  for (std::size_t k = 0; k < results.size(); ++k) {
+    const PlaybackSetup& setup = setups[k];
+    const PlaybackResult& result = results[k];
+    ClockTree tree = build_clock_tree(read_verilog(files.netlist(setup.kit)), structure, "clk");
+    ASSERT_EQ(tree.stages.at(1).net, "n_root");
+    StageReduction reduction = reduce_stage(tree.stages[1], spef, written, result.output_edge, setup.input_slew);
+
+    EXPECT_LE(std::fabs(result.pi_delay - result.full_delay), bound_of(result.full_delay)) << result.deck_path;
+    EXPECT_LE(std::fabs(result.pi_slew - result.full_slew), bound_of(result.full_slew)) << result.deck_path;
+
+    double delay_error = reduction.ceff.delay - result.full_delay;
+    double slew_error = reduction.ceff.slew - result.full_slew;
+    bool missed = std::fabs(delay_error) > bound_of(result.full_delay) ||
+                  std::fabs(slew_error) > bound_of(result.full_slew);
+    misses += missed;
+    std::cout << fmt::format("{:<4} {:<4} Ceff {:>6.2f} / {:>6.2f} fF of {:>6.2f}  delay {:>8.2f} / {:>8.2f} ps "
+                             "{:>6.2f} %  slew {:>8.2f} / {:>8.2f} ps {:>6.2f} %{}\n",
+                             setup.kit, result.output_edge, reduction.ceff.ceff_delay * 1e15,
+                             reduction.ceff.ceff_slew * 1e15, reduction.pi.total() * 1e15, reduction.ceff.delay * 1e12,
+                             result.full_delay * 1e12, 100 * delay_error / result.full_delay,
+                             reduction.ceff.slew * 1e12, result.full_slew * 1e12, 100 * slew_error / result.full_slew,
+                             missed ? "  miss" : "");
+  }
+  if (misses) {
+    EXPECT_TRUE(pending_lists(key)) << misses << " Ceff figures miss 5 % or 2 ps and " << key << " is not listed";
+    std::cout << "listed miss " << key << "\n";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " is listed but every figure passed";
+  }
 }
 
 // ----------------------------------------------------------------------
