@@ -126,21 +126,11 @@ int reduce_case(const std::string& folder, const std::vector<std::string>& kits,
   Spef spef = read_spef(files.spef);
   double input_slew = slew_override > 0 ? slew_override * 1e-9 : clock.root_slew;
 
-  // Numbers come from the written libraries alone. The kits' own files are
-  // read after them only so that the tree reaches sinks not yet written.
-  std::vector<LibertyLibrary> libraries;
-  for (const char* kit : {"hdll", "hd"})
-    libraries.push_back(
-        read_liberty((fs::path(lib_dir) / fmt::format("olclocktree_{}__{}.lib", kit, corner.name)).string()));
-  libraries.push_back(read_liberty(corner.hdll.file));
-  libraries.push_back(read_liberty(corner.hd.file));
-  std::vector<const LibertyLibrary*> structure, views;
-  for (const auto& library : libraries) structure.push_back(&library);
-  views = {structure[0], structure[1]};
+  TimingLibraries timing = read_timing_libraries(lib_dir, corner);
 
   int failed = 0;
   for (const std::string& kit : kits) {
-    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), structure, clock.root_port);
+    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), timing.structure, clock.root_port);
     std::cout << fmt::format("== {} {}: {} stages, input slew {:.1f} ps at every driver input\n", folder, kit,
                              tree.stages.size(), input_slew * 1e12);
     std::cout << fmt::format("{:<10} {:<7} {:<4} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:<3} {:>9} {:>9}\n",
@@ -149,7 +139,7 @@ int reduce_case(const std::string& folder, const std::vector<std::string>& kits,
     for (const TreeStage& stage : tree.stages) {
       for (const char* edge : {"rise", "fall"}) {
         try {
-          std::cout << reduction_row(stage, reduce_stage(stage, spef, views, edge, input_slew));
+          std::cout << reduction_row(stage, reduce_stage(stage, spef, timing.written, edge, input_slew));
         } catch (const std::exception& error) {
           ++failed;
           std::cout << fmt::format("{:<10} not reduced: {}\n", stage.net, error.what());
@@ -265,11 +255,9 @@ int main(int argc, char** argv) {
       }
       if (!only_cells.empty() && found_cells != only_cells.size())
         throw std::runtime_error("a --cell is not a driver of the chosen kits");
-      const char* root = std::getenv("PDK_ROOT");
-      if (!root) throw std::runtime_error("$PDK_ROOT is not set");
       CharOptions options;
       options.corner = corner;
-      options.models = (fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice").string();
+      options.models = model_library();
       options.decks = decks;
       options.extracted = extracted;
       options.char_dir = char_dir;

@@ -98,6 +98,12 @@ TechLefFiles read_interconnect(const std::string& path) {
           expand(need_string(*files, "max", where), where)};
 }
 
+std::string model_library() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("$PDK_ROOT is not set");
+  return (fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice").string();
+}
+
 double unit_scale(const std::string& unit) {
   static const std::regex form(R"(^\s*([0-9.eE+-]+)?\s*([a-zA-Z]+)\s*$)");
   std::smatch match;
@@ -299,8 +305,7 @@ struct Decks {
 Decks load_decks(const CharOptions& options) {
   Decks decks{read_text((fs::path(options.decks) / "driver_table.sp").string()),
               read_text((fs::path(options.decks) / "driver_point.inc").string()), options};
-  decks.options.model_cards = fmt::format("* {} section {}\n{}", options.models, options.corner.process,
-                                          model_section(options.models, options.corner.process));
+  decks.options.model_cards = model_cards(options.models, options.corner.process);
   return decks;
 }
 

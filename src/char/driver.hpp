@@ -41,6 +41,10 @@ struct TechLefFiles {
 };
 TechLefFiles read_interconnect(const std::string& path);
 
+// The kit's combined model library, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
+// Throws when $PDK_ROOT is not set.
+std::string model_library();
+
 struct CharOptions {
   Corner corner;
   std::string models;       // sky130.lib.spice of libs.tech/combined

@@ -7,6 +7,17 @@
 
 namespace olct {
 
+TimingLibraries read_timing_libraries(const std::string& folder, const Corner& corner) {
+  TimingLibraries timing;
+  for (const char* kit : {"hd", "hdll"})
+    timing.libraries.push_back(read_liberty(fmt::format("{}/olclocktree_{}__{}.lib", folder, kit, corner.name)));
+  timing.libraries.push_back(read_liberty(corner.hd.file));
+  timing.libraries.push_back(read_liberty(corner.hdll.file));
+  for (const LibertyLibrary& library : timing.libraries) timing.structure.push_back(&library);
+  timing.written = {timing.structure[0], timing.structure[1]};
+  return timing;
+}
+
 std::string driver_node(const TreeStage& stage) {
   if (stage.driver_instance.empty()) return stage.net;
   return stage.driver_instance + ":" + stage.driver_output;

@@ -9,12 +9,33 @@
 
 #include "dcalc/ceff.hpp"
 #include "dcalc/thevenin.hpp"
+#include "liberty/corner.hpp"
 #include "liberty/reader.hpp"
 #include "netlist/tree.hpp"
 #include "parasitics/pi.hpp"
 #include "spef/spef.hpp"
 
 namespace olct {
+
+// The written libraries of both kits, which give every number, and the
+// kits' own files after them, read only so that a tree reaches cells that
+// are not written yet (the dfxtp_1 sinks). The views point into libraries,
+// so the record moves but is never copied.
+struct TimingLibraries {
+  std::vector<LibertyLibrary> libraries;
+  std::vector<const LibertyLibrary*> written;
+  std::vector<const LibertyLibrary*> structure;
+
+  TimingLibraries() = default;
+  TimingLibraries(TimingLibraries&&) = default;
+  TimingLibraries& operator=(TimingLibraries&&) = default;
+  TimingLibraries(const TimingLibraries&) = delete;
+  TimingLibraries& operator=(const TimingLibraries&) = delete;
+};
+
+// Reads folder/olclocktree_KIT__CORNER.lib for hd and hdll, then the
+// kits' Liberty files that the corner record names
+TimingLibraries read_timing_libraries(const std::string& folder, const Corner& corner);
 
 // The SPEF node of the stage's driver: the root port's name, or
 // "instance:pin" of the driver cell's output

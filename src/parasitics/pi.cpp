@@ -78,34 +78,58 @@ std::string capacitor_text(const SpefCapacitor& capacitor) {
 // Moments
 // ----------------------------------------------------------------------
 
-Moments net_moments(const SpefNet& net, const std::string& root, const std::map<std::string, double>& pin_farads) {
-  NodeTable nodes;
+namespace {
 
-  // Node set
+// Every node of the net: connections, coordinates, resistor ends and
+// ground capacitors, each with the SPEF line it first appears on
+NodeTable collect_nodes(const SpefNet& net) {
+  NodeTable nodes;
   for (const SpefConnection& connection : net.connections) nodes.add(connection.name, connection.line);
   for (const SpefNodeCoordinate& coordinate : net.coordinates) nodes.add(coordinate.node, coordinate.line);
+  for (const SpefResistor& resistor : net.resistors) {
+    nodes.add(resistor.node1, resistor.line);
+    nodes.add(resistor.node2, resistor.line);
+  }
+  for (const SpefCapacitor& capacitor : net.capacitors)
+    if (!capacitor.coupling()) nodes.add(capacitor.node1, capacitor.line);
+  return nodes;
+}
+
+// The node a capacitor counts at: its own, or for a coupling capacitor the
+// end that lies on this net
+std::size_t grounded_node(const NodeTable& nodes, const SpefNet& net, const SpefCapacitor& capacitor) {
+  std::size_t node = nodes.find(capacitor.node1);
+  if (node == none && capacitor.coupling()) node = nodes.find(capacitor.node2);
+  if (node == none) fail(net, fmt::format("coupling {} has neither node on the net", capacitor_text(capacitor)));
+  return node;
+}
+
+}  // namespace
+
+std::vector<std::string> capacitor_nodes(const SpefNet& net) {
+  const NodeTable nodes = collect_nodes(net);
+  std::vector<std::string> grounded;
+  grounded.reserve(net.capacitors.size());
+  for (const SpefCapacitor& capacitor : net.capacitors) grounded.push_back(nodes.name(grounded_node(nodes, net, capacitor)));
+  return grounded;
+}
+
+Moments net_moments(const SpefNet& net, const std::string& root, const std::map<std::string, double>& pin_farads) {
+  NodeTable nodes = collect_nodes(net);
 
   std::vector<std::pair<std::size_t, std::size_t>> ends;
   ends.reserve(net.resistors.size());
   for (const SpefResistor& resistor : net.resistors) {
     if (!std::isfinite(resistor.ohms) || resistor.ohms < 0)
       fail(net, fmt::format("{} has {} ohm, below zero or not finite", resistor_text(resistor), resistor.ohms));
-    ends.emplace_back(nodes.add(resistor.node1, resistor.line), nodes.add(resistor.node2, resistor.line));
+    ends.emplace_back(nodes.find(resistor.node1), nodes.find(resistor.node2));
   }
-
-  for (const SpefCapacitor& capacitor : net.capacitors)
-    if (!capacitor.coupling()) nodes.add(capacitor.node1, capacitor.line);
 
   // Capacitance at each node
   for (const SpefCapacitor& capacitor : net.capacitors) {
     if (!std::isfinite(capacitor.farads) || capacitor.farads < 0)
       fail(net, fmt::format("{} has {} F, below zero or not finite", capacitor_text(capacitor), capacitor.farads));
-
-    std::size_t node = nodes.find(capacitor.node1);
-    if (node == none && capacitor.coupling()) node = nodes.find(capacitor.node2);
-    if (node == none)
-      fail(net, fmt::format("coupling {} has neither node on the net", capacitor_text(capacitor)));
-    nodes.farads(node) += capacitor.farads;
+    nodes.farads(grounded_node(nodes, net, capacitor)) += capacitor.farads;
   }
 
   for (const auto& [name, farads] : pin_farads) {

@@ -6,6 +6,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "spef/spef.hpp"
 
@@ -43,6 +44,11 @@ struct PiModel {
 // net for a node that root does not reach through resistors, a resistor
 // loop, a pin_farads node that is not on the net, or a negative value.
 Moments net_moments(const SpefNet& net, const std::string& root, const std::map<std::string, double>& pin_farads);
+
+// The node at which each capacitor of net.capacitors counts, in order: its
+// own node, or for a coupling capacitor the end that lies on the net.
+// Throws PiError for a coupling capacitor with neither end on the net.
+std::vector<std::string> capacitor_nodes(const SpefNet& net);
 
 // C_far = y2^2 / y3, C_near = y1 - C_far, R = -y3^2 / y2^3
 PiModel pi_from_moments(const Moments& moments);

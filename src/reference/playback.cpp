@@ -39,9 +39,7 @@ struct Shared {
   Corner corner;
   std::string model_cards;
   std::string deck;
-  std::vector<LibertyLibrary> libraries;
-  std::vector<const LibertyLibrary*> views;    // every library, for the tree's cells and pins only
-  std::vector<const LibertyLibrary*> written;  // the written libraries, for every number
+  TimingLibraries timing;
 };
 
 std::string lower(std::string text) {
@@ -56,23 +54,10 @@ std::unique_ptr<Shared> load_shared(const PlaybackSetup& setup) {
     if (!shared->kits.count(key)) throw std::runtime_error(fmt::format("{}: no kit {}", setup.cells, key));
   shared->corner = select_corner(shared->kits.at("hd").liberty, shared->kits.at("hdll").liberty);
 
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) throw std::runtime_error("$PDK_ROOT is not set");
-  std::string models = (fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice").string();
-  shared->model_cards = fmt::format("* {} section {}\n{}", models, shared->corner.process,
-                                    model_section(models, shared->corner.process));
+  shared->model_cards = model_cards(model_library(), shared->corner.process);
   shared->deck = read_text((fs::path(setup.decks) / "pi_playback.sp").string());
 
-  // The written libraries come first. The kits' own files follow only for
-  // the sinks (dfxtp_1), which the written libraries do not hold.
-  for (const char* key : {"hd", "hdll"}) {
-    std::string name = fmt::format("{}__{}.lib", shared->kits.at(key).library, shared->corner.name);
-    shared->libraries.push_back(read_liberty((fs::path(setup.libraries) / name).string()));
-  }
-  shared->libraries.push_back(read_liberty(shared->corner.hd.file));
-  shared->libraries.push_back(read_liberty(shared->corner.hdll.file));
-  for (const LibertyLibrary& library : shared->libraries) shared->views.push_back(&library);
-  shared->written = {shared->views[0], shared->views[1]};
+  shared->timing = read_timing_libraries(setup.libraries, shared->corner);
   return shared;
 }
 
@@ -110,7 +95,6 @@ class NodeNames {
     if (fresh) legend_ += fmt::format("* {:<6} {}\n", found->second, node);
     return found->second;
   }
-  bool has(const std::string& node) const { return names_.count(node) > 0; }
   const std::string& legend() const { return legend_; }
 
  private:
@@ -136,21 +120,6 @@ std::string pi_network(const PiModel& pi) {
     return fmt::format("* lumped: {}\ncnear pi_near  0  {}", pi.note, spice_number(pi.c_near));
   return fmt::format("cnear pi_near  0  {}\nrpi   pi_near  pi_far  {}\ncfar  pi_far  0  {}", spice_number(pi.c_near),
                      spice_number(pi.resistance), spice_number(pi.c_far));
-}
-
-// Nodes of the net as the pi model counts them: connections, coordinates,
-// resistor ends and ground capacitors
-std::set<std::string> net_nodes(const SpefNet& net) {
-  std::set<std::string> nodes;
-  for (const SpefConnection& connection : net.connections) nodes.insert(connection.name);
-  for (const SpefNodeCoordinate& coordinate : net.coordinates) nodes.insert(coordinate.node);
-  for (const SpefResistor& resistor : net.resistors) {
-    nodes.insert(resistor.node1);
-    nodes.insert(resistor.node2);
-  }
-  for (const SpefCapacitor& capacitor : net.capacitors)
-    if (!capacitor.coupling()) nodes.insert(capacitor.node1);
-  return nodes;
 }
 
 // ----------------------------------------------------------------------
@@ -183,7 +152,7 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
   CaseFiles files = find_case(setup.case_folder);
   ClockSettings clock = read_clock(files.clock);
   std::string verilog = files.netlist(setup.kit);
-  ClockTree tree = build_clock_tree(read_verilog(verilog), shared.views, clock.root_port);
+  ClockTree tree = build_clock_tree(read_verilog(verilog), shared.timing.structure, clock.root_port);
   Spef spef = read_spef(files.spef);
 
   auto found = std::find_if(tree.stages.begin(), tree.stages.end(),
@@ -206,10 +175,10 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
 
   // pi model
   std::string root = driver_node(stage);
-  PiModel pi = pi_from_moments(net_moments(*net, root, load_pin_farads(stage, shared.written, output_edge)));
+  PiModel pi = pi_from_moments(net_moments(*net, root, load_pin_farads(stage, shared.timing.written, output_edge)));
 
   // full net, nodes named in SPEF order from the driver pin
-  std::set<std::string> on_net = net_nodes(*net);
+  std::vector<std::string> grounded = capacitor_nodes(*net);
   NodeNames names;
   std::string full_out = names(root);
   std::string cards;
@@ -221,15 +190,8 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
     cards += fmt::format("rnet{}  {}  {}  {}\n", k + 1, names(resistor.node1), names(resistor.node2),
                          spice_number(resistor.ohms));
   }
-  for (std::size_t k = 0; k < net->capacitors.size(); ++k) {
-    const SpefCapacitor& capacitor = net->capacitors[k];
-    std::string node = capacitor.node1;
-    if (capacitor.coupling() && !on_net.count(node)) node = capacitor.node2;
-    if (!on_net.count(node))
-      throw SpefError(fmt::format("{}:{}: coupling capacitor {} has neither node on net {}", spef.path,
-                                  capacitor.line, capacitor.id, net->name));
-    cards += fmt::format("cnet{}  {}  0  {}\n", k + 1, names(node), spice_number(capacitor.farads));
-  }
+  for (std::size_t k = 0; k < net->capacitors.size(); ++k)
+    cards += fmt::format("cnet{}  {}  0  {}\n", k + 1, names(grounded[k]), spice_number(net->capacitors[k].farads));
 
   // loads at transistor level, each into its own output net's total
   std::set<std::string> netlists;
@@ -247,8 +209,6 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
       throw std::runtime_error(fmt::format("load {} ({}) is on pin {}, not on its input {}", load.instance, load.cell,
                                            load.pin, cell->input));
     std::string pin_node = load.instance + ":" + load.pin;
-    if (!on_net.count(pin_node))
-      throw SpefError(fmt::format("{}: net {} has no node {}", spef.path, net->name, pin_node));
     const std::string& output_net = tree.stages.at(std::size_t(load.next_stage)).net;
     const SpefNet* output = spef.find_net(output_net);
     if (!output) throw SpefError(fmt::format("{}: holds no net {}, the output of {}", spef.path, output_net, load.instance));
@@ -266,7 +226,7 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const Shared& shared, const s
   includes.pop_back();
 
   // 40 steps over the expected output slew, as the characteriser takes
-  double slew = expected_slew(stage_arc(stage, shared.written), output_edge, setup.input_slew, pi.total());
+  double slew = expected_slew(stage_arc(stage, shared.timing.written), output_edge, setup.input_slew, pi.total());
   double t1 = ramp_start + setup.input_slew * levels.ramp_per_slew;
   double tmax = slew / 40;
   double tstop = t1 + 1e-9 + 5 * slew;

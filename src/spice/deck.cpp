@@ -93,6 +93,10 @@ std::string model_section(const std::string& library, const std::string& section
   return out;
 }
 
+std::string model_cards(const std::string& library, const std::string& section) {
+  return fmt::format("* {} section {}\n{}", library, section, model_section(library, section));
+}
+
 std::string spice_number(double value) { return fmt::format("{:.9g}", value); }
 
 }  // namespace olct

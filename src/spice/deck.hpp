@@ -27,6 +27,10 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 // half a second through the same cards included directly.
 std::string model_section(const std::string& library, const std::string& section);
 
+// model_section behind a comment line naming the library and section,
+// as every deck includes its models
+std::string model_cards(const std::string& library, const std::string& section);
+
 // Engineering notation that ngspice reads back exactly (%.9g)
 std::string spice_number(double value);
 

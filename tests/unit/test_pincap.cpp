@@ -30,9 +30,7 @@ KitSetup setup(const fs::path& extracted) {
   KitSetup out;
   out.kits = read_cells((source / "decks/cells.toml").string());
   out.options.corner = select_corner(out.kits.at("hd").liberty, out.kits.at("hdll").liberty);
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw std::runtime_error("$PDK_ROOT is not set");
-  out.options.models = (fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice").string();
+  out.options.models = model_library();
   out.options.decks = (source / "decks").string();
   out.options.extracted = extracted.string();
   return out;

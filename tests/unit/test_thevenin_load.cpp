@@ -73,10 +73,7 @@ double bound_of(double reference) { return std::max(0.05 * std::fabs(reference),
 TEST(thevenin_load, every_driver_at_its_largest_load) {
   std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
   Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  const char* root = std::getenv("PDK_ROOT");
-  ASSERT_TRUE(root && *root) << "$PDK_ROOT is not set";
-  std::string models = (fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice").string();
-  std::string model_cards = fmt::format("* {} section {}\n{}", models, corner.process, model_section(models, corner.process));
+  std::string cards = model_cards(model_library(), corner.process);
   std::string table_template = read_text((source / "decks/driver_table.sp").string());
   std::string point_template = read_text((source / "decks/driver_point.inc").string());
 
@@ -154,7 +151,7 @@ TEST(thevenin_load, every_driver_at_its_largest_load) {
             {"CELL", cell.name},
             {"EDGE", edge},
             {"CORNER", corner.name},
-            {"MODELS", model_cards},
+            {"MODELS", cards},
             {"NETLIST", netlist},
             {"TEMP", spice_number(corner.temperature)},
             {"VDD", spice_number(vdd)},
