@@ -12,6 +12,7 @@
 #include <iostream>
 
 #include "char/driver.hpp"
+#include "char/library.hpp"
 #include "dcalc/stage.hpp"
 #include "liberty/corner.hpp"
 #include "liberty/writer.hpp"

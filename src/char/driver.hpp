@@ -14,12 +14,24 @@
 
 namespace olct {
 
+// One arc of a combinational cell: the switching input and the other
+// inputs, held at their non-controlling level. A cell with several inputs
+// is listed once an input, in the order of cells.toml.
 struct DriverSpec {
   std::string name;
   std::string input;
   std::string output;
-  std::string function;  // Liberty function of the output
+  std::string function;             // Liberty function of the output
+  std::map<std::string, bool> side;  // other inputs to their level (true: VPWR)
   bool inverting() const { return !function.empty() && function[0] == '!'; }
+};
+
+// An edge-triggered D flip-flop
+struct FlopSpec {
+  std::string name;
+  std::string clock;   // CLK
+  std::string data;    // D
+  std::string output;  // Q
 };
 
 struct KitSpec {
@@ -28,9 +40,12 @@ struct KitSpec {
   std::string liberty;  // kit Liberty folder
   std::string lef;
   std::vector<DriverSpec> drivers;
+  std::vector<FlopSpec> flops;
 };
 
-// Reads decks/cells.toml; $PDK_ROOT in paths is expanded and must be set
+// Reads decks/cells.toml; $PDK_ROOT in paths is expanded and must be set.
+// A driver with `inputs = [..]` and `non_controlling = 0 or 1` becomes one
+// DriverSpec an input.
 std::map<std::string, KitSpec> read_cells(const std::string& path);
 
 // Technology LEF files of decks/interconnect.toml, $PDK_ROOT expanded
@@ -66,15 +81,12 @@ struct CharSummary {
   long points = 0;
 };
 
-// Characterises every driver of the kits, both output edges, through one
-// pool, and writes one record per table into char_dir/KIT. A table whose point fails is written
-// with status failed; one that still misses at the cap with status miss.
+// Characterises every driver arc of the kits, both output edges, through
+// one pool, and writes one record per table into char_dir/KIT, with the
+// supply charge of every point. A table whose point fails is written with
+// status failed; one that still misses at the cap with status miss. Then
+// the leakage of every input state of every driver cell, one record a cell.
 CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOptions& options, SpicePool& pool);
-
-// Builds the library from the records. Cells with a table that did not pass
-// are left out and named in left_out with their measured error.
-LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const std::string& char_dir,
-                              const std::string& generator, std::vector<std::string>& left_out);
 
 // Threshold voltages of one edge through a cell, from the kit's header
 struct EdgeLevels {
@@ -88,7 +100,8 @@ EdgeLevels edge_levels(const KitHeader& header, double vdd, const std::string& i
 const KitHeader& kit_header(const Corner& corner, const std::string& kit);
 
 // Port list of the extracted subcircuit mapped onto the deck's nodes
-// (input and output by name in lower case, bulk and supply on vgnd, vpwr)
+// (input and output by name in lower case, side inputs on the rail of
+// their level, bulk and supply on vgnd, vpwr)
 std::string port_nodes(const std::string& netlist, const DriverSpec& cell);
 
 // Input pin capacitance by charge over swing from the charge that the

@@ -10,10 +10,14 @@
 
 namespace olct {
 
-// Delay and output slew of one simulated point, in seconds
+// Delay and output slew of one simulated point, in seconds, with the
+// charge that VPWR delivered (coulombs, positive when the supply sources
+// it) over the run's window (seconds) for internal energy
 struct Sample {
   double delay = 0;
   double slew = 0;
+  double charge = 0;
+  double window = 0;
 };
 
 // Split rule of the grids: a miss is larger than 2.5 % of the simulated

@@ -21,6 +21,7 @@ class StoreError : public std::runtime_error {
 // final grid, the refinement verdict and the input pin's charge over swing
 struct TableRecord {
   std::string cell;
+  std::string input;       // related pin of the arc
   std::string edge;        // output edge: rise or fall
   std::string input_edge;  // input edge that causes it
   std::string corner;
@@ -43,7 +44,39 @@ void write_record(const TableRecord& record, const std::string& path);
 // on a missing field, and on a grid point without a sample
 TableRecord read_record(const std::string& path);
 
+// char_dir/KIT/CELL.INPUT.EDGE.tsv
 std::string record_path(const std::string& char_dir, const std::string& kit, const std::string& cell,
-                        const std::string& edge);
+                        const std::string& input, const std::string& edge);
+
+// Leakage of one cell, one row per input state (a flip-flop's stored
+// output counts as an input here), measured with gmin at 1e-15
+struct LeakageState {
+  std::map<std::string, bool> pins;  // pin name to level
+  double power = 0;                  // watts drawn from VPWR at VDD
+};
+
+struct LeakageRecord {
+  std::string cell;
+  std::string corner;
+  std::string status;  // pass or failed
+  std::string detail;
+  std::vector<LeakageState> states;
+};
+
+// Liberty when expression of a state, pins in the map's order: "!A&B"
+std::string when_text(const LeakageState& state);
+
+// The state whose pins equal the given levels; throws StoreError when
+// none or more than one matches
+const LeakageState& leakage_of(const LeakageRecord& record, const std::map<std::string, bool>& pins);
+
+void write_leakage(const LeakageRecord& record, const std::string& path);
+
+// Throws StoreError naming the file and line on any line it cannot read,
+// a missing field, a state given twice or a negative power
+LeakageRecord read_leakage(const std::string& path);
+
+// char_dir/KIT/CELL.leakage.tsv
+std::string leakage_path(const std::string& char_dir, const std::string& kit, const std::string& cell);
 
 }  // namespace olct

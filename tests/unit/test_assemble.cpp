@@ -11,6 +11,7 @@
 #include <gtest/gtest.h>
 
 #include "char/driver.hpp"
+#include "char/library.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
@@ -340,7 +341,7 @@ TEST(AssembleLibrary, RecordOfAnotherCellThrows) {
 
 TEST(AssembleLibrary, MissingRecordFileThrows) {
   CharDir folder("");
-  const std::string gone = record_path(folder.path(), "hdll", kInverter, "fall");
+  const std::string gone = record_path(folder.path(), "hdll", kInverter, "A", "fall");
   ASSERT_TRUE(fs::remove(gone)) << gone;
   const std::string message = error_of(folder.path());
   EXPECT_NE(message.find(gone), std::string::npos) << message;

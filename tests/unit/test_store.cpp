@@ -155,9 +155,9 @@ TEST(RecordStore, FailedRecordWithoutGridReads) {
   expect_same(read_record(path), record);
 }
 
-TEST(RecordStore, PathNamesKitCellAndEdge) {
-  EXPECT_EQ(record_path("build/char", "hd", "sky130_fd_sc_hd__clkbuf_2", "rise"),
-            "build/char/hd/sky130_fd_sc_hd__clkbuf_2.rise.tsv");
+TEST(RecordStore, PathNamesKitCellPinAndEdge) {
+  EXPECT_EQ(record_path("build/char", "hd", "sky130_fd_sc_hd__clkbuf_2", "A", "rise"),
+            "build/char/hd/sky130_fd_sc_hd__clkbuf_2.A.rise.tsv");
 }
 
 // ----------------------------------------------------------------------
