@@ -10,8 +10,10 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <set>
 
 #include "char/driver.hpp"
+#include "char/flipflop.hpp"
 #include "char/library.hpp"
 #include "dcalc/stage.hpp"
 #include "liberty/corner.hpp"
@@ -162,7 +164,7 @@ int main(int argc, char** argv) {
 
   auto* corner_command = app.add_subcommand("corner", "print the shared low-supply corner");
 
-  auto* char_command = app.add_subcommand("characterise", "simulate the driver tables of the kits through one pool");
+  auto* char_command = app.add_subcommand("characterise", "simulate the tables of the kits' cells through one pool");
   std::vector<std::string> kit_keys = {"hd", "hdll"};
   std::string kit_key, decks = "decks", extracted = "build/extracted", char_dir = "build/char", runs = "build/runs";
   unsigned jobs = 0;
@@ -242,20 +244,28 @@ int main(int argc, char** argv) {
 
     if (*char_command) {
       std::vector<KitSpec> chosen;
-      std::size_t found_cells = 0;
+      std::set<std::string> found_cells;
       for (const std::string& key : kit_keys) {
         KitSpec kit = kit_of(kits, key);
         if (!only_cells.empty()) {
-          std::vector<DriverSpec> kept;
+          auto wanted = [&](const std::string& name) {
+            bool keep = std::find(only_cells.begin(), only_cells.end(), name) != only_cells.end();
+            if (keep) found_cells.insert(name);
+            return keep;
+          };
+          std::vector<DriverSpec> drivers;
           for (const auto& driver : kit.drivers)
-            if (std::find(only_cells.begin(), only_cells.end(), driver.name) != only_cells.end()) kept.push_back(driver);
-          found_cells += kept.size();
-          kit.drivers = kept;
+            if (wanted(driver.name)) drivers.push_back(driver);
+          std::vector<FlopSpec> flops;
+          for (const auto& flop : kit.flops)
+            if (wanted(flop.name)) flops.push_back(flop);
+          kit.drivers = drivers;
+          kit.flops = flops;
         }
-        if (!kit.drivers.empty()) chosen.push_back(kit);
+        if (!kit.drivers.empty() || !kit.flops.empty()) chosen.push_back(kit);
       }
-      if (!only_cells.empty() && found_cells != only_cells.size())
-        throw std::runtime_error("a --cell is not a driver of the chosen kits");
+      for (const std::string& name : only_cells)
+        if (!found_cells.count(name)) throw std::runtime_error(fmt::format("--cell {} is no cell of the chosen kits", name));
       CharOptions options;
       options.corner = corner;
       options.models = model_library();
@@ -266,20 +276,34 @@ int main(int argc, char** argv) {
       if (!fs::exists(options.models)) throw std::runtime_error(fmt::format("{}: no model library", options.models));
       SpicePool pool(runs, jobs);
       auto start = std::chrono::steady_clock::now();
-      std::size_t drivers = 0;
+      std::set<std::string> cells;
       std::string names;
+      std::vector<KitSpec> with_drivers, with_flops;
       for (const auto& kit : chosen) {
-        drivers += kit.drivers.size();
+        for (const auto& driver : kit.drivers) cells.insert(driver.name);
+        for (const auto& flop : kit.flops) cells.insert(flop.name);
         names += (names.empty() ? "" : " ") + kit.key;
+        if (!kit.drivers.empty()) with_drivers.push_back(kit);
+        if (!kit.flops.empty()) with_flops.push_back(kit);
       }
-      std::cout << fmt::format("characterising {} drivers of {} at {} on {} workers\n", drivers, names, corner.name,
+      std::cout << fmt::format("characterising {} cells of {} at {} on {} workers\n", cells.size(), names, corner.name,
                                pool.workers());
-      CharSummary summary = characterise_drivers(chosen, options, pool);
-      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
       int bad = 0;
-      for (const auto& table : summary.tables) bad += table.status != "pass";
-      std::cout << fmt::format("{}: {} tables, {} ngspice runs, {} points, {:.0f} s, {} not passed\n", names,
-                               summary.tables.size(), summary.runs, summary.points, seconds, bad);
+      auto report = [&](const char* what, const CharSummary& summary, double seconds) {
+        for (const auto& table : summary.tables) bad += table.status != "pass";
+        std::cout << fmt::format("{} {}: {} tables, {} ngspice runs, {} points, {:.0f} s\n", names, what,
+                                 summary.tables.size(), summary.runs, summary.points, seconds);
+      };
+      auto seconds_since = [](auto from) {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - from).count();
+      };
+      if (!with_drivers.empty()) report("drivers", characterise_drivers(with_drivers, options, pool), seconds_since(start));
+      auto flop_start = std::chrono::steady_clock::now();
+      if (!with_flops.empty())
+        report("flip-flops", characterise_flops(with_flops, options, FlopOptions{}, pool), seconds_since(flop_start));
+      std::cout << fmt::format("{}: {} ngspice runs, {:.0f} s, {} tables not passed\n", names, pool.runs(),
+                               seconds_since(start), bad);
       return 0;
     }
 
@@ -291,6 +315,8 @@ int main(int argc, char** argv) {
       std::string path = (fs::path(lib_dir) / (library.name + ".lib")).string();
       write_liberty_file(library, path);
       std::cout << fmt::format("wrote {} with {} cells\n", path, library.cells.size());
+      std::string setup_csv = (fs::path(lib_dir) / (library.name + ".setup.csv")).string();
+      if (write_setup_csv(kit, corner, char_dir, setup_csv, generator)) std::cout << fmt::format("wrote {}\n", setup_csv);
       int unlisted = 0;
       for (const std::string& line : left_out) {
         std::string cell = line.substr(0, line.find(':'));
