@@ -1,6 +1,6 @@
 * olclocktree driver table: {{CELL}} output {{EDGE}} at {{CORNER}}
 * ----------------------------------------------------------------------
-* driver_table.sp: delay and slew of one output edge over a grid
+* driver_table.sp: delay, slew and supply charge of one output edge
 * ----------------------------------------------------------------------
 
 * models and netlist

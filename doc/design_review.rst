@@ -9,8 +9,9 @@ Design review record
 olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
 sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
 time clock trees from SPEF against those tables. Its plan has had two design
-reviews, and the work of issue 5 one more. This record gives every finding,
-the change taken, and the test or run that covers it at issue 5.
+reviews and one review of the amended plan, and the work of issues 5 and 10
+one more each. This record gives every finding, the change taken, and the
+test or run that covers it at issue 10.
 
 At issue 2 the corner reader, the driver characteriser with its grid
 refinement, pin capacitance by charge over swing, the Liberty writer for
@@ -19,7 +20,10 @@ configurations with the planted rise and fall swap of clkbuf_8 were built.
 Issue 4 added the SPEF, Liberty and Verilog readers, the clock tree graph, the
 RC checks with the route file, the four generated tree cases and the planted
 1000 times met5 resistor. Issue 5 added the pi model, Ceff, the Thevenin
-driver, the pi playback in ngspice and the planted near and far swap. Every
+driver, the pi playback in ngspice and the planted near and far swap. Issue
+10 added the nand2_1 of both kits, sky130_fd_sc_hd__dfxtp_1 with its setup,
+hold, min_pulse_width and clock-to-Q push-out, internal and leakage power for
+every cell, and the Yosys mapping test. Every
 other part stands on signoff/pending under its
 own row, and a finding whose part is not built is covered by nothing yet.
 
@@ -49,8 +53,10 @@ present coverage.
      - Every timer run loads both written libraries. The hdll mapping test maps
        flip-flops from the hd library and requires every cell to come from one
        of the two (architecture, sections 1 and 3).
-     - Not built yet, pending rows olclocktree:yosys_map and
-       hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+     - YosysMapWritten.HdllLogicWithHdFlipFlops maps the Johnson counter's
+       flip-flops onto hd dfxtp_1 and its logic onto hdll cells. Timing one
+       case with the hdll netlist waits for tree timing (pending row
+       olclocktree:tree_timing)
    * - 2
      - Constraint searches cannot return a negative hold and fail on their own
        probes
@@ -61,8 +67,8 @@ present coverage.
      - Signed brackets, the capture limit searched first, a probe without
        capture counted as an outcome, only the final point required to measure,
        stop at 0.5 ps (architecture, section 4.4).
-     - Not built yet, pending row
-       hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+     - FlopPoint.SearchesReturnValuesAndNegativeHolds (CLK 10 ps with D 10 ps
+       and 5 ns), the Bisection and ProbeReading tests, and signoff arcs on hd
    * - 3
      - Layer RC rule rejects vias and passes a 1000x fault on upper metals
      - A via of zero length stops a clean tree. A met5 segment 1000 times too
@@ -171,8 +177,9 @@ present coverage.
      - T_Cmax in the setup budget is the clock-to-Q at the setup point, written
        beside the library. T_Cmin stays settled (architecture, sections 4.4 and
        6.4). Case 1 of section 2 amends this rule.
-     - Not built yet, pending rows olclocktree:budgets and
-       hd:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v44/present
+     - The push-out is written in setup.csv and FlopPoint.SetupPointAtAnotherLoad
+       holds it. The budget itself is not built yet (pending row
+       olclocktree:budgets)
    * - 12
      - Pi hand calculation on a short ladder
      - A ladder of 100 lumped sections is itself 2.5 % off the continuous-line
@@ -213,7 +220,11 @@ shown from the project's own data in section 3.
      - Store the push-out (clock-to-Q at the setup point less the settled
        clock-to-Q at the same load). T_Cmax is the settled table value at the
        Q load of clock.toml plus the push-out.
-     - Not built yet, pending row olclocktree:review2:case1
+     - setup.csv holds the push-out (SetupCsv.RowsMatchTheFlopRecord), and
+       FlopPoint.SetupPointAtAnotherLoad shows at 20 fF, against the search's
+       5 fF, that setup plus settled clock-to-Q plus push-out gives D-to-Q
+       within 1 ps on each D edge. The budget hand calculation waits for the
+       budgets, pending row olclocktree:review2:case1
    * - 2
      - T_Cmin is taken at the earliest sink, which need not have the least
        clock-to-Q. A sink with a slow clock slew has a larger clock-to-Q, and
@@ -249,7 +260,13 @@ shown from the project's own data in section 3.
      - Subtract C V\ :sup:`2` on rising outputs only. Check internal power on
        each edge, leakage and min_pulse_width at one point against a hand
        calculation or a second simulation.
-     - Not built yet, pending row olclocktree:review2:case5
+     - InternalEnergy.FallingOutputKeepsTheLoad,
+       PowerRun.InternalEnergyOfBothEdgesAgainstLongerRun,
+       FlopPoint.QEnergyAgainstTwoClockEdges,
+       PowerRun.LeakageOfEveryStateAgainstOperatingPoint (three fW states of
+       nand2_1 are a listed miss, olclocktree:leakage_floor),
+       FlopPoint.LeakageMatchesLongTransient and
+       FlopPoint.PulseWidthWorksAboveAndFailsBelow
 
 3. One-point runs
 =================
@@ -382,3 +399,131 @@ stage_shielded.
        and 200 ps (R1).
      - pi_playback_probe.receiver_dominated_root_nets
 
+
+5. Review of the amended plan
+=============================
+
+One reviewer read the amended plan with the drafts of the solver, tree timing
+and budget work, and reported five faults. The plan was changed for each. The
+two that this work builds on (19 and 20) are covered below, and the others wait
+for their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 33 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - On the mixed hd tree at 20 ns, hold was charged the 9.91 ns marked skew
+       between sinks on opposite edges, and a path from a buffered to an
+       inverted sink was given 10.09 ns where it has 9.91 ns.
+     - high
+     - Budgets per ordered pair of edge groups with their own windows
+       (architecture, section 6.4).
+     - Not built yet, pending row olclocktree:budgets
+   * - 19
+     - The kit's hold for D falling is -2.946 ns at CLK 10 ps and D 5 ns,
+       outside a fixed -2 to +2 ns bracket, so dfxtp_1 would drop out.
+     - high
+     - Each bracket is the full D ramp plus the full CLK ramp plus 1 ns on
+       either side of the clock's 50 % crossing.
+     - Bisection.LargestSlewsBracketReachesNegativeHold (the bracket at two
+       5 ns ramps holds -2.95 ns), FlopPoint.SearchesReturnValuesAndNegativeHolds
+       (hold for D falling -2.76 ns at D 5 ns), FlopPoint.HoldPerEdge, and
+       signoff arcs on hd
+   * - 20
+     - T_setup and T_Cmax are maxima over the D edges taken apart, so no
+       single D edge meets their sum within 1 ps.
+     - medium
+     - The setup-point test runs per D edge against that edge's own setup,
+       settled clock-to-Q and push-out.
+     - FlopPoint.SetupPointAtAnotherLoad, per D edge at 20 fF (1607.69 ps
+       against 1607.42 ps rising, 1597.68 ps against 1597.72 ps falling)
+   * - 21
+     - The CI budget left out the faulted reruns.
+     - medium
+     - Reference results are kept by deck hash (architecture, section 10).
+     - Not built yet, with the reference benches (pending row
+       olclocktree:transistor_runs)
+   * - 22
+     - The solver's doubled window could never be reached.
+     - low
+     - Part of the solver plan.
+     - Not built yet, pending row olclocktree:mna
+
+6. Review of issue 10
+=====================
+
+The plan for the flip-flop, the NANDs, power and the Yosys test was given to
+one design reviewer with the requirements alone. The reviewer ran its cases
+in ngspice on the extracted dfxtp_1 and read the kit's hd tables for signs and
+orders. Its five findings are below. Three of them changed the build before it
+landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The CLK to Q energy counted the clock's own energy twice
+     - At CLK 10 ps and 0.5 fF a clock edge that flips Q draws about 24 fJ
+       from VPWR and one that leaves Q alone about 12 fJ. STA adds the CLK
+       pin's own internal_power on every edge, so a flip would read 52 % high.
+     - high
+     - The Q arc is the clock-to-Q run's energy less the CLK energy with Q
+       unchanged at the same CLK slew, which is measured over the clock-to-Q
+       tables' own slew axis, so nothing is interpolated.
+     - FlopPoint.QEnergyAgainstTwoClockEdges (3.4 % rising, 3.2 % falling
+       against a deck of two clock edges) and AssembleFlop.ClockToQArcPowerAndLimits
+   * - R2
+     - The D pin's energy depends on the CLK level
+     - At D 10 ps the D edges draw 8.3 and 10.7 fJ with CLK low and 0.002 and
+       3.65 fJ with CLK high.
+     - medium
+     - Two internal_power groups on D, with when "!CLK" and when "CLK".
+     - AssembleFlop.DataPowerPerClockLevel and WriteLiberty.DataPowerPerClockLevel
+   * - R3
+     - A sign check cannot catch the hold edges swapped
+     - Every hold at CLK 10 ps is negative on both edges.
+     - medium
+     - The hold's edge is the D edge after the clock. The test requires, as
+       in the kit, hold for D falling at least 0.5 ns below hold for D rising
+       at D 5 ns. At D 10 ps the two edges are within 6 ps of each other here
+       (-0.087 ns rising, -0.081 ns falling) while the kit has -0.069 and
+       -0.165 ns, so no order is asserted there.
+     - FlopPoint.HoldPerEdge
+   * - R4
+     - The setup-point test passes for any setup value
+     - D-to-Q is the offset plus clock-to-Q at any offset, so the 1 ps
+       comparison only holds the push-out's bookkeeping.
+     - medium
+     - The test also requires D-to-Q at the setup less and plus 20 ps to be
+       longer than at the setup, per D edge.
+     - FlopPoint.SetupPointAtAnotherLoad (rising 1610.11 and 1609.64 ps,
+       falling 1615.75 and 1603.67 ps, against 1607.69 and 1597.68 ps)
+   * - R5
+     - A 0.5 ps stop is finer than the least D-to-Q can resolve
+     - Near the minimum D-to-Q curves at about 6 per ns, so 0.5 ps of lead
+       moves it by under 1 fs and the returned setup can scatter by a few ps.
+     - low
+     - None. The stop is the specification's. The scatter is bounded by R4's
+       check of 20 ps either side. A constraint under 1.7 ps in magnitude
+       cannot be shown disturbed at 30 % short by a 0.5 ps search, and none
+       of the written ones is that small.
+     - FlopPoint.SetupPointAtAnotherLoad
+
+The reviewer also found the flip-flop's leakage from a short transient
+unusable. The same fault was found here first: the mean VPWR current from 8
+to 12 ns after the state was set read 2.06 nA, against 0.52 pA at the end of a
+1 ms transient. Each state is now taken at an operating point started from
+node sets at the transient's final voltages (FlopPoint.LeakageMatchesLongTransient).

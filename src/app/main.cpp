@@ -298,10 +298,15 @@ int main(int argc, char** argv) {
       auto seconds_since = [](auto from) {
         return std::chrono::duration<double>(std::chrono::steady_clock::now() - from).count();
       };
-      if (!with_drivers.empty()) report("drivers", characterise_drivers(with_drivers, options, pool), seconds_since(start));
+      if (!with_drivers.empty()) {
+        CharSummary drivers = characterise_drivers(with_drivers, options, pool);
+        report("drivers", drivers, seconds_since(start));
+      }
       auto flop_start = std::chrono::steady_clock::now();
-      if (!with_flops.empty())
-        report("flip-flops", characterise_flops(with_flops, options, FlopOptions{}, pool), seconds_since(flop_start));
+      if (!with_flops.empty()) {
+        CharSummary flops = characterise_flops(with_flops, options, FlopOptions{}, pool);
+        report("flip-flops", flops, seconds_since(flop_start));
+      }
       std::cout << fmt::format("{}: {} ngspice runs, {:.0f} s, {} tables not passed\n", names, pool.runs(),
                                seconds_since(start), bad);
       return 0;

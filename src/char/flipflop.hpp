@@ -4,12 +4,16 @@
 #pragma once
 
 #include <algorithm>
+#include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "char/driver.hpp"
 #include "char/store.hpp"
+#include "netlist/verilog.hpp"
+#include "spice/measure.hpp"
 #include "spice/pool.hpp"
 
 namespace olct {
@@ -26,13 +30,16 @@ struct FlopOptions {
   double search_load = 5e-15;   // Q load of the searches
   double margin = 1e-9;         // bracket beyond the two full ramps on either side
   double resolution = 0.5e-12;  // stop of every search
+  bool clock_to_q_tables = true;  // false leaves out the clock-to-Q tables (tests of one point)
 };
 
 // One figure over the flip-flop's slew grid, in seconds or joules,
 // row-major over clock_slews then data_slews; data_slews is empty for a
-// figure over the clock slew alone
+// figure over the clock slew alone, clock_slews for one over the data
+// slew alone (data_energy). clock_energy is taken over the slew axis of
+// the clock-to-Q tables, not over the search grid.
 struct FlopTable {
-  std::string name;  // setup, hold, push_out, capture_limit, min_pulse_width, clock_energy, data_energy
+  std::string name;  // setup, hold, push_out, capture_limit, min_pulse_width, clock_energy, data_energy, data_energy_clock_high
   std::string edge;  // D edge (rise, fall), CLK pulse (high, low) or the pin's own edge for energies
   std::vector<double> clock_slews;
   std::vector<double> data_slews;
@@ -52,6 +59,7 @@ struct FlopRecord {
   double data_fall_capacitance = 0;
   std::vector<FlopTable> tables;
   long runs = 0;
+  std::vector<std::string> notes;  // written as "# note" lines
 };
 
 // char_dir/KIT/CELL.flop.tsv
@@ -64,6 +72,107 @@ FlopRecord read_flop_record(const std::string& path);
 
 // The table of that name and edge; throws StoreError when absent
 const FlopTable& flop_table(const FlopRecord& record, const std::string& name, const std::string& edge);
+
+// ----------------------------------------------------------------------
+// Searches
+// ----------------------------------------------------------------------
+
+// Half width of a search bracket around the clock's 50 % crossing: the
+// full data ramp, the full clock ramp and the margin
+double search_span(double clock_slew, double data_slew, double ramp_per_slew, double margin);
+
+// Bisection for the boundary between two outcomes. Both ends are probed
+// first and must differ; the search then halves the bracket until it is
+// narrower than the resolution.
+class Bisection {
+ public:
+  Bisection(double low, double high, double resolution);
+
+  bool done() const { return stage_ == Stage::done; }
+  double next() const;
+  void report(bool works);  // throws SearchError when both ends agree
+
+  double passing() const { return low_works_ ? low_ : high_; }  // the end that works
+  double failing() const { return low_works_ ? high_ : low_; }
+  double width() const { return high_ - low_; }
+  int probes() const { return probes_; }
+
+ private:
+  enum class Stage { low_end, high_end, inner, done };
+  double low_, high_, resolution_;
+  Stage stage_ = Stage::low_end;
+  bool low_works_ = false;
+  int probes_ = 0;
+};
+
+// Golden section search for the least value of a unimodal function;
+// report +infinity for a probe without a result
+class GoldenSection {
+ public:
+  GoldenSection(double low, double high, double resolution);
+
+  bool done() const { return done_; }
+  double next() const { return need_inner_ ? inner_ : outer_; }
+  void report(double value);
+
+  double best() const { return best_; }
+  double best_value() const { return best_value_; }
+  double width() const { return high_ - low_; }
+  int probes() const { return probes_; }
+
+ private:
+  double low_, high_, resolution_;
+  double inner_, outer_;  // probe points, inner_ < outer_
+  double inner_value_ = 0, outer_value_ = 0;
+  bool need_inner_ = true, need_outer_ = true, done_ = false;
+  double best_ = 0, best_value_ = 0;
+  int probes_ = 0;
+};
+
+// Measures of one probe. A measure that did not return is absent from
+// values, because Q may not switch at a probe inside a search.
+struct ProbeReading {
+  std::string where;
+  std::string problem;  // run error, garbled or repeated measure
+  std::map<std::string, double> values;
+  bool has(const std::string& name) const { return values.count(name) > 0; }
+};
+
+// Reads NAME_ID of each name from a deck's log
+ProbeReading read_probe(const MeasureLog& log, int id, const std::vector<std::string>& names, const std::string& where);
+
+// The final point of a search: throws MeasureError when the reading has a
+// problem or a named measure is missing
+void require_final(const ProbeReading& reading, const std::vector<std::string>& names);
+
+// Q took the new value and kept it: qe (Q at the end) within 10 % of the
+// swing from the new rail, a clock-to-Q (dq), and no crossing back
+// through that level (bk)
+bool took_new_value(const ProbeReading& reading, double vdd, bool q_rises);
+
+// As took_new_value, with a clock-to-Q at most 10 % above the settled one
+bool undisturbed(const ProbeReading& reading, double vdd, bool q_rises, double settled_clock_to_q);
+
+// ----------------------------------------------------------------------
+// Cell netlist
+// ----------------------------------------------------------------------
+
+// Nodes of one .subckt, lower case as ngspice names them. Ground (0, gnd)
+// and the ports are left out of nodes. The gates are the second node of
+// every four-terminal X or M line.
+struct SubcktNodes {
+  std::vector<std::string> ports;
+  std::set<std::string> nodes;
+  std::set<std::string> gates;
+};
+
+// Throws NetlistError naming the file and line for a missing .subckt or
+// .ends, a line it cannot read or an unknown card inside the body
+SubcktNodes subckt_nodes(const std::string& netlist, const std::string& cell);
+
+// ----------------------------------------------------------------------
+// Characterisation
+// ----------------------------------------------------------------------
 
 // Characterises every flip-flop of the kits through one pool. Clock-to-Q
 // tables go to record_path(char_dir, kit, cell, clock, edge) as driver

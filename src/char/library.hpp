@@ -21,8 +21,25 @@ LibraryModel assemble_library(const KitSpec& kit, const Corner& corner, const st
 // The setup.csv of a kit, beside its library: for each flip-flop, D edge
 // and grid point, the setup and the clock-to-Q push-out at the setup
 // point, in ns. Writes nothing and returns false for a kit without a
-// flip-flop.
+// flip-flop. A flip-flop whose record did not pass gets no rows, as
+// assemble_library leaves it out of the library.
 bool write_setup_csv(const KitSpec& kit, const Corner& corner, const std::string& char_dir, const std::string& path,
                      const std::string& generator);
+
+// One row of setup.csv, in seconds
+struct SetupRow {
+  std::string cell;
+  std::string d_edge;  // rise or fall
+  std::string q_edge;
+  double clock_slew = 0;
+  double data_slew = 0;
+  double setup = 0;
+  double push_out = 0;
+};
+
+// Throws StoreError naming the file and line on a missing file, a missing
+// or unknown column, a garbled number or edge, a row given twice, or a
+// file without rows
+std::vector<SetupRow> read_setup_csv(const std::string& path);
 
 }  // namespace olct

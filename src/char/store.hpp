@@ -52,7 +52,7 @@ std::string record_path(const std::string& char_dir, const std::string& kit, con
 // output counts as an input here), measured with gmin at 1e-15
 struct LeakageState {
   std::map<std::string, bool> pins;  // pin name to level
-  double power = 0;                  // watts drawn from VPWR at VDD
+  double power = 0;                  // watts delivered by every source (VPWR and the inputs)
 };
 
 struct LeakageRecord {

@@ -16,8 +16,11 @@ namespace olct {
 // On an input pin: its own, related_pin empty, each table 1-D over the
 // pin's slew (index_2 empty) and indexed by the pin's edge. Values are
 // energies in capacitive_load_unit times voltage_unit squared (pJ here).
+// A pin may hold several groups of one related_pin when each has its own
+// when (a flip-flop's D per CLK level).
 struct PowerModel {
   std::string related_pin;
+  std::string when;  // Liberty expression of the state, empty for none
   Table rise_power;
   Table fall_power;
 };

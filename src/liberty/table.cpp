@@ -44,18 +44,25 @@ std::size_t locate(const std::vector<double>& axis, double x, const char* what, 
 
 void Table::check_shape() const {
   check_axis(index_1, "index_1");
-  check_axis(index_2, "index_2");
-  if (values.size() != index_1.size() * index_2.size())
-    throw TableShapeError(fmt::format("table has {} values; index_1 x index_2 is {} x {} = {}", values.size(),
-                                      index_1.size(), index_2.size(), index_1.size() * index_2.size()));
+  if (one_dimensional()) {
+    if (values.size() != index_1.size())
+      throw TableShapeError(fmt::format("1-D table has {} values for {} index_1 points", values.size(),
+                                        index_1.size()));
+  } else {
+    check_axis(index_2, "index_2");
+    if (values.size() != index_1.size() * index_2.size())
+      throw TableShapeError(fmt::format("table has {} values; index_1 x index_2 is {} x {} = {}", values.size(),
+                                        index_1.size(), index_2.size(), index_1.size() * index_2.size()));
+  }
   for (std::size_t k = 0; k < values.size(); ++k)
     if (!std::isfinite(values[k]))
-      throw TableShapeError(fmt::format("table value [{}][{}] is not finite", k / index_2.size(),
-                                        k % index_2.size()));
+      throw TableShapeError(fmt::format("table value [{}][{}] is not finite", k / columns(), k % columns()));
 }
 
 double Table::lookup(double slew, double load) const {
   check_shape();
+  if (one_dimensional())
+    throw LookupError(fmt::format("a 1-D table over {} points has no load axis to look up", index_1.size()));
   double t = 0, u = 0;
   const std::size_t i = locate(index_1, slew, "slew", "index_1", t);
   const std::size_t j = locate(index_2, load, "load", "index_2", u);

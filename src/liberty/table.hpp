@@ -21,23 +21,29 @@ class TableShapeError : public LookupError {
   using LookupError::LookupError;
 };
 
-// index_1 is the input slew and index_2 the output load, in library units
+// index_1 is the input slew and index_2 the output load, in library units.
+// A 1-D table (a pin's own power, min_pulse_width) leaves index_2 empty
+// and holds one value per index_1 point.
 struct Table {
   std::vector<double> index_1;
   std::vector<double> index_2;
   std::vector<double> values;  // row-major: values[i * index_2.size() + j]
 
-  double at(std::size_t i, std::size_t j) const { return values[i * index_2.size() + j]; }
-  double& at(std::size_t i, std::size_t j) { return values[i * index_2.size() + j]; }
+  bool one_dimensional() const { return index_2.empty(); }
+  std::size_t columns() const { return index_2.empty() ? 1 : index_2.size(); }
+  double at(std::size_t i, std::size_t j) const { return values[i * columns() + j]; }
+  double& at(std::size_t i, std::size_t j) { return values[i * columns() + j]; }
 
   // Bilinear interpolation inside the table's range. A point outside the
   // range (beyond a relative 1e-12 at either end) is refused with
-  // LookupError, never extrapolated. Calls check_shape first.
+  // LookupError, never extrapolated, and so is any lookup of a 1-D table.
+  // Calls check_shape first.
   double lookup(double slew, double load) const;
 
   // Throws TableShapeError when values.size() != index_1.size() *
-  // index_2.size(), an axis has fewer than 2 points or is not strictly
-  // increasing, or an index or value is not finite.
+  // index_2.size() (index_1.size() for a 1-D table), an axis has fewer
+  // than 2 points or is not strictly increasing, or an index or value is
+  // not finite.
   void check_shape() const;
 };
 

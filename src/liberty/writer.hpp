@@ -26,8 +26,10 @@ std::string liberty_number(double value);
 
 // Writes the whole library: header with the kit's thresholds and units,
 // slew_derate_from_library 1.0, operating conditions of the corner,
-// templates for every table shape used, then each cell. Every table
-// group holds its own index_1 and index_2. Validates the model first and
+// templates for every table shape and kind used (delay_template_NxM,
+// constraint_template_NxM or _N, power_template_NxM or _N), then each
+// cell with its leakage, ff group, pins, checks, arcs and internal power.
+// Every table group holds its own indices. Validates the model first and
 // throws LibertyWriteError, writing nothing, when it is refused. Cells
 // with no pg_pins get VGND/VNB/VPB/VPWR.
 void write_liberty(const LibraryModel& library, std::ostream& out);

@@ -68,7 +68,7 @@ void expect_within_or_listed(double measured, double reference, double bound, co
 TEST(PinCapacitance, PlainCapacitorWithinOnePercent) {
   KitSetup kit = setup(source / "tests/cases/pincap");
   SpicePool pool(run_folder("plain_cap").string(), 2);
-  DriverSpec cell{"olct_plain_cap", "A", "X", "A"};
+  DriverSpec cell{"olct_plain_cap", "A", "X", "A", {}};
   for (const char* edge : {"rise", "fall"}) {
     double capacitance = measure_pin_capacitance(kit.kits.at("hdll"), cell, edge, 100e-12, 10e-15, kit.options, pool);
     EXPECT_NEAR(capacitance, 5e-15, 0.01 * 5e-15) << edge;
@@ -78,7 +78,7 @@ TEST(PinCapacitance, PlainCapacitorWithinOnePercent) {
 TEST(PinCapacitance, MissingNetlistFails) {
   KitSetup kit = setup(source / "tests/cases/pincap");
   SpicePool pool(run_folder("missing").string(), 1);
-  DriverSpec cell{"olct_no_such_cell", "A", "X", "A"};
+  DriverSpec cell{"olct_no_such_cell", "A", "X", "A", {}};
   EXPECT_THROW(measure_pin_capacitance(kit.kits.at("hdll"), cell, "rise", 100e-12, 10e-15, kit.options, pool),
                std::runtime_error);
 }

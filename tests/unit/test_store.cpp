@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "char/store.hpp"
@@ -47,9 +48,13 @@ TableRecord clkbuf_record() {
   record.slews = {5e-12, 1e-9 / 3, 5e-9};
   record.loads = {0.5e-15, 2e-13 / 7};
   for (double slew : record.slews)
-    for (double load : record.loads) record.samples[{slew, load}] = Sample{20e-12 + 0.3 * slew + 2e3 * load, 0.7 * slew + 4e3 * load};
-  record.samples[{0.5 * (record.slews[0] + record.slews[1]), record.loads[0]}] = Sample{1e-10 / 3, 2e-10 / 3};
-  record.samples[{record.slews[0], 0.5 * (record.loads[0] + record.loads[1])}] = Sample{4e-11 / 3, 5e-11 / 3};
+    for (double load : record.loads)
+      record.samples[{slew, load}] = Sample{20e-12 + 0.3 * slew + 2e3 * load, 0.7 * slew + 4e3 * load,
+                                            1.44 * load + 7e-15 / 3, 1e-9 + 10 * slew};
+  record.samples[{0.5 * (record.slews[0] + record.slews[1]), record.loads[0]}] =
+      Sample{1e-10 / 3, 2e-10 / 3, 2e-15 / 3, 4e-9 / 3};
+  record.samples[{record.slews[0], 0.5 * (record.loads[0] + record.loads[1])}] =
+      Sample{4e-11 / 3, 5e-11 / 3, 1e-14 / 3, 1.1e-9 / 3};
   record.pin_capacitance = 9.81e-15 / 3;
   record.pin_slew = 1.5811388300841892e-10;
   record.pin_load = 2.12e-14;
@@ -74,6 +79,8 @@ void expect_same(const TableRecord& read, const TableRecord& written) {
     ASSERT_NE(found, read.samples.end()) << point.first << " " << point.second;
     EXPECT_EQ(found->second.delay, sample.delay);
     EXPECT_EQ(found->second.slew, sample.slew);
+    EXPECT_EQ(found->second.charge, sample.charge);
+    EXPECT_EQ(found->second.window, sample.window);
   }
   EXPECT_EQ(read.pin_capacitance, written.pin_capacitance);
   EXPECT_EQ(read.pin_slew, written.pin_slew);
@@ -189,8 +196,10 @@ TEST(RecordStore, GarbledNumberThrows) {
   const TableRecord record = clkbuf_record();
   const std::string text = written_text(folder, record);
   for (const auto& [key, line] : std::vector<std::pair<std::string, std::string>>{
-           {"point", "point 5e-12 5e-16 2.1x3e-11 4.5e-12"},
-           {"point", "point 5e-12 5e-16 nan 4.5e-12"},
+           {"point", "point 5e-12 5e-16 2.1x3e-11 4.5e-12 3.1e-15 1.05e-9"},
+           {"point", "point 5e-12 5e-16 nan 4.5e-12 3.1e-15 1.05e-9"},
+           {"point", "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1fC 1.05e-9"},
+           {"point", "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1e-15 1.05e-9s"},
            {"slews", "slews 5e-12 3.3333333333333335e-10 5e-9ps"},
            {"loads", "loads 5e-16 inf"},
            {"pin_capacitance", "pin_capacitance 3.27e-15 1.58e-10 2,12e-14"},
@@ -203,7 +212,9 @@ TEST(RecordStore, WrongNumberCountThrows) {
   TempDir folder;
   const std::string text = written_text(folder, clkbuf_record());
   EXPECT_TRUE(refused(folder, with_line(text, "point", "point 5e-12 5e-16 2.1e-11")));
-  EXPECT_TRUE(refused(folder, with_line(text, "point", "point 5e-12 5e-16 2.1e-11 4.5e-12 1e-12")));
+  EXPECT_TRUE(refused(folder, with_line(text, "point", "point 5e-12 5e-16 2.1e-11 4.5e-12")));
+  EXPECT_TRUE(refused(folder, with_line(text, "point", "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1e-15")));
+  EXPECT_TRUE(refused(folder, with_line(text, "point", "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1e-15 1.05e-9 1e-12")));
   EXPECT_TRUE(refused(folder, with_line(text, "pin_capacitance", "pin_capacitance 3.27e-15 1.58e-10")));
 }
 
@@ -248,5 +259,46 @@ TEST(RecordStore, UnknownLineThrows) {
 
 TEST(RecordStore, TextAfterEndThrows) {
   TempDir folder;
-  EXPECT_TRUE(refused(folder, written_text(folder, clkbuf_record()) + "point 5e-12 5e-16 2.1e-11 4.5e-12\n"));
+  EXPECT_TRUE(
+      refused(folder, written_text(folder, clkbuf_record()) + "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1e-15 1.05e-9\n"));
+}
+
+// A point line from before the supply charge was measured
+TEST(RecordStore, FourNumberPointNamesFileAndLine) {
+  TempDir folder;
+  const std::string text = written_text(folder, clkbuf_record());
+  const std::string edited = with_line(text, "point", "point 5e-12 5e-16 2.1e-11 4.5e-12");
+  std::size_t line = 1;
+  for (const std::string& row : lines_of(edited)) {
+    if (row == "point 5e-12 5e-16 2.1e-11 4.5e-12") break;
+    ++line;
+  }
+  const std::string path = folder.file("old.rise.tsv");
+  write_text(path, edited);
+  const std::string message = thrown_message<StoreError>([&] { read_record(path); });
+  EXPECT_TRUE(contains(message, fmt::format("{}:{}:", path, line))) << message;
+}
+
+TEST(RecordStore, GarbledChargeNamesFileAndLine) {
+  TempDir folder;
+  const std::string text = written_text(folder, clkbuf_record());
+  const std::string edited = with_line(text, "point", "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1e-1.5 1.05e-9");
+  std::size_t line = 1;
+  for (const std::string& row : lines_of(edited)) {
+    if (row.find("3.1e-1.5") != std::string::npos) break;
+    ++line;
+  }
+  const std::string path = folder.file("garbled.rise.tsv");
+  write_text(path, edited);
+  const std::string message = thrown_message<StoreError>([&] { read_record(path); });
+  EXPECT_TRUE(contains(message, fmt::format("{}:{}:", path, line))) << message;
+  EXPECT_TRUE(contains(message, "3.1e-1.5")) << message;
+}
+
+TEST(RecordStore, RepeatedPointThrows) {
+  TempDir folder;
+  const std::string text = written_text(folder, clkbuf_record());
+  EXPECT_TRUE(refused(folder, with_line(text, "point",
+                                        "point 5e-12 5e-16 2.1e-11 4.5e-12 3.1e-15 1.05e-9\n"
+                                        "point 5e-12 5e-16 2.2e-11 4.6e-12 3.2e-15 1.05e-9")));
 }

@@ -68,6 +68,9 @@ TEST(TableShape, AxisWithFewerThanTwoPointsRefused) {
   t.index_2 = {};
   t.values = {};
   EXPECT_THROW(t.check_shape(), TableShapeError);
+  t.index_2 = {0.1};
+  t.values = {1, 2};
+  EXPECT_THROW(t.check_shape(), TableShapeError);
 }
 
 TEST(TableShape, NonFiniteRefused) {
@@ -83,6 +86,65 @@ TEST(TableShape, ShapeErrorIsALookupError) {
   Table t = plane_table();
   t.values.clear();
   EXPECT_THROW(t.lookup(0.1, 0.01), LookupError);
+}
+
+// ----------------------------------------------------------------------
+// 1-D tables
+// ----------------------------------------------------------------------
+
+namespace {
+
+Table slew_table() {
+  Table t;
+  t.index_1 = {0.01, 0.2236, 5.0};
+  t.values  = {0.0031, 0.0029, 0.0044};
+  return t;
+}
+
+}  // namespace
+
+TEST(TableShape, OneDimensionalTableIsValid) {
+  const Table t = slew_table();
+  EXPECT_NO_THROW(t.check_shape());
+  EXPECT_TRUE(t.one_dimensional());
+  EXPECT_EQ(t.at(0, 0), 0.0031);
+  EXPECT_EQ(t.at(1, 0), 0.0029);
+  EXPECT_EQ(t.at(2, 0), 0.0044);
+}
+
+TEST(TableShape, OneDimensionalWrongValueCountRefused) {
+  Table t = slew_table();
+  t.values.pop_back();
+  EXPECT_THROW(t.check_shape(), TableShapeError);
+  t = slew_table();
+  t.values.push_back(0.005);
+  EXPECT_THROW(t.check_shape(), TableShapeError);
+
+  // index_1 times a missing index_2 of two points
+  t = slew_table();
+  t.values.insert(t.values.end(), {0.1, 0.2, 0.3});
+  EXPECT_THROW(t.check_shape(), TableShapeError);
+}
+
+TEST(TableShape, OneDimensionalAxisChecked) {
+  Table t = slew_table();
+  t.index_1 = {0.01, 5.0, 0.2236};
+  EXPECT_THROW(t.check_shape(), TableShapeError);
+  t = slew_table();
+  t.index_1 = {0.01};
+  t.values = {0.0031};
+  EXPECT_THROW(t.check_shape(), TableShapeError);
+  t = slew_table();
+  t.values[1] = std::numeric_limits<double>::infinity();
+  EXPECT_THROW(t.check_shape(), TableShapeError);
+}
+
+TEST(TableLookup, OneDimensionalTableIsNeverLookedUp) {
+  const Table t = slew_table();
+  EXPECT_THROW(t.lookup(0.2236, 0.0), LookupError);
+  EXPECT_THROW(t.lookup(0.1, 0.01), LookupError);
+  const std::string message = lookup_error(t, 0.1, 0.01);
+  EXPECT_NE(message.find("1-D"), std::string::npos) << message;
 }
 
 TEST(TableLookup, OnGridPointsGivesTheValues) {

@@ -8,13 +8,17 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <regex>
 #include <sstream>
 #include <string>
 
 #include <gtest/gtest.h>
 
+#include "liberty/arc.hpp"
+#include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
+#include "util/number.hpp"
 #include "support.hpp"
 
 namespace fs = std::filesystem;
@@ -31,6 +35,26 @@ Table make_table(std::vector<double> i1, std::vector<double> i2, double base, do
   for (std::size_t i = 0; i < t.index_1.size(); ++i)
     for (std::size_t j = 0; j < t.index_2.size(); ++j) t.values.push_back(base + a * i + b * j);
   return t;
+}
+
+PinModel input_pin(const std::string& name, double rise_capacitance, double fall_capacitance) {
+  PinModel pin;
+  pin.name = name;
+  pin.direction = "input";
+  pin.rise_capacitance = rise_capacitance;
+  pin.fall_capacitance = fall_capacitance;
+  return pin;
+}
+
+PinModel output_pin(const std::string& name, const std::string& function, double max_transition,
+                    double max_capacitance) {
+  PinModel pin;
+  pin.name = name;
+  pin.direction = "output";
+  pin.function = function;
+  pin.max_transition = max_transition;
+  pin.max_capacitance = max_capacitance;
+  return pin;
 }
 
 LibraryModel synthetic_library() {
@@ -71,9 +95,7 @@ LibraryModel synthetic_library() {
                  {"VNB", "pwell", "VNB"},
                  {"VPB", "nwell", "VPB"},
                  {"VPWR", "primary_power", "VPWR"}};
-  PinModel a{"A", "input", "", 0.0019, 0.0017, 0, 0};
-  PinModel x{"X", "output", "A", 0, 0, 1.5, 0.31};
-  buf.pins = {a, x};
+  buf.pins = {input_pin("A", 0.0019, 0.0017), output_pin("X", "A", 1.5, 0.31)};
   ArcModel arc;
   arc.related_pin = "A";
   arc.timing_sense = "positive_unate";
@@ -88,9 +110,7 @@ LibraryModel synthetic_library() {
   CellModel inv;
   inv.name = "olct_test__clkinv_4";
   inv.area = 6.256;  // pg_pins left empty: the writer supplies the four
-  PinModel ia{"A", "input", "", 0.0045, 0.0043, 0, 0};
-  PinModel iy{"Y", "output", "!A", 0, 0, 1.75, 0.52};
-  inv.pins = {ia, iy};
+  inv.pins = {input_pin("A", 0.0045, 0.0043), output_pin("Y", "!A", 1.75, 0.52)};
   ArcModel iarc;
   iarc.related_pin = "A";
   iarc.timing_sense = "negative_unate";
@@ -381,4 +401,556 @@ TEST(WriteLibertyTools, OpenStaInterpolatesTheTablesOwnAxes) {
   EXPECT_NEAR(dcalc_delay(output, "A v -> X v"), b.cell_fall.lookup(slew, load), 1e-6) << output;
   EXPECT_NEAR(dcalc_delay(output, "A ^ -> Y v"), i.cell_fall.lookup(slew, load), 1e-6) << output;
   EXPECT_NEAR(dcalc_delay(output, "A v -> Y ^"), i.cell_rise.lookup(slew, load), 1e-6) << output;
+}
+
+// ----------------------------------------------------------------------
+// Gate and flip-flop sample
+// ----------------------------------------------------------------------
+
+namespace {
+
+Table one_axis(std::vector<double> index, std::vector<double> values) {
+  Table t;
+  t.index_1 = std::move(index);
+  t.values = std::move(values);
+  return t;
+}
+
+LeakageModel leakage(const std::string& when, double value) {
+  LeakageModel model;
+  model.when = when;
+  model.value = value;
+  return model;
+}
+
+// A NAND with both arcs and a D flip-flop with every check, power and leakage group
+LibraryModel gate_and_flop_library() {
+  LibraryModel lib = synthetic_library();
+  const std::vector<double> slews = {0.01, 0.09, 0.6, 5.0};
+  const std::vector<double> loads = {0.0005, 0.004, 0.03};
+  const std::vector<double> clock_slews = {0.01, 0.2236, 5.0};
+  const std::vector<double> data_slews = {0.01, 0.2236, 5.0};
+
+  CellModel nand;
+  nand.name = "olct_test__nand2_1";
+  nand.area = 3.7536;
+  PinModel y = output_pin("Y", "!(A&B)", 5.0, 0.03);
+  for (const char* input : {"A", "B"}) {
+    const double shift = input[0] == 'A' ? 0 : 0.004;
+    ArcModel arc;
+    arc.related_pin = input;
+    arc.timing_sense = "negative_unate";
+    arc.cell_rise = make_table(slews, loads, 0.061 + shift, 0.02, 3.1);
+    arc.cell_fall = make_table(slews, loads, 0.052 + shift, 0.015, 2.4);
+    arc.rise_transition = make_table(slews, loads, 0.031 + shift, 0.3, 6.2);
+    arc.fall_transition = make_table(slews, loads, 0.024 + shift, 0.25, 4.7);
+    nand.arcs.push_back(arc);
+    PowerModel power;
+    power.related_pin = input;
+    power.rise_power = make_table(slews, loads, 0.0011 + shift / 10, 0.0002, -0.001);
+    power.fall_power = make_table(slews, loads, 0.0017 + shift / 10, 0.0003, 0.0004);
+    y.power.push_back(power);
+  }
+  nand.pins = {input_pin("A", 0.0023, 0.0021), input_pin("B", 0.0024, 0.0022), y};
+  nand.leakage = {leakage("!A&!B", 0.0061), leakage("!A&B", 0.0143), leakage("A&!B", 0.0098), leakage("A&B", 0.0312)};
+
+  CellModel flop;
+  flop.name = "olct_test__dfxtp_1";
+  flop.area = 20.0192;
+  flop.ff = {{"CLK", "D"}};
+
+  PinModel clock = input_pin("CLK", 0.0015, 0.0014);
+  clock.clock = true;
+  ConstraintModel pulse;
+  pulse.related_pin = "CLK";
+  pulse.timing_type = "min_pulse_width";
+  pulse.rise_constraint = one_axis(clock_slews, {0.231, 0.245, 3.11});
+  pulse.fall_constraint = one_axis(clock_slews, {0.187, 0.203, 2.97});
+  clock.constraints = {pulse};
+  PowerModel clock_power;
+  clock_power.rise_power = one_axis(clock_slews, {0.0042, 0.0044, 0.0071});
+  clock_power.fall_power = one_axis(clock_slews, {0.0039, 0.0040, 0.0066});
+  clock.power = {clock_power};
+
+  PinModel data = input_pin("D", 0.0014, 0.0013);
+  ConstraintModel setup;
+  setup.related_pin = "CLK";
+  setup.timing_type = "setup_rising";
+  setup.rise_constraint = make_table(clock_slews, data_slews, 0.152, -0.03, 0.41);
+  setup.fall_constraint = make_table(clock_slews, data_slews, 0.238, -0.05, 0.63);
+  ConstraintModel hold;
+  hold.related_pin = "CLK";
+  hold.timing_type = "hold_rising";
+  hold.rise_constraint = make_table(clock_slews, data_slews, -0.071, 0.04, -0.35);
+  hold.fall_constraint = make_table(clock_slews, data_slews, -0.093, 0.06, -0.56);
+  data.constraints = {setup, hold};
+  PowerModel data_clock_low;
+  data_clock_low.when = "!CLK";
+  data_clock_low.rise_power = one_axis({0.01, 5.0}, {0.0083, 0.0096});
+  data_clock_low.fall_power = one_axis({0.01, 5.0}, {0.0107, 0.0122});
+  PowerModel data_clock_high;
+  data_clock_high.when = "CLK";
+  data_clock_high.rise_power = one_axis({0.01, 5.0}, {0.000002, 0.00041});
+  data_clock_high.fall_power = one_axis({0.01, 5.0}, {0.00365, 0.0042});
+  data.power = {data_clock_low, data_clock_high};
+
+  PinModel q = output_pin("Q", "IQ", 5.0, 0.03);
+  ArcModel clock_to_q;
+  clock_to_q.related_pin = "CLK";
+  clock_to_q.timing_sense = "non_unate";
+  clock_to_q.timing_type = "rising_edge";
+  clock_to_q.cell_rise = make_table(slews, loads, 0.381, 0.05, 3.3);
+  clock_to_q.cell_fall = make_table(slews, loads, 0.402, 0.06, 2.9);
+  clock_to_q.rise_transition = make_table(slews, loads, 0.041, 0.01, 5.8);
+  clock_to_q.fall_transition = make_table(slews, loads, 0.036, 0.01, 4.4);
+  flop.arcs = {clock_to_q};
+  PowerModel q_power;
+  q_power.related_pin = "CLK";
+  q_power.rise_power = make_table(slews, loads, 0.0091, 0.0011, -0.002);
+  q_power.fall_power = make_table(slews, loads, 0.0083, 0.0012, 0.0005);
+  q.power = {q_power};
+  flop.pins = {clock, data, q};
+  for (int state = 0; state < 8; ++state) {
+    const std::string when = std::string(state & 4 ? "" : "!") + "CLK&" + (state & 2 ? "" : "!") + "D&" +
+                             (state & 1 ? "" : "!") + "Q";
+    flop.leakage.push_back(leakage(when, 0.0004 + 0.00001 * state * state));
+  }
+
+  lib.cells.push_back(nand);
+  lib.cells.push_back(flop);
+  return lib;
+}
+
+CellModel& cell_of(LibraryModel& lib, const std::string& name) {
+  for (auto& cell : lib.cells)
+    if (cell.name == name) return cell;
+  throw std::runtime_error("no cell " + name);
+}
+
+PinModel& pin_of(CellModel& cell, const std::string& name) {
+  for (auto& pin : cell.pins)
+    if (pin.name == name) return pin;
+  throw std::runtime_error("no pin " + name);
+}
+
+std::string refusal(const LibraryModel& lib) {
+  return thrown_message<LibertyWriteError>([&] { written(lib); });
+}
+
+std::size_t count_of(const std::string& text, const std::string& part) {
+  std::size_t count = 0;
+  for (auto at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
+  return count;
+}
+
+}  // namespace
+
+TEST(WriteLiberty, TemplatesForEveryShapeAndKind) {
+  const std::string text = written(gate_and_flop_library());
+  const std::string setup = group_of(text, "lu_table_template (\"constraint_template_3x3\")");
+  EXPECT_NE(setup.find("variable_1 : related_pin_transition;"), std::string::npos) << setup;
+  EXPECT_NE(setup.find("variable_2 : constrained_pin_transition;"), std::string::npos) << setup;
+  const std::string pulse = group_of(text, "lu_table_template (\"constraint_template_3\")");
+  EXPECT_NE(pulse.find("variable_1 : related_pin_transition;"), std::string::npos) << pulse;
+  EXPECT_EQ(pulse.find("variable_2"), std::string::npos) << pulse;
+  EXPECT_EQ(pulse.find("index_2"), std::string::npos) << pulse;
+  const std::string arc_power = group_of(text, "power_lut_template (\"power_template_4x3\")");
+  EXPECT_NE(arc_power.find("variable_1 : input_transition_time;"), std::string::npos) << arc_power;
+  EXPECT_NE(arc_power.find("variable_2 : total_output_net_capacitance;"), std::string::npos) << arc_power;
+  const std::string pin_power = group_of(text, "power_lut_template (\"power_template_3\")");
+  EXPECT_NE(pin_power.find("variable_1 : input_transition_time;"), std::string::npos) << pin_power;
+  EXPECT_EQ(pin_power.find("variable_2"), std::string::npos) << pin_power;
+  EXPECT_FALSE(group_of(text, "power_lut_template (\"power_template_2\")").empty());
+
+  // only the shapes used
+  EXPECT_EQ(count_of(text, "lu_table_template ("), 4u);  // delay 4x3 and 2x2, constraint 3x3 and 3
+  EXPECT_EQ(count_of(text, "power_lut_template ("), 3u);
+  EXPECT_EQ(text.find("power_template_2x2"), std::string::npos);
+  EXPECT_EQ(written(synthetic_library()).find("power_lut_template"), std::string::npos);
+}
+
+TEST(WriteLiberty, FlipFlopGroups) {
+  LibraryModel lib = gate_and_flop_library();
+  const std::string text = written(lib);
+  const std::string flop = group_of(text, "cell (\"olct_test__dfxtp_1\")");
+  ASSERT_FALSE(flop.empty());
+  const std::string ff = group_of(flop, "ff (\"IQ\", \"IQ_N\")");
+  EXPECT_NE(ff.find("clocked_on : \"CLK\";"), std::string::npos) << ff;
+  EXPECT_NE(ff.find("next_state : \"D\";"), std::string::npos) << ff;
+
+  // clock pin
+  const std::string clock = group_of(flop, "pin (\"CLK\")");
+  EXPECT_NE(clock.find("clock : true;"), std::string::npos) << clock;
+  const std::string pulse = group_of(clock, "timing ()");
+  EXPECT_NE(pulse.find("related_pin : \"CLK\";"), std::string::npos) << pulse;
+  EXPECT_NE(pulse.find("timing_type : min_pulse_width;"), std::string::npos) << pulse;
+  const std::string high = group_of(pulse, "rise_constraint (\"constraint_template_3\")");
+  EXPECT_NE(high.find("index_1(\"0.01, 0.2236, 5.0\");"), std::string::npos) << high;
+  EXPECT_NE(high.find("values(\"0.231, 0.245, 3.11\");"), std::string::npos) << high;
+  EXPECT_EQ(high.find("index_2"), std::string::npos) << high;
+  const std::string low = group_of(pulse, "fall_constraint (\"constraint_template_3\")");
+  EXPECT_NE(low.find("values(\"0.187, 0.203, 2.97\");"), std::string::npos) << low;
+  const std::string clock_power = group_of(clock, "internal_power ()");
+  EXPECT_EQ(clock_power.find("related_pin"), std::string::npos) << clock_power;
+  EXPECT_NE(group_of(clock_power, "rise_power (\"power_template_3\")").find("values(\"0.0042, 0.0044, 0.0071\");"),
+            std::string::npos)
+      << clock_power;
+  EXPECT_NE(group_of(clock_power, "fall_power (\"power_template_3\")").find("values(\"0.0039, 0.004, 0.0066\");"),
+            std::string::npos)
+      << clock_power;
+
+  // data pin: setup then hold, the hold written negative
+  const std::string data = group_of(flop, "pin (\"D\")");
+  EXPECT_EQ(data.find("clock :"), std::string::npos) << data;
+  const auto setup_at = data.find("timing_type : setup_rising;");
+  const auto hold_at = data.find("timing_type : hold_rising;");
+  ASSERT_NE(setup_at, std::string::npos) << data;
+  ASSERT_NE(hold_at, std::string::npos) << data;
+  EXPECT_LT(setup_at, hold_at);
+  const std::string hold = group_of(data.substr(data.rfind("timing ()", hold_at)), "timing ()");
+  EXPECT_NE(hold.find("related_pin : \"CLK\";"), std::string::npos) << hold;
+  const std::string hold_rise = group_of(hold, "rise_constraint (\"constraint_template_3x3\")");
+  EXPECT_NE(hold_rise.find("index_1(\"0.01, 0.2236, 5.0\");"), std::string::npos) << hold_rise;
+  EXPECT_NE(hold_rise.find("index_2(\"0.01, 0.2236, 5.0\");"), std::string::npos) << hold_rise;
+  const Table& table = lib.cells[3].pins[1].constraints[1].rise_constraint;
+  EXPECT_LT(table.at(0, 1), 0);
+  EXPECT_NE(hold_rise.find("values(\"" + liberty_number(table.at(0, 0)) + ", " + liberty_number(table.at(0, 1))),
+            std::string::npos)
+      << hold_rise;
+  EXPECT_NE(group_of(data, "internal_power ()").find("rise_power (\"power_template_2\")"), std::string::npos) << data;
+  EXPECT_EQ(count_of(data, "internal_power ()"), 2u);
+
+  // output
+  const std::string q = group_of(flop, "pin (\"Q\")");
+  EXPECT_NE(q.find("function : \"IQ\";"), std::string::npos) << q;
+  const std::string arc = group_of(q, "timing ()");
+  EXPECT_NE(arc.find("related_pin : \"CLK\";"), std::string::npos) << arc;
+  EXPECT_NE(arc.find("timing_sense : non_unate;"), std::string::npos) << arc;
+  EXPECT_NE(arc.find("timing_type : rising_edge;"), std::string::npos) << arc;
+  const std::string q_power = group_of(q, "internal_power ()");
+  EXPECT_NE(q_power.find("related_pin : \"CLK\";"), std::string::npos) << q_power;
+  EXPECT_NE(q_power.find("rise_power (\"power_template_4x3\")"), std::string::npos) << q_power;
+  EXPECT_NE(q_power.find("fall_power (\"power_template_4x3\")"), std::string::npos) << q_power;
+}
+
+// Each D group holds its own when and its own values, so a swap shows
+TEST(WriteLiberty, DataPowerPerClockLevel) {
+  const std::string text = written(gate_and_flop_library());
+  const std::string data = group_of(group_of(text, "cell (\"olct_test__dfxtp_1\")"), "pin (\"D\")");
+  const auto low_at = data.find("internal_power ()");
+  ASSERT_NE(low_at, std::string::npos) << data;
+  const std::string clock_low = group_of(data.substr(low_at), "internal_power ()");
+  const std::string clock_high = group_of(data.substr(low_at + clock_low.size()), "internal_power ()");
+  EXPECT_EQ(clock_low.find("related_pin"), std::string::npos) << clock_low;
+  EXPECT_NE(clock_low.find("internal_power () {\n                when : \"!CLK\";\n"), std::string::npos) << clock_low;
+  EXPECT_NE(group_of(clock_low, "rise_power").find("values(\"0.0083, 0.0096\");"), std::string::npos) << clock_low;
+  EXPECT_NE(group_of(clock_low, "fall_power").find("values(\"0.0107, 0.0122\");"), std::string::npos) << clock_low;
+  EXPECT_NE(clock_high.find("internal_power () {\n                when : \"CLK\";\n"), std::string::npos) << clock_high;
+  EXPECT_NE(group_of(clock_high, "rise_power").find("values(\"2e-06, 0.00041\");"), std::string::npos) << clock_high;
+  EXPECT_NE(group_of(clock_high, "fall_power").find("values(\"0.00365, 0.0042\");"), std::string::npos) << clock_high;
+
+  // groups without a when carry none
+  const std::string clock = group_of(group_of(text, "cell (\"olct_test__dfxtp_1\")"), "pin (\"CLK\")");
+  EXPECT_EQ(group_of(clock, "internal_power ()").find("when"), std::string::npos) << clock;
+  const std::string q = group_of(group_of(text, "cell (\"olct_test__dfxtp_1\")"), "pin (\"Q\")");
+  EXPECT_NE(q.find("related_pin : \"CLK\";\n                rise_power"), std::string::npos) << q;
+}
+
+TEST(WriteLiberty, GatePowerAndLeakage) {
+  const std::string text = written(gate_and_flop_library());
+  const std::string nand = group_of(text, "cell (\"olct_test__nand2_1\")");
+  ASSERT_FALSE(nand.empty());
+  EXPECT_EQ(nand.find("ff ("), std::string::npos);
+  EXPECT_EQ(count_of(nand, "timing ()"), 2u);
+  EXPECT_EQ(count_of(nand, "internal_power ()"), 2u);
+  const std::string y = group_of(nand, "pin (\"Y\")");
+  EXPECT_NE(y.find("function : \"!(A&B)\";"), std::string::npos) << y;
+  EXPECT_NE(y.find("related_pin : \"B\";\n                rise_power"), std::string::npos) << y;
+  EXPECT_NE(y.find("timing_type : combinational;"), std::string::npos) << y;
+
+  // mean of 0.0061, 0.0143, 0.0098, 0.0312
+  EXPECT_NE(nand.find("cell_leakage_power : " + liberty_number((0.0061 + 0.0143 + 0.0098 + 0.0312) / 4) + ";"),
+            std::string::npos)
+      << nand;
+  EXPECT_EQ(count_of(nand, "leakage_power ()"), 4u);
+  const std::string state = group_of(nand, "leakage_power ()");
+  EXPECT_NE(state.find("when : \"!A&!B\";"), std::string::npos) << state;
+  EXPECT_NE(state.find("value : 0.0061;"), std::string::npos) << state;
+  EXPECT_NE(nand.find("when : \"A&B\";\n            value : 0.0312;"), std::string::npos) << nand;
+
+  const std::string flop = group_of(text, "cell (\"olct_test__dfxtp_1\")");
+  EXPECT_EQ(count_of(flop, "leakage_power ()"), 8u);
+  EXPECT_NE(flop.find("when : \"CLK&D&Q\";\n            value : " + liberty_number(0.0004 + 0.00001 * 49) + ";"),
+            std::string::npos)
+      << flop;
+
+  // a cell without leakage states gets no cell_leakage_power
+  EXPECT_EQ(group_of(text, "cell (\"olct_test__clkbuf_2\")").find("leakage"), std::string::npos);
+}
+
+TEST(WriteLiberty, MeanLeakageInEitherOrder) {
+  LibraryModel lib = gate_and_flop_library();
+  CellModel& nand = cell_of(lib, "olct_test__nand2_1");
+  nand.leakage = {leakage("A&B", 0.03), leakage("!A&!B", 0.01)};
+  const std::string forward = group_of(written(lib), "cell (\"olct_test__nand2_1\")");
+  nand.leakage = {leakage("!A&!B", 0.01), leakage("A&B", 0.03)};
+  const std::string backward = group_of(written(lib), "cell (\"olct_test__nand2_1\")");
+  EXPECT_NE(forward.find("cell_leakage_power : 0.02;"), std::string::npos) << forward;
+  EXPECT_NE(backward.find("cell_leakage_power : 0.02;"), std::string::npos) << backward;
+}
+
+TEST(WriteLiberty, RefusesBadChecksPowerAndLeakage) {
+  const std::string flop_name = "olct_test__dfxtp_1";
+  const std::string nand_name = "olct_test__nand2_1";
+  auto expect_refused = [&](const std::function<void(LibraryModel&)>& change, const std::string& part) {
+    LibraryModel lib = gate_and_flop_library();
+    change(lib);
+    const std::string message = refusal(lib);
+    EXPECT_NE(message.find(part), std::string::npos) << message;
+  };
+
+  // the sample itself passes
+  EXPECT_NO_THROW(written(gate_and_flop_library()));
+
+  // timing checks
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").constraints[0].related_pin = "Q"; },
+                 "related_pin is not an input");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").constraints[1].related_pin = "nokit"; },
+                 "related_pin is not an input");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").constraints[0].timing_type = "setup_falling"; },
+                 "setup_falling");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").constraints[0].related_pin = "D"; },
+                 "own pin");
+  expect_refused([&](LibraryModel& lib) {
+    ConstraintModel& setup = pin_of(cell_of(lib, flop_name), "D").constraints[0];
+    setup.fall_constraint = one_axis({0.01, 0.2236, 5.0}, {0.1, 0.2, 0.3});
+  }, "1-D table where one over two axes");
+  expect_refused([&](LibraryModel& lib) {
+    pin_of(cell_of(lib, flop_name), "D").constraints[1].rise_constraint.values.pop_back();
+  }, "rise_constraint");
+  expect_refused([&](LibraryModel& lib) {
+    ConstraintModel& pulse = pin_of(cell_of(lib, flop_name), "CLK").constraints[0];
+    pulse.rise_constraint = make_table({0.01, 5.0}, {0.01, 5.0}, 0.2, 0.1, 0.1);
+  }, "over two axes where a 1-D one");
+  expect_refused([&](LibraryModel& lib) {
+    pin_of(cell_of(lib, flop_name), "CLK").constraints[0].fall_constraint.values.push_back(3.5);
+  }, "1-D table has 4 values for 3 index_1 points");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "CLK").constraints[0].related_pin = "D"; },
+                 "min_pulse_width must be related to its own pin");
+  expect_refused([&](LibraryModel& lib) {
+    PinModel& q = pin_of(cell_of(lib, flop_name), "Q");
+    q.constraints = pin_of(cell_of(lib, flop_name), "D").constraints;
+  }, "an output holds no timing check");
+
+  // internal power
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, nand_name), "Y").power[1].related_pin = "Y"; },
+                 "related_pin is not an input");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, nand_name), "Y").power[1].related_pin = "A"; },
+                 "written twice");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "CLK").power[0].related_pin = "D"; },
+                 "own power has no related_pin");
+  expect_refused([&](LibraryModel& lib) {
+    pin_of(cell_of(lib, flop_name), "D").power[0].fall_power = make_table({0.01, 5.0}, {0.01, 5.0}, 0.2, 0.1, 0.1);
+  }, "fall_power");
+  expect_refused([&](LibraryModel& lib) {
+    pin_of(cell_of(lib, nand_name), "Y").power[0].rise_power = one_axis({0.01, 5.0}, {0.1, 0.2});
+  }, "rise_power");
+
+  // when of internal power
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").power[1].when = "!CLK"; },
+                 "internal_power when '!CLK': written twice");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").power[1].when = "nokit_pin"; },
+                 "names nokit_pin");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").power[1].when = "CLK&A"; },
+                 "names A");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").power[0].when = "!(CLK"; },
+                 "unbalanced parentheses");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").power[0].when = "CLK)&(!D"; },
+                 "unbalanced parentheses");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "D").power[0].when = "CLK;"; },
+                 "no Liberty operator");
+  expect_refused([&](LibraryModel& lib) {
+    for (PowerModel& power : pin_of(cell_of(lib, flop_name), "D").power) power.when.clear();
+  }, "pin D internal_power: written twice");
+  {
+    LibraryModel lib = gate_and_flop_library();
+    for (PowerModel& power : pin_of(cell_of(lib, nand_name), "Y").power) power.when = "!A|!B";
+    EXPECT_NO_THROW(written(lib));
+  }
+  expect_refused([&](LibraryModel& lib) {
+    PinModel& y = pin_of(cell_of(lib, nand_name), "Y");
+    y.power[0].when = "B";
+    y.power[1].related_pin = "A";
+    y.power[1].when = "B";
+  }, "from A when 'B': written twice");
+
+  // storage and functions
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, flop_name).ff.push_back({"CLK", "D"}); }, "2 ff groups");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, flop_name).ff[0].clocked_on = "Q"; }, "clocked_on names Q");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, nand_name), "Y").function = "IQ"; }, "names IQ");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, nand_name), "Y").function = "!(A&C)"; }, "names C");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, nand_name), "Y").function = "!(A;B)"; },
+                 "no Liberty operator");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, flop_name).ff.clear(); }, "names IQ");
+  expect_refused([&](LibraryModel& lib) {
+    CellModel& flop = cell_of(lib, flop_name);
+    flop.ff.clear();
+    pin_of(flop, "Q").function = "D";
+  }, "rising_edge arc needs an ff group");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, flop_name).arcs[0].timing_type = "falling_edge"; },
+                 "timing_type 'falling_edge'");
+  expect_refused([&](LibraryModel& lib) { pin_of(cell_of(lib, flop_name), "Q").clock = true; }, "cannot be a clock");
+
+  // leakage
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, flop_name).leakage[3].when = "!CLK&IQ"; }, "names IQ");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, nand_name).leakage[0].when = "!A&!nokit_pin"; },
+                 "names nokit_pin");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, nand_name).leakage[2].value = -1e-9; }, "want a number >= 0");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, nand_name).leakage[2].value = std::nan(""); }, "want a number >= 0");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, nand_name).leakage[2].when = "!A&B"; }, "written twice");
+  expect_refused([&](LibraryModel& lib) { cell_of(lib, nand_name).leakage[2].when = ""; }, "is empty");
+}
+
+TEST(WriteLiberty, ZeroLeakageIsWritten) {
+  LibraryModel lib = gate_and_flop_library();
+  cell_of(lib, "olct_test__nand2_1").leakage[0].value = 0;
+  EXPECT_NE(written(lib).find("when : \"!A&!B\";\n            value : 0.0;"), std::string::npos);
+}
+
+// ----------------------------------------------------------------------
+// Gate and flip-flop sample in OpenSTA and Yosys
+// ----------------------------------------------------------------------
+
+namespace {
+
+// The first number on the first report line that holds the label
+double report_value(const std::string& report, const std::string& label) {
+  std::istringstream lines(report);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (line.find(label) == std::string::npos) continue;
+    std::istringstream words(line);
+    std::vector<std::string> tokens;
+    std::string token;
+    while (words >> token) tokens.push_back(token);
+    for (const auto& word : tokens) {
+      double value = 0;
+      if (parse_number(word, value)) return value;
+    }
+  }
+  return std::nan("");
+}
+
+}  // namespace
+
+// OpenSTA takes setup, hold and min_pulse_width from the written checks:
+// with 0.2236 ns on both clock and data the values are the tables' (1, 1)
+TEST(WriteLibertyTools, OpenStaReadsGateAndFlopChecks) {
+  ASSERT_TRUE(on_path("sta")) << "OpenSTA (sta) is not on PATH";
+  TempDir dir;
+  const LibraryModel model = gate_and_flop_library();
+  const fs::path lib = dir / "olct_test.lib";
+  write_liberty_file(model, lib.string());
+  const fs::path v = dir / "top.v";
+  std::ofstream(v) << "module top (clk, a, b, d, q, y);\n  input clk, a, b, d;\n  output q, y;\n"
+                   << "  olct_test__nand2_1 g (.A(a), .B(b), .Y(y));\n"
+                   << "  olct_test__dfxtp_1 f (.CLK(clk), .D(d), .Q(q));\nendmodule\n";
+  const fs::path tcl = dir / "checks.tcl";
+  std::ofstream(tcl) << "read_liberty {" << lib.string() << "}\n"
+                     << "puts \"olct cells: [llength [get_lib_cells olct_test__ss_n40C_1v44/*]]\"\n"
+                     << "read_verilog {" << v.string() << "}\n"
+                     << "link_design top\n"
+                     << "create_clock -name c -period 10 [get_ports clk]\n"
+                     << "set_clock_transition 0.2236 [get_clocks c]\n"
+                     << "set_input_delay 1 -clock c [get_ports {a b d}]\n"
+                     << "set_input_transition 0.2236 [get_ports {a b d}]\n"
+                     << "report_checks -path_delay max -rise_to [get_pins f/D] -digits 6\n"
+                     << "report_checks -path_delay min -fall_to [get_pins f/D] -digits 6\n"
+                     << "report_check_types -min_pulse_width -verbose -digits 6\n"
+                     << "exit\n";
+  std::string output;
+  const int rc = run_command("sta -no_init -no_splash -exit '" + tcl.string() + "'", dir / "sta.log", output);
+  ASSERT_EQ(rc, 0) << output;
+  EXPECT_NE(output.find("olct cells: 4"), std::string::npos) << output;
+  EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
+  EXPECT_EQ(output.find("Error"), std::string::npos) << output;
+
+  const PinModel& data = model.cells[3].pins[1];
+  const PinModel& clock = model.cells[3].pins[0];
+  EXPECT_NEAR(report_value(output, "library setup time"), -data.constraints[0].rise_constraint.at(1, 1), 1e-6)
+      << output;
+  EXPECT_NEAR(report_value(output, "library hold time"), data.constraints[1].fall_constraint.at(1, 1), 1e-6)
+      << output;
+  EXPECT_NEAR(report_value(output, "required pulse width (high)"), clock.constraints[0].rise_constraint.at(1, 0),
+              1e-6)
+      << output;
+}
+
+TEST(WriteLibertyTools, YosysReadsGateAndFlopAndMapsTheFlop) {
+  ASSERT_TRUE(on_path("yosys")) << "Yosys is not on PATH";
+  TempDir dir;
+  const fs::path lib = dir / "olct_test.lib";
+  write_liberty_file(gate_and_flop_library(), lib.string());
+  std::string output;
+  int rc = run_command("yosys -q -p \"read_liberty -lib " + lib.string() + "\"", dir / "lib.log", output);
+  EXPECT_EQ(rc, 0) << output;
+  EXPECT_EQ(output.find("ERROR"), std::string::npos) << output;
+  EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
+
+  // the ff group as Yosys models it, and a register mapped onto the cell
+  const fs::path v = dir / "register.v";
+  std::ofstream(v) << "module register (input clk, input d, output reg q);\n"
+                   << "  always @(posedge clk) q <= d;\nendmodule\n";
+  rc = run_command("yosys -p \"read_liberty " + lib.string() + "; read_verilog " + v.string() +
+                       "; synth -top register; dfflibmap -liberty " + lib.string() + "; stat\"",
+                   dir / "map.log", output);
+  EXPECT_EQ(rc, 0) << output;
+  EXPECT_EQ(output.find("ERROR"), std::string::npos) << output;
+  EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
+  EXPECT_NE(output.find("$_DFF_P_"), std::string::npos) << output;
+  EXPECT_TRUE(std::regex_search(output, std::regex(R"(\b1\s+olct_test__dfxtp_1\b)"))) << output;
+}
+
+// ----------------------------------------------------------------------
+// Read back by the project's own reader
+// ----------------------------------------------------------------------
+
+TEST(WriteLiberty, EveryNewGroupReadsBack) {
+  TempDir dir;
+  const LibraryModel model = gate_and_flop_library();
+  const fs::path path = dir / "olct_test.lib";
+  write_liberty_file(model, path.string());
+  const LibertyLibrary library = read_liberty(path.string());
+
+  const LibertyCell* flop = library.find_cell("olct_test__dfxtp_1");
+  ASSERT_NE(flop, nullptr);
+  EXPECT_TRUE(flop->sequential);
+  const LibertyPin* clock = flop->find_pin("CLK");
+  ASSERT_NE(clock, nullptr);
+  EXPECT_TRUE(clock->clock);
+  EXPECT_NEAR(clock->rise_capacitance, 0.0015e-12, 1e-24);
+  EXPECT_NEAR(clock->fall_capacitance, 0.0014e-12, 1e-24);
+  const LibertyPin* data = flop->find_pin("D");
+  ASSERT_NE(data, nullptr);
+  EXPECT_FALSE(data->clock);
+  const LibertyPin* q = flop->find_pin("Q");
+  ASSERT_NE(q, nullptr);
+  EXPECT_EQ(q->function, "IQ");
+
+  const LibertyCell* nand = library.find_cell("olct_test__nand2_1");
+  ASSERT_NE(nand, nullptr);
+  EXPECT_FALSE(nand->sequential);
+
+  // both NAND arcs, each from its own timing group
+  for (std::size_t k = 0; k < 2; ++k) {
+    const ArcModel& written_arc = model.cells[2].arcs[k];
+    SCOPED_TRACE(written_arc.related_pin);
+    const ArcTables arc = read_arc(library, "olct_test__nand2_1", written_arc.related_pin, "Y");
+    EXPECT_EQ(arc.timing_sense, "negative_unate");
+    const double slew = 0.3, load = 0.011;
+    EXPECT_NEAR(arc.delay("rise", slew * 1e-9, load * 1e-12), written_arc.cell_rise.lookup(slew, load) * 1e-9, 1e-18);
+    EXPECT_NEAR(arc.delay("fall", slew * 1e-9, load * 1e-12), written_arc.cell_fall.lookup(slew, load) * 1e-9, 1e-18);
+    EXPECT_NEAR(arc.slew("rise", slew * 1e-9, load * 1e-12), written_arc.rise_transition.lookup(slew, load) * 1e-9,
+                1e-18);
+  }
 }

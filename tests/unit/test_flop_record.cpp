@@ -1,0 +1,224 @@
+// ----------------------------------------------------------------------
+// test_flop_record.cpp: flip-flop record writer and reader
+// ----------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <regex>
+
+#include "char/flipflop.hpp"
+#include "support.hpp"
+
+using namespace olct;
+using olct::test::contains;
+using olct::test::slurp;
+using olct::test::TempDir;
+using olct::test::thrown_message;
+using olct::test::write_text;
+
+namespace {
+
+FlopRecord sample_record() {
+  FlopRecord record;
+  record.cell = "nokit_cell";
+  record.corner = "ss_n40C_1v44";
+  record.status = "pass";
+  record.search_load = 5e-15;
+  record.clock_rise_capacitance = 1.7e-15;
+  record.clock_fall_capacitance = 1.8e-15;
+  record.data_rise_capacitance = 1.9e-15;
+  record.data_fall_capacitance = 2.0e-15;
+  record.runs = 123;
+  record.tables.push_back({"setup", "rise", {1e-11, 5e-9}, {1e-11, 2.236e-10, 5e-9}, {1, 2, 3, 4, 5, 6.5e-10}});
+  record.tables.push_back({"min_pulse_width", "high", {1e-11, 5e-9}, {}, {4.5e-10, 1.1e-9}});
+  record.tables.push_back({"data_energy", "fall", {}, {1e-11, 5e-9}, {1.2e-14, -3e-16}});
+  return record;
+}
+
+// Replaces the first line that starts with key
+std::string with_line(const std::string& text, const std::string& key, const std::string& line) {
+  return std::regex_replace(text, std::regex("(^|\n)" + key + "[^\n]*"), "$1" + line, std::regex_constants::format_first_only);
+}
+
+}  // namespace
+
+TEST(FlopRecord, RoundTrip) {
+  TempDir dir;
+  FlopRecord record = sample_record();
+  std::string path = flop_path(dir.str(), "hd", record.cell);
+  EXPECT_TRUE(contains(path, "hd/nokit_cell.flop.tsv")) << path;
+  write_flop_record(record, path);
+  FlopRecord back = read_flop_record(path);
+  EXPECT_EQ(back.cell, record.cell);
+  EXPECT_EQ(back.status, "pass");
+  EXPECT_EQ(back.detail, "");
+  EXPECT_EQ(back.runs, 123);
+  EXPECT_DOUBLE_EQ(back.search_load, 5e-15);
+  EXPECT_DOUBLE_EQ(back.clock_fall_capacitance, 1.8e-15);
+  EXPECT_DOUBLE_EQ(back.data_rise_capacitance, 1.9e-15);
+  ASSERT_EQ(back.tables.size(), 3u);
+  const FlopTable& setup = flop_table(back, "setup", "rise");
+  EXPECT_DOUBLE_EQ(setup.at(1, 2), 6.5e-10);
+  EXPECT_DOUBLE_EQ(setup.at(0, 1), 2);
+  EXPECT_DOUBLE_EQ(flop_table(back, "min_pulse_width", "high").at(1, 0), 1.1e-9);
+  EXPECT_DOUBLE_EQ(flop_table(back, "data_energy", "fall").at(0, 1), -3e-16);
+  EXPECT_THROW(flop_table(back, "hold", "rise"), StoreError);
+}
+
+TEST(FlopRecord, NotesAndClockHighTableRoundTrip) {
+  TempDir dir;
+  FlopRecord record = sample_record();
+  record.notes = {"clock_energy is taken over the union of the slew axes of the Q rise and Q fall tables"};
+  record.tables.push_back({"data_energy_clock_high", "rise", {}, {1e-11, 5e-9}, {2e-18, 3.6e-15}});
+  record.tables.push_back({"clock_energy", "rise", {5e-12, 1.58e-10, 5e-9}, {}, {1.18e-14, 1.17e-14, 1.12e-14}});
+  write_flop_record(record, dir.file("notes.tsv"));
+  FlopRecord back = read_flop_record(dir.file("notes.tsv"));
+  EXPECT_EQ(back.notes, record.notes);
+  EXPECT_DOUBLE_EQ(flop_table(back, "data_energy_clock_high", "rise").at(0, 1), 3.6e-15);
+  EXPECT_EQ(flop_table(back, "clock_energy", "rise").clock_slews.size(), 3u);
+}
+
+TEST(FlopRecord, FailedRecordKeepsItsDetail) {
+  TempDir dir;
+  FlopRecord record = sample_record();
+  record.status = "failed";
+  record.detail = "hold rise clock 0 data 2: bracket gives the same outcome at both ends";
+  record.tables.clear();
+  write_flop_record(record, dir.file("failed.tsv"));
+  FlopRecord back = read_flop_record(dir.file("failed.tsv"));
+  EXPECT_EQ(back.status, "failed");
+  EXPECT_EQ(back.detail, record.detail);
+  EXPECT_TRUE(back.tables.empty());
+}
+
+TEST(FlopRecord, GarbledNumberNamesFileAndLine) {
+  TempDir dir;
+  write_flop_record(sample_record(), dir.file("good.tsv"));
+  std::string text = slurp(dir.file("good.tsv"));
+  write_text(dir / "bad.tsv", with_line(text, "search_load", "search_load 5e-15x"));
+  std::string message = thrown_message<StoreError>([&] { read_flop_record(dir.file("bad.tsv")); });
+  EXPECT_TRUE(contains(message, dir.file("bad.tsv") + ":6:")) << message;
+
+  write_text(dir / "bad_value.tsv", with_line(text, "values", "values 1 2 nan 4 5 6"));
+  message = thrown_message<StoreError>([&] { read_flop_record(dir.file("bad_value.tsv")); });
+  EXPECT_TRUE(contains(message, "bad_value.tsv:13:")) << message;
+}
+
+TEST(FlopRecord, MissingFieldFails) {
+  TempDir dir;
+  write_flop_record(sample_record(), dir.file("good.tsv"));
+  std::string text = slurp(dir.file("good.tsv"));
+  write_text(dir / "no_load.tsv", with_line(text, "search_load", ""));
+  std::string message = thrown_message<StoreError>([&] { read_flop_record(dir.file("no_load.tsv")); });
+  EXPECT_TRUE(contains(message, "no_load.tsv: no search_load line")) << message;
+
+  write_text(dir / "no_axis.tsv", with_line(text, "data_slews", ""));
+  message = thrown_message<StoreError>([&] { read_flop_record(dir.file("no_axis.tsv")); });
+  EXPECT_TRUE(contains(message, "no_axis.tsv:")) << message;
+  EXPECT_TRUE(contains(message, "no data_slews line")) << message;
+
+  write_text(dir / "cut.tsv", text.substr(0, text.find("end\n")));
+  message = thrown_message<StoreError>([&] { read_flop_record(dir.file("cut.tsv")); });
+  EXPECT_TRUE(contains(message, "cut short")) << message;
+
+  EXPECT_THROW(read_flop_record(dir.file("absent.tsv")), StoreError);
+}
+
+TEST(FlopRecord, ValueCountMustFitTheAxes) {
+  TempDir dir;
+  write_flop_record(sample_record(), dir.file("good.tsv"));
+  std::string text = slurp(dir.file("good.tsv"));
+
+  // one value short and one too many of a 2 by 3 grid
+  for (const char* values : {"values 1 2 3 4 5", "values 1 2 3 4 5 6 7"}) {
+    write_text(dir / "count.tsv", with_line(text, "values", values));
+    std::string message = thrown_message<StoreError>([&] { read_flop_record(dir.file("count.tsv")); });
+    EXPECT_TRUE(contains(message, "count.tsv:13:")) << message;
+    EXPECT_TRUE(contains(message, "for a 2 by 3 grid")) << message;
+  }
+
+  // a table without any axis
+  write_text(dir / "axisless.tsv", std::regex_replace(text, std::regex("clock_slews [^\n]*\ndata_slews [^\n]*\nvalues 1 2 3"),
+                                                      "clock_slews\ndata_slews\nvalues 1 2 3"));
+  EXPECT_THROW(read_flop_record(dir.file("axisless.tsv")), StoreError);
+}
+
+TEST(FlopRecord, UnknownLineAndRepeatsFail) {
+  TempDir dir;
+  write_flop_record(sample_record(), dir.file("good.tsv"));
+  std::string text = slurp(dir.file("good.tsv"));
+  write_text(dir / "unknown.tsv", with_line(text, "runs", "runs 123\nnokit_field 1"));
+  std::string message = thrown_message<StoreError>([&] { read_flop_record(dir.file("unknown.tsv")); });
+  EXPECT_TRUE(contains(message, "unknown.tsv:8:")) << message;
+
+  write_text(dir / "twice.tsv", with_line(text, "end", "table setup rise\nclock_slews 1\ndata_slews 1\nvalues 1\nend"));
+  message = thrown_message<StoreError>([&] { read_flop_record(dir.file("twice.tsv")); });
+  EXPECT_TRUE(contains(message, "table setup rise given twice")) << message;
+
+  write_text(dir / "status.tsv", with_line(text, "status", "status miss"));
+  EXPECT_THROW(read_flop_record(dir.file("status.tsv")), StoreError);
+}
+
+// ----------------------------------------------------------------------
+// Node reader
+// ----------------------------------------------------------------------
+
+namespace {
+
+const std::string nodes_case = std::string(OLCT_SOURCE_DIR) + "/tests/cases/flipflop/nodes.spice";
+
+std::string netlist_message(const TempDir& dir, const std::string& text) {
+  write_text(dir / "cell.spice", text);
+  return thrown_message<NetlistError>([&] { subckt_nodes(dir.file("cell.spice"), "nokit_cell"); });
+}
+
+}  // namespace
+
+TEST(SubcktNodes, ReadsEveryCardWithContinuations) {
+  SubcktNodes found = subckt_nodes(nodes_case, "nokit_cell");
+  EXPECT_EQ(found.ports, (std::vector<std::string>{"a", "y", "vgnd", "vpwr"}));
+  EXPECT_EQ(found.nodes, (std::set<std::string>{"a__t1", "mid", "mid__n2", "stack"}));
+  EXPECT_EQ(found.gates, (std::set<std::string>{"a__t1", "mid__n2"}));
+
+  // the cell ahead of it keeps its own nodes
+  SubcktNodes other = subckt_nodes(nodes_case, "nokit_other");
+  EXPECT_EQ(other.nodes, (std::set<std::string>{"inner"}));
+  EXPECT_TRUE(other.gates.empty());
+}
+
+TEST(SubcktNodes, MissingOrGarbledNetlistNamesFileAndLine) {
+  TempDir dir;
+  std::string message = thrown_message<NetlistError>([&] { subckt_nodes(nodes_case, "nokit_absent"); });
+  EXPECT_TRUE(contains(message, "nodes.spice:19: no .subckt nokit_absent")) << message;
+
+  message = thrown_message<NetlistError>([&] { subckt_nodes(dir.file("absent.spice"), "nokit_cell"); });
+  EXPECT_TRUE(contains(message, "absent.spice: cannot open")) << message;
+
+  const std::string head = ".subckt nokit_cell A Y VGND VPWR\nX0 Y A VGND VGND nokit_nfet w=1\n";
+  message = netlist_message(dir, head + "Rw0 A\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3: card Rw0 has too few words")) << message;
+
+  message = netlist_message(dir, head + "Cw0 mid VGND\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3:")) << message;
+
+  message = netlist_message(dir, head + "Vx mid 0 1\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3: unknown card 'Vx'")) << message;
+
+  message = netlist_message(dir, head + ".subckt nokit_inner B\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3: unknown card '.subckt'")) << message;
+
+  message = netlist_message(dir, head + "Xnone nokit_tap\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3:")) << message;
+
+  message = netlist_message(dir, head + "Rw0 A v(mid) 5\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3: 'v(mid)' of card Rw0 is no node")) << message;
+
+  message = netlist_message(dir, head + "Rw0 A mid 5\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3: .subckt nokit_cell has no .ends")) << message;
+
+  message = netlist_message(dir, "+ A Y\n" + head + ".ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:1: continuation without a card")) << message;
+
+  message = netlist_message(dir, ".subckt nokit_cell A Y\nRw0 A Y 5\n.ends\n");
+  EXPECT_TRUE(contains(message, "cell.spice:3: .subckt nokit_cell has no internal node")) << message;
+}

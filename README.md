@@ -1,8 +1,8 @@
 # olclocktree
 
 olclocktree is a clock-tree timer for the sky130 standard-cell kits. It
-characterises its own delay and slew tables with ngspice, writes them as
-Liberty, and times clock nets from those tables. The first users are moving
+characterises its own delay, slew, constraint and power tables with ngspice,
+writes them as Liberty, and times clock nets from those tables. The first users are moving
 clock trees from sky130_fd_sc_hd to sky130_fd_sc_hdll at the lowest supply
 that both kits ship, ss_n40C_1v44, where the kit's own Liberty runs slower
 than its SPICE models. The libraries therefore come from the project's own
@@ -28,9 +28,9 @@ PATH and `$PDK_ROOT` pointing at the kits (sky130A and sky130_fd_sc_hdll).
 
 | Tool      | Used for |
 |-----------|----------|
-| ngspice   | every table, pin capacitance and test simulation |
+| ngspice   | every table, pin capacitance, constraint, energy and test simulation |
 | sta       | the writer's tests (OpenSTA reads each library) |
-| yosys     | the writer's tests (Yosys reads each library) |
+| yosys     | the writer's tests and the mapping test of tests/synth (abc and dfflibmap on each library) |
 | signoff   | extraction of the cell netlists and sign-off of the libraries |
 
 signoff is the project's sign-off and is required. Its last line is the
@@ -44,7 +44,7 @@ and unbuilt parts, which CI prints.
 |----------------|----------|
 | src/liberty    | corner selection from the kits' headers, tables, LEF area, Liberty reader and writer |
 | src/spice      | deck templates, ngspice worker pool, log parsing |
-| src/char       | grids and refinement, table records, driver characterisation |
+| src/char       | grids and refinement, table records, driver and gate tables, flip-flop searches, power, library assembly |
 | src/spef       | SPEF reader |
 | src/netlist    | structural Verilog reader, clock tree graph |
 | src/parasitics | technology LEF bands, route files, RC checks, moments and pi models |
@@ -55,7 +55,7 @@ and unbuilt parts, which CI prints.
 | decks          | SPICE deck templates and the cell list |
 | lib            | committed copies of the written libraries (`make lib-sample`) |
 | signoff        | signoff configurations, locked limits and the pending list |
-| tests          | unit tests, test cases (the generated trees in tests/cases/tree_*), planted faults |
+| tests          | unit tests, test cases (the generated trees in tests/cases/tree_*), the Yosys mapping design (tests/synth), planted faults |
 | doc            | datasheets of the characterisation, the tree cases, the route file and the delay calculation, and the design review record |
 
 ## 4. Tree cases and RC checks
