@@ -83,7 +83,7 @@ pi-check: pi-tests $(EXTRACTED) lib
 # committed samples in lib/, which signoff compares with build/lib
 lib-sample: lib
 	mkdir -p lib
-	cp $(LIBS) lib/
+	cp $(LIBS) build/lib/olclocktree_hd__$(CORNER).setup.csv lib/
 
 unit: build $(EXTRACTED) lib
 	ctest --test-dir $(BUILD) --output-on-failure -j $$(nproc)
