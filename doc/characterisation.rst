@@ -106,9 +106,9 @@ olclocktree_hdll__ss_n40C_1v44         4.92 %
 olclocktree_hd__ss_n40C_1v44           5.81 %
 =====================================  ===========
 
-Both signoff runs end in SIGNOFF OPEN. The one open check is liberty, which
-fails only on the cells that issue 3 adds (nand2_1 in both kits and dfxtp_1 in
-hd). Each stands on signoff/pending.
+With nand2_1 in both libraries and dfxtp_1 in hd (doc/flipflop_and_power.rst),
+the signoff runs of commit 3ccf233 put the kit medians at 7.26 % (hdll) and
+8.23 % (hd), still within the 10 % bound.
 
 3. Runs and times
 =================

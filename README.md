@@ -36,7 +36,11 @@ PATH and `$PDK_ROOT` pointing at the kits (sky130A and sky130_fd_sc_hdll).
 signoff is the project's sign-off and is required. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on signoff/pending, the list of unmet figures
-and unbuilt parts, which CI prints.
+and unbuilt parts, which CI prints. CI fails when a row names signoff's arcs
+or reference check or a test named accuracy_. The one exception is a leakage
+item of arcs whose reason starts with 'tool:', which is kept for leakage
+states of a few fW that ngspice does not resolve (doc/flipflop_and_power.rst,
+section 3).
 
 ## 3. Layout
 
@@ -56,7 +60,7 @@ and unbuilt parts, which CI prints.
 | lib            | committed copies of the written libraries (`make lib-sample`) |
 | signoff        | signoff configurations, locked limits and the pending list |
 | tests          | unit tests, test cases (the generated trees in tests/cases/tree_*), the Yosys mapping design (tests/synth), planted faults |
-| doc            | datasheets of the characterisation, the tree cases, the route file and the delay calculation, and the design review record |
+| doc            | datasheets of the driver characterisation, the flip-flop, NAND and power, the tree cases, the route file and the delay calculation, and the design review record |
 
 ## 4. Tree cases and RC checks
 
