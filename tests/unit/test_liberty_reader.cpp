@@ -44,7 +44,6 @@ bool starts_with(const std::string& text, const std::string& head) { return text
 // ----------------------------------------------------------------------
 
 void expect_driver_cells(const LibertyLibrary& library, const std::string& kit) {
-  EXPECT_EQ(library.cells.size(), 4u);
   for (const std::string stem : {"clkbuf_2", "clkbuf_8", "clkinv_4", "buf_4"}) {
     SCOPED_TRACE(stem);
     const LibertyCell* cell = library.find_cell("sky130_fd_sc_" + kit + "__" + stem);
@@ -68,6 +67,21 @@ void expect_driver_cells(const LibertyLibrary& library, const std::string& kit) 
   }
 }
 
+void expect_nand(const LibertyLibrary& library, const std::string& kit) {
+  const LibertyCell* cell = library.find_cell("sky130_fd_sc_" + kit + "__nand2_1");
+  ASSERT_NE(cell, nullptr);
+  EXPECT_FALSE(cell->sequential);
+  for (const char* name : {"A", "B"}) {
+    const LibertyPin* input = cell->find_pin(name);
+    ASSERT_NE(input, nullptr) << name;
+    EXPECT_EQ(input->direction, "input");
+    EXPECT_GT(input->capacitance, 1e-16);
+  }
+  const LibertyPin* output = cell->find_pin("Y");
+  ASSERT_NE(output, nullptr);
+  EXPECT_EQ(output->function, "!(A&B)");
+}
+
 TEST(LibertyReader, CommittedHdLibrary) {
   const LibertyLibrary library = read_liberty(kSource + "/lib/olclocktree_hd__ss_n40C_1v44.lib");
   EXPECT_EQ(library.name, "olclocktree_hd__ss_n40C_1v44");
@@ -77,11 +91,21 @@ TEST(LibertyReader, CommittedHdLibrary) {
   ASSERT_NE(library.root.attribute("time_unit"), nullptr);
   EXPECT_EQ(*library.root.attribute("time_unit"), "1ns");
   EXPECT_EQ(library.root.complex.count("voltage_map"), 4u);
+  EXPECT_EQ(library.cells.size(), 6u);
   expect_driver_cells(library, "hd");
+  expect_nand(library, "hd");
+
+  const LibertyCell* flop = library.find_cell("sky130_fd_sc_hd__dfxtp_1");
+  ASSERT_NE(flop, nullptr);
+  EXPECT_TRUE(flop->sequential);
+  ASSERT_NE(flop->find_pin("CLK"), nullptr);
+  EXPECT_TRUE(flop->find_pin("CLK")->clock);
+  ASSERT_NE(flop->find_pin("D"), nullptr);
+  EXPECT_FALSE(flop->find_pin("D")->clock);
 
   const LibertyCell* cell = library.find_cell("sky130_fd_sc_hd__clkbuf_2");
   ASSERT_NE(cell, nullptr);
-  EXPECT_EQ(cell->line, 80);
+  EXPECT_EQ(cell->line, 176);
   EXPECT_EQ(library.find_cell("nokit_cell"), nullptr);
   EXPECT_EQ(cell->find_pin("VPWR"), nullptr);
 }
@@ -89,7 +113,10 @@ TEST(LibertyReader, CommittedHdLibrary) {
 TEST(LibertyReader, CommittedHdllLibrary) {
   const LibertyLibrary library = read_liberty(kSource + "/lib/olclocktree_hdll__ss_n40C_1v44.lib");
   EXPECT_EQ(library.name, "olclocktree_hdll__ss_n40C_1v44");
+  EXPECT_EQ(library.cells.size(), 5u);
   expect_driver_cells(library, "hdll");
+  expect_nand(library, "hdll");
+  EXPECT_EQ(library.find_cell("sky130_fd_sc_hd__dfxtp_1"), nullptr);
 }
 
 // ----------------------------------------------------------------------
