@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // driver.cpp: clock driver characterisation and library assembly
 // ----------------------------------------------------------------------
+#include "util/text.hpp"
 #include "char/driver.hpp"
 
 #include <fmt/format.h>
@@ -45,11 +46,6 @@ std::string need_string(const toml::table& table, const std::string& key, const 
   auto value = table[key].value<std::string>();
   if (!value || value->empty()) throw std::runtime_error(fmt::format("{}: {} is missing", where, key));
   return *value;
-}
-
-std::string lower(std::string text) {
-  for (char& letter : text) letter = char(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
 }
 
 }  // namespace
@@ -417,12 +413,6 @@ Decks load_decks(const CharOptions& options) {
   return decks;
 }
 
-MeasureLog checked_log(const SpiceResult& result) {
-  if (result.exit_code != 0)
-    throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
-  return parse_log(result.log);
-}
-
 // Delay, slew and supply charge of one point. ngspice's i(vpwr) is
 // negative while the supply delivers. The charge is counted over the run's
 // fixed window only. A fast input on a small load can push more charge back
@@ -699,16 +689,7 @@ CharSummary characterise_drivers(const std::vector<KitSpec>& kits, const CharOpt
             job.pin_measured = true;
           }
         }
-        RefineResult step = job.plan.refine();
-        job.record.worst_percent = step.worst_percent;
-        job.record.detail = step.worst_where;
-        if (step.done) {
-          job.record.status = "pass";
-          job.active = false;
-        } else if (step.capped) {
-          job.record.status = "miss";
-          job.active = false;
-        }
+        job.active = take_step(job.record, job.plan.refine());
       } catch (const std::exception& error) {
         fail(job, error.what());
       }

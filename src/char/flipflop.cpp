@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // flipflop.cpp: flip-flop timing checks, clock-to-Q and power
 // ----------------------------------------------------------------------
+#include "util/text.hpp"
 #include "char/flipflop.hpp"
 
 #include <fmt/format.h>
@@ -170,19 +171,6 @@ std::string joined(const std::vector<double>& values) {
   return text;
 }
 
-double number_at(const std::string& token, const std::string& where) {
-  double value = 0;
-  if (!parse_number(token, value)) throw StoreError(fmt::format("{}: '{}' is no number", where, token));
-  return value;
-}
-
-std::vector<double> numbers_at(std::istringstream& words, const std::string& where) {
-  std::vector<double> values;
-  std::string word;
-  while (words >> word) values.push_back(number_at(word, where));
-  return values;
-}
-
 std::size_t expected_values(const FlopTable& table) {
   return std::max<std::size_t>(1, table.clock_slews.size()) * std::max<std::size_t>(1, table.data_slews.size());
 }
@@ -254,7 +242,7 @@ FlopRecord read_flop_record(const std::string& path) {
       if (record.tables.empty()) throw StoreError(fmt::format("{}: {} outside a table", where, key));
       if (!table_parts.insert(key).second) throw StoreError(fmt::format("{}: {} given twice in one table", where, key));
       FlopTable& table = record.tables.back();
-      std::vector<double> values = numbers_at(words, where);
+      std::vector<double> values = record_numbers(words, where);
       if (key == "values")
         for (const char* axis : {"clock_slews", "data_slews"})
           if (!table_parts.count(axis))
@@ -285,10 +273,10 @@ FlopRecord read_flop_record(const std::string& path) {
     else if (key == "corner") record.corner = rest;
     else if (key == "status") record.status = rest;
     else if (key == "detail") record.detail = rest == "-" ? "" : rest;
-    else if (key == "search_load") record.search_load = number_at(rest, where);
-    else if (key == "runs") record.runs = long(number_at(rest, where));
+    else if (key == "search_load") record.search_load = record_number(rest, where);
+    else if (key == "runs") record.runs = long(record_number(rest, where));
     else if (key == "clock_capacitance" || key == "data_capacitance") {
-      std::vector<double> pair = numbers_at(values, where);
+      std::vector<double> pair = record_numbers(values, where);
       if (pair.size() != 2) throw StoreError(fmt::format("{}: {} takes a rise and a fall value", where, key));
       (key == "clock_capacitance" ? record.clock_rise_capacitance : record.data_rise_capacitance) = pair[0];
       (key == "clock_capacitance" ? record.clock_fall_capacitance : record.data_fall_capacitance) = pair[1];
@@ -316,11 +304,6 @@ const FlopTable& flop_table(const FlopRecord& record, const std::string& name, c
 // ----------------------------------------------------------------------
 
 namespace {
-
-std::string lower(std::string text) {
-  for (char& letter : text) letter = char(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
-}
 
 struct Card {
   int line = 0;
@@ -747,11 +730,6 @@ std::string probe_block(const Templates& templates, const FlopJob& job, const Pr
                         {"BACK_EDGE", probe.q_rises ? "fall" : "rise"},
                         {"TD", spice_number(probe.td)}},
                        "flop_probe.inc");
-}
-
-MeasureLog checked_log(const SpiceResult& result) {
-  if (result.exit_code != 0) throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
-  return parse_log(result.log);
 }
 
 // One deck of a round and what reads its log
@@ -1286,16 +1264,7 @@ void table_pass(Batch& batch, FlopJob& job, ClockTable& table, const Templates& 
                                                    sample.delay, sample.slew, sample.charge));
                   table.plan.add(points[k], sample);
                 }
-                RefineResult step = table.plan.refine();
-                table.record.worst_percent = step.worst_percent;
-                table.record.detail = step.worst_where;
-                if (step.done) {
-                  table.record.status = "pass";
-                  table.active = false;
-                } else if (step.capped) {
-                  table.record.status = "miss";
-                  table.active = false;
-                }
+                table.active = take_step(table.record, table.plan.refine());
               } catch (const std::exception& error) {
                 table.active = false;
                 table.record.status = "failed";

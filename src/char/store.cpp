@@ -30,20 +30,28 @@ std::string join(const std::vector<double>& values) {
   return text;
 }
 
-double number(const std::string& text, const std::string& where) {
+}  // namespace
+
+double record_number(const std::string& text, const std::string& where) {
   double value = 0;
   if (!parse_number(text, value)) throw StoreError(fmt::format("{}: '{}' is no number", where, text));
   return value;
 }
 
-std::vector<double> numbers(std::istringstream& words, const std::string& where) {
+std::vector<double> record_numbers(std::istringstream& words, const std::string& where) {
   std::vector<double> values;
   std::string word;
-  while (words >> word) values.push_back(number(word, where));
+  while (words >> word) values.push_back(record_number(word, where));
   return values;
 }
 
-}  // namespace
+bool take_step(TableRecord& record, const RefineResult& step) {
+  record.worst_percent = step.worst_percent;
+  record.detail = step.worst_where;
+  if (step.done) record.status = "pass";
+  else if (step.capped) record.status = "miss";
+  return !step.done && !step.capped;
+}
 
 void write_record(const TableRecord& record, const std::string& path) {
   fs::create_directories(fs::path(path).parent_path());
@@ -91,19 +99,19 @@ TableRecord read_record(const std::string& path) {
     else if (key == "corner") record.corner = rest;
     else if (key == "status") record.status = rest;
     else if (key == "detail") record.detail = rest == "-" ? "" : rest;
-    else if (key == "worst_percent") record.worst_percent = number(rest, where);
-    else if (key == "runs") record.runs = long(number(rest, where));
-    else if (key == "passes") record.passes = long(number(rest, where));
+    else if (key == "worst_percent") record.worst_percent = record_number(rest, where);
+    else if (key == "runs") record.runs = long(record_number(rest, where));
+    else if (key == "passes") record.passes = long(record_number(rest, where));
     else if (key == "pin_capacitance") {
-      auto found = numbers(values, where);
+      auto found = record_numbers(values, where);
       if (found.size() != 3) throw StoreError(fmt::format("{}: pin_capacitance takes 3 numbers", where));
       record.pin_capacitance = found[0];
       record.pin_slew = found[1];
       record.pin_load = found[2];
-    } else if (key == "slews") record.slews = numbers(values, where);
-    else if (key == "loads") record.loads = numbers(values, where);
+    } else if (key == "slews") record.slews = record_numbers(values, where);
+    else if (key == "loads") record.loads = record_numbers(values, where);
     else if (key == "point") {
-      auto found = numbers(values, where);
+      auto found = record_numbers(values, where);
       if (found.size() != 6)
         throw StoreError(fmt::format("{}: a point takes 6 numbers (slew, load, delay, slew, charge, window)", where));
       if (!record.samples.emplace(PointKey{found[0], found[1]}, Sample{found[2], found[3], found[4], found[5]}).second)
@@ -196,7 +204,7 @@ LeakageRecord read_leakage(const std::string& path) {
         if (equals == std::string::npos || equals == 0) throw StoreError(fmt::format("{}: '{}' is no NAME=VALUE", where, field));
         std::string name = field.substr(0, equals), value = field.substr(equals + 1);
         if (name == "power") {
-          state.power = number(value, where);
+          state.power = record_number(value, where);
           if (state.power < 0) throw StoreError(fmt::format("{}: leakage power {} is negative", where, value));
           has_power = true;
         } else if (value == "0" || value == "1") {

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -39,6 +40,16 @@ struct TableRecord {
 };
 
 void write_record(const TableRecord& record, const std::string& path);
+
+// A number of a record line, and every number left on one; anything else
+// throws StoreError naming where
+double record_number(const std::string& text, const std::string& where);
+std::vector<double> record_numbers(std::istringstream& words, const std::string& where);
+
+// Takes one refinement step into the record: its worst miss, and pass or
+// miss once the plan is done or capped. True while the table needs
+// another pass.
+bool take_step(TableRecord& record, const RefineResult& step);
 
 // Throws StoreError naming the file and line on any line it cannot read,
 // on a missing field, and on a grid point without a sample

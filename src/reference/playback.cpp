@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // playback.cpp: a driver cell into the pi model and into the full net
 // ----------------------------------------------------------------------
+#include "util/text.hpp"
 #include "reference/playback.hpp"
 
 #include <fmt/format.h>
@@ -41,11 +42,6 @@ struct Shared {
   std::string deck;
   TimingLibraries timing;
 };
-
-std::string lower(std::string text) {
-  for (char& letter : text) letter = char(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
-}
 
 std::unique_ptr<Shared> load_shared(const PlaybackSetup& setup) {
   auto shared = std::make_unique<Shared>();
@@ -337,8 +333,7 @@ std::vector<PlaybackResult> play_back(const std::vector<PlaybackSetup>& setups, 
     result.output_edge = prepared[index].output_edge;
     try {
       naming(prepared[index].where, [&] {
-        if (run.exit_code != 0) throw MeasureError(fmt::format("{}: ngspice exit {}", run.deck_path, run.exit_code));
-        MeasureLog log = parse_log(run.log);
+        MeasureLog log = checked_log(run);
         result.pi_delay = require_measure(log, "d_pi", run.deck_path);
         result.pi_slew = require_measure(log, "s_pi", run.deck_path);
         result.full_delay = require_measure(log, "d_full", run.deck_path);

@@ -71,4 +71,10 @@ double require_measure(const MeasureLog& log, const std::string& name, const std
   return found->second;
 }
 
+MeasureLog checked_log(const SpiceResult& result) {
+  if (result.exit_code != 0)
+    throw MeasureError(fmt::format("{}: ngspice exit {}", result.deck_path, result.exit_code));
+  return parse_log(result.log);
+}
+
 }  // namespace olct

@@ -9,6 +9,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/pool.hpp"
+
 namespace olct {
 
 class MeasureError : public std::runtime_error {
@@ -25,6 +27,10 @@ struct MeasureLog {
 };
 
 MeasureLog parse_log(const std::string& text);
+
+// The log of one run; throws MeasureError naming the deck when ngspice
+// exited with an error
+MeasureLog checked_log(const SpiceResult& result);
 
 // The value of one measure. A failed, garbled, repeated or absent measure,
 // or any run error in the log, throws MeasureError naming the measure.

@@ -11,6 +11,7 @@
 #include <limits>
 #include <sstream>
 
+#include "util/text.hpp"
 #include "char/driver.hpp"
 #include "char/power.hpp"
 #include "char/store.hpp"
@@ -33,11 +34,6 @@ fs::path run_folder(const std::string& name) {
   fs::path folder = fs::path(OLCT_BINARY_DIR) / "test_runs" / name;
   fs::remove_all(folder);
   return folder;
-}
-
-std::string lower(std::string text) {
-  for (char& letter : text) letter = char(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
 }
 
 // Ports of the extracted subcircuit, read here and not through port_nodes

@@ -14,6 +14,7 @@
 #include <string>
 #include <vector>
 
+#include "util/text.hpp"
 #include "char/driver.hpp"
 #include "dcalc/thevenin.hpp"
 #include "liberty/arc.hpp"
@@ -37,11 +38,6 @@ unsigned requested_workers() {
   double value = 0;
   if (jobs && parse_number(jobs, value) && value >= 0) return unsigned(value);
   return 0;
-}
-
-std::string lower(std::string text) {
-  for (char& letter : text) letter = char(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
 }
 
 // Fraction of the swing travelled when the output passes voltage
