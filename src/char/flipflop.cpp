@@ -41,87 +41,215 @@ double search_span(double clock_slew, double data_slew, double ramp_per_slew, do
   return (clock_slew + data_slew) * ramp_per_slew + margin;
 }
 
-Bisection::Bisection(double low, double high, double resolution) : low_(low), high_(high), resolution_(resolution) {
+Bisection::Bisection(double low, double high, double resolution)
+    : full_low_(low), full_high_(high), low_(low), high_(high), resolution_(resolution) {
   if (!(high > low) || !(resolution > 0))
     throw SearchError(fmt::format("bracket [{:.6g}, {:.6g}] with resolution {:.3g} is empty", low, high, resolution));
+  advance();
+}
+
+Bisection::Bisection(double low, double high, double resolution, const Prediction& prediction)
+    : full_low_(low), full_high_(high), low_(low), high_(high), resolution_(resolution), prediction_(prediction) {
+  if (!(high > low) || !(resolution > 0))
+    throw SearchError(fmt::format("bracket [{:.6g}, {:.6g}] with resolution {:.3g} is empty", low, high, resolution));
+  if (!(prediction.half_width >= 0)) throw SearchError("predicted interval has no width");
+  stage_ = Stage::predicted;
+  advance();
 }
 
 double Bisection::next() const {
-  switch (stage_) {
-    case Stage::low_end: return low_;
-    case Stage::high_end: return high_;
-    case Stage::inner: return 0.5 * (low_ + high_);
-    case Stage::done: break;
-  }
-  throw std::logic_error("bisection is done");
+  if (stage_ == Stage::done) throw std::logic_error("bisection is done");
+  return pending_;
 }
 
 void Bisection::report(bool works) {
+  if (stage_ == Stage::done) throw std::logic_error("bisection is done");
   ++probes_;
-  switch (stage_) {
-    case Stage::low_end:
-      low_works_ = works;
-      stage_ = Stage::high_end;
-      return;
-    case Stage::high_end:
-      if (works == low_works_)
-        throw SearchError(fmt::format("bracket [{:.6g}, {:.6g}] gives the same outcome at both ends", low_, high_));
-      stage_ = Stage::inner;
-      break;
-    case Stage::inner: {
-      double middle = 0.5 * (low_ + high_);
-      if (works == low_works_) low_ = middle;
-      else high_ = middle;
-      break;
+  outcomes_[pending_] = works;
+  advance();
+}
+
+void Bisection::advance() {
+  while (true) {
+    switch (stage_) {
+      case Stage::predicted: {
+        if (high_ - low_ < resolution_) {
+          if (!known(low_)) {
+            pending_ = low_;
+            return;
+          }
+          if (!known(high_)) {
+            pending_ = high_;
+            return;
+          }
+          bool low_side = prediction_->low_works;
+          if (outcomes_.at(low_) == low_side && outcomes_.at(high_) != low_side) {
+            low_works_ = low_side;
+            stage_ = Stage::done;
+            return;
+          }
+
+          // the prediction failed, so the full bracket is searched
+          widened_ = true;
+          low_ = full_low_;
+          high_ = full_high_;
+          stage_ = Stage::low_end;
+          break;
+        }
+        double middle = 0.5 * (low_ + high_);
+        bool low_side;
+        if (known(middle)) low_side = outcomes_.at(middle) == prediction_->low_works;
+        else if (middle < prediction_->centre - prediction_->half_width) low_side = true;
+        else if (middle > prediction_->centre + prediction_->half_width) low_side = false;
+        else {
+          pending_ = middle;
+          return;
+        }
+        if (low_side) low_ = middle;
+        else high_ = middle;
+        break;
+      }
+      case Stage::low_end:
+        if (!known(low_)) {
+          pending_ = low_;
+          return;
+        }
+        low_works_ = outcomes_.at(low_);
+        stage_ = Stage::high_end;
+        break;
+      case Stage::high_end:
+        if (!known(high_)) {
+          pending_ = high_;
+          return;
+        }
+        if (outcomes_.at(high_) == low_works_)
+          throw SearchError(fmt::format("bracket [{:.6g}, {:.6g}] gives the same outcome at both ends", low_, high_));
+        stage_ = high_ - low_ < resolution_ ? Stage::done : Stage::inner;
+        break;
+      case Stage::inner: {
+        double middle = 0.5 * (low_ + high_);
+        if (!known(middle)) {
+          pending_ = middle;
+          return;
+        }
+        if (outcomes_.at(middle) == low_works_) low_ = middle;
+        else high_ = middle;
+        if (high_ - low_ < resolution_) stage_ = Stage::done;
+        break;
+      }
+      case Stage::done:
+        return;
     }
-    case Stage::done:
-      throw std::logic_error("bisection is done");
   }
-  if (high_ - low_ < resolution_) stage_ = Stage::done;
 }
 
 GoldenSection::GoldenSection(double low, double high, double resolution)
-    : low_(low), high_(high), resolution_(resolution) {
+    : full_low_(low), full_high_(high), low_(low), high_(high), resolution_(resolution) {
   if (!(high > low) || !(resolution > 0))
     throw SearchError(fmt::format("interval [{:.6g}, {:.6g}] with resolution {:.3g} is empty", low, high, resolution));
+  restart();
+  advance();
+}
+
+GoldenSection::GoldenSection(double low, double high, double resolution, const Prediction& prediction)
+    : full_low_(low), full_high_(high), low_(low), high_(high), resolution_(resolution), prediction_(prediction) {
+  if (!(high > low) || !(resolution > 0))
+    throw SearchError(fmt::format("interval [{:.6g}, {:.6g}] with resolution {:.3g} is empty", low, high, resolution));
+  if (!(prediction.half_width > 0)) throw SearchError("predicted interval has no width");
+  restart();
+  skipping_ = true;
+  advance();
+}
+
+void GoldenSection::restart() {
+  low_ = full_low_;
+  high_ = full_high_;
   inner_ = high_ - golden_ratio * (high_ - low_);
   outer_ = low_ + golden_ratio * (high_ - low_);
+  skipping_ = false;
+  lowest_skipped_above_ = infinity;
+  highest_skipped_below_ = -infinity;
+}
+
+double GoldenSection::next() const {
+  if (done_) throw std::logic_error("golden section is done");
+  return pending_;
 }
 
 void GoldenSection::report(double value) {
   if (done_) throw std::logic_error("golden section is done");
   if (std::isnan(value)) throw SearchError("golden section: a probe reported no number");
-  double point = next();
   ++probes_;
   if (probes_ == 1 || value < best_value_) {
-    best_ = point;
+    best_ = pending_;
     best_value_ = value;
   }
-  if (need_inner_) {
-    inner_value_ = value;
-    need_inner_ = false;
-  } else {
-    outer_value_ = value;
-    need_outer_ = false;
-  }
-  if (need_inner_ || need_outer_) return;
+  values_[pending_] = value;
+  advance();
+}
 
-  // Ties, two probes without a result among them, shrink from below
-  // because the probes that fail to capture lie at the low end.
-  if (inner_value_ < outer_value_) {
-    high_ = outer_;
-    outer_ = inner_;
-    outer_value_ = inner_value_;
-    inner_ = high_ - golden_ratio * (high_ - low_);
-    need_inner_ = true;
-  } else {
-    low_ = inner_;
-    inner_ = outer_;
-    inner_value_ = outer_value_;
-    outer_ = low_ + golden_ratio * (high_ - low_);
-    need_outer_ = true;
+void GoldenSection::keep_low_part() {
+  high_ = outer_;
+  outer_ = inner_;
+  inner_ = high_ - golden_ratio * (high_ - low_);
+}
+
+void GoldenSection::keep_high_part() {
+  low_ = inner_;
+  inner_ = outer_;
+  outer_ = low_ + golden_ratio * (high_ - low_);
+}
+
+// Under unimodality, two probes u < v with f(u) < f(v) put the least below
+// v, and f(u) > f(v) puts it above u. Only probes half the predicted
+// half width away from a skipped point count, because near the least the
+// difference of two probes is of the order of the simulator's noise.
+bool GoldenSection::skips_proven() const {
+  double guard = 0.5 * prediction_->half_width;
+  bool above = !(lowest_skipped_above_ < infinity), below = !(highest_skipped_below_ > -infinity);
+  for (auto low = values_.begin(); low != values_.end(); ++low) {
+    if (!below && low->first >= highest_skipped_below_ + guard && !(low->second < infinity)) below = true;
+    for (auto high = std::next(low); high != values_.end(); ++high) {
+      if (!above && high->first <= lowest_skipped_above_ - guard && low->second < high->second) above = true;
+      if (!below && low->first >= highest_skipped_below_ + guard && low->second > high->second) below = true;
+    }
   }
-  if (high_ - low_ < resolution_) done_ = true;
+  return above && below;
+}
+
+void GoldenSection::advance() {
+  while (!done_) {
+    // Ties, two probes without a result among them, shrink from below
+    // because the probes that fail to capture lie at the low end.
+    double top = prediction_ ? prediction_->centre + prediction_->half_width : infinity;
+    double bottom = prediction_ ? prediction_->centre - prediction_->half_width : -infinity;
+    if (skipping_ && inner_ > top) {
+      lowest_skipped_above_ = std::min(lowest_skipped_above_, inner_);
+      keep_low_part();
+    } else if (skipping_ && outer_ < bottom) {
+      highest_skipped_below_ = std::max(highest_skipped_below_, outer_);
+      keep_high_part();
+    } else if (!known(inner_)) {
+      pending_ = inner_;
+      return;
+    } else if (!known(outer_)) {
+      pending_ = outer_;
+      return;
+    } else if (values_.at(inner_) < values_.at(outer_)) {
+      keep_low_part();
+    } else {
+      keep_high_part();
+    }
+    if (high_ - low_ >= resolution_) continue;
+
+    if (skipping_ && !skips_proven()) {
+      // the prediction failed, so the full interval is searched
+      widened_ = true;
+      restart();
+      continue;
+    }
+    done_ = true;
+  }
 }
 
 ProbeReading read_probe(const MeasureLog& log, int id, const std::vector<std::string>& names, const std::string& where) {
@@ -659,6 +787,8 @@ struct SearchTask {
   double value = 0, clock_to_q = 0;
   SearchTask* after = nullptr;  // setup waits for its capture limit
   std::string group;
+  SearchTask* neighbours[3] = {nullptr, nullptr, nullptr};  // one clock slew down, one data slew down, both
+  std::vector<SearchTask*> waits_for;                       // searches whose results the warm start takes
 };
 
 std::string flop_ports(const std::string& netlist, const FlopSpec& flop) {
@@ -1213,15 +1343,76 @@ void report(SearchTask& task, double argument, const ProbeReading& reading) {
   task.finished = true;
 }
 
-void start_task(SearchTask& task, const FlopOptions& flop_options) {
-  if (task.kind == Kind::setup) {
-    task.golden.emplace(task.after->value, task.timing.span, flop_options.resolution);
-  } else if (task.kind == Kind::high_pulse || task.kind == Kind::low_pulse) {
-    task.bisection.emplace(0.0, task.widest, flop_options.resolution);
+// The figure a finished search hands on to its neighbours: its result, or
+// for setup its distance above the capture limit
+std::optional<double> handed_on(const SearchTask* task) {
+  if (!task || !task->finished || !task->failure.empty()) return std::nullopt;
+  if (task->kind == Kind::setup) return task->value - task->after->value;
+  return task->value;
+}
+
+double ramp_change(const SearchTask& one, const SearchTask& other) {
+  return std::fabs(one.timing.clock_ramp - other.timing.clock_ramp) +
+         std::fabs(one.timing.data_ramp - other.timing.data_ramp);
+}
+
+// A value off three neighbours is taken as a plane through them. A value
+// off one neighbour is that neighbour's, widened by half the ramp change,
+// except a pulse width, which only grows with the clock ramp.
+std::optional<Prediction> predict(const SearchTask& task, const FlopOptions& flop_options) {
+  bool setup = task.kind == Kind::setup;
+  bool pulse = task.kind == Kind::high_pulse || task.kind == Kind::low_pulse;
+  double floor = setup ? flop_options.setup_floor : flop_options.bracket_floor;
+  std::optional<double> along_clock = handed_on(task.neighbours[0]);
+  std::optional<double> along_data = handed_on(task.neighbours[1]);
+  std::optional<double> corner = handed_on(task.neighbours[2]);
+
+  Prediction prediction;
+  const SearchTask* source = nullptr;
+  if (along_clock && along_data && corner) {
+    source = task.neighbours[0];
+    double share = setup ? 0.5 : flop_options.plane_share;
+    prediction.centre = *along_clock + *along_data - *corner;
+    prediction.half_width = std::max(floor, share * (std::fabs(*along_clock - *corner) + std::fabs(*along_data - *corner)));
   } else {
-    task.bisection.emplace(-task.timing.span, task.timing.span, flop_options.resolution);
+    for (int side : {0, 1}) {
+      const SearchTask* neighbour = task.neighbours[side];
+      if (handed_on(neighbour) && (!source || ramp_change(task, *neighbour) < ramp_change(task, *source))) source = neighbour;
+    }
+    if (!source) return std::nullopt;
+    double figure = *handed_on(source);
+    double change = flop_options.ramp_share * ramp_change(task, *source);
+    prediction.centre = pulse ? figure + change : figure;
+    if (pulse) prediction.half_width = change + floor;
+    else if (setup) prediction.half_width = std::max(floor, 0.5 * std::fabs(figure)) + 0.02 * change;
+    else prediction.half_width = std::max(floor, change);
+  }
+  if (setup) prediction.centre += task.after->value;
+  else prediction.low_works = source->bisection->low_works();
+  return prediction;
+}
+
+void start_task(SearchTask& task, const FlopOptions& flop_options) {
+  std::optional<Prediction> prediction;
+  if (flop_options.warm_starts) prediction = predict(task, flop_options);
+  double resolution = flop_options.resolution;
+  if (task.kind == Kind::setup) {
+    if (prediction) task.golden.emplace(task.after->value, task.timing.span, resolution, *prediction);
+    else task.golden.emplace(task.after->value, task.timing.span, resolution);
+  } else {
+    bool pulse = task.kind == Kind::high_pulse || task.kind == Kind::low_pulse;
+    double low = pulse ? 0.0 : -task.timing.span;
+    double high = pulse ? task.widest : task.timing.span;
+    if (prediction) task.bisection.emplace(low, high, resolution, *prediction);
+    else task.bisection.emplace(low, high, resolution);
   }
   task.active = true;
+}
+
+bool can_start(const SearchTask& task, const FlopOptions& flop_options) {
+  if (task.kind == Kind::setup && !task.after->finished) return false;
+  if (!flop_options.warm_starts) return true;
+  return std::all_of(task.waits_for.begin(), task.waits_for.end(), [](const SearchTask* other) { return other->finished; });
 }
 
 void fail_task(SearchTask& task, const std::string& why) {
@@ -1372,7 +1563,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     for (std::size_t clock = 0; clock < flop_options.clock_slews.size(); ++clock) {
       for (std::size_t data = 0; data < flop_options.data_slews.size(); ++data) {
         PointTiming timing = point_timing(flop_options.clock_slews[clock], flop_options.data_slews[data], job->levels, margin);
-        std::string group = fmt::format("{}.c{}d{}", job->flop->name, clock, data);
+        std::string group = fmt::format("{}.c{}", job->flop->name, clock);
         for (const char* edge : {"rise", "fall"}) {
           bool rises = std::string(edge) == "rise";
           auto make = [&](Kind kind, const char* name, bool q_rises) {
@@ -1407,27 +1598,51 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
           task->q_rises = q_rises;
           task->timing = timing;
           task->widest = timing.clock_ramp + 3 * margin;
-          task->group = fmt::format("{}.pulse{}", job->flop->name, clock);
+          task->group = fmt::format("{}.c{}", job->flop->name, clock);
           tasks.push_back(std::move(task));
         }
     }
   }
 
+  // neighbours on the grid and what each warm start waits for
+  std::map<std::tuple<const FlopJob*, Kind, std::string, bool, std::size_t, std::size_t>, SearchTask*> index;
+  for (auto& task : tasks)
+    index[{task->job, task->kind, task->edge, task->q_rises, task->clock, task->data}] = task.get();
+  auto at = [&index](const SearchTask& task, Kind kind, const std::string& edge, bool q_rises, std::size_t clock_down,
+                     std::size_t data_down) -> SearchTask* {
+    if (clock_down > task.clock || data_down > task.data) return nullptr;
+    auto found = index.find({task.job, kind, edge, q_rises, task.clock - clock_down, task.data - data_down});
+    return found == index.end() ? nullptr : found->second;
+  };
+  const std::pair<std::size_t, std::size_t> steps[3] = {{1, 0}, {0, 1}, {1, 1}};
   for (auto& task : tasks) {
-    if (task->kind == Kind::setup) continue;
-    if (task->kind == Kind::hold && !task->job->settled.count({task->clock, task->data, task->q_rises})) {
-      fail_task(*task, "no settled clock-to-Q");
-      continue;
+    for (int k = 0; k < 3; ++k)
+      task->neighbours[k] = at(*task, task->kind, task->edge, task->q_rises, steps[k].first, steps[k].second);
+    for (const auto& [clock_down, data_down] : steps) {
+      if (task->kind == Kind::setup) {
+        if (SearchTask* neighbour = at(*task, Kind::setup, task->edge, task->q_rises, clock_down, data_down))
+          task->waits_for.push_back(neighbour);
+        continue;
+      }
+      bool pulse = task->kind == Kind::high_pulse || task->kind == Kind::low_pulse;
+      for (Kind kind : pulse ? std::vector<Kind>{Kind::high_pulse, Kind::low_pulse} : std::vector<Kind>{Kind::capture, Kind::hold})
+        for (const char* edge : pulse ? std::vector<const char*>{"high", "low"} : std::vector<const char*>{"rise", "fall"})
+          for (bool q_rises : {true, false})
+            if (SearchTask* neighbour = at(*task, kind, edge, q_rises, clock_down, data_down))
+              task->waits_for.push_back(neighbour);
     }
-    start_task(*task, flop_options);
   }
 
   int round = 0;
   while (true) {
     for (auto& task : tasks) {
-      if (task->kind != Kind::setup || task->active || task->finished || !task->after->finished) continue;
-      if (!task->after->failure.empty()) {
+      if (task->active || task->finished || !can_start(*task, flop_options)) continue;
+      if (task->kind == Kind::setup && !task->after->failure.empty()) {
         fail_task(*task, "capture limit failed");
+        continue;
+      }
+      if (task->kind == Kind::hold && !task->job->settled.count({task->clock, task->data, task->q_rises})) {
+        fail_task(*task, "no settled clock-to-Q");
         continue;
       }
       try {
@@ -1474,6 +1689,8 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     batch.run(pool);
     ++round;
   }
+  for (auto& task : tasks)
+    if (!task->finished) fail_task(*task, "its neighbours never finished");
 
   // clock_energy over the final slew axis of the clock-to-Q tables
   for (std::size_t index = 0; index < jobs.size(); ++index) {
@@ -1508,6 +1725,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
   for (auto& job : jobs) {
     FlopRecord& record = job->record;
     std::map<std::string, int> probes;
+    int warm = 0, widened = 0, searches = 0;
     for (const char* edge : {"rise", "fall"})
       for (const char* name : {"setup", "hold", "push_out", "capture_limit"})
         record.tables.push_back(grid_table(name, edge, flop_options));
@@ -1525,6 +1743,9 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     for (auto& task : tasks) {
       if (task->job != job.get()) continue;
       probes[task->name] += task->golden ? task->golden->probes() : task->bisection ? task->bisection->probes() : 0;
+      ++searches;
+      warm += task->golden ? task->golden->warm() : task->bisection ? task->bisection->warm() : 0;
+      widened += task->golden ? task->golden->widened() : task->bisection ? task->bisection->widened() : 0;
       if (!task->failure.empty()) continue;
       if (task->kind == Kind::high_pulse || task->kind == Kind::low_pulse) {
         double& worst = table_of("min_pulse_width", task->edge).values[task->clock];
@@ -1541,6 +1762,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     }
 
     record.runs = job->runs;
+    record.notes.push_back(fmt::format("warm starts {} of {} searches, {} widened to the full bracket", warm, searches, widened));
     std::string detail;
     for (const std::string& failure : job->failures) detail += (detail.empty() ? "" : "; ") + failure;
     for (const ClockTable& table : job->tables)
@@ -1583,7 +1805,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     }
     std::cout << fmt::format("{:<30} searches {}, probes:", job->flop->name, record.status);
     for (const auto& [name, count] : probes) std::cout << fmt::format(" {} {}", name, count);
-    std::cout << fmt::format(", {} rounds\n", round);
+    std::cout << fmt::format(", {} rounds, {} of {} warm, {} widened\n", round, warm, searches, widened);
     for (const FlopTable& table : record.tables) {
       double scale = table.name.find("energy") != std::string::npos ? 1e-12 : 1e-9;
       std::string values;

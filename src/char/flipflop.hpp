@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <map>
+#include <optional>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -31,6 +32,13 @@ struct FlopOptions {
   double margin = 1e-9;         // bracket beyond the two full ramps on either side
   double resolution = 0.5e-12;  // stop of every search
   bool clock_to_q_tables = true;  // false leaves out the clock-to-Q tables (tests of one point)
+  bool warm_starts = true;        // false searches every point on its full bracket
+
+  // predicted intervals of the warm starts
+  double bracket_floor = 10e-12;  // least half width of a bisection's interval
+  double setup_floor = 20e-12;    // least half width around the setup point
+  double plane_share = 0.15;      // of the neighbours' differences, for a value off three neighbours
+  double ramp_share = 0.5;        // of the ramp change, for a value off one neighbour
 };
 
 // One figure over the flip-flop's slew grid, in seconds or joules,
@@ -81,50 +89,97 @@ const FlopTable& flop_table(const FlopRecord& record, const std::string& name, c
 // full data ramp, the full clock ramp and the margin
 double search_span(double clock_slew, double data_slew, double ramp_per_slew, double margin);
 
+// What a neighbouring grid point tells of a search: its result lies
+// within half_width of centre, and for a bisection the low end of the
+// bracket fails when low_works is false
+struct Prediction {
+  double centre = 0;
+  double half_width = 0;
+  bool low_works = false;
+};
+
 // Bisection for the boundary between two outcomes. Both ends are probed
 // first and must differ; the search then halves the bracket until it is
 // narrower than the resolution.
+//
+// With a prediction, every halving whose middle lies outside the predicted
+// interval takes the predicted side without a probe. The two ends of the
+// final bracket are then probed and must differ as predicted, which proves
+// every skipped halving for a monotone outcome, so the result equals the
+// full search's. When they do not differ the search starts again on the
+// full bracket. Outcomes already probed are reused, never probed twice.
 class Bisection {
  public:
   Bisection(double low, double high, double resolution);
+  Bisection(double low, double high, double resolution, const Prediction& prediction);
 
   bool done() const { return stage_ == Stage::done; }
   double next() const;
-  void report(bool works);  // throws SearchError when both ends agree
+  void report(bool works);  // throws SearchError when both ends of the full bracket agree
 
   double passing() const { return low_works_ ? low_ : high_; }  // the end that works
   double failing() const { return low_works_ ? high_ : low_; }
+  bool low_works() const { return low_works_; }
   double width() const { return high_ - low_; }
   int probes() const { return probes_; }
+  bool warm() const { return prediction_.has_value(); }
+  bool widened() const { return widened_; }
 
  private:
-  enum class Stage { low_end, high_end, inner, done };
-  double low_, high_, resolution_;
+  enum class Stage { predicted, low_end, high_end, inner, done };
+  void advance();
+  bool known(double point) const { return outcomes_.count(point) > 0; }
+
+  double full_low_, full_high_, low_, high_, resolution_;
+  std::optional<Prediction> prediction_;
   Stage stage_ = Stage::low_end;
-  bool low_works_ = false;
+  bool low_works_ = false, widened_ = false;
+  double pending_ = 0;
+  std::map<double, bool> outcomes_;
   int probes_ = 0;
 };
 
 // Golden section search for the least value of a unimodal function;
-// report +infinity for a probe without a result
+// report +infinity for a probe without a result.
+//
+// With a predicted interval, a step whose two points lie on one side of
+// it keeps the side toward the interval without probes. Before the search
+// ends the probes must show the least value between every skipped point
+// and the interval (two probes that rise toward a point skipped above it,
+// two that fall, or one without a result, toward a point skipped below),
+// so that the full search would have taken the same steps. Otherwise the
+// search starts again on the full interval.
 class GoldenSection {
  public:
   GoldenSection(double low, double high, double resolution);
+  GoldenSection(double low, double high, double resolution, const Prediction& prediction);
 
   bool done() const { return done_; }
-  double next() const { return need_inner_ ? inner_ : outer_; }
+  double next() const;
   void report(double value);
 
   double best() const { return best_; }
   double best_value() const { return best_value_; }
   double width() const { return high_ - low_; }
   int probes() const { return probes_; }
+  bool warm() const { return prediction_.has_value(); }
+  bool widened() const { return widened_; }
 
  private:
-  double low_, high_, resolution_;
+  void advance();
+  void keep_low_part();
+  void keep_high_part();
+  bool skips_proven() const;
+  void restart();
+  bool known(double point) const { return values_.count(point) > 0; }
+
+  double full_low_, full_high_, low_, high_, resolution_;
   double inner_, outer_;  // probe points, inner_ < outer_
-  double inner_value_ = 0, outer_value_ = 0;
-  bool need_inner_ = true, need_outer_ = true, done_ = false;
+  std::optional<Prediction> prediction_;
+  bool skipping_ = false, done_ = false, widened_ = false;
+  double lowest_skipped_above_, highest_skipped_below_;
+  double pending_ = 0;
+  std::map<double, double> values_;
   double best_ = 0, best_value_ = 0;
   int probes_ = 0;
 };

@@ -5,6 +5,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <iostream>
 #include <limits>
@@ -84,9 +85,21 @@ class FlopPoint : public ::testing::Test {
       std::cout << "\n";
     }
     std::cout << record->status << " " << record->detail << "\n";
+
+    // the D 5 ns point alone on its full brackets
+    FlopOptions full = *flop_options;
+    full.data_slews = {5 * ns};
+    full.warm_starts = false;
+    full.clock_to_q_tables = false;
+    CharOptions full_options = *options;
+    full_options.char_dir = run_folder("flipflop_full_char").string();
+    SpicePool full_pool(run_folder("flipflop_full_searches").string(), 2);
+    characterise_flops({kit}, full_options, full, full_pool);
+    full_record = new FlopRecord(read_flop_record(flop_path(full_options.char_dir, "hd", cell)));
   }
 
   static void TearDownTestSuite() {
+    delete full_record;
     delete record;
     delete flop_options;
     delete options;
@@ -107,12 +120,14 @@ class FlopPoint : public ::testing::Test {
   static CharOptions* options;
   static FlopOptions* flop_options;
   static FlopRecord* record;
+  static FlopRecord* full_record;
 };
 
 std::map<std::string, KitSpec>* FlopPoint::kits = nullptr;
 CharOptions* FlopPoint::options = nullptr;
 FlopOptions* FlopPoint::flop_options = nullptr;
 FlopRecord* FlopPoint::record = nullptr;
+FlopRecord* FlopPoint::full_record = nullptr;
 
 }  // namespace
 
@@ -143,6 +158,27 @@ TEST_F(FlopPoint, SearchesReturnValuesAndNegativeHolds) {
 
 // At D 5 ns the kit's hold for a falling D lies about 1.1 ns below the
 // one for a rising D, so a swap of the two edges fails here.
+// The D 5 ns point starts from the D 10 ps point's results and must come
+// out as its full brackets give it
+TEST_F(FlopPoint, WarmStartMatchesTheFullBrackets) {
+  ASSERT_NE(full_record, nullptr);
+  int warm = -1, searches = -1, widened = -1;
+  for (const std::string& note : record->notes)
+    std::sscanf(note.c_str(), "warm starts %d of %d searches, %d widened", &warm, &searches, &widened);
+  EXPECT_EQ(warm, 6) << "capture limit, setup and hold of the D 5 ns point, both D edges";
+  EXPECT_EQ(searches, 16);
+  std::cout << fmt::format("warm starts {} of {} searches, {} widened\n", warm, searches, widened);
+
+  for (const char* edge : {"rise", "fall"})
+    for (const char* name : {"capture_limit", "setup", "hold", "push_out"}) {
+      double warm_value = flop_table(*record, name, edge).at(0, 1);
+      double full_value = flop_table(*full_record, name, edge).at(0, 0);
+      EXPECT_NEAR(warm_value, full_value, flop_options->resolution) << name << " " << edge;
+      std::cout << fmt::format("{:<14} {:<4} warm {:.6f} ns, full {:.6f} ns\n", name, edge, warm_value / ns,
+                               full_value / ns);
+    }
+}
+
 TEST_F(FlopPoint, HoldPerEdge) {
   double slow_rise = flop_table(*record, "hold", "rise").at(0, 1);
   double slow_fall = flop_table(*record, "hold", "fall").at(0, 1);

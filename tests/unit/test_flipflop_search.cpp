@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <limits>
@@ -190,4 +191,131 @@ TEST(ProbeReading, NewValueAndDisturbanceLimits) {
   // clock-to-Q at most 10 % above the settled one
   EXPECT_TRUE(undisturbed(reading_of("qe_0 = 1.44\ndq_0 = 1.099e-9\n"), 1.44, true, 1e-9));
   EXPECT_FALSE(undisturbed(reading_of("qe_0 = 1.44\ndq_0 = 1.101e-9\n"), 1.44, true, 1e-9));
+}
+
+// ----------------------------------------------------------------------
+// Warm starts
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Runs a search to its end and keeps every probed point
+template <class Search, class Outcome>
+std::vector<double> run_recorded(Search& search, const Outcome& outcome) {
+  std::vector<double> probed;
+  while (!search.done()) {
+    probed.push_back(search.next());
+    search.report(outcome(probed.back()));
+  }
+  return probed;
+}
+
+bool probed_once(std::vector<double> points) {
+  std::sort(points.begin(), points.end());
+  return std::adjacent_find(points.begin(), points.end()) == points.end();
+}
+
+// D-to-Q of a capture limit at 0.132 ns: no capture below it, a push-out
+// that falls off above it, and a ripple of 0.03 ps every few ps as the
+// simulator's time steps give near the least value
+double d_to_q(double lead) {
+  const double limit = 0.132 * ns;
+  if (lead < limit) return std::numeric_limits<double>::infinity();
+  double push_out = 0.4 * ns * std::exp(-(lead - limit) / (40 * ps));
+  return lead + 1 * ns + push_out + 0.03 * ps * std::sin(lead / (1.7 * ps));
+}
+
+}  // namespace
+
+TEST(WarmBisection, SameBracketAsTheFullSearchInBothOrders) {
+  const double span = 17.6667 * ns;
+  for (double boundary : {-2.95 * ns, 0.0397 * ns, 1.754 * ns})
+    for (bool rising : {true, false}) {
+      auto works = [&](double x) { return rising ? x >= boundary : x < boundary; };
+      Bisection full(-span, span, 0.5 * ps);
+      run_bisection(full, works);
+
+      Prediction prediction{boundary + 7 * ps, 20 * ps, !rising};
+      Bisection warm(-span, span, 0.5 * ps, prediction);
+      std::vector<double> probed = run_recorded(warm, works);
+      EXPECT_EQ(warm.passing(), full.passing()) << boundary << " " << rising;
+      EXPECT_EQ(warm.failing(), full.failing()) << boundary << " " << rising;
+      EXPECT_TRUE(warm.warm());
+      EXPECT_FALSE(warm.widened());
+      EXPECT_LT(warm.probes(), full.probes() - 5);
+      EXPECT_TRUE(probed_once(probed));
+    }
+}
+
+TEST(WarmBisection, EndsThatAgreeWidenToTheFullBracket) {
+  const double span = 1.0333 * ns, boundary = 0.132 * ns;
+  auto works = [&](double x) { return x >= boundary; };
+  Bisection full(-span, span, 0.5 * ps);
+  run_bisection(full, works);
+
+  // both ends of the predicted bracket capture, 30 ps above the limit
+  Bisection warm(-span, span, 0.5 * ps, Prediction{boundary + 40 * ps, 10 * ps, false});
+  std::vector<double> probed = run_recorded(warm, works);
+  EXPECT_TRUE(warm.widened());
+  EXPECT_EQ(warm.passing(), full.passing());
+  EXPECT_EQ(warm.failing(), full.failing());
+  EXPECT_TRUE(probed_once(probed));
+}
+
+TEST(WarmBisection, PredictionOfTheOtherSenseWidens) {
+  const double boundary = 0.2 * ns;
+  auto works = [&](double x) { return x >= boundary; };
+  Bisection warm(-1 * ns, 1 * ns, 0.5 * ps, Prediction{boundary, 50 * ps, true});
+  run_recorded(warm, works);
+  EXPECT_TRUE(warm.widened());
+  EXPECT_GE(warm.passing(), boundary);
+  EXPECT_LT(warm.passing() - boundary, 0.5 * ps);
+}
+
+TEST(WarmBisection, FullBracketThatCannotBeFormedFails) {
+  Bisection warm(-1 * ns, 1 * ns, 0.5 * ps, Prediction{0.3 * ns, 20 * ps, false});
+  auto always = [](double) { return true; };
+  EXPECT_THROW(run_recorded(warm, always), SearchError);
+}
+
+TEST(WarmBisection, IntervalWithoutWidthFails) {
+  EXPECT_THROW(Bisection(-1 * ns, 1 * ns, 0.5 * ps, Prediction{0, -1 * ps, false}), SearchError);
+  EXPECT_THROW(GoldenSection(0, 1 * ns, 0.5 * ps, Prediction{0.3 * ns, 0, false}), SearchError);
+}
+
+TEST(WarmGoldenSection, SameLeastAsTheFullSearch) {
+  const double limit = 0.132 * ns, span = 1.0333 * ns;
+  GoldenSection full(limit, span, 0.5 * ps);
+  double least = run_golden(full, d_to_q);
+
+  // the least lies at 0.224 ns, inside the predicted interval
+  for (double centre : {0.21 * ns, 0.224 * ns, 0.235 * ns}) {
+    GoldenSection warm(limit, span, 0.5 * ps, Prediction{centre, 40 * ps, false});
+    std::vector<double> probed = run_recorded(warm, d_to_q);
+    EXPECT_EQ(warm.best(), least) << centre;
+    EXPECT_EQ(warm.best_value(), full.best_value()) << centre;
+    EXPECT_FALSE(warm.widened()) << centre;
+    EXPECT_LT(warm.probes(), full.probes()) << centre;
+    EXPECT_TRUE(probed_once(probed));
+  }
+}
+
+TEST(WarmGoldenSection, LeastOutsideTheIntervalWidens) {
+  const double limit = 0.132 * ns, span = 1.0333 * ns;
+  GoldenSection full(limit, span, 0.5 * ps);
+  double least = run_golden(full, d_to_q);
+
+  // above the least and below it, both beyond the interval
+  for (double centre : {0.45 * ns, 0.16 * ns}) {
+    GoldenSection warm(limit, span, 0.5 * ps, Prediction{centre, 20 * ps, false});
+    std::vector<double> probed = run_recorded(warm, d_to_q);
+    EXPECT_TRUE(warm.widened()) << centre;
+    EXPECT_EQ(warm.best(), least) << centre;
+    EXPECT_TRUE(probed_once(probed));
+  }
+}
+
+TEST(WarmGoldenSection, NoNumberFails) {
+  GoldenSection warm(0, 1 * ns, 0.5 * ps, Prediction{0.3 * ns, 20 * ps, false});
+  EXPECT_THROW(warm.report(std::nan("")), SearchError);
 }
