@@ -11,11 +11,53 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 
 #include "char/driver.hpp"
 
 namespace olct::test {
+
+// Build and source folders
+// Both are found while the test runs rather than compiled in, because an
+// absolute path in a define makes every test object of a copied tree miss
+// the compiler cache.
+
+// The folder above the running binary that holds CMakeCache.txt
+inline const std::filesystem::path& binary_dir() {
+  static const std::filesystem::path folder = [] {
+    std::error_code error;
+    const std::filesystem::path binary = std::filesystem::read_symlink("/proc/self/exe", error);
+    if (error) throw std::runtime_error("cannot read /proc/self/exe: " + error.message());
+    for (std::filesystem::path above = binary.parent_path();; above = above.parent_path()) {
+      if (std::filesystem::is_regular_file(above / "CMakeCache.txt")) return above;
+      if (above == above.parent_path()) break;
+    }
+    throw std::runtime_error("no folder above " + binary.string() + " holds CMakeCache.txt");
+  }();
+  return folder;
+}
+
+// The source tree that binary_dir()'s CMakeCache.txt was configured for
+inline const std::filesystem::path& source_dir() {
+  static const std::filesystem::path folder = [] {
+    const std::filesystem::path cache = binary_dir() / "CMakeCache.txt";
+    std::ifstream in(cache);
+    if (!in) throw std::runtime_error("cannot read " + cache.string());
+    const std::string key = "CMAKE_HOME_DIRECTORY:INTERNAL=";
+    std::string line;
+    while (std::getline(in, line)) {
+      if (line.rfind(key, 0) != 0) continue;
+      const std::filesystem::path source = line.substr(key.size());
+      if (!std::filesystem::is_regular_file(source / "CMakeLists.txt"))
+        throw std::runtime_error(cache.string() + " names source folder " + source.string() +
+                                 ", which holds no CMakeLists.txt");
+      return source;
+    }
+    throw std::runtime_error(cache.string() + " holds no " + key + " line");
+  }();
+  return folder;
+}
 
 // A fresh empty folder under the system temp folder, named after the
 // running test and the process, removed at scope end
@@ -68,7 +110,7 @@ inline int run_command(const std::string& command, const std::filesystem::path& 
 
 // True when signoff/pending holds a row whose key is exactly key
 inline bool pending_lists(const std::string& key) {
-  std::ifstream pending(std::filesystem::path(OLCT_SOURCE_DIR) / "signoff/pending");
+  std::ifstream pending(source_dir() / "signoff/pending");
   EXPECT_TRUE(pending) << "signoff/pending cannot be read";
   std::string line;
   while (std::getline(pending, line))
@@ -92,7 +134,7 @@ std::string thrown_message(Function&& function) {
 // The kit's technology LEF of one corner (min, nom or max), as
 // decks/interconnect.toml names it
 inline std::string techlef_path(const std::string& corner) {
-  TechLefFiles files = read_interconnect(std::string(OLCT_SOURCE_DIR) + "/decks/interconnect.toml");
+  TechLefFiles files = read_interconnect((source_dir() / "decks/interconnect.toml").string());
   if (corner == "min") return files.min;
   if (corner == "nom") return files.nom;
   if (corner == "max") return files.max;

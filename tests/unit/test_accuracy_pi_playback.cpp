@@ -32,7 +32,7 @@ using namespace olct::test;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = source_dir();
 const char* const corner_name = "ss_n40C_1v44";
 
 // Workers as make passes JOBS; nproc otherwise

@@ -14,7 +14,7 @@ using namespace olct::test;
 
 namespace {
 
-const std::string kSource = OLCT_SOURCE_DIR;
+const std::string kSource = source_dir().string();
 const std::string kArcTables = kSource + "/tests/cases/liberty/arc_tables.lib";
 
 std::string written_library(const std::string& kit) {

@@ -21,7 +21,7 @@ using namespace olct;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/assemble";
+const std::string kCases = olct::test::source_dir().string() + "/tests/cases/assemble";
 const std::string kBuffer = "assemble__buf_1";
 const std::string kInverter = "assemble__inv_1";
 const std::string kNand = "assemble__nand2_1";

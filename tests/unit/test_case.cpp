@@ -64,7 +64,7 @@ TEST(clock_file, reads_every_key_in_si) {
 
 TEST(clock_file, committed_cases_read) {
   for (const char* name : {"tree_h16", "tree_long_branch", "tree_mixed_leaves", "tree_vias"}) {
-    CaseFiles files = find_case(std::string(OLCT_SOURCE_DIR) + "/tests/cases/" + name);
+    CaseFiles files = find_case(source_dir().string() + "/tests/cases/" + name);
     EXPECT_NO_THROW(read_clock(files.clock)) << name;
     EXPECT_FALSE(files.route.empty()) << name;
   }
@@ -111,7 +111,7 @@ TEST(clock_file, missing_file_fails) {
 // ----------------------------------------------------------------------
 
 TEST(case_folder, finds_spef_route_and_netlists) {
-  std::string folder = std::string(OLCT_SOURCE_DIR) + "/tests/cases/tree_h16";
+  std::string folder = source_dir().string() + "/tests/cases/tree_h16";
   CaseFiles files = find_case(folder);
   EXPECT_EQ(files.spef, folder + "/tree.spef");
   EXPECT_EQ(files.route, folder + "/tree.route");

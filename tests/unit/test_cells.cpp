@@ -16,7 +16,7 @@ using namespace olct::test;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = source_dir();
 const fs::path cases = source / "tests/cases/cells";
 
 const std::string kit_head =

@@ -19,8 +19,8 @@ using namespace olct::test;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
-const fs::path tool = fs::path(OLCT_BINARY_DIR) / "olclocktree";
+const fs::path source = source_dir();
+const fs::path tool = binary_dir() / "olclocktree";
 
 int olclocktree(const std::string& arguments, const TempDir& folder, std::string& output) {
   return run_command(fmt::format("cd '{}' && '{}' {}", source.string(), tool.string(), arguments),

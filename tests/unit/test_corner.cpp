@@ -21,7 +21,7 @@ using namespace olct::test;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/corner";
+const std::string kCases = source_dir().string() + "/tests/cases/corner";
 
 void write_gzip(const fs::path& p, const std::string& text) {
   gzFile f = gzopen(p.string().c_str(), "wb");

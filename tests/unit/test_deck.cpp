@@ -11,13 +11,14 @@
 #include <gtest/gtest.h>
 
 #include "spice/deck.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
 
 namespace {
 
-const fs::path kCases = fs::path(OLCT_SOURCE_DIR) / "tests/cases/deck";
+const fs::path kCases = olct::test::source_dir() / "tests/cases/deck";
 const std::string kLibrary = (kCases / "models.lib.spice").string();
 
 std::string deck_error(const std::string& text, const std::map<std::string, std::string>& values) {

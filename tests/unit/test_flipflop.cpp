@@ -20,13 +20,13 @@ using namespace olct;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = olct::test::source_dir();
 const fs::path cases = source / "tests/cases/flipflop";
 const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
 const double ps = 1e-12, ns = 1e-9;
 
 fs::path run_folder(const std::string& name) {
-  fs::path folder = fs::path(OLCT_BINARY_DIR) / "test_runs" / name;
+  fs::path folder = olct::test::binary_dir() / "test_runs" / name;
   fs::remove_all(folder);
   return folder;
 }

@@ -165,7 +165,7 @@ TEST(FlopRecord, UnknownLineAndRepeatsFail) {
 
 namespace {
 
-const std::string nodes_case = std::string(OLCT_SOURCE_DIR) + "/tests/cases/flipflop/nodes.spice";
+const std::string nodes_case = olct::test::source_dir().string() + "/tests/cases/flipflop/nodes.spice";
 
 std::string netlist_message(const TempDir& dir, const std::string& text) {
   write_text(dir / "cell.spice", text);

@@ -9,12 +9,13 @@
 #include <gtest/gtest.h>
 
 #include "liberty/lef.hpp"
+#include "support.hpp"
 
 using namespace olct;
 
 namespace {
 
-const std::string kTiny = std::string(OLCT_SOURCE_DIR) + "/tests/cases/lef/tiny.lef";
+const std::string kTiny = olct::test::source_dir().string() + "/tests/cases/lef/tiny.lef";
 
 std::string pdk_root() {
   const char* root = std::getenv("PDK_ROOT");
@@ -72,7 +73,7 @@ TEST(LefArea, MalformedSizeFails) {
 }
 
 TEST(LefArea, MissingFileFails) {
-  const std::string missing = std::string(OLCT_SOURCE_DIR) + "/tests/cases/lef/none.lef";
+  const std::string missing = olct::test::source_dir().string() + "/tests/cases/lef/none.lef";
   const std::string msg = error_of(missing, "tiny__buf_1");
   EXPECT_NE(msg.find(missing), std::string::npos) << msg;
 }

@@ -17,7 +17,7 @@ using namespace olct::test;
 
 namespace {
 
-const std::string kSource = OLCT_SOURCE_DIR;
+const std::string kSource = source_dir().string();
 
 std::string kit_path(const std::string& tail) {
   const char* root = std::getenv("PDK_ROOT");

@@ -25,7 +25,7 @@ using namespace olct;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = olct::test::source_dir();
 const std::string pending_key = "olclocktree:opensta_spef";
 const double tolerance = 0.001;
 

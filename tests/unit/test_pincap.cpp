@@ -19,7 +19,7 @@ using namespace olct;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = olct::test::source_dir();
 
 struct KitSetup {
   std::map<std::string, KitSpec> kits;
@@ -37,7 +37,7 @@ KitSetup setup(const fs::path& extracted) {
 }
 
 fs::path run_folder(const std::string& name) {
-  fs::path folder = fs::path(OLCT_BINARY_DIR) / "test_runs" / name;
+  fs::path folder = olct::test::binary_dir() / "test_runs" / name;
   fs::remove_all(folder);
   return folder;
 }

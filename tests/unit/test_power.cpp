@@ -24,14 +24,14 @@ using namespace olct;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = olct::test::source_dir();
 const fs::path extracted = source / "build/extracted";
 
 const std::string buffer = "sky130_fd_sc_hd__clkbuf_2";
 const std::string nand = "sky130_fd_sc_hd__nand2_1";
 
 fs::path run_folder(const std::string& name) {
-  fs::path folder = fs::path(OLCT_BINARY_DIR) / "test_runs" / name;
+  fs::path folder = olct::test::binary_dir() / "test_runs" / name;
   fs::remove_all(folder);
   return folder;
 }

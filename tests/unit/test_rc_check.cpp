@@ -22,7 +22,7 @@ using namespace olct;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/rc/";
+const std::string kCases = olct::test::source_dir().string() + "/tests/cases/rc/";
 
 const TechBands& kit_bands() {
   static const TechBands bands = read_tech_bands(olct::test::techlef_path("min"), olct::test::techlef_path("max"));

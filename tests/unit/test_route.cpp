@@ -14,7 +14,7 @@ using olct::test::contains;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/rc/";
+const std::string kCases = olct::test::source_dir().string() + "/tests/cases/rc/";
 
 std::string error_of(const std::string& path) {
   return olct::test::thrown_message<RouteError>([&] { read_route(path); });

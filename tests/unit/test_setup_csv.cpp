@@ -18,7 +18,7 @@ using namespace olct::test;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/assemble";
+const std::string kCases = source_dir().string() + "/tests/cases/assemble";
 const std::string kFlop = "assemble__dfxtp_1";
 const std::string kHeader = "cell,d_edge,q_edge,clock_slew_ns,data_slew_ns,setup_ns,push_out_ns";
 

@@ -19,7 +19,7 @@ using olct::test::TempDir;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/spef/";
+const std::string kCases = olct::test::source_dir().string() + "/tests/cases/spef/";
 
 std::string error_of(const std::string& path) {
   return olct::test::thrown_message<SpefError>([&] { read_spef(path); });

@@ -17,7 +17,7 @@ using olct::test::contains;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/rc/";
+const std::string kCases = olct::test::source_dir().string() + "/tests/cases/rc/";
 
 std::string error_of(const std::string& min_path, const std::string& max_path) {
   return olct::test::thrown_message<TechLefError>([&] { read_tech_bands(min_path, max_path); });

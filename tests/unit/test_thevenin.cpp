@@ -20,12 +20,12 @@ const std::string kCell = "sky130_fd_sc_hdll__clkbuf_2";
 
 ArcTables clock_buffer() {
   const LibertyLibrary library =
-      read_liberty(std::string(OLCT_SOURCE_DIR) + "/build/lib/olclocktree_hdll__ss_n40C_1v44.lib");
+      read_liberty(source_dir().string() + "/build/lib/olclocktree_hdll__ss_n40C_1v44.lib");
   return read_arc(library, kCell, "A", "X");
 }
 
 ArcTables small_buffer() {
-  const LibertyLibrary library = read_liberty(std::string(OLCT_SOURCE_DIR) + "/tests/cases/liberty/arc_tables.lib");
+  const LibertyLibrary library = read_liberty(source_dir().string() + "/tests/cases/liberty/arc_tables.lib");
   return read_arc(library, "nokit_buf", "A", "X");
 }
 

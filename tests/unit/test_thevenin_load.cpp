@@ -30,7 +30,7 @@ using namespace olct::test;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = source_dir();
 const double ramp_start = 20e-12;
 
 unsigned requested_workers() {

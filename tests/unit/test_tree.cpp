@@ -17,7 +17,7 @@ using namespace olct::test;
 
 namespace {
 
-const std::string kSource = OLCT_SOURCE_DIR;
+const std::string kSource = source_dir().string();
 const std::string kCases = kSource + "/tests/cases/netlist";
 
 template <class F>

@@ -30,7 +30,7 @@ using olct::test::TempDir;
 
 namespace {
 
-const fs::path source = OLCT_SOURCE_DIR;
+const fs::path source = olct::test::source_dir();
 const std::vector<std::string> case_files = {"tree.spef", "tree.route", "tree_hdll.v", "tree_hd.v", "clock.toml"};
 
 TechLefFiles interconnect() { return read_interconnect((source / "decks/interconnect.toml").string()); }

@@ -15,7 +15,7 @@ using namespace olct::test;
 
 namespace {
 
-const std::string kCases = std::string(OLCT_SOURCE_DIR) + "/tests/cases/netlist";
+const std::string kCases = source_dir().string() + "/tests/cases/netlist";
 
 using Connections = std::vector<std::pair<std::string, std::string>>;
 

@@ -24,7 +24,7 @@ using namespace olct::test;
 
 namespace {
 
-const fs::path source         = OLCT_SOURCE_DIR;
+const fs::path source         = source_dir();
 const fs::path script         = source / "tests/synth/map.tcl";
 const fs::path structure_hd   = source / "tests/cases/synth/structure_hd.lib";
 const fs::path structure_hdll = source / "tests/cases/synth/structure_hdll.lib";
