@@ -29,12 +29,19 @@ run: char
 
 test: unit signoff
 
+# Compiler cache in build/ccache, which signoff's fault copies carry along.
+# Paths under the root are hashed relative to it, so a copy hits the cache for
+# every file that its patch leaves alone. The launcher names both folders
+# itself, so that a bare cmake --build uses the same cache.
+LAUNCHER := env;CCACHE_DIR=$(CURDIR)/build/ccache;CCACHE_BASEDIR=$(CURDIR);ccache
+
 # A build folder copied from another checkout (signoff's fault copies)
 # holds a cache that names the other source tree, so it is configured afresh
 configure:
+	@command -v ccache >/dev/null || { echo "configure: ccache is not on PATH; install the Debian package ccache" >&2; exit 1; }
 	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/CMakeCache.txt; then \
 	  echo "$(BUILD) was configured for another source tree; configuring afresh"; rm -rf $(BUILD); fi
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER='$(LAUNCHER)'
 
 build: configure
 	cmake --build $(BUILD) -j $$(nproc)

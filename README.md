@@ -22,9 +22,13 @@ installs the Debian packages, runs both commands and prints the step times.
 
 ## 2. Required tools
 
-The build needs CMake, a C++17 compiler, Eigen 3, GoogleTest, CLI11, fmt,
-toml++ and zlib, all from Debian's packages. The flow needs these tools on
-PATH and `$PDK_ROOT` pointing at the kits (sky130A and sky130_fd_sc_hdll).
+The build needs CMake, ccache, a C++17 compiler, Eigen 3, GoogleTest, CLI11,
+fmt, toml++ and zlib, all from Debian's packages. Every compilation goes
+through ccache, whose cache is kept in build/ccache with paths taken relative
+to the project's root. A copy of the tree and its build folder, such as each
+planted fault of signoff, therefore recompiles only the files that its patch
+changes. The flow needs these tools on PATH and `$PDK_ROOT` pointing at the
+kits (sky130A and sky130_fd_sc_hdll).
 
 | Tool      | Used for |
 |-----------|----------|
