@@ -27,8 +27,9 @@ fmt, toml++ and zlib, all from Debian's packages. Every compilation goes
 through ccache, whose cache is kept in build/ccache with paths taken relative
 to the project's root. A copy of the tree and its build folder, such as each
 planted fault of signoff, therefore recompiles only the files that its patch
-changes. The flow needs these tools on PATH and `$PDK_ROOT` pointing at the
-kits (sky130A and sky130_fd_sc_hdll).
+changes, and the unit test test_fault_rebuild holds each fault of
+tests/faults to that. The flow needs these tools on PATH and `$PDK_ROOT`
+pointing at the kits (sky130A and sky130_fd_sc_hdll).
 
 | Tool      | Used for |
 |-----------|----------|
