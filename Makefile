@@ -30,10 +30,11 @@ run: char
 test: unit signoff
 
 # Compiler cache in build/ccache, which signoff's fault copies carry along.
-# Paths under the root are hashed relative to it, so a copy hits the cache for
-# every file that its patch leaves alone. The launcher names both folders
+# Paths under the root are hashed relative to it, and the working folder is
+# kept out of the hash even with debug information, so a copy hits the cache
+# for every file that its patch leaves alone. The launcher names both folders
 # itself, so that a bare cmake --build uses the same cache.
-LAUNCHER := env;CCACHE_DIR=$(CURDIR)/build/ccache;CCACHE_BASEDIR=$(CURDIR);ccache
+LAUNCHER := env;CCACHE_DIR=$(CURDIR)/build/ccache;CCACHE_BASEDIR=$(CURDIR);CCACHE_NOHASHDIR=1;CCACHE_MAXSIZE=2G;ccache
 
 # A build folder copied from another checkout (signoff's fault copies)
 # holds a cache that names the other source tree, so it is configured afresh

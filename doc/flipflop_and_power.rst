@@ -68,6 +68,52 @@ min_pulse_width     bisection on the CLK pulse width, high and    0.5 ps
                     low, Q takes the new value and keeps it
 ==================  ============================================  ===========
 
+Every search except those of the first grid point (CLK 10 ps, D 10 ps) and
+the first CLK slew's pulse widths starts from its neighbours on the grid. A
+capture limit or hold starts when the capture limits and holds of the points
+one CLK slew down, one D slew down and both have finished, a setup when its
+own capture limit and the setups of those points have finished, and a pulse
+width when the pulse widths one CLK slew down have finished. The neighbours
+predict an interval for the result, as given below (v is the neighbour's
+result, and for setup its distance above its capture limit).
+
+==================  =====================================  ==========================================
+Neighbours          Centre                                 Half width
+==================  =====================================  ==========================================
+three               v(c-1,d) + v(c,d-1) - v(c-1,d-1)       max(10 ps, 0.15 x the two differences
+                                                           from v(c-1,d-1)), setup max(20 ps, 0.5 x)
+one                 v                                      max(10 ps, half the change of the CLK
+                                                           plus D ramp)
+one, pulse width    v plus half the CLK ramp change        half the CLK ramp change plus 10 ps
+one, setup          capture limit plus v                   max(20 ps, v / 2) plus 1 % of the ramp
+                                                           change
+==================  =====================================  ==========================================
+
+The search then takes the same steps as on its full bracket, except that a
+step which the interval decides is taken without probes. A bisection probes
+both ends of its final bracket, and they must give the outcomes that the
+neighbour's ends gave. For an outcome that changes once along the bracket
+this proves every skipped halving, so the result is the full bracket's. A
+golden section must show two probes that rise toward every point skipped
+above the interval, and two probes that fall, or one without capture, toward
+every point skipped below it. Only probes at least half the half width away
+from the skipped point count, because D-to-Q is flat within 0.05 ps over
+about 8 ps around the setup point. A search whose ends or probes do not give
+this proof starts again on its full bracket and reuses the probes it has.
+Note that both proofs rest on the outcome changing once along the bracket and
+on D-to-Q having one least value, as the full searches do.
+
+The written values are therefore those of the full brackets, and the golden
+section must keep its exact probe sequence, because a setup point taken from
+other probes moves by a few ps within that flat stretch.
+``olclocktree characterise --full-brackets`` searches every point on its full
+bracket, and tests/cases/flipflop/dfxtp_1_full_brackets.flop.tsv holds the
+record that it wrote. The probes of one round are shared over as many decks
+as there are workers, longest transient first onto the deck with the least
+simulated time, so that a round keeps every worker busy. Each probe is a
+transient of its own after the one before it is destroyed, and a probe's
+result does not depend on the deck that holds it.
+
 Setup and hold are written per D edge on a 3 by 3 grid of CLK slew by D slew
 (10 ps, 223.6 ps and 5 ns each). A hold's edge is the D edge that comes after
 the clock. min_pulse_width is 1-D over the same CLK slews, the larger width

@@ -178,6 +178,8 @@ int main(int argc, char** argv) {
   std::size_t first_points = 3;
   char_command->add_option("--cell", only_cells, "characterise only these cells");
   char_command->add_option("--first-points", first_points, "points an axis before refinement")->capture_default_str();
+  bool full_brackets = false;
+  char_command->add_flag("--full-brackets", full_brackets, "search every flip-flop grid point on its full bracket");
 
   auto* lib_command = app.add_subcommand("liberty", "write one kit's library from build/char");
   std::string lib_dir = "build/lib", pending = "signoff/pending";
@@ -304,7 +306,9 @@ int main(int argc, char** argv) {
       }
       auto flop_start = std::chrono::steady_clock::now();
       if (!with_flops.empty()) {
-        CharSummary flops = characterise_flops(with_flops, options, FlopOptions{}, pool);
+        FlopOptions flop_options;
+        flop_options.warm_starts = !full_brackets;
+        CharSummary flops = characterise_flops(with_flops, options, flop_options, pool);
         report("flip-flops", flops, seconds_since(flop_start));
       }
       std::cout << fmt::format("{}: {} ngspice runs, {:.0f} s, {} tables not passed\n", names, pool.runs(),

@@ -786,7 +786,6 @@ struct SearchTask {
   std::string failure;
   double value = 0, clock_to_q = 0;
   SearchTask* after = nullptr;  // setup waits for its capture limit
-  std::string group;
   SearchTask* neighbours[3] = {nullptr, nullptr, nullptr};  // one clock slew down, one data slew down, both
   std::vector<SearchTask*> waits_for;                       // searches whose results the warm start takes
 };
@@ -1464,6 +1463,33 @@ void table_pass(Batch& batch, FlopJob& job, ClockTable& table, const Templates& 
             });
 }
 
+// One deck of a round's probes and the reader that reports each to its search
+void add_search_deck(Batch& batch, FlopJob& job, const std::vector<std::pair<SearchTask*, double>>& probes,
+                     const std::string& name, const Templates& templates, const CharOptions& options,
+                     const FlopOptions& flop_options) {
+  std::string blocks;
+  for (std::size_t k = 0; k < probes.size(); ++k)
+    blocks += probe_block(templates, job, task_probe(*probes[k].first, probes[k].second, flop_options), int(k), options);
+  batch.add(job.runs, name, cell_deck(templates, job, options, "searches", "", flop_options.search_load, blocks),
+            [probes](const SpiceResult& result) {
+              MeasureLog log;
+              std::string problem;
+              if (result.exit_code != 0) problem = fmt::format("ngspice exit {}", result.exit_code);
+              else log = parse_log(result.log);
+              for (std::size_t k = 0; k < probes.size(); ++k) {
+                auto [task, argument] = probes[k];
+                ProbeReading reading =
+                    read_probe(log, int(k), probe_measures, fmt::format("{} probe {}", result.deck_path, k));
+                if (!problem.empty()) reading.problem = problem;
+                try {
+                  report(*task, argument, reading);
+                } catch (const std::exception& error) {
+                  fail_task(*task, error.what());
+                }
+              }
+            });
+}
+
 FlopTable grid_table(const std::string& name, const std::string& edge, const FlopOptions& flop_options) {
   FlopTable table{name, edge, flop_options.clock_slews, flop_options.data_slews, {}};
   table.values.assign(flop_options.clock_slews.size() * flop_options.data_slews.size(), std::nan(""));
@@ -1563,7 +1589,6 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     for (std::size_t clock = 0; clock < flop_options.clock_slews.size(); ++clock) {
       for (std::size_t data = 0; data < flop_options.data_slews.size(); ++data) {
         PointTiming timing = point_timing(flop_options.clock_slews[clock], flop_options.data_slews[data], job->levels, margin);
-        std::string group = fmt::format("{}.c{}", job->flop->name, clock);
         for (const char* edge : {"rise", "fall"}) {
           bool rises = std::string(edge) == "rise";
           auto make = [&](Kind kind, const char* name, bool q_rises) {
@@ -1576,7 +1601,6 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
             task->data = data;
             task->q_rises = q_rises;
             task->timing = timing;
-            task->group = group;
             tasks.push_back(std::move(task));
             return tasks.back().get();
           };
@@ -1598,7 +1622,6 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
           task->q_rises = q_rises;
           task->timing = timing;
           task->widest = timing.clock_ramp + 3 * margin;
-          task->group = fmt::format("{}.c{}", job->flop->name, clock);
           tasks.push_back(std::move(task));
         }
     }
@@ -1652,35 +1675,31 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
       }
     }
 
-    std::map<std::string, std::vector<std::pair<SearchTask*, double>>> groups;
+    // the round's probes of each cell, shared over the workers by length
+    std::map<const FlopJob*, std::vector<std::pair<SearchTask*, double>>> by_job;
     for (auto& task : tasks)
       if (task->active)
-        groups[task->group].push_back({task.get(), task->golden ? task->golden->next() : task->bisection->next()});
-    for (auto& [group, probes] : groups) {
+        by_job[task->job].push_back({task.get(), task->golden ? task->golden->next() : task->bisection->next()});
+    for (auto& entry : by_job) {
+      const std::vector<std::pair<SearchTask*, double>>& probes = entry.second;
       FlopJob& job = *probes.front().first->job;
-      std::string blocks;
-      for (std::size_t k = 0; k < probes.size(); ++k)
-        blocks += probe_block(templates, job, task_probe(*probes[k].first, probes[k].second, flop_options), int(k),
-                              run_options);
-      batch.add(job.runs, fmt::format("{}.round{}", group, round),
-                cell_deck(templates, job, run_options, "searches", "", flop_options.search_load, blocks),
-                [probes](const SpiceResult& result) {
-                  MeasureLog log;
-                  std::string problem;
-                  if (result.exit_code != 0) problem = fmt::format("ngspice exit {}", result.exit_code);
-                  else log = parse_log(result.log);
-                  for (std::size_t k = 0; k < probes.size(); ++k) {
-                    auto [task, argument] = probes[k];
-                    ProbeReading reading =
-                        read_probe(log, int(k), probe_measures, fmt::format("{} probe {}", result.deck_path, k));
-                    if (!problem.empty()) reading.problem = problem;
-                    try {
-                      report(*task, argument, reading);
-                    } catch (const std::exception& error) {
-                      fail_task(*task, error.what());
-                    }
-                  }
-                });
+      auto length = [&](const std::pair<SearchTask*, double>& probe) {
+        Probe stimulus = task_probe(*probe.first, probe.second, flop_options);
+        return stimulus.tstop / stimulus.tmax;
+      };
+      std::vector<std::vector<std::pair<SearchTask*, double>>> decks(std::min<std::size_t>(pool.workers(), probes.size()));
+      std::vector<double> loads(decks.size(), 0);
+      std::vector<std::pair<double, std::size_t>> order;
+      for (std::size_t k = 0; k < probes.size(); ++k) order.push_back({-length(probes[k]), k});
+      std::sort(order.begin(), order.end());
+      for (const auto& [negative, k] : order) {
+        std::size_t lightest = std::min_element(loads.begin(), loads.end()) - loads.begin();
+        decks[lightest].push_back(probes[k]);
+        loads[lightest] -= negative;
+      }
+      for (std::size_t part = 0; part < decks.size(); ++part)
+        add_search_deck(batch, job, decks[part], fmt::format("{}.round{}.{}", job.flop->name, round, part), templates,
+                        run_options, flop_options);
     }
     for (auto& job : jobs)
       for (ClockTable& table : job->tables)

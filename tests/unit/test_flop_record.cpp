@@ -3,12 +3,17 @@
 // ----------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
 #include <filesystem>
+#include <iostream>
 #include <regex>
 
 #include "char/flipflop.hpp"
 #include "support.hpp"
 
+namespace fs = std::filesystem;
 using namespace olct;
 using olct::test::contains;
 using olct::test::slurp;
@@ -221,4 +226,45 @@ TEST(SubcktNodes, MissingOrGarbledNetlistNamesFileAndLine) {
 
   message = netlist_message(dir, ".subckt nokit_cell A Y\nRw0 A Y 5\n.ends\n");
   EXPECT_TRUE(contains(message, "cell.spice:3: .subckt nokit_cell has no internal node")) << message;
+}
+
+// ----------------------------------------------------------------------
+// Warm starts against the full brackets
+// ----------------------------------------------------------------------
+
+// build/char holds the characterisation of make run, whose searches start
+// from their neighbouring grid points. The committed record was written by
+// olclocktree characterise --full-brackets, every point on its full bracket.
+TEST(FlopSearches, WarmGridWithinTheStopOfTheFullBrackets) {
+  const fs::path source = olct::test::source_dir();
+  const FlopRecord built = read_flop_record((source / "build/char/hd/sky130_fd_sc_hd__dfxtp_1.flop.tsv").string());
+  const FlopRecord full = read_flop_record((source / "tests/cases/flipflop/dfxtp_1_full_brackets.flop.tsv").string());
+  ASSERT_EQ(built.status, "pass") << built.detail;
+  ASSERT_EQ(full.status, "pass") << full.detail;
+
+  int warm = -1, searches = -1, widened = -1;
+  for (const std::string& note : built.notes)
+    std::sscanf(note.c_str(), "warm starts %d of %d searches, %d widened", &warm, &searches, &widened);
+  EXPECT_EQ(searches, 66);
+  EXPECT_EQ(warm, 56) << "every search but those of CLK 10 ps and D 10 ps";
+
+  const double stop = 0.5e-12;
+  double largest = 0;
+  std::vector<std::pair<std::string, std::string>> tables;
+  for (const char* edge : {"rise", "fall"})
+    for (const char* name : {"capture_limit", "setup", "hold", "push_out"}) tables.push_back({name, edge});
+  tables.push_back({"min_pulse_width", "high"});
+  tables.push_back({"min_pulse_width", "low"});
+  for (const auto& [name, edge] : tables) {
+    const FlopTable& ours = flop_table(built, name, edge);
+    const FlopTable& reference = flop_table(full, name, edge);
+    ASSERT_EQ(ours.clock_slews, reference.clock_slews) << name << " " << edge;
+    ASSERT_EQ(ours.data_slews, reference.data_slews) << name << " " << edge;
+    for (std::size_t k = 0; k < ours.values.size(); ++k) {
+      EXPECT_NEAR(ours.values[k], reference.values[k], stop) << name << " " << edge << " point " << k;
+      largest = std::max(largest, std::fabs(ours.values[k] - reference.values[k]));
+    }
+  }
+  std::cout << "warm starts " << warm << " of " << searches << ", " << widened << " widened; largest difference "
+            << largest * 1e12 << " ps\n";
 }
