@@ -37,11 +37,14 @@ test: unit signoff
 LAUNCHER := env;CCACHE_DIR=$(CURDIR)/build/ccache;CCACHE_BASEDIR=$(CURDIR);CCACHE_NOHASHDIR=1;CCACHE_MAXSIZE=2G;ccache
 
 # A build folder copied from another checkout (signoff's fault copies)
-# holds a cache that names the other source tree, so it is configured afresh
+# holds a cache that names the other source tree, so it is configured afresh.
+# So is one built before the compiler cache, whose objects the cache lacks.
 configure:
 	@command -v ccache >/dev/null || { echo "configure: ccache is not on PATH; install the Debian package ccache" >&2; exit 1; }
 	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/CMakeCache.txt; then \
 	  echo "$(BUILD) was configured for another source tree; configuring afresh"; rm -rf $(BUILD); fi
+	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -q "^CMAKE_CXX_COMPILER_LAUNCHER" $(BUILD)/CMakeCache.txt; then \
+	  echo "$(BUILD) was built without the compiler cache; configuring afresh"; rm -rf $(BUILD); fi
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER='$(LAUNCHER)'
 
 build: configure

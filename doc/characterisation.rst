@@ -149,6 +149,31 @@ whole script           254         346
 Characterisation on two cores took 2 min 26 s, against the 12 minutes that
 the architecture (section 10) budgets for it.
 
+Run ci-12 is ``.ci/run`` on a clean clone of commit 3cee291 with an empty
+HOME, confined to two cores with ``taskset -c 0,1``. By then the libraries
+held the NANDs and dfxtp_1, each planted fault rebuilt through the compiler
+cache, and the flip-flop's searches started from their neighbours. The
+characteriser still counted every core of the host and ran 8 workers on the
+two cores, so dfxtp_1 took 626 runs there. It now counts only the cores that
+the process may use (WorkerCount.FollowsTheCoresThatTheProcessMayUse), as
+char-12 did with 2 workers (doc/flipflop_and_power.rst, section 4). The step
+times of ci-12 are given below beside the 2-core run that the architecture
+gives in section 10, made at review before this change.
+
+=====================  ==============  ==========
+Step                   At review (s)   ci-12 (s)
+=====================  ==============  ==========
+build                  187             191
+characterise           990             797
+make test              959             508
+whole script           2150            1510
+=====================  ==============  ==========
+
+Of make test in ci-12, ctest took 350 s (test_flipflop 312 s) and signoff
+102 s on hdll and 55 s on hd. The planted faults took 27 s
+(clkbuf8_rise_fall_swap), 33 s (pi_swap) and 15 s (segment_r) on hdll, and
+31 s on hd, against about 170 s each at review.
+
 4. Cross-checks
 ===============
 

@@ -527,3 +527,103 @@ unusable. The same fault was found here first: the mean VPWR current from 8
 to 12 ns after the state was set read 2.06 nA, against 0.52 pA at the end of a
 1 ms transient. Each state is now taken at an operating point started from
 node sets at the transient's final voltages (FlopPoint.LeakageMatchesLongTransient).
+
+7. Review of issue 19
+=====================
+
+The plan for fault rebuilds through ccache and for warm-started flip-flop
+searches was given to one design reviewer with the requirements alone. The
+reviewer built a small CMake project through ccache 4.11.2 in copied trees,
+ran the planned bisection and golden section beside today's on fake outcomes
+and a D-to-Q curve with 0.03 ps ripple, and ran two ngspice decks to see
+whether a probe depends on its deck. Its eight findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A build with debug information misses in every copy
+     - RelWithDebInfo: 5 misses of 5 in a copy without a patch, because
+       ccache hashes the working folder when -g is given.
+     - medium
+     - The launcher sets CCACHE_NOHASHDIR=1. The project builds Release, so
+       the case does not arise in CI.
+     - FaultRebuild.RecompilesOnlyThePatchedFiles (Release only)
+   * - R2
+     - A launcher written with spaces is one command name
+     - make stops with "env CCACHE_DIR=... ccache: not found".
+     - low
+     - The launcher is passed as a CMake list (env;CCACHE_DIR=...;ccache).
+     - FaultRebuild.RecompilesOnlyThePatchedFiles
+   * - R3
+     - Every build now needs ccache
+     - A host without ccache cannot build.
+     - medium
+     - None. ccache is a Debian package that .ci/run installs and the README
+       lists, and configure stops with a message naming it. An optional
+       cache would let a host lose the fault budget without a word.
+     - .ci/run
+   * - R4
+     - The rebuild test counts only .cpp files and copies the statistics
+     - A header patch recompiles every file that includes it, against an
+       expected count of none. The copied cache carries the original's
+       counters.
+     - medium
+     - The counters are zeroed in the copy before the rebuild. Every fault
+       of tests/faults patches one .cpp file. A header patch fails the test
+       and names each file that was compiled, so the rule must then be
+       extended. The test takes 27 s on 6 cores.
+     - FaultRebuild.RecompilesOnlyThePatchedFiles
+   * - R5
+     - A probe's result may depend on its deck mates
+     - In the reviewer's deck a second chain switching in the same
+       transient moved a delay by 0.34 ps.
+     - high
+     - None needed. Every probe of a search deck is a transient of its own
+       after the one before it is destroyed, and no other circuit switches
+       in it. The dfxtp_1 record came out the same byte for byte with one
+       deck a grid point, one deck a CLK slew row, and the round shared over
+       2 and over 6 workers.
+     - FlopPoint.WarmStartMatchesTheFullBrackets, FlopSearches.WarmGridWithinTheStopOfTheFullBrackets
+   * - R6
+     - The warm golden section saves little
+     - With a right prediction, 17.0 probes against 17.0 for a 320 ps
+       distance above the capture limit.
+     - medium
+     - None. The golden section must keep its probe sequence, because the
+       least D-to-Q is flat to 0.05 ps over about 8 ps (measured at CLK and
+       D 10 ps). On the grid the setup searches took 275 probes against 359.
+     - .ci/run characterise step
+   * - R7
+     - The run count falls mostly by packing probes into fewer decks
+     - The warm order raises the lockstep rounds from 42 to about 100, with
+       at most 3 decks a round.
+     - medium
+     - Agreed, so the datasheet gives probes and 2-core seconds beside runs.
+       The plan's deck a CLK slew row was replaced by a round shared over the
+       workers by transient length, which keeps both cores of a 2-core host
+       busy in every round.
+     - doc/flipflop_and_power.rst section 2.2
+   * - R8
+     - The ngspice test barely exercises a warm start
+     - The D 5 ns point starts from D 10 ps with a half width of 4.16 ns and
+       skips 2 halvings. No three-neighbour point is tested. An outcome that
+       flips twice gives a different result with no restart.
+     - low
+     - FlopSearches.WarmGridWithinTheStopOfTheFullBrackets compares every
+       grid point of the characterisation, four of them taken off three
+       neighbours, with the committed full-bracket record. The datasheet
+       states that both proofs rest on one change of outcome along the
+       bracket and one least D-to-Q.
+     - FlopSearches.WarmGridWithinTheStopOfTheFullBrackets
+
+The reviewer also found three requirements missing from the plan: each
+fault's time in .ci/run, the copy of the supply-corner limits from the lock,
+and the install of ccache in .ci/run. All three landed with the change.

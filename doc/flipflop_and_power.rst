@@ -126,10 +126,28 @@ olclocktree_hd__ss_n40C_1v44.setup.csv beside the library for the budgets.
 2.2 Results
 -----------
 
-Run char-10 made 402 ngspice runs for dfxtp_1. Its searches simulated 1151
-probes (capture limit 302, setup 359, hold 302, min_pulse_width 188) in 42
-lockstep rounds. Both clock-to-Q tables passed the
-refinement rule on a 5 by 3 grid (worst 2.32 % rising and 2.47 % falling).
+Run char-10 searched every point on its full bracket. Its searches simulated
+1151 probes in 42 lockstep rounds. Run char-12 started the searches from their
+neighbours, as section 2.1 gives. Both runs are compared below by search.
+
+=================  ==============  ==============
+Search             char-10 probes  char-12 probes
+=================  ==============  ==============
+capture limit      302             222
+setup              359             275
+hold               302             219
+min_pulse_width    188             162
+all                1151            878
+=================  ==============  ==============
+
+In char-12, 56 of the 66 searches started from their neighbours, none of them
+had to widen to its full bracket, and the rounds grew to 96 because a point
+waits for its neighbours. Every setup, hold, capture limit, push-out and
+pulse width of char-12 equals that of char-11 (section 4) to the last digit
+of the record, and the libraries that run ci-12 wrote are the same byte for
+byte as the samples of char-10 in lib/. Both clock-to-Q tables
+passed the refinement rule on a 5 by 3 grid (worst 2.32 % rising and 2.47 %
+falling).
 Pin capacitance is 1.597 fF (CLK rise), 1.452 fF (CLK fall), 1.656 fF
 (D rise) and 1.432 fF (D fall).
 
@@ -238,3 +256,20 @@ two leakage items of that size stand there with a reason starting 'tool:'.
 Run char-10 characterised both kits on 8 workers in 227 s: 203 ngspice runs
 for the 24 driver and NAND tables with their leakage, and 402 for dfxtp_1.
 The whole of ``make run`` took 3 min 58 s.
+
+dfxtp_1 alone was characterised on two cores (``taskset -c 0,1``, 2 workers)
+with the code before and after the warm starts. Runs char-11 (commit fcc3f36)
+and char-12 (commit 3cee291) are given below, with run char-13, the code of
+char-12 on 6 workers. The run counts of char-12 and char-13 differ because
+each round's probes are shared over the workers.
+
+=========  ===========  =======  ============  ======
+Run        Workers      Runs     Probes        Time
+=========  ===========  =======  ============  ======
+char-11    2            402      1151          627 s
+char-12    2            208      878           421 s
+char-13    6            494      878           239 s
+=========  ===========  =======  ============  ======
+
+On two cores the flip-flop therefore takes 52 % of the runs and 67 % of the
+time that it took before.

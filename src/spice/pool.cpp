@@ -4,6 +4,7 @@
 #include "spice/pool.hpp"
 
 #include <fmt/format.h>
+#include <sched.h>
 #include <sys/wait.h>
 
 #include <cstdlib>
@@ -20,8 +21,13 @@ namespace olct {
 
 namespace fs = std::filesystem;
 
+// The cores this process may run on, as nproc counts them, because under
+// taskset hardware_concurrency still gives every core of the host
 unsigned worker_count(unsigned requested) {
-  unsigned cores = std::thread::hardware_concurrency();
+  cpu_set_t allowed;
+  CPU_ZERO(&allowed);
+  unsigned cores = sched_getaffinity(0, sizeof(allowed), &allowed) == 0 ? unsigned(CPU_COUNT(&allowed)) : 0;
+  if (cores == 0) cores = std::thread::hardware_concurrency();
   if (cores == 0) cores = 1;
   if (requested == 0 || requested > cores) return cores;
   return requested;

@@ -38,7 +38,7 @@ class SpicePool {
   std::atomic<long> runs_{0};
 };
 
-// Workers to use: the request, limited to nproc; 0 asks for nproc
+// Workers to use: the request, limited to the cores that nproc counts; 0 asks for all of them
 unsigned worker_count(unsigned requested);
 
 }  // namespace olct

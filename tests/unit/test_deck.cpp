@@ -9,8 +9,10 @@
 #include <vector>
 
 #include <gtest/gtest.h>
+#include <sched.h>
 
 #include "spice/deck.hpp"
+#include "spice/pool.hpp"
 #include "support.hpp"
 
 namespace fs = std::filesystem;
@@ -159,3 +161,29 @@ TEST(ReadText, ReadsWholeFile) {
 }
 
 TEST(ReadText, MissingFileThrows) { EXPECT_THROW(read_text((kCases / "no_such.sp").string()), DeckError); }
+
+// ----------------------------------------------------------------------
+// Worker count
+// ----------------------------------------------------------------------
+
+// Confined to one core as taskset does, the pool takes one worker however
+// many cores the host has, and a request is still capped
+TEST(WorkerCount, FollowsTheCoresThatTheProcessMayUse) {
+  cpu_set_t before;
+  ASSERT_EQ(sched_getaffinity(0, sizeof(before), &before), 0);
+  const unsigned allowed = unsigned(CPU_COUNT(&before));
+  EXPECT_EQ(worker_count(0), allowed);
+  EXPECT_EQ(worker_count(allowed + 1), allowed);
+  EXPECT_EQ(worker_count(1), 1u);
+
+  int first = 0;
+  while (!CPU_ISSET(first, &before)) ++first;
+  cpu_set_t one;
+  CPU_ZERO(&one);
+  CPU_SET(first, &one);
+  ASSERT_EQ(sched_setaffinity(0, sizeof(one), &one), 0);
+  const unsigned confined = worker_count(0), confined_request = worker_count(4);
+  ASSERT_EQ(sched_setaffinity(0, sizeof(before), &before), 0);
+  EXPECT_EQ(confined, 1u);
+  EXPECT_EQ(confined_request, 1u);
+}

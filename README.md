@@ -96,3 +96,31 @@ The leaf nets load dfxtp_1, which the written libraries do not hold yet, so
 they are printed as not reduced and the command exits 1.
 doc/delay_calculation.rst gives the method and the ngspice playback of the pi
 models.
+
+## 6. Continuous integration
+
+`.ci/run` installs the Debian packages, runs the steps of `make run` and then
+`make test`, prints signoff/pending, and fails when either signoff run ends
+in FAIL or ERROR or when the list names an accuracy check. Its last lines
+give each step's time, the time of each configuration's planted faults and of
+each fault, the characteriser's run count and the cores it had. signoff
+prints only the faults check's total, so each fault's time is taken from the
+first and last file written in its folder under build/signoff/NAME/faults.
+
+CI must end within 60 minutes on two cores. Run ci-12, `.ci/run` on a clean
+clone of commit 3cee291 with an empty HOME under `taskset -c 0,1`, took
+25 min 10 s. Its step times are given below.
+
+| Step          | Time    |
+|---------------|---------|
+| apt packages  | 4 s     |
+| build         | 191 s   |
+| extract       | 8 s     |
+| characterise  | 797 s   |
+| liberty       | 1 s     |
+| check cases   | 1 s     |
+| make test     | 508 s   |
+
+Each planted fault took between 15 s and 33 s, of which the rebuild is a few
+seconds. doc/characterisation.rst (section 3) compares the run with the one
+before the compiler cache and the warm-started flip-flop searches.
