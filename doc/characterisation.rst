@@ -155,24 +155,25 @@ held the NANDs and dfxtp_1, each planted fault rebuilt through the compiler
 cache, and the flip-flop's searches started from their neighbours. The
 characteriser still counted every core of the host and ran 8 workers on the
 two cores, so dfxtp_1 took 626 runs there. It now counts only the cores that
-the process may use (WorkerCount.FollowsTheCoresThatTheProcessMayUse), as
-char-12 did with 2 workers (doc/flipflop_and_power.rst, section 4). The step
-times of ci-12 are given below beside the 2-core run that the architecture
-gives in section 10, made at review before this change.
+the process may use (WorkerCount.FollowsTheCoresThatTheProcessMayUse), and
+run ci-13, the same script on a clean clone of commit c371031, ran 2 workers
+and 208 runs for dfxtp_1. The step times of both are given below beside the
+2-core run that the architecture gives in section 10, made at review before
+these changes.
 
-=====================  ==============  ==========
-Step                   At review (s)   ci-12 (s)
-=====================  ==============  ==========
-build                  187             191
-characterise           990             797
-make test              959             508
-whole script           2150            1510
-=====================  ==============  ==========
+=====================  ==============  ==========  ==========
+Step                   At review (s)   ci-12 (s)   ci-13 (s)
+=====================  ==============  ==========  ==========
+build                  187             191         195
+characterise           990             797         732
+make test              959             508         429
+whole script           2150            1510        1369
+=====================  ==============  ==========  ==========
 
-Of make test in ci-12, ctest took 350 s (test_flipflop 312 s) and signoff
-102 s on hdll and 55 s on hd. The planted faults took 27 s
-(clkbuf8_rise_fall_swap), 33 s (pi_swap) and 15 s (segment_r) on hdll, and
-31 s on hd, against about 170 s each at review.
+Of make test in ci-13, ctest took 306 s (test_flipflop 267 s) and signoff
+73 s on hdll and 49 s on hd. The planted faults took 19 s
+(clkbuf8_rise_fall_swap), 25 s (pi_swap) and 8 s (segment_r) on hdll, and
+28 s on hd, against about 170 s each at review.
 
 4. Cross-checks
 ===============

@@ -107,20 +107,20 @@ each fault, the characteriser's run count and the cores it had. signoff
 prints only the faults check's total, so each fault's time is taken from the
 first and last file written in its folder under build/signoff/NAME/faults.
 
-CI must end within 60 minutes on two cores. Run ci-12, `.ci/run` on a clean
-clone of commit 3cee291 with an empty HOME under `taskset -c 0,1`, took
-25 min 10 s. Its step times are given below.
+CI must end within 60 minutes on two cores. Run ci-13, `.ci/run` on a clean
+clone of commit c371031 with an empty HOME under `taskset -c 0,1`, took
+22 min 49 s. Its step times are given below.
 
 | Step          | Time    |
 |---------------|---------|
-| apt packages  | 4 s     |
-| build         | 191 s   |
+| apt packages  | 3 s     |
+| build         | 195 s   |
 | extract       | 8 s     |
-| characterise  | 797 s   |
+| characterise  | 732 s   |
 | liberty       | 1 s     |
 | check cases   | 1 s     |
-| make test     | 508 s   |
+| make test     | 429 s   |
 
-Each planted fault took between 15 s and 33 s, of which the rebuild is a few
+Each planted fault took between 8 s and 28 s, of which the rebuild is a few
 seconds. doc/characterisation.rst (section 3) compares the run with the one
 before the compiler cache and the warm-started flip-flop searches.
