@@ -1761,10 +1761,15 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     std::size_t columns = flop_options.data_slews.size();
     for (auto& task : tasks) {
       if (task->job != job.get()) continue;
-      probes[task->name] += task->golden ? task->golden->probes() : task->bisection ? task->bisection->probes() : 0;
+      auto tally = [&](const auto& search) {
+        probes[task->name] += search.probes();
+        warm += search.warm();
+        widened += search.widened();
+      };
       ++searches;
-      warm += task->golden ? task->golden->warm() : task->bisection ? task->bisection->warm() : 0;
-      widened += task->golden ? task->golden->widened() : task->bisection ? task->bisection->widened() : 0;
+      probes.emplace(task->name, 0);
+      if (task->golden) tally(*task->golden);
+      else if (task->bisection) tally(*task->bisection);
       if (!task->failure.empty()) continue;
       if (task->kind == Kind::high_pulse || task->kind == Kind::low_pulse) {
         double& worst = table_of("min_pulse_width", task->edge).values[task->clock];
