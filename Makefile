@@ -19,7 +19,7 @@ EXTRACTED := build/extracted/.done
 CHARACTERISED := build/char/.done
 TREES     := h16 long_branch mixed_leaves vias
 
-.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases pi-tests pi-check clean
+.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases pi-tests pi-check stage-tests clean
 
 run: char
 	$(MAKE) --no-print-directory lib corner
@@ -90,6 +90,15 @@ pi-tests: configure
 
 pi-check: pi-tests $(EXTRACTED) lib
 	@status=0; for test in $(PI_TESTS); do $(BUILD)/tests/unit/$$test || status=1; done; exit $$status
+
+# stage accuracy of one kit alone (the wire_delay_half fault reruns it).
+# The stage benches are read back from build/reference, which the fault
+# copies carry along, so only a changed deck is simulated again.
+stage-tests: configure
+	cmake --build $(BUILD) -j $$(nproc) --target test_accuracy_stage
+
+stage-check-%: stage-tests $(EXTRACTED) lib
+	$(BUILD)/tests/unit/test_accuracy_stage --gtest_filter='accuracy_stage.every_stage_$*'
 
 # committed samples in lib/, which signoff compares with build/lib
 lib-sample: lib

@@ -76,6 +76,21 @@ double edge_fraction(const LibertyLibrary& library, const std::string& stem, dou
   return rise / 100;
 }
 
+LibraryThresholds header_thresholds(const LibertyLibrary& library, const Where& where) {
+  LibraryThresholds thresholds;
+  thresholds.slew_lower = edge_fraction(library, "slew_lower_threshold_pct", 20, where);
+  thresholds.slew_upper = edge_fraction(library, "slew_upper_threshold_pct", 80, where);
+  thresholds.output_threshold = edge_fraction(library, "output_threshold_pct", 50, where);
+  if (!(thresholds.slew_lower < thresholds.slew_upper))
+    where.fail(library.root.line, fmt::format("slew thresholds {} and {} are not in order", thresholds.slew_lower,
+                                              thresholds.slew_upper));
+  if (const std::string* derate = library.root.attribute("slew_derate_from_library")) {
+    if (!parse_number(*derate, thresholds.slew_derate) || !(thresholds.slew_derate > 0 && thresholds.slew_derate <= 1))
+      where.fail(library.root.line, fmt::format("slew_derate_from_library '{}' is not in (0, 1]", *derate));
+  }
+  return thresholds;
+}
+
 // ----------------------------------------------------------------------
 // Tables
 // ----------------------------------------------------------------------
@@ -284,6 +299,11 @@ double ArcTables::slew(const std::string& output_edge, double input_slew, double
 // read_arc
 // ----------------------------------------------------------------------
 
+LibraryThresholds library_thresholds(const LibertyLibrary& library) {
+  const std::string header = "(header)";
+  return header_thresholds(library, Where{library, header});
+}
+
 ArcTables read_arc(const LibertyLibrary& library, const std::string& cell, const std::string& input,
                    const std::string& output) {
   const Where where{library, cell};
@@ -325,17 +345,11 @@ ArcTables read_arc(const LibertyLibrary& library, const std::string& cell, const
   const Scales scales{time_scale(library, where), library.capacitance_scale};
 
   // Thresholds and derate
-  arc.slew_lower = edge_fraction(library, "slew_lower_threshold_pct", 20, where);
-  arc.slew_upper = edge_fraction(library, "slew_upper_threshold_pct", 80, where);
-  arc.output_threshold = edge_fraction(library, "output_threshold_pct", 50, where);
-  if (!(arc.slew_lower < arc.slew_upper))
-    where.fail(library.root.line,
-                 fmt::format("slew thresholds {} and {} are not in order", arc.slew_lower, arc.slew_upper));
-  if (const std::string* derate = library.root.attribute("slew_derate_from_library")) {
-    if (!parse_number(*derate, arc.slew_derate) || !(arc.slew_derate > 0 && arc.slew_derate <= 1))
-      where.fail(library.root.line,
-                   fmt::format("slew_derate_from_library '{}' is not in (0, 1]", *derate));
-  }
+  const LibraryThresholds thresholds = header_thresholds(library, where);
+  arc.slew_lower = thresholds.slew_lower;
+  arc.slew_upper = thresholds.slew_upper;
+  arc.output_threshold = thresholds.output_threshold;
+  arc.slew_derate = thresholds.slew_derate;
 
   arc.cell_rise = read_table(library, timing, "cell_rise", scales, where);
   arc.cell_fall = read_table(library, timing, "cell_fall", scales, where);

@@ -43,6 +43,18 @@ struct ArcTables {
   double slew(const std::string& output_edge, double input_slew, double load) const;
 };
 
+// Threshold and derate attributes of a library header, as fractions
+struct LibraryThresholds {
+  double slew_derate = 1.0;
+  double slew_lower = 0.2;
+  double slew_upper = 0.8;
+  double output_threshold = 0.5;
+};
+
+// Throws LibertyError when rise and fall thresholds differ, the slew
+// thresholds are out of order or the derate is outside (0, 1]
+LibraryThresholds library_thresholds(const LibertyLibrary& library);
+
 // The arc from input to output of a cell. Indices missing from a table are
 // taken from its lu_table_template. Throws LibertyError naming the library
 // and cell when the cell, the pin, the arc or one of the four tables is

@@ -6,21 +6,12 @@
 #include <string>
 #include <vector>
 
+#include "reference/bench.hpp"
 #include "spice/pool.hpp"
 
 namespace olct {
 
-struct PlaybackSetup {
-  std::string case_folder;      // tests/cases/tree_h16
-  std::string kit;              // hd or hdll
-  std::string net;              // a net driven by a cell, e.g. n_root
-  std::string input_edge;       // rise or fall at the driver's input
-  double input_slew = 0;        // seconds, 20-80 %
-  std::string cells = "decks/cells.toml";
-  std::string decks = "decks";
-  std::string extracted = "build/extracted";
-  std::string libraries = "build/lib";  // the written libraries of both kits
-};
+using PlaybackSetup = BenchSetup;
 
 // The driver pin's delay (input threshold to output threshold) and 20-80 %
 // slew in both circuits, from one ngspice run

@@ -33,6 +33,14 @@ unsigned worker_count(unsigned requested) {
   return requested;
 }
 
+const std::string& spiceinit_text() {
+  static const std::string text =
+      "set ngbehavior=hsa\n"
+      "set ng_nomodcheck\n"
+      "set num_threads=1\n";
+  return text;
+}
+
 SpicePool::SpicePool(std::string run_root, unsigned workers)
     : run_root_(std::move(run_root)), workers_(worker_count(workers)) {
   for (unsigned worker = 0; worker < workers_; ++worker) {
@@ -41,9 +49,7 @@ SpicePool::SpicePool(std::string run_root, unsigned workers)
 
     // ngspice reads .spiceinit from the working folder, so an empty HOME is fine
     std::ofstream init(folder / ".spiceinit");
-    init << "set ngbehavior=hsa\n"
-         << "set ng_nomodcheck\n"
-         << "set num_threads=1\n";
+    init << spiceinit_text();
     if (!init) throw std::runtime_error(fmt::format("{}: cannot write .spiceinit", folder.string()));
   }
 }

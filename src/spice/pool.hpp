@@ -38,6 +38,9 @@ class SpicePool {
   std::atomic<long> runs_{0};
 };
 
+// The .spiceinit of every worker folder
+const std::string& spiceinit_text();
+
 // Workers to use: the request, limited to the cores that nproc counts; 0 asks for all of them
 unsigned worker_count(unsigned requested);
 

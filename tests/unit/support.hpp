@@ -108,6 +108,15 @@ inline int run_command(const std::string& command, const std::filesystem::path& 
   return (status != -1 && WIFEXITED(status)) ? WEXITSTATUS(status) : -1;
 }
 
+// ngspice workers as make passes JOBS; 0 (every core) otherwise
+inline unsigned requested_workers() {
+  const char* jobs = std::getenv("JOBS");
+  if (!jobs || !*jobs) return 0;
+  char* end = nullptr;
+  const long value = std::strtol(jobs, &end, 10);
+  return (*end == '\0' && value > 0) ? unsigned(value) : 0;
+}
+
 // True when signoff/pending holds a row whose key is exactly key
 inline bool pending_lists(const std::string& key) {
   std::ifstream pending(source_dir() / "signoff/pending");

@@ -35,13 +35,6 @@ namespace {
 const fs::path source = source_dir();
 const char* const corner_name = "ss_n40C_1v44";
 
-// Workers as make passes JOBS; nproc otherwise
-unsigned requested_workers() {
-  const char* jobs = std::getenv("JOBS");
-  double value = 0;
-  if (jobs && parse_number(jobs, value) && value >= 0) return unsigned(value);
-  return 0;
-}
 
 PlaybackSetup setup_for(const fs::path& folder, const std::string& kit, const std::string& input_edge) {
   PlaybackSetup setup;

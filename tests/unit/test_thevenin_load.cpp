@@ -19,6 +19,7 @@
 #include "dcalc/thevenin.hpp"
 #include "liberty/arc.hpp"
 #include "liberty/corner.hpp"
+#include "mna/transient.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
 #include "support.hpp"
@@ -33,12 +34,6 @@ namespace {
 const fs::path source = source_dir();
 const double ramp_start = 20e-12;
 
-unsigned requested_workers() {
-  const char* jobs = std::getenv("JOBS");
-  double value = 0;
-  if (jobs && parse_number(jobs, value) && value >= 0) return unsigned(value);
-  return 0;
-}
 
 // Fraction of the swing travelled when the output passes voltage
 double travelled(double voltage, double vdd, const std::string& edge) {
@@ -64,8 +59,9 @@ double bound_of(double reference) { return std::max(0.05 * std::fabs(reference),
 // For every driver of both kits and both output edges: the largest load of
 // its delay table, and an input slew off the grid, the geometric mean of
 // slew points (n - 2) / 2 and n / 2 of the n-point axis. The fitted source
-// into that lumped load agrees with ngspice of the extracted netlist within
-// 5 % or 2 ps, whichever is larger, for delay and for 20-80 % slew.
+// into that lumped load, solved by the wire solver, agrees with ngspice of
+// the extracted netlist within 5 % or 2 ps, whichever is larger, for delay
+// and for 20-80 % slew at the driver pin.
 TEST(thevenin_load, every_driver_at_its_largest_load) {
   std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
   Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
@@ -109,9 +105,20 @@ TEST(thevenin_load, every_driver_at_its_largest_load) {
         EdgeLevels levels = edge_levels(header, vdd, input_edge, edge);
         try {
           point.driver = fit_thevenin(arc, edge, point.input_slew, point.load);
-          point.model_delay = thevenin_crossing(point.driver, point.load, travelled(levels.vout, vdd, edge));
-          point.model_slew = thevenin_crossing(point.driver, point.load, travelled(levels.vsecond, vdd, edge)) -
-                             thevenin_crossing(point.driver, point.load, travelled(levels.vfirst, vdd, edge));
+
+          // the driver pin from the wire solver, on a net of the one capacitor
+          RcNetwork network;
+          network.name = fmt::format("{} {} largest load", cell.name, edge);
+          network.nodes = {"out"};
+          network.farads = {point.load};
+          Thresholds thresholds;
+          thresholds.lower = travelled(levels.vfirst, vdd, edge);
+          thresholds.middle = travelled(levels.vout, vdd, edge);
+          thresholds.upper = travelled(levels.vsecond, vdd, edge);
+          RampSource source{point.driver.start, point.driver.ramp, point.driver.resistance};
+          TransientResult transient = solve_transient(network, source, {}, thresholds);
+          point.model_delay = transient.source.delay;
+          point.model_slew = transient.source.slew;
         } catch (const std::exception& error) {
           point.fit_error = error.what();
         }

@@ -1,0 +1,125 @@
+// ----------------------------------------------------------------------
+// test_accuracy_solver.cpp: wire solver against ngspice on the same RC net
+// ----------------------------------------------------------------------
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/driver.hpp"
+#include "dcalc/stage.hpp"
+#include "liberty/corner.hpp"
+#include "mna/stage_solve.hpp"
+#include "netlist/case.hpp"
+#include "netlist/tree.hpp"
+#include "netlist/verilog.hpp"
+#include "reference/rc_bench.hpp"
+#include "spef/spef.hpp"
+#include "spice/cache.hpp"
+#include "support.hpp"
+
+namespace fs = std::filesystem;
+using namespace olct;
+using namespace olct::test;
+
+namespace {
+
+const fs::path source = source_dir();
+
+double bound_of(double reference) { return std::max(0.005 * std::fabs(reference), 0.5e-12); }
+
+struct Solved {
+  std::string where;
+  RcBenchSetup setup;
+  TransientResult transient;
+};
+
+}  // namespace
+
+// The driven net with most RC nodes in each tree case, both kits and both
+// net edges, each driven by its stage's Thevenin ramp behind R_d: the
+// solver's crossings at the driver pin and every load pin against ngspice
+// of the same linear net, within 0.5 % or 0.5 ps, whichever is larger
+TEST(accuracy_solver, largest_net_of_every_case) {
+  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
+  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+
+  std::vector<Solved> solved;
+  std::vector<fs::path> cases;
+  for (const auto& entry : fs::directory_iterator(source / "tests/cases"))
+    if (entry.is_directory() && entry.path().filename().string().rfind("tree_", 0) == 0) cases.push_back(entry.path());
+  std::sort(cases.begin(), cases.end());
+  ASSERT_GE(cases.size(), 4u);
+
+  for (const fs::path& folder : cases) {
+    CaseFiles files = find_case(folder.string());
+    ClockSettings clock = read_clock(files.clock);
+    Spef spef = read_spef(files.spef);
+    for (const char* kit : {"hd", "hdll"}) {
+      ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port);
+      for (const char* root_edge : {"rise", "fall"}) {
+        std::vector<StageTiming> stages = time_tree_stages(tree, spef, libraries.written, clock.root_slew, root_edge);
+        auto resistors = [&](const StageTiming& stage) { return spef.find_net(stage.stage->net)->resistors.size(); };
+        const StageTiming* largest = nullptr;
+        for (const StageTiming& stage : stages)
+          if (stage.reduction.driven && (!largest || resistors(stage) > resistors(*largest))) largest = &stage;
+        ASSERT_NE(largest, nullptr) << folder;
+
+        Solved entry;
+        entry.where = fmt::format("{} {} net {} {}", folder.filename().string(), kit, largest->stage->net,
+                                  largest->net_edge);
+        entry.setup.network = network_from_spef(*spef.find_net(largest->stage->net), driver_node(*largest->stage),
+                                                load_pin_farads(*largest->stage, libraries.written, largest->net_edge));
+        entry.setup.source = largest->source;
+        entry.setup.thresholds = largest->thresholds;
+        for (const LoadTiming& load : largest->loads) entry.setup.pins.push_back(load.node);
+        entry.setup.decks = (source / "decks").string();
+        entry.transient = largest->transient;
+        entry.setup.window_end = entry.transient.window_end;
+        solved.push_back(entry);
+      }
+    }
+  }
+
+  std::vector<RcBenchSetup> setups;
+  for (const Solved& entry : solved) setups.push_back(entry.setup);
+  ResultCache cache((source / "build/reference").string());
+  TempDir runs;
+  SpicePool pool(runs.file("runs"), requested_workers());
+  std::vector<RcBenchResult> benches = run_rc_benches(setups, pool, cache);
+  ASSERT_EQ(benches.size(), solved.size());
+
+  double worst_delay = 0, worst_slew = 0;
+  std::cout << fmt::format("{:<40} {:<14} {:>10} {:>10} {:>8} {:>10} {:>10} {:>8}\n", "net", "pin", "solver ps",
+                           "spice ps", "err ps", "solver s", "spice s", "err ps");
+  for (std::size_t k = 0; k < solved.size(); ++k) {
+    const Solved& entry = solved[k];
+    const RcBenchResult& bench = benches[k];
+    std::vector<std::pair<const PinCrossing*, const PinCrossing*>> pairs = {{&entry.transient.source, &bench.source}};
+    ASSERT_EQ(entry.transient.pins.size(), bench.pins.size());
+    for (std::size_t pin = 0; pin < bench.pins.size(); ++pin)
+      pairs.push_back({&entry.transient.pins[pin], &bench.pins[pin]});
+    for (const auto& [model, reference] : pairs) {
+      double delay_error = model->delay - reference->delay;
+      double slew_error = model->slew - reference->slew;
+      worst_delay = std::max(worst_delay, std::fabs(delay_error) / bound_of(reference->delay));
+      worst_slew = std::max(worst_slew, std::fabs(slew_error) / bound_of(reference->slew));
+      std::cout << fmt::format("{:<40} {:<14} {:>10.3f} {:>10.3f} {:>8.3f} {:>10.3f} {:>10.3f} {:>8.3f}\n", entry.where,
+                               model->node, model->delay * 1e12, reference->delay * 1e12, delay_error * 1e12,
+                               model->slew * 1e12, reference->slew * 1e12, slew_error * 1e12);
+      EXPECT_LE(std::fabs(delay_error), bound_of(reference->delay))
+          << entry.where << " pin " << model->node << ": delay (" << bench.deck_path << ")";
+      EXPECT_LE(std::fabs(slew_error), bound_of(reference->slew))
+          << entry.where << " pin " << model->node << ": slew (" << bench.deck_path << ")";
+    }
+  }
+  std::cout << fmt::format("worst delay {:.3f} and worst slew {:.3f} of the bound; {} nets, {} simulated, {} kept\n",
+                           worst_delay, worst_slew, solved.size(), cache.simulated(), cache.reused());
+}
