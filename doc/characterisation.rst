@@ -62,7 +62,7 @@ Miller charge that a cell draws once its own output switches reaches the
 driving net after that net's edge. Counted as pin capacitance, it made the
 pi model of the mixed-leaf root net 5.3 % slower in slew than the net with
 its clkinv_4 loads at transistor level (doc/delay_calculation.rst,
-section 5.1).
+section 6.1).
 
 2. Results
 ==========

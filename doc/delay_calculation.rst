@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. delay_calculation.rst: pi models, Ceff and the Thevenin driver
+.. delay_calculation.rst: pi models, Ceff, the Thevenin driver and the wire solver
 .. ----------------------------------------------------------------------
 
 =============================
@@ -9,8 +9,10 @@ Delay calculation datasheet
 Each stage of a clock tree is a driver cell and the RC net that it drives.
 The net is reduced to a pi model by moment matching, the driver's delay and
 slew tables are iterated against that pi for an effective capacitance, and
-the driver is then written as a Thevenin source for the wire solver. Every
-number comes from the written libraries in build/lib and the case's SPEF.
+the driver is then written as a Thevenin source. The wire solver drives the
+whole net from that source and gives the driver pin's delay and each load
+pin's delay and slew. Every number comes from the written libraries in
+build/lib and the case's SPEF.
 
 1. Pi model
 ===========
@@ -65,7 +67,43 @@ source driving Ceff gives the table's delay and slew at Ceff. Newton's
 starting point comes from an assumed driver resistance, and the result does
 not depend on it (the Thevenin uniqueness test starts from 1 and 20 kohm).
 
-4. The reduce command
+4. Wire solver
+==============
+
+The solver (src/mna) writes the net as a nodal system G v + C dv/dt = b V(t).
+G holds every SPEF resistor and the driver's 1 / R_d at the driver pin, and
+C is diagonal, because every capacitor is grounded: ground capacitors at
+their node, coupling capacitors at their own net's node with a factor of 1,
+and each load pin's rise_capacitance or fall_capacitance from the written
+Liberty. The driver pin is fed by the Norton equivalent of the Thevenin ramp,
+a current V(t) / R_d. On the root port's net the input is an ideal ramp of
+the root slew, so the port node is held at V(t) and taken out of the
+unknowns.
+
+The trapezoidal rule runs at a fixed step, and the matrix 2C/h + G is
+factored once with Eigen's SimplicialLDLT. The window runs from the ramp's
+start to its end plus 10 times the largest Elmore delay of the net, R_d
+included, in 4000 steps. The Elmore delays are the first moment G^-1 C 1.
+On an RC tree with grounded capacitors every pin passes 80 % by 5 Elmore
+delays after the ramp, so a pin that has not crossed 80 % at the window's
+end fails the stage with the net and pin named. Crossings are interpolated
+linearly between steps. A step input (ramp 0, only in the tests) starts
+with two backward Euler half steps, so that a node without capacitance does
+not ring.
+
+The solver gives the figures below for each stage. Times are taken from
+the driver input's 50 % crossing.
+
+====================  ===========================================================
+Figure                Definition
+====================  ===========================================================
+cell delay            the driver pin's 50 % crossing (0 on the root port's net)
+interconnect delay    a load pin's 50 % crossing less the driver pin's
+load pin delay        cell delay plus interconnect delay
+load pin slew         the load pin's 20-80 % time, the next stage's input slew
+====================  ===========================================================
+
+5. The reduce command
 =====================
 
 ``olclocktree reduce CASE`` reads the case's SPEF, both netlists and both
@@ -91,16 +129,15 @@ start ps    start of the source ramp after the input's 50 % crossing
 ramp ps     duration of the source ramp, 0 to 100 %
 ==========  ==========================================================
 
-The root port's net has no driver cell and shows the pi alone. The written
-libraries do not hold the sink flip-flop yet, so every leaf net is printed as
-not reduced and the command exits 1. This stands on signoff/pending as
-olclocktree:reduce_sink_nets. The kits' own Liberty files are read only so
-that the tree graph reaches those sinks. No number is taken from them.
+The root port's net has no driver cell and shows the pi alone. The sink
+pins take their capacitance from the written hd library's dfxtp_1, in the
+hdll trees too. The kits' own Liberty files are read only so that the tree
+graph reaches every cell. No number is taken from them.
 
-5. Results
+6. Results
 ==========
 
-5.1 Pi playback
+6.1 Pi playback
 ---------------
 
 accuracy_pi_playback runs the root cell of every tree case at transistor
@@ -130,7 +167,7 @@ driver's edge. With the Liberty pin capacitances in place of the
 transistor-level loads, the full net and the pi agreed to four digits, so the
 miss lay in the pin capacitance and not in the reduction.
 
-5.2 Thevenin at the largest load
+6.2 Thevenin at the largest load
 --------------------------------
 
 thevenin_load fits every driver of both kits on both edges at the largest load
@@ -142,7 +179,7 @@ capacitor. The cap bound at all 16 points, with the slope resistance 12 to
 2026-12-22, the worst delay error was +0.14 % (hdll clkbuf_2 falling, 1828.0
 against 1825.4 ps) and the worst slew error 0.01 %.
 
-5.3 Ceff on a shielded net
+6.3 Ceff on a shielded net
 --------------------------
 
 test_ceff drives 1 mm of minimum-width met1 (892.9 ohm and 84.74 fF from the
@@ -151,7 +188,7 @@ clkbuf_2 at a 5 ps input slew. Ceff for the delay is 0.942 of the total on the
 falling edge and 0.981 on the rising edge. The resistance is small against the
 4 to 14 kohm of the driver, so this net is only lightly shielded.
 
-6. Probes and limits
+7. Probes and limits
 ====================
 
 Three more stages probe the method where the committed cases do not reach.

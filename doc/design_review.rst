@@ -91,10 +91,13 @@ present coverage.
        interconnect delay apart, from one ngspice run. One case has a branch of
        600 um or more. A planted patch halves interconnect delay
        (architecture, sections 7.2 and 7.3).
-     - In part. tests/cases/tree_long_branch has a 620 um met2 branch
-       (TreeCases.LongBranchHasSixHundredMicronsOnOneLayer). accuracy_stage
-       and the halved-interconnect patch are not built, pending rows
-       olclocktree:transistor_runs and olclocktree:fault:wire_delay_half
+     - accuracy_stage.every_stage_hd and accuracy_stage.every_stage_hdll
+       hold the driver pin, each interconnect delay and each load pin apart,
+       on every stage of the four tree cases. The 620 um met2 branch of
+       tree_long_branch (TreeCases.LongBranchHasSixHundredMicronsOnOneLayer)
+       has 14.9 ps of wire delay in the stage bench. The planted
+       tests/faults/wire_delay_half.patch, a fault of both signoff
+       configurations, fails there at 7.59 ps against 14.93 ps
    * - 5
      - Skew is wrong when inverting and buffering leaves are mixed
      - Under a clkbuf_8 root with two clkbuf_2 and two clkinv_4 leaves, the
@@ -250,9 +253,12 @@ shown from the project's own data in section 3.
      - Cap R_d at 0.9 x slew / (1.386 x Ceff) before the fit, and test the fit
        at the largest table load of every driver on both edges.
      - thevenin_load.every_driver_at_its_largest_load: the cap binds at all 16
-       points, and the fit agrees with ngspice within 0.14 %
-       (doc/delay_calculation.rst, section 5.2). Thevenin.CapBindsOnlyPastItsLimit
-       tests each side of the cap
+       points, and the driver pin, taken from the wire solver on the one
+       capacitor, agrees with ngspice within 0.14 %
+       (doc/delay_calculation.rst, section 6.2). Thevenin.CapBindsOnlyPastItsLimit
+       tests each side of the cap. accuracy_stage holds the capped drivers
+       of the tree cases (the 620 um branch of tree_long_branch) to the
+       stage bench
    * - 5
      - Internal power subtracts the load's C V\ :sup:`2` on a falling output
        too, although the supply delivers it only on a rising output.
@@ -447,13 +453,20 @@ for their parts.
      - The CI budget left out the faulted reruns.
      - medium
      - Reference results are kept by deck hash (architecture, section 10).
-     - Not built yet, with the reference benches (pending row
-       olclocktree:transistor_runs)
+     - The stage benches keep their ngspice output in build/reference
+       under a hash of the deck and of every file that it includes, paths
+       replaced by content (src/spice/cache.cpp).
+       stage_bench_cache.reruns_only_a_changed_deck_or_netlist and the
+       ResultCacheKey and ResultCacheRun tests count the runs. In signoff's
+       copy the wire_delay_half fault read back all 44 benches of hd and
+       simulated none, and took 8 s with its rebuild
    * - 22
      - The solver's doubled window could never be reached.
      - low
      - Part of the solver plan.
-     - Not built yet, pending row olclocktree:mna
+     - TransientWindow.ShortWindowNamesNetAndPin,
+       TransientWindow.JustPastUpperCrossing and
+       TransientWindow.SourceNodeShortWindow
 
 6. Review of issue 10
 =====================

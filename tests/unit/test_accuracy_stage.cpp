@@ -314,3 +314,76 @@ TEST(solver_benchmark, largest_stage_against_its_bench) {
   std::cout << fmt::format("  stage bench in ngspice   {:>10.3f} s, {:.0f} times the transient, {:.0f} times the stage\n",
                            bench, bench / solver, bench / stage);
 }
+
+// ----------------------------------------------------------------------
+// Probe stages
+// ----------------------------------------------------------------------
+
+// The root nets of the three stage probes (receiver-dominated nets and the
+// 1 mm met1 net) through the wire solver at the case's root slew, against
+// their stage benches with the same bound. No gate names these cases, so a
+// miss is listed.
+TEST(stage_probe, probe_root_nets_against_their_benches) {
+  const std::string key = "olclocktree:stage_probes";
+  TimingLibraries libraries = written_libraries();
+  std::vector<std::unique_ptr<Spef>> spefs;
+  std::vector<std::unique_ptr<ClockTree>> trees;
+  std::vector<Timed> timed;
+  for (const char* name : {"stage_fast_edge", "stage_pin_dominated", "stage_shielded"}) {
+    fs::path folder = source / "tests/cases" / name;
+    CaseFiles files = find_case(folder.string());
+    ClockSettings clock = read_clock(files.clock);
+    spefs.push_back(std::make_unique<Spef>(read_spef(files.spef)));
+    for (const char* kit : {"hd", "hdll"}) {
+      trees.push_back(std::make_unique<ClockTree>(
+          build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port)));
+      const ClockTree& tree = *trees.back();
+      ASSERT_GE(tree.stages.size(), 2u);
+      ASSERT_EQ(tree.stages[1].net, "n_root");
+      for (const char* edge : {"rise", "fall"}) {
+        ArcTables arc = stage_arc(tree.stages[1], libraries.written);
+        std::string net_edge = arc.inverting() ? (std::string(edge) == "rise" ? "fall" : "rise") : edge;
+        timed.push_back(
+            {folder, kit, edge, time_stage(tree.stages[1], *spefs.back(), libraries.written, net_edge, clock.root_slew)});
+      }
+    }
+  }
+
+  std::vector<StageBenchSetup> setups;
+  for (const Timed& stage : timed) setups.push_back(bench_setup(stage.folder, stage.kit, stage.timing));
+  ResultCache cache((source / "build/reference").string());
+  TempDir runs;
+  SpicePool pool(runs.file("runs"), requested_workers());
+  std::vector<StageBenchResult> benches = run_stage_benches(setups, pool, cache);
+  ASSERT_EQ(benches.size(), timed.size());
+
+  int misses = 0;
+  auto figure = [&](const Timed& stage, const std::string& kind, const std::string& pin, double model,
+                    double reference) {
+    bool missed = std::fabs(model - reference) > bound_of(reference);
+    misses += missed;
+    std::cout << fmt::format("{:<20} {:<4} {:<4} {:<18} {:<10} {:>9.2f} {:>9.2f} ps {:>+7.2f} %{}\n",
+                             stage.folder.filename().string(), stage.kit, stage.timing.net_edge, kind, pin,
+                             model * 1e12, reference * 1e12, 100 * (model - reference) / reference,
+                             missed ? "  miss" : "");
+  };
+  for (std::size_t k = 0; k < benches.size(); ++k) {
+    const Timed& stage = timed[k];
+    const StageBenchResult& bench = benches[k];
+    ASSERT_EQ(bench.loads.size(), stage.timing.loads.size()) << bench.deck_path;
+    figure(stage, "driver pin delay", "driver", stage.timing.cell_delay, bench.driver.delay);
+    figure(stage, "driver pin slew", "driver", stage.timing.driver_slew, bench.driver.slew);
+    for (std::size_t pin = 0; pin < bench.loads.size(); ++pin) {
+      const LoadTiming& model = stage.timing.loads[pin];
+      figure(stage, "interconnect delay", model.node, model.interconnect, bench.loads[pin].delay - bench.driver.delay);
+      figure(stage, "load pin delay", model.node, model.delay, bench.loads[pin].delay);
+      figure(stage, "load pin slew", model.node, model.slew, bench.loads[pin].slew);
+    }
+  }
+  if (misses) {
+    EXPECT_TRUE(pending_lists(key)) << misses << " probe figures miss 5 % or 2 ps and " << key << " is not listed";
+    std::cout << "listed miss " << key << "\n";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " is listed but every probe figure passed";
+  }
+}

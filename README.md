@@ -52,13 +52,14 @@ section 3).
 | Folder         | Contents |
 |----------------|----------|
 | src/liberty    | corner selection from the kits' headers, tables, LEF area, Liberty reader and writer |
-| src/spice      | deck templates, ngspice worker pool, log parsing |
+| src/spice      | deck templates, ngspice worker pool, log parsing, bench results kept by deck hash |
 | src/char       | grids and refinement, table records, driver and gate tables, flip-flop searches, power, library assembly |
 | src/spef       | SPEF reader |
 | src/netlist    | structural Verilog reader, clock tree graph |
 | src/parasitics | technology LEF bands, route files, RC checks, moments and pi models |
 | src/dcalc      | effective capacitance, Thevenin driver, reduction of each tree stage |
-| src/reference  | transistor-level playback of a driver into the pi model and the full net |
+| src/mna        | transient of each stage's net from its driver, the wire solver |
+| src/reference  | transistor-level benches: the pi playback, each stage into its whole net, and linear RC nets |
 | src/treegen    | generator of the tree cases |
 | tcl            | OpenSTA scripts |
 | decks          | SPICE deck templates and the cell list |
@@ -85,17 +86,22 @@ a factor of 1, and the report says so. Without a route file the command stops,
 unless `--no-layer-check` is given, and the report then says that the layer
 rule was not run. doc/route_file.rst gives the route file's format.
 
-## 5. Pi models and the driver
+## 5. Pi models, the driver and the wire solver
 
 `olclocktree reduce CASE` reduces every net of a case to a pi model by moment
 matching, iterates the driver's effective capacitance against the written
-tables, and fits the Thevenin driver that the wire solver will use. It prints
+tables, and fits the Thevenin driver that the wire solver uses. It prints
 one row per stage and net edge for each kit. Every number comes from the
 written libraries in build/lib, so `make run` must have written them first.
-The leaf nets load dfxtp_1, which the written libraries do not hold yet, so
-they are printed as not reduced and the command exits 1.
-doc/delay_calculation.rst gives the method and the ngspice playback of the pi
-models.
+
+The wire solver drives each stage's whole net from that Thevenin source with
+its own MNA transient and gives the cell delay, each interconnect delay and
+each load pin's slew. accuracy_stage holds every stage of the four tree
+cases to a transistor-level ngspice bench of the same stage. The benches
+keep their ngspice output in build/reference under a hash of the deck and
+every file that it includes, so a rerun, and each planted fault in signoff's
+copy, simulates only a deck that changed. doc/delay_calculation.rst gives
+the method and the measured errors.
 
 ## 6. Continuous integration
 
