@@ -174,12 +174,86 @@ thevenin_load fits every driver of both kits on both edges at the largest load
 of its delay table, at an input slew between two grid points (the geometric
 mean of the two points around the middle of the axis), and compares the
 source into that load with ngspice of the extracted netlist into the same
-capacitor. The cap bound at all 16 points, with the slope resistance 12 to
-16 % above it. In a run of test_thevenin_load built from commit 725f177 on
-2026-12-22, the worst delay error was +0.14 % (hdll clkbuf_2 falling, 1828.0
-against 1825.4 ps) and the worst slew error 0.01 %.
+capacitor. The driver pin is taken from the wire solver on a net of that one
+capacitor. The cap bound at all 24 points (each input of nand2_1 counts
+apart), with the slope resistance 12 to 16 % above it. In a run of
+test_thevenin_load built from commit 54d4ef2 on 2026-12-23, the worst delay
+error was +0.14 % (hdll clkbuf_2 falling, 1828.00 against 1825.37 ps) and
+the worst slew error 0.01 %.
 
-6.3 Ceff on a shielded net
+6.3 Wire solver against ngspice
+-------------------------------
+
+accuracy_solver takes the driven net with most resistors of each tree case
+(n_root, and the 620 um branch n_leaf1 of tree_long_branch), for both kits
+and both root edges. Each is driven by its stage's Thevenin ramp behind R_d
+and solved by the wire solver, and the same RcNetwork is written as a linear
+ngspice deck (decks/rc_net.sp, a step of a 20,000th of the window). Every
+crossing of the driver pin and the load pins must agree within 0.5 % or
+0.5 ps. In a run of test_accuracy_solver built from commit 54d4ef2 on
+2026-12-23 (16 nets), the largest difference was 0.002 ps, on both delay and
+slew, at the far sink of the 620 um branch.
+
+6.4 Every stage against its transistor-level bench
+--------------------------------------------------
+
+accuracy_stage times every stage of the four tree cases in both kits from
+both root edges, 22 stages and 44 benches per kit. Each stage takes the
+slew that the solver gives at its driver's input, and the root port's net
+the root slew of clock.toml. The stage bench (decks/stage_bench.sp) runs the
+driver's extracted netlist from a ramp of that slew into every R and C of
+the net, with every load at transistor level: each cell's output on its own
+net's total capacitance, and each dfxtp_1 with D tied low and Q on the Q
+load of clock.toml. The driver pin's delay, each interconnect delay (load
+pin less driver pin, both from the same run) and each load pin's delay and
+slew must agree within 5 % or 2 ps, whichever is larger.
+
+The worst figure of each kind is given below, from a run of
+test_accuracy_stage built from commit 54d4ef2 on 2026-12-23 under
+``taskset -c 0,1`` (88 benches simulated in 50.4 s). The share is the error
+over its bound.
+
+====  ====  ==================  =========  =======  =====  ==============================================
+Kit   Edge  Figure              Error      Error    Share  Where
+====  ====  ==================  =========  =======  =====  ==============================================
+hd    rise  driver pin delay    +5.20 ps   +1.43 %  0.29   tree_long_branch n_leaf0
+hd    rise  interconnect delay  +0.26 ps   +1.71 %  0.13   tree_long_branch n_leaf1, ff7 (14.93 ps)
+hd    rise  load pin slew       +4.47 ps   +3.99 %  0.80   tree_vias n_leaf3, ff11
+hd    fall  driver pin delay    -5.53 ps   -1.19 %  0.24   tree_vias n_leaf3
+hd    fall  interconnect delay  +0.34 ps   +2.26 %  0.17   tree_long_branch n_leaf1, ff7 (14.94 ps)
+hd    fall  load pin slew       +2.72 ps   +2.30 %  0.46   tree_mixed_leaves n_leaf1, ff5
+hdll  rise  driver pin delay    -8.75 ps   -1.44 %  0.29   tree_mixed_leaves n_root
+hdll  rise  interconnect delay  +0.24 ps   +1.62 %  0.12   tree_long_branch n_leaf1, ff7 (14.93 ps)
+hdll  rise  load pin slew       +4.70 ps   +3.67 %  0.73   tree_vias n_leaf3, ff11
+hdll  fall  driver pin delay    -6.99 ps   -1.11 %  0.22   tree_h16 n_root
+hdll  fall  interconnect delay  +0.34 ps   +2.26 %  0.17   tree_long_branch n_leaf1, ff7 (14.94 ps)
+hdll  fall  load pin slew       +7.52 ps   +1.98 %  0.40   tree_long_branch n_leaf1, ff7
+====  ====  ==================  =========  =======  =====  ==============================================
+
+The load pin delays follow the driver pin delays within a few tenths of a
+picosecond and are not listed. The wire delay of the 620 um branch is 14.9
+ps in the bench, so a solver that halves it misses by about 7.5 ps. The
+planted tests/faults/wire_delay_half.patch does exactly that, and
+accuracy_stage fails on it in both signoff configurations.
+
+Every bench's ngspice output is kept in build/reference under a hash of its
+deck, the workers' .spiceinit and every file that the deck includes through
+.include and .lib, with each path replaced by its file's hash. A copy of the
+project in another folder, such as each planted fault of signoff, therefore
+reads the results back, and only a deck whose text or included files
+changed is simulated again. Only runs that exit without error are kept, and
+each log is measured afresh when it is read back.
+
+6.5 Solver time
+---------------
+
+solver_benchmark times the wire solver on the stage with most RC nodes,
+n_root of tree_vias (53 nodes, four loads), against one ngspice run of its
+stage bench. In the run of section 6.4 the transient took 1.26 ms a stage
+(23.9 us an RC node), the whole reduction with pi, Ceff, Thevenin and the
+transient 1.52 ms, and the bench 1.14 s, about 900 times the transient.
+
+6.6 Ceff on a shielded net
 --------------------------
 
 test_ceff drives 1 mm of minimum-width met1 (892.9 ohm and 84.74 fF from the
@@ -211,11 +285,29 @@ stage_shielded       the same                            table slew at slew Ceff
 The first two show that one pin capacitance per edge is too large for the
 slew when receiver pins carry most of a net's load on a rising edge. The
 third shows that the slew read from the table at the slew Ceff is too fast on
-a shielded net, although the pi model itself is sound. The timer will take
-slews from the wire solver's waveform, and accuracy_stage, which comes with
-it, holds the driver pin to ngspice.
+a shielded net, although the pi model itself is sound.
 
-The playback gate covers n_root of each case, the only nets whose loads are
-all in the written libraries. The leaf nets, the 620 um branch of
-tree_long_branch among them, load dfxtp_1 and are played back once the hd
-library holds it.
+The same three root nets also go through the wire solver and the stage
+bench (stage_probe.probe_root_nets_against_their_benches, in the run of
+section 6.4). The results are given below, and they stand on
+signoff/pending as olclocktree:stage_probes.
+
+===================  ====================================================  ======================
+Stage                Worst result                                          Within 5 % or 2 ps
+===================  ====================================================  ======================
+stage_pin_dominated  load pin slew +7.47 % (hd rise, 302.72 / 281.68 ps)   delays, falling slews
+stage_fast_edge      load pin slew +5.82 % (hdll rise)                     delays, falling slews
+stage_shielded       load pin slew +11.82 % (hdll fall, 248.80 / 222.50)   pin delays
+stage_shielded       interconnect delay +7.20 % (hd rise, 47.52 / 44.33)   falling interconnect
+===================  ====================================================  ======================
+
+On the receiver-dominated nets the solver repeats the pin capacitance miss
+of the pi playback, because it takes the same pin capacitance. On the
+shielded net the Thevenin source, fitted to the table at the delay Ceff,
+is too slow in slew once the whole net is behind it. The driver model then
+changes (a current source fitted to the slew at the slew Ceff as well), and
+the bound does not.
+
+The playback gate covers n_root of each case. The leaf nets, the 620 um
+branch of tree_long_branch among them, are held to their stage benches by
+accuracy_stage (section 6.4).
