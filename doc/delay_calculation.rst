@@ -184,15 +184,18 @@ the worst slew error 0.01 %.
 6.3 Wire solver against ngspice
 -------------------------------
 
-accuracy_solver takes the driven net with most resistors of each tree case
-(n_root, and the 620 um branch n_leaf1 of tree_long_branch), for both kits
-and both root edges. Each is driven by its stage's Thevenin ramp behind R_d
-and solved by the wire solver, and the same RcNetwork is written as a linear
-ngspice deck (decks/rc_net.sp, a step of a 20,000th of the window). Every
-crossing of the driver pin and the load pins must agree within 0.5 % or
-0.5 ps. In a run of test_accuracy_solver built from commit 54d4ef2 on
-2026-12-23 (16 nets), the largest difference was 0.002 ps, on both delay and
-slew, at the far sink of the 620 um branch.
+accuracy_solver takes two nets of each tree case, for both kits and both
+root edges: the root port's net, driven by the ideal root ramp, and the
+driven net with most resistors (n_root, and the 620 um branch n_leaf1 of
+tree_long_branch), driven by its stage's Thevenin ramp behind R_d. The same
+RcNetwork that the solver takes is written as a linear ngspice deck
+(decks/rc_net.sp, a step of a 20,000th of the window). Every crossing of the
+driver pin and the load pins, and each load pin's delay from the driver
+pin, must agree within 0.5 % or 0.5 ps. The second comparison matters,
+because 0.5 % of a crossing taken from the driver's input is 2 to 5 ps,
+more than most wire delays of the cases. In a run of test_accuracy_solver
+built from commit COMMIT on 2026-12-23 (32 nets), the largest difference was
+0.002 ps on crossings and slews and 0.001 ps on delays from the driver pin.
 
 6.4 Every stage against its transistor-level bench
 --------------------------------------------------
@@ -204,9 +207,12 @@ the root slew of clock.toml. The stage bench (decks/stage_bench.sp) runs the
 driver's extracted netlist from a ramp of that slew into every R and C of
 the net, with every load at transistor level: each cell's output on its own
 net's total capacitance, and each dfxtp_1 with D tied low and Q on the Q
-load of clock.toml. The driver pin's delay, each interconnect delay (load
-pin less driver pin, both from the same run) and each load pin's delay and
-slew must agree within 5 % or 2 ps, whichever is larger.
+load of clock.toml. The run lasts 1 ns and 5 table slews after the input
+ramp, plus 10 times the net's largest Elmore delay. The driver pin's delay,
+each interconnect delay (load pin less driver pin, both from the same run)
+and each load pin's delay and slew must agree within 5 % or 2 ps, whichever
+is larger. The test also requires that the longest interconnect delay of
+the benches is long enough for a halved one to miss that bound.
 
 The worst figure of each kind is given below, from a run of
 test_accuracy_stage built from commit 54d4ef2 on 2026-12-23 under

@@ -9,8 +9,8 @@ Design review record
 olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
 sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
 time clock trees from SPEF against those tables. Its plan has had two design
-reviews and one review of the amended plan, and the work of issues 5 and 10
-one more each. This record gives every finding, the change taken, and the
+reviews and one review of the amended plan, and the work of issues 5, 10,
+19 and 11 one more each. This record gives every finding, the change taken, and the
 test or run that covers it at issue 10.
 
 At issue 2 the corner reader, the driver characteriser with its grid
@@ -640,3 +640,104 @@ whether a probe depends on its deck. Its eight findings are below.
 The reviewer also found three requirements missing from the plan: each
 fault's time in .ci/run, the copy of the supply-corner limits from the lock,
 and the install of ccache in .ci/run. All three landed with the change.
+
+8. Review of issue 11
+=====================
+
+The plan for the wire solver, the stage benches kept by hash, accuracy_solver,
+accuracy_stage and the halved-interconnect fault was given to one design
+reviewer with the requirements alone. The reviewer rebuilt the solver's
+trapezoidal stepping in numpy on the 16 kept RC decks (within 0.002 ps of
+ngspice), reran the 620 um branch's bench with a ten times smaller time step
+(0.04 ps on its interconnect delay) and applied the planted patch. Its nine
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - accuracy_solver bounds the crossing from the input, not the wire
+     - 0.5 % of a 0.5 to 1 ns crossing is 2.4 to 5.3 ps, against wire delays
+       of 1.5 to 2 ps, so a solver that drops the wire passes 12 of 16 nets.
+     - high
+     - Each load pin's delay from the driver pin is compared too, within the
+       same 0.5 % or 0.5 ps. The root port's net of each case was added, so
+       32 nets are compared.
+     - accuracy_solver.largest_net_of_every_case
+   * - S2
+     - Only one pin can catch a halved wire delay
+     - Every interconnect delay of the benches is 0.3 to 2 ps except the far
+       sink of the 620 um branch (14.9 ps). A regenerated shorter branch would
+       leave the fault uncaught without a word.
+     - medium
+     - accuracy_stage requires that the longest interconnect delay of the
+       benches is long enough for a halved one to miss 5 % or 2 ps. No second
+       planted fault on short nets: the delay from the driver pin in
+       accuracy_solver (S1) now bounds short wires at 0.5 ps.
+     - accuracy_stage.every_stage_hd, accuracy_stage.every_stage_hdll
+   * - S3
+     - A net without resistors cannot be timed
+     - The solver collapses it to the root node, and the load pins are not
+       found.
+     - medium
+     - The solver now keeps each load pin of such a net as an alias of the
+       root. The reduction before it refuses the net, naming the floating
+       pin, as the RC checks' floating rule of architecture section 5.2 does,
+       so such a net never reaches the solver or the bench.
+     - StageSolve.NetWithoutResistorsIsRefusedWithThePinNamed,
+       NetworkFromSpef.NetWithoutResistorsIsOneNode
+   * - S4
+     - The key leaves out the simulator
+     - After an ngspice upgrade the kept results of the old build are read
+       back.
+     - medium
+     - What ``ngspice -v`` prints is part of the key. The binary's path and
+       time are not, because the copy of signoff runs the same binary.
+     - No test changes the simulator. ResultCacheKey tests cover the deck
+       and include parts of the key
+   * - S5
+     - The largest-load test never checks that the cap binds
+     - A driver whose fit is not capped at its largest load would pass without
+       testing the capped regime.
+     - medium
+     - The test now requires the cap to bind at every point. It binds at all
+       24.
+     - thevenin_load.every_driver_at_its_largest_load
+   * - S6
+     - The stage bench is driven by the solver's slew
+     - A slew error just under 5 % at one level moves model and bench alike
+       at the next, and the insertion delay error is never measured.
+     - medium
+     - None in this issue. Each stage is compared at one input slew, as the
+       requirement asks. The whole-tree run of accuracy_path measures the
+       chained error.
+     - Not built yet, pending row olclocktree:transistor_runs
+   * - S7
+     - The ideal source is never compared at a useful bound
+     - accuracy_stage holds the root port's nets to the 2 ps floor, while
+       their wire is 0.4 to 0.8 ps.
+     - low
+     - The root port's net of every case is in accuracy_solver (S1).
+     - accuracy_solver.largest_net_of_every_case
+   * - S8
+     - Reuse in the fault copies is never checked
+     - A miss would simulate 44 benches again, about 25 s on 2 cores, without
+       a word.
+     - low
+     - .ci/run prints the simulated and kept count of each fault's run beside
+       its time. A miss costs time and not a result, so it does not fail CI.
+     - .ci/run fault lines
+   * - S9
+     - The bench's run ignores the net's own delay
+     - A long net would end with a failed measure rather than a window error.
+     - low
+     - The run lasts 10 times the net's largest Elmore delay longer.
+     - accuracy_stage (every figure measured)
+

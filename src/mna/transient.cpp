@@ -204,7 +204,11 @@ PinCrossing crossing_of(const std::string& node, const std::array<double, 3>& ti
 
 std::size_t RcNetwork::node(const std::string& wanted) const {
   const auto found = std::find(nodes.begin(), nodes.end(), wanted);
-  if (found == nodes.end()) throw SolverError(fmt::format("net {}: no node {}", name, wanted));
+  if (found == nodes.end()) {
+    const auto alias = aliases.find(wanted);
+    if (alias != aliases.end()) return alias->second;
+    throw SolverError(fmt::format("net {}: no node {}", name, wanted));
+  }
   return static_cast<std::size_t>(found - nodes.begin());
 }
 
@@ -241,8 +245,13 @@ TransientResult solve_transient(const RcNetwork& network, const RampSource& sour
   pin_nodes.reserve(pins.size());
   for (const std::string& pin : pins) {
     const auto found = std::find(network.nodes.begin(), network.nodes.end(), pin);
-    if (found == network.nodes.end()) fail(network, fmt::format("pin {} is not a node of the net", pin));
-    pin_nodes.push_back(static_cast<std::size_t>(found - network.nodes.begin()));
+    const auto alias = network.aliases.find(pin);
+    if (found != network.nodes.end())
+      pin_nodes.push_back(static_cast<std::size_t>(found - network.nodes.begin()));
+    else if (alias != network.aliases.end() && alias->second < network.nodes.size())
+      pin_nodes.push_back(alias->second);
+    else
+      fail(network, fmt::format("pin {} is not a node of the net", pin));
   }
 
   // Window
@@ -348,7 +357,10 @@ TransientResult solve_transient(const RcNetwork& network, const RampSource& sour
   result.source = crossing_of(network.nodes[network.source], times_of(network.source, "source node"),
                               elmore[network.source]);
   result.pins.reserve(pin_nodes.size());
-  for (std::size_t node : pin_nodes) result.pins.push_back(crossing_of(network.nodes[node], times_of(node, "pin"), elmore[node]));
+  for (std::size_t k = 0; k < pin_nodes.size(); ++k) {
+    const std::size_t node = pin_nodes[k];
+    result.pins.push_back(crossing_of(pins[k], times_of(node, "pin"), elmore[node]));
+  }
   return result;
 }
 
@@ -378,8 +390,8 @@ RcNetwork network_from_spef(const SpefNet& net, const std::string& root,
 
   // Net without resistors
   // Every node of such a net is at one potential, so it becomes the root
-  // alone with all of the capacitance. A load pin must still be a node or
-  // a connection of the net.
+  // alone with all of the capacitance, and each load pin an alias of the
+  // root. A load pin must still be a node or a connection of the net.
   if (net.resistors.empty()) {
     double farads = 0;
     for (const SpefCapacitor& capacitor : net.capacitors) farads += capacitor.farads;
@@ -390,6 +402,7 @@ RcNetwork network_from_spef(const SpefNet& net, const std::string& root,
                       [&](const SpefConnection& connection) { return connection.name == pin; });
       if (!on_net) fail(network, fmt::format("load pin {} is not a node of the net", pin));
       farads += load;
+      if (pin != root) network.aliases[pin] = 0;
     }
     network.nodes.push_back(root);
     network.farads.push_back(farads);

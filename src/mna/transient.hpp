@@ -33,8 +33,9 @@ struct RcNetwork {
   std::vector<double> farads;       // grounded capacitance at each node
   std::vector<Resistor> resistors;
   std::size_t source = 0;           // the node that the driver drives
+  std::map<std::string, std::size_t> aliases;  // other names of nodes
 
-  // Index of a node by name; throws SolverError naming the net
+  // Index of a node by name or alias; throws SolverError naming the net
   std::size_t node(const std::string& name) const;
 };
 

@@ -5,11 +5,13 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <map>
 #include <memory>
 #include <set>
 
+#include "mna/transient.hpp"
 #include "parasitics/pi.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
@@ -99,10 +101,13 @@ void prepare(const StageBenchSetup& setup, const BenchInputs& inputs, const std:
   }
   measures.pop_back();
 
-  // 40 steps over the expected output slew, as the characteriser takes
+  // 40 steps over the expected output slew, as the characteriser takes,
+  // and a run long enough for the far pin of a long net too
+  std::vector<double> elmore = elmore_delays(network_from_spef(net, root, {}), 0);
+  double wire = *std::max_element(elmore.begin(), elmore.end());
   double t1 = bench_ramp_start + setup.input_slew * levels.ramp_per_slew;
   double tmax = slew / 40;
-  double tstop = t1 + 1e-9 + 5 * slew;
+  double tstop = t1 + 1e-9 + 5 * slew + 10 * wire;
 
   std::string network = fmt::format("* SPEF net {}, {} resistors, {} capacitors, coupling grounded at factor 1\n{}{}{}",
                                     net.name, net.resistors.size(), net.capacitors.size(), names.legend(), cards, loads);

@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cstdio>
 #include <cctype>
 #include <filesystem>
 #include <fstream>
@@ -67,6 +68,23 @@ IncludeCard include_card(const std::string& line) {
   include.card = card;
   include.path = unquoted(path);
   return include;
+}
+
+// What ngspice -v prints, read once, so that results of another build of
+// the simulator are not read back
+const std::string& simulator_text() {
+  static const std::string text = [] {
+    std::string out;
+    FILE* pipe = ::popen("ngspice -v 2>&1", "r");
+    if (!pipe) throw DeckError("cannot run ngspice -v for the key of kept results");
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe)) out += buffer;
+    int status = ::pclose(pipe);
+    if (status != 0 || out.find("ngspice") == std::string::npos)
+      throw DeckError("ngspice -v failed, so kept results cannot be keyed: " + out);
+    return out;
+  }();
+  return text;
 }
 
 void write_atomically(const fs::path& path, const std::string& text) {
@@ -131,7 +149,7 @@ std::string ResultCache::file_digest(const std::string& path, std::vector<std::s
 
 std::string ResultCache::key_text(const std::string& deck) {
   std::vector<std::string> open;
-  return ".spiceinit\n" + spiceinit_text() + "deck\n" + canonical(deck, "", open);
+  return "ngspice -v\n" + simulator_text() + ".spiceinit\n" + spiceinit_text() + "deck\n" + canonical(deck, "", open);
 }
 
 std::string ResultCache::key(const std::string& deck) { return text_digest(key_text(deck)); }

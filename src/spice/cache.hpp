@@ -16,7 +16,8 @@ namespace olct {
 // made from the deck text and the content of every file that it includes,
 // through every level of .include and .lib. A path is replaced by its
 // file's hash before the key is taken, so a copy of the project in another
-// folder finds the same entries. The workers' .spiceinit is part of the key.
+// folder finds the same entries. What ngspice -v prints and the workers'
+// .spiceinit are part of the key.
 class ResultCache {
  public:
   explicit ResultCache(std::string folder);

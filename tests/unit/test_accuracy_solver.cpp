@@ -42,10 +42,12 @@ struct Solved {
 
 }  // namespace
 
-// The driven net with most RC nodes in each tree case, both kits and both
-// net edges, each driven by its stage's Thevenin ramp behind R_d: the
-// solver's crossings at the driver pin and every load pin against ngspice
-// of the same linear net, within 0.5 % or 0.5 ps, whichever is larger
+// The root port's net (an ideal ramp on the port) and the driven net with
+// most resistors in each tree case, both kits and both root edges, the
+// driven one from its stage's Thevenin ramp behind R_d: the solver's
+// crossings at the driver pin and every load pin, and each load pin's
+// delay from the driver pin, against ngspice of the same linear net,
+// within 0.5 % or 0.5 ps, whichever is larger
 TEST(accuracy_solver, largest_net_of_every_case) {
   std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
   Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
@@ -72,18 +74,21 @@ TEST(accuracy_solver, largest_net_of_every_case) {
           if (stage.reduction.driven && (!largest || resistors(stage) > resistors(*largest))) largest = &stage;
         ASSERT_NE(largest, nullptr) << folder;
 
-        Solved entry;
-        entry.where = fmt::format("{} {} net {} {}", folder.filename().string(), kit, largest->stage->net,
-                                  largest->net_edge);
-        entry.setup.network = network_from_spef(*spef.find_net(largest->stage->net), driver_node(*largest->stage),
-                                                load_pin_farads(*largest->stage, libraries.written, largest->net_edge));
-        entry.setup.source = largest->source;
-        entry.setup.thresholds = largest->thresholds;
-        for (const LoadTiming& load : largest->loads) entry.setup.pins.push_back(load.node);
-        entry.setup.decks = (source / "decks").string();
-        entry.transient = largest->transient;
-        entry.setup.window_end = entry.transient.window_end;
-        solved.push_back(entry);
+        // the root port's net from its ideal ramp, and the largest driven net
+        for (const StageTiming* stage : std::vector<const StageTiming*>{&stages.front(), largest}) {
+          Solved entry;
+          entry.where = fmt::format("{} {} net {} {}", folder.filename().string(), kit, stage->stage->net,
+                                    stage->net_edge);
+          entry.setup.network = network_from_spef(*spef.find_net(stage->stage->net), driver_node(*stage->stage),
+                                                  load_pin_farads(*stage->stage, libraries.written, stage->net_edge));
+          entry.setup.source = stage->source;
+          entry.setup.thresholds = stage->thresholds;
+          for (const LoadTiming& load : stage->loads) entry.setup.pins.push_back(load.node);
+          entry.setup.decks = (source / "decks").string();
+          entry.transient = stage->transient;
+          entry.setup.window_end = entry.transient.window_end;
+          solved.push_back(entry);
+        }
       }
     }
   }
@@ -96,9 +101,9 @@ TEST(accuracy_solver, largest_net_of_every_case) {
   std::vector<RcBenchResult> benches = run_rc_benches(setups, pool, cache);
   ASSERT_EQ(benches.size(), solved.size());
 
-  double worst_delay = 0, worst_slew = 0;
-  std::cout << fmt::format("{:<40} {:<14} {:>10} {:>10} {:>8} {:>10} {:>10} {:>8}\n", "net", "pin", "solver ps",
-                           "spice ps", "err ps", "solver s", "spice s", "err ps");
+  double worst_delay = 0, worst_wire = 0, worst_slew = 0;
+  std::cout << fmt::format("{:<40} {:<14} {:>10} {:>10} {:>8} {:>9} {:>8} {:>10} {:>10} {:>8}\n", "net", "pin",
+                           "solver ps", "spice ps", "err ps", "wire ps", "err ps", "solver s", "spice s", "err ps");
   for (std::size_t k = 0; k < solved.size(); ++k) {
     const Solved& entry = solved[k];
     const RcBenchResult& bench = benches[k];
@@ -109,17 +114,25 @@ TEST(accuracy_solver, largest_net_of_every_case) {
     for (const auto& [model, reference] : pairs) {
       double delay_error = model->delay - reference->delay;
       double slew_error = model->slew - reference->slew;
+      double wire = reference->delay - bench.source.delay;
+      double wire_error = (model->delay - entry.transient.source.delay) - wire;
       worst_delay = std::max(worst_delay, std::fabs(delay_error) / bound_of(reference->delay));
+      worst_wire = std::max(worst_wire, std::fabs(wire_error) / bound_of(wire));
       worst_slew = std::max(worst_slew, std::fabs(slew_error) / bound_of(reference->slew));
-      std::cout << fmt::format("{:<40} {:<14} {:>10.3f} {:>10.3f} {:>8.3f} {:>10.3f} {:>10.3f} {:>8.3f}\n", entry.where,
-                               model->node, model->delay * 1e12, reference->delay * 1e12, delay_error * 1e12,
-                               model->slew * 1e12, reference->slew * 1e12, slew_error * 1e12);
+      std::cout << fmt::format("{:<40} {:<14} {:>10.3f} {:>10.3f} {:>8.3f} {:>9.3f} {:>8.3f} {:>10.3f} {:>10.3f} {:>8.3f}\n",
+                               entry.where, model->node, model->delay * 1e12, reference->delay * 1e12,
+                               delay_error * 1e12, wire * 1e12, wire_error * 1e12, model->slew * 1e12,
+                               reference->slew * 1e12, slew_error * 1e12);
       EXPECT_LE(std::fabs(delay_error), bound_of(reference->delay))
           << entry.where << " pin " << model->node << ": delay (" << bench.deck_path << ")";
+      EXPECT_LE(std::fabs(wire_error), bound_of(wire))
+          << entry.where << " pin " << model->node << ": delay from the driver pin (" << bench.deck_path << ")";
       EXPECT_LE(std::fabs(slew_error), bound_of(reference->slew))
           << entry.where << " pin " << model->node << ": slew (" << bench.deck_path << ")";
     }
   }
-  std::cout << fmt::format("worst delay {:.3f} and worst slew {:.3f} of the bound; {} nets, {} simulated, {} kept\n",
-                           worst_delay, worst_slew, solved.size(), cache.simulated(), cache.reused());
+  std::cout << fmt::format(
+      "worst delay {:.3f}, delay from the driver pin {:.3f} and slew {:.3f} of the bound; {} nets, {} simulated, {} "
+      "kept\n",
+      worst_delay, worst_wire, worst_slew, solved.size(), cache.simulated(), cache.reused());
 }

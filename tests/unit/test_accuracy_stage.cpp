@@ -181,6 +181,14 @@ void every_stage_of_every_case(const std::string& kit) {
     }
   }
 
+  // a wire delay off by a factor of 2 must miss on some pin
+  double longest = 0;
+  for (std::size_t k = 0; k < benches.size(); ++k)
+    for (const BenchPin& pin : benches[k].loads) longest = std::max(longest, pin.delay - benches[k].driver.delay);
+  EXPECT_GT(0.5 * longest, bound_of(longest))
+      << "the longest interconnect delay of the benches, " << longest * 1e12
+      << " ps, is too short for a halved wire delay to miss 5 % or 2 ps";
+
   std::cout << "\nworst figure per kit, net edge and kind, as a share of its bound:\n";
   for (const auto& [key, entry] : worst)
     std::cout << fmt::format("{:<32} {:>+8.2f} ps {:>+7.2f} % of {:>8.2f} ps  {:>5.2f} of the bound  {}\n", key,

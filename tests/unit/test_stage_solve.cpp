@@ -240,3 +240,37 @@ TEST(StageBench, MissingExtractedNetlistNamesTheFile) {
   EXPECT_TRUE(contains(message, work.file("extracted"))) << message;
   EXPECT_EQ(pool.runs(), 0);
 }
+
+// ----------------------------------------------------------------------
+// Net without resistors
+// ----------------------------------------------------------------------
+
+// n_root of tree_long_branch with its *RES section taken out leaves its
+// load pins floating, which the reduction refuses with the pin named, as
+// the RC checks' floating rule does
+TEST(StageSolve, NetWithoutResistorsIsRefusedWithThePinNamed) {
+  TempDir work;
+  fs::path folder = work / "tree_unresisted";
+  fs::create_directories(folder);
+  fs::path original = source / "tests/cases/tree_long_branch";
+  for (const char* name : {"clock.toml", "tree.route", "tree_hd.v", "tree_hdll.v"})
+    fs::copy_file(original / name, folder / name);
+  std::string spef = slurp(original / "tree.spef");
+  std::size_t net = spef.find("*D_NET *2 ");
+  std::size_t from = spef.find("*RES", net);
+  std::size_t to = spef.find("*END", net);
+  ASSERT_TRUE(net != std::string::npos && from < to && to != std::string::npos);
+  spef.erase(from, to - from);
+  write_text(folder / "tree.spef", spef);
+
+  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
+  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  CaseFiles files = find_case(folder.string());
+  ClockTree tree = build_clock_tree(read_verilog(files.netlist("hd")), libraries.structure, "clk");
+  Spef read = read_spef(files.spef);
+  std::string message = thrown_message<PiError>(
+      [&] { time_stage(stage_of(tree, "n_root"), read, libraries.written, "rise", 200e-12); });
+  EXPECT_TRUE(contains(message, "leaf0:A")) << message;
+  EXPECT_TRUE(contains(message, "not reached")) << message;
+}

@@ -208,6 +208,8 @@ TEST(thevenin_load, every_driver_at_its_largest_load) {
         driver.slope_resistance, driver.resistance, point.model_delay * 1e12, delay * 1e12,
         100 * (point.model_delay - delay) / delay, point.model_slew * 1e12, slew * 1e12,
         100 * (point.model_slew - slew) / slew);
+    EXPECT_TRUE(driver.capped) << where << ": the R_d cap does not bind at the largest load, so the point does not "
+                                          "test the capped fit";
     EXPECT_LE(std::fabs(point.model_delay - delay), bound_of(delay)) << where << ": delay";
     EXPECT_LE(std::fabs(point.model_slew - slew), bound_of(slew)) << where << ": slew";
   }

@@ -109,7 +109,8 @@ the method and the measured errors.
 `make test`, prints signoff/pending, and fails when either signoff run ends
 in FAIL or ERROR or when the list names an accuracy check. Its last lines
 give each step's time, the time of each configuration's planted faults and of
-each fault, the characteriser's run count and the cores it had. signoff
+each fault (with the stage benches that a fault simulated and read back),
+the characteriser's run count and the cores it had. signoff
 prints only the faults check's total, so each fault's time is taken from the
 first and last file written in its folder under build/signoff/NAME/faults.
 
