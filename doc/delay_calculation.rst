@@ -194,7 +194,7 @@ driver pin and the load pins, and each load pin's delay from the driver
 pin, must agree within 0.5 % or 0.5 ps. The second comparison matters,
 because 0.5 % of a crossing taken from the driver's input is 2 to 5 ps,
 more than most wire delays of the cases. In a run of test_accuracy_solver
-built from commit COMMIT on 2026-12-23 (32 nets), the largest difference was
+built from commit 06d0fcd on 2026-12-23 (32 nets), the largest difference was
 0.002 ps on crossings and slews and 0.001 ps on delays from the driver pin.
 
 6.4 Every stage against its transistor-level bench
