@@ -166,6 +166,30 @@ std::string load_cards(const BenchStage& bench, const BenchInputs& inputs, const
   return cards;
 }
 
+std::string network_text(const SpefNet& net, const NodeNames& names, const std::string& cards,
+                         const std::string& loads) {
+  std::string text = fmt::format("* SPEF net {}, {} resistors, {} capacitors, coupling grounded at factor 1\n{}{}{}",
+                                 net.name, net.resistors.size(), net.capacitors.size(), names.legend(), cards, loads);
+  if (!text.empty() && text.back() == '\n') text.pop_back();
+  return text;
+}
+
+std::map<std::string, std::string> deck_values(const BenchSetup& setup, const BenchInputs& inputs,
+                                               const EdgeLevels& levels, const std::set<std::string>& netlists) {
+  return {
+      {"CASE", fs::path(setup.case_folder).filename().string()},
+      {"KIT", setup.kit},
+      {"NET", setup.net},
+      {"CORNER", inputs.corner.name},
+      {"MODELS", inputs.model_cards},
+      {"NETLISTS", include_cards(netlists)},
+      {"TEMP", spice_number(inputs.corner.temperature)},
+      {"VDD", spice_number(levels.vdd)},
+      {"V0", spice_number(levels.v0)},
+      {"V1", spice_number(levels.v1)},
+  };
+}
+
 std::string include_cards(const std::set<std::string>& netlists) {
   std::string includes;
   for (const std::string& netlist : netlists) includes += fmt::format(".include \"{}\"\n", netlist);
@@ -191,6 +215,39 @@ std::string bench_job_name(const std::string& prefix, std::size_t index, const B
 
 std::string setup_text(const BenchSetup& setup) {
   return fmt::format("case {} kit {} net {} input {}", setup.case_folder, setup.kit, setup.net, setup.input_edge);
+}
+
+// ----------------------------------------------------------------------
+// Batches
+// ----------------------------------------------------------------------
+
+std::vector<SpiceJob> bench_jobs(
+    const std::vector<BenchSetup>& setups,
+    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, std::size_t)>& make) {
+  std::map<std::string, std::unique_ptr<BenchInputs>> shared;
+  std::vector<SpiceJob> jobs;
+  for (std::size_t index = 0; index < setups.size(); ++index) {
+    const BenchSetup& setup = setups[index];
+    naming(setup_text(setup), [&] {
+      auto& inputs = shared[setup.cells + "\n" + setup.decks + "\n" + setup.libraries];
+      if (!inputs) inputs = load_bench_inputs(setup);
+      jobs.push_back(make(setup, *inputs, index));
+    });
+  }
+  return jobs;
+}
+
+void measure_runs(const std::vector<BenchSetup>& setups, const std::vector<SpiceResult>& runs,
+                  const std::function<void(std::size_t, const SpiceResult&)>& measure) {
+  std::string failures;
+  for (std::size_t index = 0; index < setups.size(); ++index) {
+    try {
+      naming(setup_text(setups[index]), [&] { measure(index, runs.at(index)); });
+    } catch (const MeasureError& error) {
+      failures += (failures.empty() ? "" : "\n") + std::string(error.what());
+    }
+  }
+  if (!failures.empty()) throw MeasureError(failures);
 }
 
 // ----------------------------------------------------------------------

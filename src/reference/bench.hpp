@@ -16,6 +16,7 @@
 #include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "spef/spef.hpp"
+#include "spice/pool.hpp"
 
 namespace olct {
 
@@ -83,6 +84,15 @@ std::string net_cards(const SpefNet& net, const std::string& spef_path, NodeName
 std::string load_cards(const BenchStage& bench, const BenchInputs& inputs, const std::string& extracted,
                        NodeNames& names, std::set<std::string>& netlists);
 
+// The net's cards behind a comment and the node legend, then the loads
+std::string network_text(const SpefNet& net, const NodeNames& names, const std::string& cards,
+                         const std::string& loads);
+
+// Template values that every net deck takes: CASE, KIT, NET, CORNER,
+// MODELS, NETLISTS, TEMP, VDD, V0 and V1
+std::map<std::string, std::string> deck_values(const BenchSetup& setup, const BenchInputs& inputs,
+                                               const EdgeLevels& levels, const std::set<std::string>& netlists);
+
 // .include cards of the netlists, in order
 std::string include_cards(const std::set<std::string>& netlists);
 
@@ -97,6 +107,18 @@ double expected_slew(const ArcTables& arc, const std::string& output_edge, doubl
 std::string bench_job_name(const std::string& prefix, std::size_t index, const BenchSetup& setup);
 
 std::string setup_text(const BenchSetup& setup);
+
+// Jobs of a batch: the shared inputs are read once for each set of paths,
+// and make(setup, inputs, index) writes each setup's deck. A failure is
+// thrown again with its setup named.
+std::vector<SpiceJob> bench_jobs(
+    const std::vector<BenchSetup>& setups,
+    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, std::size_t)>& make);
+
+// measure(index, run) for every run; each failure is named with its setup,
+// and one MeasureError lists them all
+void measure_runs(const std::vector<BenchSetup>& setups, const std::vector<SpiceResult>& runs,
+                  const std::function<void(std::size_t, const SpiceResult&)>& measure);
 
 // Runs body and throws its error again, of the same kind, with where in front
 void naming(const std::string& where, const std::function<void()>& body);

@@ -46,11 +46,6 @@ std::string pi_network(const PiModel& pi) {
 // One setup
 // ----------------------------------------------------------------------
 
-struct Prepared {
-  std::string where;
-  std::string output_edge;
-  SpiceJob job;
-};
 
 SpiceJob playback_deck(const PlaybackSetup& setup, const BenchInputs& inputs, const std::string& deck_template,
                        const std::string& name, std::string& output_edge) {
@@ -94,28 +89,15 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const BenchInputs& inputs, co
   double tmax = slew / 40;
   double tstop = t1 + 1e-9 + 5 * slew;
 
-  std::string full = fmt::format("* SPEF net {}, {} resistors, {} capacitors, coupling grounded at factor 1\n{}{}{}",
-                                 net.name, net.resistors.size(), net.capacitors.size(), names.legend(), cards, loads);
-  full.pop_back();
-
-  std::map<std::string, std::string> values = {
-      {"CASE", fs::path(setup.case_folder).filename().string()},
-      {"KIT", setup.kit},
-      {"NET", setup.net},
-      {"CORNER", inputs.corner.name},
-      {"MODELS", inputs.model_cards},
-      {"NETLISTS", include_cards(netlists)},
-      {"TEMP", spice_number(inputs.corner.temperature)},
-      {"VDD", spice_number(levels.vdd)},
-      {"V0", spice_number(levels.v0)},
-      {"V1", spice_number(levels.v1)},
+  std::map<std::string, std::string> values = deck_values(setup, inputs, levels, netlists);
+  values.insert({
       {"T0", spice_number(bench_ramp_start)},
       {"T1", spice_number(t1)},
       {"DRIVER", driver->name},
       {"PI_PORTS", ports_on(driver_netlist, *driver, "clk_in", "pi_near")},
       {"PI_NETWORK", pi_network(pi)},
       {"FULL_PORTS", ports_on(driver_netlist, *driver, "clk_in", full_out)},
-      {"FULL_NETWORK", full},
+      {"FULL_NETWORK", network_text(net, names, cards, loads)},
       {"FULL_OUT", full_out},
       {"TSTEP", spice_number(tmax)},
       {"TSTOP", spice_number(tstop)},
@@ -126,7 +108,7 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const BenchInputs& inputs, co
       {"VSECOND", spice_number(levels.vsecond)},
       {"IN_EDGE", setup.input_edge},
       {"OUT_EDGE", output_edge},
-  };
+  });
   return {name, fill_template(deck_template, values, "pi_playback.sp")};
 }
 
@@ -137,51 +119,26 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const BenchInputs& inputs, co
 // ----------------------------------------------------------------------
 
 std::vector<PlaybackResult> play_back(const std::vector<PlaybackSetup>& setups, SpicePool& pool) {
-  if (setups.empty()) return {};
-
-  // Shared inputs are read once for each distinct set of paths
-  std::map<std::string, std::unique_ptr<BenchInputs>> shared;
-  std::vector<Prepared> prepared(setups.size());
-  std::vector<SpiceJob> jobs;
-  for (std::size_t index = 0; index < setups.size(); ++index) {
-    const PlaybackSetup& setup = setups[index];
-    Prepared& entry = prepared[index];
-    entry.where = setup_text(setup);
-    naming(entry.where, [&] {
-      std::string key = setup.cells + "\n" + setup.decks + "\n" + setup.libraries;
-      auto& inputs = shared[key];
-      if (!inputs) inputs = load_bench_inputs(setup);
-      std::string deck = read_text((fs::path(setup.decks) / "pi_playback.sp").string());
-      entry.job = playback_deck(setup, *inputs, deck, bench_job_name("playback", index, setup), entry.output_edge);
-    });
-    jobs.push_back(entry.job);
-  }
-
+  std::vector<PlaybackResult> results(setups.size());
+  std::vector<SpiceJob> jobs =
+      bench_jobs(setups, [&](const BenchSetup& setup, const BenchInputs& inputs, std::size_t index) {
+        std::string deck = read_text((fs::path(setup.decks) / "pi_playback.sp").string());
+        return playback_deck(setup, inputs, deck, bench_job_name("playback", index, setup), results[index].output_edge);
+      });
   std::vector<SpiceResult> runs = pool.run(jobs);
 
-  std::vector<PlaybackResult> results(setups.size());
-  std::string failures;
-  for (std::size_t index = 0; index < setups.size(); ++index) {
-    const SpiceResult& run = runs.at(index);
+  measure_runs(setups, runs, [&](std::size_t index, const SpiceResult& run) {
     PlaybackResult& result = results[index];
     result.deck_path = run.deck_path;
-    result.output_edge = prepared[index].output_edge;
-    try {
-      naming(prepared[index].where, [&] {
-        MeasureLog log = checked_log(run);
-        result.pi_delay = require_measure(log, "d_pi", run.deck_path);
-        result.pi_slew = require_measure(log, "s_pi", run.deck_path);
-        result.full_delay = require_measure(log, "d_full", run.deck_path);
-        result.full_slew = require_measure(log, "s_full", run.deck_path);
-        for (double value : {result.pi_delay, result.pi_slew, result.full_delay, result.full_slew})
-          if (!(value > 0))
-            throw MeasureError(fmt::format("{}: a delay or slew of {:.4g} s is not above 0", run.deck_path, value));
-      });
-    } catch (const MeasureError& error) {
-      failures += (failures.empty() ? "" : "\n") + std::string(error.what());
-    }
-  }
-  if (!failures.empty()) throw MeasureError(failures);
+    MeasureLog log = checked_log(run);
+    result.pi_delay = require_measure(log, "d_pi", run.deck_path);
+    result.pi_slew = require_measure(log, "s_pi", run.deck_path);
+    result.full_delay = require_measure(log, "d_full", run.deck_path);
+    result.full_slew = require_measure(log, "s_full", run.deck_path);
+    for (double value : {result.pi_delay, result.pi_slew, result.full_delay, result.full_slew})
+      if (!(value > 0))
+        throw MeasureError(fmt::format("{}: a delay or slew of {:.4g} s is not above 0", run.deck_path, value));
+  });
   return results;
 }
 

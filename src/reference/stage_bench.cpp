@@ -22,11 +22,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-struct Prepared {
-  std::string where;
-  StageBenchResult result;  // edges, nodes and driven, before the run
-  SpiceJob job;
-};
 
 std::string measure_pair(const std::string& name, const std::string& trigger, double trigger_level,
                          const std::string& trigger_edge, const std::string& target, double target_level,
@@ -35,8 +30,8 @@ std::string measure_pair(const std::string& name, const std::string& trigger, do
                      spice_number(trigger_level), trigger_edge, target, spice_number(target_level), target_edge);
 }
 
-void prepare(const StageBenchSetup& setup, const BenchInputs& inputs, const std::string& deck_template,
-             const std::string& name, Prepared& entry) {
+SpiceJob prepare(const StageBenchSetup& setup, const BenchInputs& inputs, const std::string& deck_template,
+                 const std::string& name, StageBenchResult& result) {
   if (setup.input_edge != "rise" && setup.input_edge != "fall")
     throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
   if (!(setup.input_slew > 0)) throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
@@ -45,7 +40,6 @@ void prepare(const StageBenchSetup& setup, const BenchInputs& inputs, const std:
   BenchStage bench = open_stage(setup, inputs);
   const TreeStage& stage = bench.stage();
   const SpefNet& net = bench.net();
-  StageBenchResult& result = entry.result;
   result.driven = !stage.driver_instance.empty();
 
   // driver cell, or the root port's ramp on the port node
@@ -109,33 +103,20 @@ void prepare(const StageBenchSetup& setup, const BenchInputs& inputs, const std:
   double tmax = slew / 40;
   double tstop = t1 + 1e-9 + 5 * slew + 10 * wire;
 
-  std::string network = fmt::format("* SPEF net {}, {} resistors, {} capacitors, coupling grounded at factor 1\n{}{}{}",
-                                    net.name, net.resistors.size(), net.capacitors.size(), names.legend(), cards, loads);
-  network.pop_back();
-
-  std::map<std::string, std::string> values = {
-      {"CASE", fs::path(setup.case_folder).filename().string()},
-      {"KIT", setup.kit},
-      {"NET", setup.net},
-      {"CORNER", inputs.corner.name},
-      {"MODELS", inputs.model_cards},
-      {"NETLISTS", include_cards(netlists)},
-      {"TEMP", spice_number(inputs.corner.temperature)},
-      {"VDD", spice_number(levels.vdd)},
+  std::map<std::string, std::string> values = deck_values(setup, inputs, levels, netlists);
+  values.insert({
       {"IN_NODE", input_node},
-      {"V0", spice_number(levels.v0)},
-      {"V1", spice_number(levels.v1)},
       {"T0", spice_number(bench_ramp_start)},
       {"T1", spice_number(t1)},
       {"DRIVER", driver_card},
-      {"NETWORK", network},
+      {"NETWORK", network_text(net, names, cards, loads)},
       {"TSTEP", spice_number(tmax)},
       {"TSTOP", spice_number(tstop)},
       {"TMAX", spice_number(tmax)},
       {"MEASURES", measures},
       {"IN_EDGE", setup.input_edge},
-  };
-  entry.job = {name, fill_template(deck_template, values, "stage_bench.sp")};
+  });
+  return {name, fill_template(deck_template, values, "stage_bench.sp")};
 }
 
 double positive_measure(const MeasureLog& log, const std::string& name, const std::string& deck) {
@@ -153,53 +134,29 @@ double positive_measure(const MeasureLog& log, const std::string& name, const st
 
 std::vector<StageBenchResult> run_stage_benches(const std::vector<StageBenchSetup>& setups, SpicePool& pool,
                                                 ResultCache& cache) {
-  if (setups.empty()) return {};
-
-  std::map<std::string, std::unique_ptr<BenchInputs>> shared;
-  std::vector<Prepared> prepared(setups.size());
-  std::vector<SpiceJob> jobs;
-  for (std::size_t index = 0; index < setups.size(); ++index) {
-    const StageBenchSetup& setup = setups[index];
-    Prepared& entry = prepared[index];
-    entry.where = setup_text(setup);
-    naming(entry.where, [&] {
-      std::string key = setup.cells + "\n" + setup.decks + "\n" + setup.libraries;
-      auto& inputs = shared[key];
-      if (!inputs) inputs = load_bench_inputs(setup);
-      std::string deck = read_text((fs::path(setup.decks) / "stage_bench.sp").string());
-      prepare(setup, *inputs, deck, bench_job_name("stage", index, setup), entry);
-    });
-    jobs.push_back(entry.job);
-  }
-
+  std::vector<StageBenchResult> results(setups.size());
+  std::vector<SpiceJob> jobs =
+      bench_jobs(setups, [&](const BenchSetup& setup, const BenchInputs& inputs, std::size_t index) {
+        std::string deck = read_text((fs::path(setup.decks) / "stage_bench.sp").string());
+        return prepare(setup, inputs, deck, bench_job_name("stage", index, setup), results[index]);
+      });
   std::vector<SpiceResult> runs = cache.run(jobs, pool);
 
-  std::vector<StageBenchResult> results(setups.size());
-  std::string failures;
-  for (std::size_t index = 0; index < setups.size(); ++index) {
-    const SpiceResult& run = runs.at(index);
+  measure_runs(setups, runs, [&](std::size_t index, const SpiceResult& run) {
     StageBenchResult& result = results[index];
-    result = prepared[index].result;
     result.deck_path = run.deck_path;
-    try {
-      naming(prepared[index].where, [&] {
-        MeasureLog log = checked_log(run);
-        if (result.driven) {
-          result.driver.delay = positive_measure(log, "d_drv", run.deck_path);
-          result.driver.slew = positive_measure(log, "s_drv", run.deck_path);
-        } else {
-          result.driver.slew = setups[index].input_slew;
-        }
-        for (std::size_t k = 0; k < result.loads.size(); ++k) {
-          result.loads[k].delay = positive_measure(log, fmt::format("d_{}", k + 1), run.deck_path);
-          result.loads[k].slew = positive_measure(log, fmt::format("s_{}", k + 1), run.deck_path);
-        }
-      });
-    } catch (const MeasureError& error) {
-      failures += (failures.empty() ? "" : "\n") + std::string(error.what());
+    MeasureLog log = checked_log(run);
+    if (result.driven) {
+      result.driver.delay = positive_measure(log, "d_drv", run.deck_path);
+      result.driver.slew = positive_measure(log, "s_drv", run.deck_path);
+    } else {
+      result.driver.slew = setups[index].input_slew;
     }
-  }
-  if (!failures.empty()) throw MeasureError(failures);
+    for (std::size_t k = 0; k < result.loads.size(); ++k) {
+      result.loads[k].delay = positive_measure(log, fmt::format("d_{}", k + 1), run.deck_path);
+      result.loads[k].slew = positive_measure(log, fmt::format("s_{}", k + 1), run.deck_path);
+    }
+  });
   return results;
 }
 

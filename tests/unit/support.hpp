@@ -7,14 +7,17 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "char/driver.hpp"
+#include "reference/bench.hpp"
 
 namespace olct::test {
 
@@ -115,6 +118,31 @@ inline unsigned requested_workers() {
   char* end = nullptr;
   const long value = std::strtol(jobs, &end, 10);
   return (*end == '\0' && value > 0) ? unsigned(value) : 0;
+}
+
+// The tree cases tests/cases/tree_*, in name order
+inline std::vector<std::filesystem::path> tree_cases() {
+  std::vector<std::filesystem::path> cases;
+  for (const auto& entry : std::filesystem::directory_iterator(source_dir() / "tests/cases"))
+    if (entry.is_directory() && entry.path().filename().string().rfind("tree_", 0) == 0) cases.push_back(entry.path());
+  std::sort(cases.begin(), cases.end());
+  return cases;
+}
+
+// A bench of one stage with the project's decks, netlists and libraries
+inline BenchSetup bench_setup_for(const std::filesystem::path& folder, const std::string& kit, const std::string& net,
+                                  const std::string& input_edge, double input_slew) {
+  BenchSetup setup;
+  setup.case_folder = folder.string();
+  setup.kit = kit;
+  setup.net = net;
+  setup.input_edge = input_edge;
+  setup.input_slew = input_slew;
+  setup.cells = (source_dir() / "decks/cells.toml").string();
+  setup.decks = (source_dir() / "decks").string();
+  setup.extracted = (source_dir() / "build/extracted").string();
+  setup.libraries = (source_dir() / "build/lib").string();
+  return setup;
 }
 
 // True when signoff/pending holds a row whose key is exactly key

@@ -37,25 +37,7 @@ const char* const corner_name = "ss_n40C_1v44";
 
 
 PlaybackSetup setup_for(const fs::path& folder, const std::string& kit, const std::string& input_edge) {
-  PlaybackSetup setup;
-  setup.case_folder = folder.string();
-  setup.kit = kit;
-  setup.net = "n_root";
-  setup.input_edge = input_edge;
-  setup.input_slew = read_clock((folder / "clock.toml").string()).root_slew;
-  setup.cells = (source / "decks/cells.toml").string();
-  setup.decks = (source / "decks").string();
-  setup.extracted = (source / "build/extracted").string();
-  setup.libraries = (source / "build/lib").string();
-  return setup;
-}
-
-std::vector<fs::path> tree_cases() {
-  std::vector<fs::path> cases;
-  for (const auto& entry : fs::directory_iterator(source / "tests/cases"))
-    if (entry.is_directory() && entry.path().filename().string().rfind("tree_", 0) == 0) cases.push_back(entry.path());
-  std::sort(cases.begin(), cases.end());
-  return cases;
+  return bench_setup_for(folder, kit, "n_root", input_edge, read_clock((folder / "clock.toml").string()).root_slew);
 }
 
 // Libraries and extracted netlists come from make run; a missing one fails

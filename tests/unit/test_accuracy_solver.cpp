@@ -54,10 +54,7 @@ TEST(accuracy_solver, largest_net_of_every_case) {
   TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
 
   std::vector<Solved> solved;
-  std::vector<fs::path> cases;
-  for (const auto& entry : fs::directory_iterator(source / "tests/cases"))
-    if (entry.is_directory() && entry.path().filename().string().rfind("tree_", 0) == 0) cases.push_back(entry.path());
-  std::sort(cases.begin(), cases.end());
+  std::vector<fs::path> cases = tree_cases();
   ASSERT_GE(cases.size(), 4u);
 
   for (const fs::path& folder : cases) {

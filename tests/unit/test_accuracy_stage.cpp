@@ -35,14 +35,6 @@ const fs::path source = source_dir();
 
 double bound_of(double reference) { return std::max(0.05 * std::fabs(reference), 2e-12); }
 
-std::vector<fs::path> tree_cases() {
-  std::vector<fs::path> cases;
-  for (const auto& entry : fs::directory_iterator(source / "tests/cases"))
-    if (entry.is_directory() && entry.path().filename().string().rfind("tree_", 0) == 0) cases.push_back(entry.path());
-  std::sort(cases.begin(), cases.end());
-  return cases;
-}
-
 TimingLibraries written_libraries() {
   std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
   Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
@@ -50,17 +42,7 @@ TimingLibraries written_libraries() {
 }
 
 StageBenchSetup bench_setup(const fs::path& folder, const std::string& kit, const StageTiming& timing) {
-  StageBenchSetup setup;
-  setup.case_folder = folder.string();
-  setup.kit = kit;
-  setup.net = timing.stage->net;
-  setup.input_edge = timing.input_edge;
-  setup.input_slew = timing.input_slew;
-  setup.cells = (source / "decks/cells.toml").string();
-  setup.decks = (source / "decks").string();
-  setup.extracted = (source / "build/extracted").string();
-  setup.libraries = (source / "build/lib").string();
-  return setup;
+  return bench_setup_for(folder, kit, timing.stage->net, timing.input_edge, timing.input_slew);
 }
 
 // One timed stage of one case, kit and root edge
@@ -214,16 +196,7 @@ TEST(stage_bench_cache, reruns_only_a_changed_deck_or_netlist) {
   fs::path extracted = work / "extracted";
   fs::copy(source / "build/extracted", extracted);
 
-  StageBenchSetup setup;
-  setup.case_folder = (source / "tests/cases/tree_long_branch").string();
-  setup.kit = "hd";
-  setup.net = "n_root";
-  setup.input_edge = "rise";
-  setup.input_slew = 200e-12;
-  setup.cells = (source / "decks/cells.toml").string();
-  setup.decks = (source / "decks").string();
-  setup.extracted = (source / "build/extracted").string();
-  setup.libraries = (source / "build/lib").string();
+  StageBenchSetup setup = bench_setup_for(source / "tests/cases/tree_long_branch", "hd", "n_root", "rise", 200e-12);
 
   SpicePool pool(work.file("runs"), 1);
   auto run_once = [&](const StageBenchSetup& which) {

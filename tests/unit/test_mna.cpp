@@ -13,10 +13,12 @@
 
 #include "mna/transient.hpp"
 #include "spef/spef.hpp"
+#include "net_builder.hpp"
 #include "support.hpp"
 
 using namespace olct;
 using olct::test::contains;
+using olct::test::NetBuilder;
 
 namespace {
 
@@ -54,42 +56,6 @@ class NetworkBuilder {
   RcNetwork network_;
 };
 
-// ----------------------------------------------------------------------
-// SPEF net builder
-// ----------------------------------------------------------------------
-
-class NetBuilder {
- public:
-  explicit NetBuilder(const std::string& name) { net_.name = name; }
-
-  NetBuilder& pin(const std::string& name, char direction) {
-    SpefConnection connection;
-    connection.name = name;
-    connection.instance = name.substr(0, name.find(':'));
-    connection.pin = name.substr(name.find(':') + 1);
-    connection.direction = direction;
-    connection.line = ++line_;
-    net_.connections.push_back(connection);
-    return *this;
-  }
-
-  NetBuilder& cap(const std::string& node, double farads, const std::string& other = "") {
-    net_.capacitors.push_back({std::to_string(net_.capacitors.size() + 1), node, other, farads, ++line_});
-    net_.total_farads += farads;
-    return *this;
-  }
-
-  NetBuilder& res(const std::string& node1, const std::string& node2, double ohms) {
-    net_.resistors.push_back({std::to_string(net_.resistors.size() + 1), node1, node2, ohms, ++line_});
-    return *this;
-  }
-
-  SpefNet net() const { return net_; }
-
- private:
-  int line_ = 0;
-  SpefNet net_;
-};
 
 // ----------------------------------------------------------------------
 // Helpers

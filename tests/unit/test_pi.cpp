@@ -13,6 +13,7 @@
 
 #include "parasitics/pi.hpp"
 #include "spef/spef.hpp"
+#include "net_builder.hpp"
 #include "support.hpp"
 
 using namespace olct;
@@ -22,53 +23,7 @@ namespace {
 
 constexpr double fF = 1e-15;
 
-// ----------------------------------------------------------------------
-// Net builder
-// ----------------------------------------------------------------------
-
-class NetBuilder {
- public:
-  explicit NetBuilder(const std::string& name) {
-    net_.name = name;
-    net_.line = ++line_;
-  }
-
-  NetBuilder& pin(const std::string& name, char direction) {
-    SpefConnection connection;
-    connection.kind = SpefConnection::Kind::pin;
-    connection.name = name;
-    connection.instance = name.substr(0, name.find(':'));
-    connection.pin = name.substr(name.find(':') + 1);
-    connection.direction = direction;
-    connection.line = ++line_;
-    net_.connections.push_back(connection);
-    return *this;
-  }
-
-  NetBuilder& cap(const std::string& node, double farads, const std::string& other = "") {
-    SpefCapacitor capacitor;
-    capacitor.id = std::to_string(net_.capacitors.size() + 1);
-    capacitor.node1 = node;
-    capacitor.node2 = other;
-    capacitor.farads = farads;
-    capacitor.line = ++line_;
-    net_.capacitors.push_back(capacitor);
-    net_.total_farads += farads;
-    return *this;
-  }
-
-  NetBuilder& res(const std::string& node1, const std::string& node2, double ohms) {
-    net_.resistors.push_back({std::to_string(net_.resistors.size() + 1), node1, node2, ohms, ++line_});
-    return *this;
-  }
-
-  SpefNet net() const { return net_; }
-
- private:
-  static inline int line_ = 0;
-  SpefNet net_;
-};
-
+using olct::test::NetBuilder;
 using Loads = std::map<std::string, double>;
 
 // ----------------------------------------------------------------------

@@ -55,17 +55,7 @@ const TreeStage& stage_of(const ClockTree& tree, const std::string& net) {
 }
 
 StageBenchSetup bench_setup(const std::string& name, const std::string& net) {
-  StageBenchSetup setup;
-  setup.case_folder = (source / "tests/cases" / name).string();
-  setup.kit = "hd";
-  setup.net = net;
-  setup.input_edge = "rise";
-  setup.input_slew = 200e-12;
-  setup.cells = (source / "decks/cells.toml").string();
-  setup.decks = (source / "decks").string();
-  setup.extracted = (source / "build/extracted").string();
-  setup.libraries = (source / "build/lib").string();
-  return setup;
+  return bench_setup_for(source / "tests/cases" / name, "hd", net, "rise", 200e-12);
 }
 
 }  // namespace
