@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// net_builder.hpp: SPEF nets written by hand for the tests
+// net_builder.hpp: SPEF nets built in code for the tests
 // ----------------------------------------------------------------------
 #pragma once
 
