@@ -114,20 +114,24 @@ the characteriser's run count and the cores it had. signoff
 prints only the faults check's total, so each fault's time is taken from the
 first and last file written in its folder under build/signoff/NAME/faults.
 
-CI must end within 60 minutes on two cores. Run ci-13, `.ci/run` on a clean
-clone of commit c371031 with an empty HOME under `taskset -c 0,1`, took
-22 min 49 s. Its step times are given below.
+CI must end within 60 minutes on two cores. Run ci-16, `.ci/run` on a clean
+clone of commit 6a59132 with an empty HOME under `taskset -c 0,1`, took
+31 min 46 s. It ran while a second clean clone used the other six cores of
+the host, so its steps are slower than on an idle machine (run ci-13 took
+195 s to build and 732 s to characterise). Its step times are given below.
 
 | Step          | Time    |
 |---------------|---------|
 | apt packages  | 3 s     |
-| build         | 195 s   |
-| extract       | 8 s     |
-| characterise  | 732 s   |
+| build         | 266 s   |
+| extract       | 10 s    |
+| characterise  | 937 s   |
 | liberty       | 1 s     |
 | check cases   | 1 s     |
-| make test     | 429 s   |
+| make test     | 688 s   |
 
-Each planted fault took between 8 s and 28 s, of which the rebuild is a few
-seconds. doc/characterisation.rst (section 3) compares the run with the one
-before the compiler cache and the warm-started flip-flop searches.
+Each planted fault took between 9 s and 39 s, of which the rebuild is a few
+seconds. The wire_delay_half fault reruns accuracy_stage in signoff's copy
+and read all 44 stage benches of its kit back from build/reference without
+a run. doc/characterisation.rst (section 3) compares the earlier runs with
+the one before the compiler cache and the warm-started flip-flop searches.
