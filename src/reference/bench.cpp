@@ -222,16 +222,23 @@ std::string setup_text(const BenchSetup& setup) {
 // ----------------------------------------------------------------------
 
 std::vector<SpiceJob> bench_jobs(
-    const std::vector<BenchSetup>& setups,
-    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, std::size_t)>& make) {
+    const std::vector<BenchSetup>& setups, const std::string& deck_file,
+    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, const std::string&, std::size_t)>& make) {
   std::map<std::string, std::unique_ptr<BenchInputs>> shared;
+  std::map<std::string, std::string> templates;
   std::vector<SpiceJob> jobs;
   for (std::size_t index = 0; index < setups.size(); ++index) {
     const BenchSetup& setup = setups[index];
     naming(setup_text(setup), [&] {
+      if (setup.input_edge != "rise" && setup.input_edge != "fall")
+        throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
+      if (!(setup.input_slew > 0))
+        throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
       auto& inputs = shared[setup.cells + "\n" + setup.decks + "\n" + setup.libraries];
       if (!inputs) inputs = load_bench_inputs(setup);
-      jobs.push_back(make(setup, *inputs, index));
+      auto [deck, fresh] = templates.emplace(setup.decks, "");
+      if (fresh) deck->second = read_text((fs::path(setup.decks) / deck_file).string());
+      jobs.push_back(make(setup, *inputs, deck->second, index));
     });
   }
   return jobs;

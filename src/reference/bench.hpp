@@ -108,12 +108,13 @@ std::string bench_job_name(const std::string& prefix, std::size_t index, const B
 
 std::string setup_text(const BenchSetup& setup);
 
-// Jobs of a batch: the shared inputs are read once for each set of paths,
-// and make(setup, inputs, index) writes each setup's deck. A failure is
-// thrown again with its setup named.
+// Jobs of a batch: each setup's edge and slew are checked, the shared
+// inputs and the deck template (deck_file in the setup's decks folder) are
+// read once for each set of paths, and make(setup, inputs, template, index)
+// writes each setup's deck. A failure is thrown again with its setup named.
 std::vector<SpiceJob> bench_jobs(
-    const std::vector<BenchSetup>& setups,
-    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, std::size_t)>& make);
+    const std::vector<BenchSetup>& setups, const std::string& deck_file,
+    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, const std::string&, std::size_t)>& make);
 
 // measure(index, run) for every run; each failure is named with its setup,
 // and one MeasureError lists them all

@@ -46,12 +46,8 @@ std::string pi_network(const PiModel& pi) {
 // One setup
 // ----------------------------------------------------------------------
 
-
 SpiceJob playback_deck(const PlaybackSetup& setup, const BenchInputs& inputs, const std::string& deck_template,
                        const std::string& name, std::string& output_edge) {
-  if (setup.input_edge != "rise" && setup.input_edge != "fall")
-    throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
-  if (!(setup.input_slew > 0)) throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
   const KitHeader& header = kit_header(inputs.corner, setup.kit);
 
   // case, tree and net
@@ -121,10 +117,10 @@ SpiceJob playback_deck(const PlaybackSetup& setup, const BenchInputs& inputs, co
 std::vector<PlaybackResult> play_back(const std::vector<PlaybackSetup>& setups, SpicePool& pool) {
   std::vector<PlaybackResult> results(setups.size());
   std::vector<SpiceJob> jobs =
-      bench_jobs(setups, [&](const BenchSetup& setup, const BenchInputs& inputs, std::size_t index) {
-        std::string deck = read_text((fs::path(setup.decks) / "pi_playback.sp").string());
-        return playback_deck(setup, inputs, deck, bench_job_name("playback", index, setup), results[index].output_edge);
-      });
+      bench_jobs(setups, "pi_playback.sp",
+                 [&](const BenchSetup& setup, const BenchInputs& inputs, const std::string& deck, std::size_t index) {
+                   return playback_deck(setup, inputs, deck, bench_job_name("playback", index, setup), results[index].output_edge);
+                 });
   std::vector<SpiceResult> runs = pool.run(jobs);
 
   measure_runs(setups, runs, [&](std::size_t index, const SpiceResult& run) {

@@ -22,7 +22,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-
 std::string measure_pair(const std::string& name, const std::string& trigger, double trigger_level,
                          const std::string& trigger_edge, const std::string& target, double target_level,
                          const std::string& target_edge) {
@@ -32,9 +31,6 @@ std::string measure_pair(const std::string& name, const std::string& trigger, do
 
 SpiceJob prepare(const StageBenchSetup& setup, const BenchInputs& inputs, const std::string& deck_template,
                  const std::string& name, StageBenchResult& result) {
-  if (setup.input_edge != "rise" && setup.input_edge != "fall")
-    throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
-  if (!(setup.input_slew > 0)) throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
   const KitHeader& header = kit_header(inputs.corner, setup.kit);
 
   BenchStage bench = open_stage(setup, inputs);
@@ -136,10 +132,10 @@ std::vector<StageBenchResult> run_stage_benches(const std::vector<StageBenchSetu
                                                 ResultCache& cache) {
   std::vector<StageBenchResult> results(setups.size());
   std::vector<SpiceJob> jobs =
-      bench_jobs(setups, [&](const BenchSetup& setup, const BenchInputs& inputs, std::size_t index) {
-        std::string deck = read_text((fs::path(setup.decks) / "stage_bench.sp").string());
-        return prepare(setup, inputs, deck, bench_job_name("stage", index, setup), results[index]);
-      });
+      bench_jobs(setups, "stage_bench.sp",
+                 [&](const BenchSetup& setup, const BenchInputs& inputs, const std::string& deck, std::size_t index) {
+                   return prepare(setup, inputs, deck, bench_job_name("stage", index, setup), results[index]);
+                 });
   std::vector<SpiceResult> runs = cache.run(jobs, pool);
 
   measure_runs(setups, runs, [&](std::size_t index, const SpiceResult& run) {
