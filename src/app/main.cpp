@@ -22,8 +22,10 @@
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
 #include "parasitics/rc_check.hpp"
+#include "report/skew_report.hpp"
 #include "spef/spef.hpp"
 #include "spice/pool.hpp"
+#include "timing/propagate.hpp"
 #include "treegen/generate.hpp"
 
 namespace fs = std::filesystem;
@@ -154,6 +156,64 @@ int reduce_case(const std::string& folder, const std::vector<std::string>& kits,
   return failed ? 1 : 0;
 }
 
+// ----------------------------------------------------------------------
+// time
+// ----------------------------------------------------------------------
+
+// Trees of this many stages print a line as each level is timed
+constexpr std::size_t progress_stages = 64;
+
+void write_text_file(const fs::path& path, const std::string& text) {
+  std::ofstream out(path, std::ios::binary);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error(fmt::format("{}: cannot write", path.string()));
+}
+
+// Both kits, both root edges. The report is written only when every stage
+// of both kits was timed; a report left from an earlier run is removed
+// first, so a failed run leaves none behind.
+int time_case(const std::string& folder, const std::string& lib_dir, std::string out_dir, const Corner& corner) {
+  CaseFiles files = find_case(folder);
+  if (out_dir.empty()) out_dir = (fs::path("build/time") / fs::path(files.folder).filename()).string();
+  fs::path report = fs::path(out_dir) / "skew.rpt", csv = fs::path(out_dir) / "skew.csv";
+  fs::remove(report);
+  fs::remove(csv);
+
+  ClockSettings clock = read_clock(files.clock);
+  Spef spef = read_spef(files.spef);
+  TimingLibraries timing = read_timing_libraries(lib_dir, corner);
+
+  std::vector<KitTiming> kits;
+  for (const std::string kit : {"hdll", "hd"}) {
+    auto tree = std::make_shared<const ClockTree>(
+        build_clock_tree(read_verilog(files.netlist(kit)), timing.structure, clock.root_port));
+    PropagationOptions options;
+    if (tree->stages.size() >= progress_stages)
+      options.progress = [](const std::string& line) { std::cerr << line << "\n"; };
+    kits.push_back(propagate_tree(kit, tree, spef, clock, timing.written, options));
+  }
+
+  ReportHeader header;
+  header.case_folder = folder;
+  header.corner = corner.name;
+  for (const LibertyLibrary* library : timing.written) header.libraries.push_back(library->path);
+  header.command = fmt::format("olclocktree time {} --lib {} --out {}", folder, lib_dir, out_dir);
+  header.clock = clock;
+  std::string report_text = skew_report_text(header, kits);
+  std::string csv_text = skew_csv_text(kits);
+
+  fs::create_directories(out_dir);
+  write_text_file(report, report_text);
+  write_text_file(csv, csv_text);
+  for (const KitTiming& kit : kits)
+    std::cout << fmt::format("{:<5} skew {:.2f} ps, insertion delay {:.2f} to {:.2f} ps over {} sinks\n", kit.kit,
+                             kit.summary.skew * 1e12, kit.summary.insertion_min * 1e12,
+                             kit.summary.insertion_max * 1e12, kit.sinks.size());
+  std::cout << fmt::format("wrote {}\nwrote {}\n", report.string(), csv.string());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -211,6 +271,12 @@ int main(int argc, char** argv) {
   reduce_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
   reduce_command->add_option("--slew", reduce_slew_ns, "input slew in ns at every driver (default: the root slew)");
 
+  auto* time_command = app.add_subcommand("time", "skew and insertion delay of one case in both kits");
+  std::string time_out;
+  time_command->add_option("case", case_path, "case folder")->required();
+  time_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
+  time_command->add_option("--out", time_out, "report folder (default build/time/CASE)");
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -233,6 +299,8 @@ int main(int argc, char** argv) {
 
     auto kits = read_cells(cells);
     Corner corner = corner_of(kits);
+
+    if (*time_command) return time_case(case_path, lib_dir, time_out, corner);
 
     if (*reduce_command) {
       for (const std::string& key : reduce_kits) kit_of(kits, key);

@@ -102,7 +102,8 @@ StageTiming time_stage(const TreeStage& stage, const Spef& spef, const std::vect
 
 std::vector<StageTiming> time_tree_stages(const ClockTree& tree, const Spef& spef,
                                           const std::vector<const LibertyLibrary*>& written, double root_slew,
-                                          const std::string& root_edge, const TransientOptions& options) {
+                                          const std::string& root_edge, const TransientOptions& options,
+                                          const std::function<void(std::size_t)>& timed) {
   if (root_edge != "rise" && root_edge != "fall")
     throw SolverError(fmt::format("root edge {} is neither rise nor fall", root_edge));
 
@@ -128,6 +129,7 @@ std::vector<StageTiming> time_tree_stages(const ClockTree& tree, const Spef& spe
       if (arc.inverting()) net_edge = net_edge == "rise" ? "fall" : "rise";
     }
     timings.push_back(time_stage(stage, spef, written, net_edge, input_slew, options));
+    if (timed) timed(index);
   }
   return timings;
 }

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -44,9 +45,11 @@ StageTiming time_stage(const TreeStage& stage, const Spef& spef, const std::vect
                        const std::string& net_edge, double input_slew, const TransientOptions& options = {});
 
 // Every stage of the tree in level order from one root edge, each driven
-// at the slew that its parent's transient gives at the driver's input
+// at the slew that its parent's transient gives at the driver's input.
+// timed(index) is called after each stage when set.
 std::vector<StageTiming> time_tree_stages(const ClockTree& tree, const Spef& spef,
                                           const std::vector<const LibertyLibrary*>& written, double root_slew,
-                                          const std::string& root_edge, const TransientOptions& options = {});
+                                          const std::string& root_edge, const TransientOptions& options = {},
+                                          const std::function<void(std::size_t)>& timed = {});
 
 }  // namespace olct

@@ -1,0 +1,134 @@
+// ----------------------------------------------------------------------
+// skew_report.cpp: skew.rpt and skew.csv, hdll beside hd
+// ----------------------------------------------------------------------
+#include "report/skew_report.hpp"
+
+#include <fmt/format.h>
+
+#include <map>
+
+namespace olct {
+
+namespace {
+
+std::string sink_key(const SinkTiming& sink) { return sink.instance + ":" + sink.pin; }
+
+// For each kit, the index of each of the first kit's sinks
+std::vector<std::vector<std::size_t>> join_sinks(const std::vector<KitTiming>& kits) {
+  if (kits.empty()) throw TimingError("no kit timed, so there is no report");
+  const std::vector<SinkTiming>& first = kits.front().sinks;
+  std::vector<std::vector<std::size_t>> rows(first.size());
+  for (const KitTiming& kit : kits) {
+    if (kit.sinks.size() != first.size())
+      throw TimingError(fmt::format("{} has {} sinks and {} has {}", kits.front().kit, first.size(), kit.kit,
+                                    kit.sinks.size()));
+    std::map<std::string, std::size_t> index;
+    for (std::size_t k = 0; k < kit.sinks.size(); ++k) index[sink_key(kit.sinks[k])] = k;
+    for (std::size_t row = 0; row < first.size(); ++row) {
+      auto found = index.find(sink_key(first[row]));
+      if (found == index.end())
+        throw TimingError(fmt::format("sink {} of {} is not a sink of {}", sink_key(first[row]), kits.front().kit,
+                                      kit.kit));
+      rows[row].push_back(found->second);
+    }
+  }
+  return rows;
+}
+
+double ps(double seconds) { return seconds * 1e12; }
+
+// Escaped instance names can hold commas and quotes
+std::string csv_field(const std::string& text) {
+  if (text.find_first_of(",\"\n") == std::string::npos) return text;
+  std::string quoted = "\"";
+  for (char c : text) quoted += c == '"' ? std::string("\"\"") : std::string(1, c);
+  return quoted + "\"";
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// skew.rpt
+// ----------------------------------------------------------------------
+
+std::string skew_report_text(const ReportHeader& header, const std::vector<KitTiming>& kits) {
+  std::vector<std::vector<std::size_t>> rows = join_sinks(kits);
+  const ClockSettings& clock = header.clock;
+
+  std::string text = "olclocktree skew report\n\n";
+  text += fmt::format("{:<12} {}\n", "case", header.case_folder);
+  text += fmt::format("{:<12} {}\n", "corner", header.corner);
+  text += fmt::format("{:<12} {}, slew {:.1f} ps, period {:.3f} ns, duty {:.2f}\n", "root", clock.root_port,
+                      ps(clock.root_slew), clock.period * 1e9, clock.duty);
+  for (std::size_t k = 0; k < header.libraries.size(); ++k)
+    text += fmt::format("{:<12} {}\n", k == 0 ? "libraries" : "", header.libraries[k]);
+  text += fmt::format("{:<12} {}\n\n", "written by", header.command);
+
+  text += fmt::format(
+      "Delay runs from the root edge's middle-threshold crossing to the sink's capture edge. A sink marked * "
+      "captures from the root's falling edge, and its capture time holds the falling edge's time, {:.1f} ps.\n\n",
+      ps(clock.period * clock.duty));
+
+  // sink rows
+  std::string title = fmt::format("{:<24} {:<4}", "sink", "pin");
+  std::string units = fmt::format("{:<24} {:<4}", "", "");
+  for (const KitTiming& kit : kits) {
+    title += fmt::format(" | {:<5} {:>10} {:>10} {:>9}", kit.kit, "delay", "capture", "slew");
+    units += fmt::format(" | {:<5} {:>10} {:>10} {:>9}", "edge", "ps", "ps", "ps");
+  }
+  text += title + "\n" + units + "\n";
+  for (std::size_t row = 0; row < rows.size(); ++row) {
+    const SinkTiming& first = kits.front().sinks[row];
+    std::string line = fmt::format("{:<24} {:<4}", first.instance, first.pin);
+    for (std::size_t k = 0; k < kits.size(); ++k) {
+      const SinkTiming& sink = kits[k].sinks[rows[row][k]];
+      line += fmt::format(" | {:<5} {:>10.2f} {:>10.2f} {:>9.2f}", sink.root_edge + (sink.marked ? "*" : ""),
+                          ps(sink.delay), ps(sink.capture_time), ps(sink.slew));
+    }
+    text += line + "\n";
+  }
+
+  // each kit's figures
+  text += fmt::format("\n{:<6} {:>10} {:>14} {:>14}  {:<28} {}\n", "kit", "skew ps", "insertion min",
+                      "insertion max", "latest sink", "earliest sink");
+  for (const KitTiming& kit : kits) {
+    const SkewSummary& summary = kit.summary;
+    const SinkTiming& latest = kit.sinks.at(summary.latest);
+    const SinkTiming& earliest = kit.sinks.at(summary.earliest);
+    text += fmt::format("{:<6} {:>10.2f} {:>14.2f} {:>14.2f}  {:<28} {}\n", kit.kit, ps(summary.skew),
+                        ps(summary.insertion_min), ps(summary.insertion_max),
+                        fmt::format("{} {:.2f} ps", sink_key(latest), ps(latest.capture_time)),
+                        fmt::format("{} {:.2f} ps", sink_key(earliest), ps(earliest.capture_time)));
+  }
+  for (const KitTiming& kit : kits)
+    if (kit.summary.mixed)
+      text += fmt::format("{}: the sinks capture on both root edges, so its skew holds the half period of the "
+                          "marked sinks.\n",
+                          kit.kit);
+  return text;
+}
+
+// ----------------------------------------------------------------------
+// skew.csv
+// ----------------------------------------------------------------------
+
+std::string skew_csv_text(const std::vector<KitTiming>& kits) {
+  std::vector<std::vector<std::size_t>> rows = join_sinks(kits);
+  std::string text = "sink,pin";
+  for (const KitTiming& kit : kits)
+    text += fmt::format(",{0}_root_edge,{0}_marked,{0}_delay_ps,{0}_capture_ps,{0}_slew_ps", kit.kit);
+  text += "\n";
+  for (std::size_t row = 0; row < rows.size(); ++row) {
+    const SinkTiming& first = kits.front().sinks[row];
+    text += csv_field(first.instance) + "," + csv_field(first.pin);
+    for (std::size_t k = 0; k < kits.size(); ++k) {
+      const SinkTiming& sink = kits[k].sinks[rows[row][k]];
+      text += fmt::format(",{},{},{:.3f},{:.3f},{:.3f}", sink.root_edge, sink.marked ? 1 : 0, ps(sink.delay),
+                          ps(sink.capture_time), ps(sink.slew));
+    }
+    text += "\n";
+  }
+  return text;
+}
+
+}  // namespace olct
