@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------
 # Makefile: build, characterisation and test targets
 # ----------------------------------------------------------------------
-# make run    builds, extracts the netlists, characterises both kits afresh, writes the libraries
-#             and runs the RC checks of every tree case
+# make run    builds, extracts the netlists, characterises both kits unless build/char holds a
+#             finished run, writes the libraries, runs the RC checks of every tree case, then
+#             times the default case in both kits and prints its skew report
 # make test   runs the unit tests, then signoff run on both configurations; it characterises
 #             first only when build/char holds no finished run
 #
@@ -18,14 +19,18 @@ LIBS      := $(foreach kit,$(KITS),build/lib/olclocktree_$(kit)__$(CORNER).lib)
 EXTRACTED := build/extracted/.done
 CHARACTERISED := build/char/.done
 TREES     := h16 long_branch mixed_leaves vias
+CASE      ?= tests/cases/tree_h16
 
-.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases pi-tests pi-check stage-tests clean
+.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases time-case pi-tests \
+        pi-check stage-tests tree-tests clean
 
-run: char
+run: tool $(EXTRACTED)
+	$(MAKE) --no-print-directory $(CHARACTERISED)
 	$(MAKE) --no-print-directory lib corner
 	@echo "libraries written:"
 	@for lib in $(LIBS); do echo "  $$lib"; done
 	$(MAKE) --no-print-directory check-cases
+	$(MAKE) --no-print-directory time-case
 
 test: unit signoff
 
@@ -82,6 +87,11 @@ check-cases: tool
 	@for tree in $(TREES); do echo "== olclocktree check tests/cases/tree_$$tree"; \
 	  $(TOOL) check tests/cases/tree_$$tree || exit 1; done
 
+# skew report of one case, both kits
+time-case: lib
+	$(TOOL) time $(CASE)
+	@cat build/time/$(notdir $(CASE))/skew.rpt
+
 # pi hand calculation and playback alone (the pi_swap fault reruns these)
 PI_TESTS := test_pi test_accuracy_pi_playback
 
@@ -99,6 +109,18 @@ stage-tests: configure
 
 stage-check-%: stage-tests $(EXTRACTED) lib
 	$(BUILD)/tests/unit/test_accuracy_stage --gtest_filter='accuracy_stage.every_stage_$*'
+
+# skew of one kit against the whole-tree benches, with the skew unit tests
+# (the skew_swap and skew_half faults rerun these). The benches are read
+# back from build/reference as the stage benches are.
+tree-tests: configure
+	cmake --build $(BUILD) -j $$(nproc) --target test_timing test_accuracy_tree
+
+skew-check-%: tree-tests $(EXTRACTED) lib
+	@status=0; \
+	$(BUILD)/tests/unit/test_timing --gtest_filter='Skew.*' || status=1; \
+	$(BUILD)/tests/unit/test_accuracy_tree --gtest_filter='accuracy_skew.every_case_$*' || status=1; \
+	exit $$status
 
 # committed samples in lib/, which signoff compares with build/lib
 lib-sample: lib

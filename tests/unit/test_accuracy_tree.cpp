@@ -1,0 +1,291 @@
+// ----------------------------------------------------------------------
+// test_accuracy_tree.cpp: whole trees against their transistor-level runs
+// ----------------------------------------------------------------------
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "dcalc/stage.hpp"
+#include "liberty/corner.hpp"
+#include "netlist/case.hpp"
+#include "netlist/tree.hpp"
+#include "netlist/verilog.hpp"
+#include "reference/tree_bench.hpp"
+#include "spice/cache.hpp"
+#include "support.hpp"
+#include "timing/propagate.hpp"
+
+namespace fs = std::filesystem;
+using namespace olct;
+using namespace olct::test;
+
+namespace {
+
+const fs::path source = source_dir();
+
+// One case in one kit, timed and simulated whole
+struct TreeCase {
+  std::string name;
+  ClockSettings clock;
+  KitTiming timing;
+  TreeBenchResult bench;
+};
+
+// The reference's figures for one sink, formed here from the bench alone
+struct ReferenceSink {
+  std::string node;
+  std::string root_edge;
+  double delay = 0;
+  double slew = 0;
+  double capture_time = 0;
+};
+
+std::vector<TreeCase> every_case(const std::string& kit) {
+  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
+  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+
+  std::vector<TreeCase> cases;
+  std::vector<BenchSetup> setups;
+  for (const fs::path& folder : tree_cases()) {
+    CaseFiles files = find_case(folder.string());
+    TreeCase tree_case;
+    tree_case.name = folder.filename().string();
+    tree_case.clock = read_clock(files.clock);
+    Spef spef = read_spef(files.spef);
+    auto tree = std::make_shared<const ClockTree>(
+        build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, tree_case.clock.root_port));
+    tree_case.timing = propagate_tree(kit, tree, spef, tree_case.clock, libraries.written);
+    setups.push_back(bench_setup_for(folder, kit, tree_case.clock.root_port, "rise", 0));
+    cases.push_back(std::move(tree_case));
+  }
+
+  SpicePool pool((fs::temp_directory_path() / fmt::format("olct_tree_benches_{}_{}", kit, ::getpid())).string(),
+                 requested_workers());
+  ResultCache cache((source / "build/reference").string());
+  auto start = std::chrono::steady_clock::now();
+  std::vector<TreeBenchResult> benches = run_tree_benches(setups, pool, cache);
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  for (std::size_t k = 0; k < cases.size(); ++k) cases[k].bench = benches.at(k);
+  std::cout << fmt::format("{} whole-tree benches, {} simulated and {} kept, on {} workers in {:.1f} s ({})\n",
+                           setups.size(), cache.simulated(), cache.reused(), pool.workers(), seconds, kit);
+  return cases;
+}
+
+const std::vector<TreeCase>& cases_of(const std::string& kit) {
+  static std::map<std::string, std::vector<TreeCase>> timed;
+  auto found = timed.find(kit);
+  if (found == timed.end()) found = timed.emplace(kit, every_case(kit)).first;
+  return found->second;
+}
+
+// The bench's edge for one sink and root edge, by node
+const BenchPin& bench_pin(const TreeBenchEdge& edge, const std::string& node, std::string& pin_edge) {
+  for (std::size_t k = 0; k < edge.sinks.size(); ++k)
+    if (edge.sinks[k].node == node) {
+      pin_edge = edge.sink_edges.at(k);
+      return edge.sinks[k];
+    }
+  throw std::runtime_error("the whole-tree bench has no sink " + node);
+}
+
+// Capture edge rises at the clock pin for every sink of these cases
+// (dfxtp_1), so the root edge is the one after which the bench's pin rises
+std::vector<ReferenceSink> reference_sinks(const TreeCase& tree_case) {
+  std::vector<ReferenceSink> sinks;
+  for (const SinkTiming& timer : tree_case.timing.sinks) {
+    ReferenceSink sink;
+    sink.node = timer.instance + ":" + timer.pin;
+    std::string after_rise, after_fall;
+    const BenchPin& rise = bench_pin(tree_case.bench.rise, sink.node, after_rise);
+    const BenchPin& fall = bench_pin(tree_case.bench.fall, sink.node, after_fall);
+    EXPECT_NE(after_rise, after_fall) << sink.node;
+    bool on_rise = after_rise == "rise";
+    sink.root_edge = on_rise ? "rise" : "fall";
+    sink.delay = on_rise ? rise.delay : fall.delay;
+    sink.slew = on_rise ? rise.slew : fall.slew;
+    sink.capture_time = sink.delay + (on_rise ? 0 : tree_case.clock.period * tree_case.clock.duty);
+    sinks.push_back(sink);
+  }
+  return sinks;
+}
+
+double edge_time(const std::string& root_edge, const ClockSettings& clock) {
+  return root_edge == "fall" ? clock.period * clock.duty : 0;
+}
+
+// ----------------------------------------------------------------------
+// accuracy_path
+// ----------------------------------------------------------------------
+
+// Every sink's delay from each root edge within 10 % of the whole-tree run
+void check_paths(const std::string& kit) {
+  double worst_ratio = 0;
+  std::string worst;
+  std::cout << fmt::format("{:<22} {:<5} {:<10} {:>10} {:>10} {:>8}\n", "case", "root", "worst sink", "timer ps",
+                           "bench ps", "error");
+  for (const TreeCase& tree_case : cases_of(kit)) {
+    for (const char* root_edge : {"rise", "fall"}) {
+      const TreeBenchEdge& bench_edge = std::string(root_edge) == "rise" ? tree_case.bench.rise : tree_case.bench.fall;
+      double case_worst = -1, timer_delay = 0, bench_delay = 0;
+      std::string case_sink;
+      for (const SinkTiming& sink : tree_case.timing.sinks) {
+        const SinkEdge& timer = std::string(root_edge) == "rise" ? sink.after_rise : sink.after_fall;
+        std::string node = sink.instance + ":" + sink.pin, pin_edge;
+        const BenchPin& pin = bench_pin(bench_edge, node, pin_edge);
+        EXPECT_EQ(timer.pin_edge, pin_edge) << tree_case.name << " " << kit << " " << node << " root " << root_edge;
+        double error = (timer.delay - pin.delay) / pin.delay;
+        EXPECT_LE(std::fabs(error), 0.10)
+            << tree_case.name << " " << kit << " " << node << " root " << root_edge << ": timer "
+            << timer.delay * 1e12 << " ps, bench " << pin.delay * 1e12 << " ps";
+        if (std::fabs(error) > case_worst) {
+          case_worst = std::fabs(error);
+          case_sink = sink.instance;
+          timer_delay = timer.delay;
+          bench_delay = pin.delay;
+        }
+      }
+      std::cout << fmt::format("{:<22} {:<5} {:<10} {:>10.2f} {:>10.2f} {:>+7.2f}%\n", tree_case.name, root_edge,
+                               case_sink, timer_delay * 1e12, bench_delay * 1e12,
+                               100 * (timer_delay - bench_delay) / bench_delay);
+      if (case_worst > worst_ratio) worst_ratio = case_worst, worst = tree_case.name + " " + case_sink;
+    }
+  }
+  std::cout << fmt::format("{} worst {:.2f} % ({}) against 10 %\n", kit, 100 * worst_ratio, worst);
+}
+
+// ----------------------------------------------------------------------
+// accuracy_skew
+// ----------------------------------------------------------------------
+
+// Skew with the edge times of its two sinks taken out, so that the half
+// period of a mixed tree cannot loosen the bound
+void check_skew(const std::string& kit) {
+  std::cout << fmt::format("{:<22} {:>10} {:>10} {:>8} {:>8}  {}\n", "case", "timer ps", "bench ps", "diff ps",
+                           "bound ps", "latest / earliest (timer, bench)");
+  for (const TreeCase& tree_case : cases_of(kit)) {
+    const ClockSettings& clock = tree_case.clock;
+    const std::vector<SinkTiming>& timer = tree_case.timing.sinks;
+    std::vector<ReferenceSink> reference = reference_sinks(tree_case);
+    ASSERT_EQ(timer.size(), reference.size());
+
+    for (std::size_t k = 0; k < timer.size(); ++k)
+      EXPECT_EQ(timer[k].root_edge, reference[k].root_edge) << tree_case.name << " " << kit << " " << reference[k].node;
+
+    // reference order by capture time
+    std::vector<std::size_t> order(reference.size());
+    for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::sort(order.begin(), order.end(),
+              [&](std::size_t a, std::size_t b) { return reference[a].capture_time < reference[b].capture_time; });
+    const ReferenceSink& earliest = reference[order.front()];
+    const ReferenceSink& latest = reference[order.back()];
+    double reference_skew = latest.capture_time - earliest.capture_time -
+                            (edge_time(latest.root_edge, clock) - edge_time(earliest.root_edge, clock));
+
+    const SkewSummary& summary = tree_case.timing.summary;
+    const SinkTiming& timer_latest = timer.at(summary.latest);
+    const SinkTiming& timer_earliest = timer.at(summary.earliest);
+    double timer_skew =
+        summary.skew - (edge_time(timer_latest.root_edge, clock) - edge_time(timer_earliest.root_edge, clock));
+    double bound = std::max(2e-12, 0.25 * std::fabs(reference_skew));
+    EXPECT_LE(std::fabs(timer_skew - reference_skew), bound)
+        << fmt::format("{} {}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 25 %",
+                       tree_case.name, kit, timer_skew * 1e12, reference_skew * 1e12);
+
+    // names, where the bench's sink leads the next by more than 2 ps
+    bool latest_clear = order.size() > 1 &&
+                        latest.capture_time - reference[order[order.size() - 2]].capture_time > 2e-12;
+    bool earliest_clear = order.size() > 1 && reference[order[1]].capture_time - earliest.capture_time > 2e-12;
+    std::string timer_latest_node = timer_latest.instance + ":" + timer_latest.pin;
+    std::string timer_earliest_node = timer_earliest.instance + ":" + timer_earliest.pin;
+    if (latest_clear) EXPECT_EQ(timer_latest_node, latest.node) << tree_case.name << " " << kit << " latest";
+    if (earliest_clear) EXPECT_EQ(timer_earliest_node, earliest.node) << tree_case.name << " " << kit << " earliest";
+
+    std::cout << fmt::format("{:<22} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}  {} {} {}, {} {} {}\n", tree_case.name,
+                             timer_skew * 1e12, reference_skew * 1e12, (timer_skew - reference_skew) * 1e12,
+                             bound * 1e12, timer_latest_node, latest.node,
+                             latest_clear ? "(compared)" : "(within 2 ps of the next)", timer_earliest_node,
+                             earliest.node, earliest_clear ? "(compared)" : "(within 2 ps of the next)");
+  }
+}
+
+// ----------------------------------------------------------------------
+// Sink slew, listed when missed
+// ----------------------------------------------------------------------
+
+// Every sink's slew within 10 % of the whole-tree run, both kits
+void check_sink_slews() {
+  const std::string key = "olclocktree:tree_sink_slew";
+  int misses = 0;
+  for (const std::string kit : {"hdll", "hd"}) {
+    double worst = 0;
+    std::string where;
+    for (const TreeCase& tree_case : cases_of(kit)) {
+      std::vector<ReferenceSink> reference = reference_sinks(tree_case);
+      for (std::size_t k = 0; k < reference.size(); ++k) {
+        double error = (tree_case.timing.sinks[k].slew - reference[k].slew) / reference[k].slew;
+        misses += std::fabs(error) > 0.10;
+        if (std::fabs(error) > std::fabs(worst)) worst = error, where = tree_case.name + " " + reference[k].node;
+      }
+    }
+    std::cout << fmt::format("{} sink slew: worst {:+.2f} % ({}) against 10 %\n", kit, 100 * worst, where);
+  }
+  if (misses) {
+    EXPECT_TRUE(pending_lists(key)) << misses << " sink slews miss 10 % and " << key << " is not listed";
+    std::cout << "listed miss " << key << "\n";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " is listed but every sink slew passed";
+  }
+}
+
+}  // namespace
+
+TEST(accuracy_path, every_case_hdll) { check_paths("hdll"); }
+TEST(accuracy_path, every_case_hd) { check_paths("hd"); }
+TEST(accuracy_skew, every_case_hdll) { check_skew("hdll"); }
+TEST(accuracy_skew, every_case_hd) { check_skew("hd"); }
+TEST(tree_slew, every_sink_both_kits) { check_sink_slews(); }
+
+// ----------------------------------------------------------------------
+// Benchmark
+// ----------------------------------------------------------------------
+
+// tree_h16 in each kit: the timer's two root edges against one fresh
+// whole-tree ngspice run on one thread, into a cache folder of its own
+TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
+  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
+  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  fs::path folder = source / "tests/cases/tree_h16";
+  CaseFiles files = find_case(folder.string());
+  ClockSettings clock = read_clock(files.clock);
+  Spef spef = read_spef(files.spef);
+
+  for (const std::string kit : {"hdll", "hd"}) {
+    auto tree = std::make_shared<const ClockTree>(
+        build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port));
+    auto start = std::chrono::steady_clock::now();
+    KitTiming timing = propagate_tree(kit, tree, spef, clock, libraries.written);
+    double timer = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    TempDir scratch(kit);
+    SpicePool pool(scratch.file("runs"), 1);
+    ResultCache cache(scratch.file("reference"));
+    start = std::chrono::steady_clock::now();
+    std::vector<TreeBenchResult> bench =
+        run_tree_benches({bench_setup_for(folder, kit, clock.root_port, "rise", 0)}, pool, cache);
+    double spice = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    ASSERT_EQ(cache.simulated(), 1u);
+    ASSERT_EQ(bench.size(), 1u);
+    std::cout << fmt::format("{:<5} tree_h16, {} stages, {} sinks: timer {:.1f} ms, ngspice {:.2f} s, ratio {:.0f}\n",
+                             kit, tree->stages.size(), timing.sinks.size(), timer * 1e3, spice, spice / timer);
+  }
+}
