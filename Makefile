@@ -17,7 +17,7 @@ CORNER    := ss_n40C_1v44
 LIBS      := $(foreach kit,$(KITS),build/lib/olclocktree_$(kit)__$(CORNER).lib)
 EXTRACTED := build/extracted/.done
 CHARACTERISED := build/char/.done
-TREES     := h16 long_branch mixed_leaves vias
+TREES     := h16 long_branch mixed_leaves vias inverted_root
 
 .PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases pi-tests pi-check stage-tests clean
 

@@ -198,7 +198,7 @@ int main(int argc, char** argv) {
   auto* gen_command = app.add_subcommand("gen-tree", "write one generated clock tree case");
   std::string tree_kind, tree_out;
   unsigned tree_seed = 0;
-  gen_command->add_option("kind", tree_kind, "h16, long_branch, mixed_leaves or vias")->required();
+  gen_command->add_option("kind", tree_kind, "h16, long_branch, mixed_leaves, vias or inverted_root")->required();
   gen_command->add_option("--out", tree_out, "case folder (default tests/cases/tree_KIND)");
   gen_command->add_option("--seed", tree_seed, "seed (default: the kind's own)");
   gen_command->add_option("--interconnect", interconnect)->capture_default_str();

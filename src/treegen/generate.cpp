@@ -21,10 +21,11 @@ namespace fs = std::filesystem;
 
 const std::vector<TreeKind>& tree_kinds() {
   static const std::vector<TreeKind> kinds = {
-      {"h16",          1601, "unbalanced H-tree, clkbuf_8 root, four clkbuf_2 leaves, 16 sinks"},
-      {"long_branch",  620,  "clkbuf_8 root, two clkbuf_2 leaves, one 620 um met2 branch, 8 sinks"},
-      {"mixed_leaves", 2204, "clkbuf_8 root, two clkbuf_2 and two clkinv_4 leaves, 16 sinks"},
-      {"vias",         4505, "root net through every cut to met5, buf_4 and clkbuf_2 leaves, 12 sinks"},
+      {"h16",           1601, "unbalanced H-tree, clkbuf_8 root, four clkbuf_2 leaves, 16 sinks"},
+      {"long_branch",   620,  "clkbuf_8 root, two clkbuf_2 leaves, one 620 um met2 branch, 8 sinks"},
+      {"mixed_leaves",  2204, "clkbuf_8 root, two clkbuf_2 and two clkinv_4 leaves, 16 sinks"},
+      {"vias",          4505, "root net through every cut to met5, buf_4 and clkbuf_2 leaves, 12 sinks"},
+      {"inverted_root", 1207, "unbalanced H-tree, clkinv_4 root, four clkbuf_2 leaves, 16 sinks"},
   };
   return kinds;
 }
@@ -386,11 +387,11 @@ std::vector<std::size_t> sink_row(Router& router, Net& net, int& count, Point fi
 }
 
 // ----------------------------------------------------------------------
-// The four cases
+// The cases
 // ----------------------------------------------------------------------
 
-void build_h16(Router& router, Random& random, bool mixed) {
-  Instance root = router.place("root", "clkbuf_8", {300, 300}, "clk", "n_root");
+void build_h16(Router& router, Random& random, const std::string& root_cell, bool mixed) {
+  Instance root = router.place("root", root_cell, {300, 300}, "clk", "n_root");
   port_net(router, root);
 
   // Root H on met3 and met4; the tap is off centre and every arm differs
@@ -778,8 +779,9 @@ void generate_tree_case(const std::string& kind, unsigned seed, const TechBands&
   design.name = "tree_" + kind;
   Random random(seed);
   Router router(design, nominal);
-  if (kind == "h16") build_h16(router, random, false);
-  else if (kind == "mixed_leaves") build_h16(router, random, true);
+  if (kind == "h16") build_h16(router, random, "clkbuf_8", false);
+  else if (kind == "mixed_leaves") build_h16(router, random, "clkbuf_8", true);
+  else if (kind == "inverted_root") build_h16(router, random, "clkinv_4", false);
   else if (kind == "long_branch") build_long_branch(router, random);
   else build_vias(router, random);
   couple_parallel_runs(design);

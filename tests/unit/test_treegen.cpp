@@ -8,12 +8,17 @@
 #include <cmath>
 #include <filesystem>
 #include <functional>
+#include <iostream>
 #include <map>
 #include <set>
 #include <sstream>
 
 #include "char/driver.hpp"
+#include "dcalc/stage.hpp"
+#include "liberty/corner.hpp"
 #include "liberty/reader.hpp"
+#include "mna/stage_solve.hpp"
+#include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
 #include "parasitics/rc_check.hpp"
@@ -250,6 +255,85 @@ TEST(TreeCases, ViasUsesEveryCutAndWideMetal) {
   std::size_t sinks = 0;
   for (const auto& net : spef.nets) sinks += sinks_on(net);
   EXPECT_GE(sinks, 8u);
+}
+
+TEST(TreeCases, InvertedRootHasAClkinv4RootOverFourBuffers) {
+  for (const std::string kit : {"hdll", "hd"}) {
+    auto cells = instances_of(committed("inverted_root") / ("tree_" + kit + ".v"));
+    std::map<std::string, int> count;
+    for (const auto& [name, cell] : cells) ++count[cell];
+    EXPECT_EQ(cells["root"], "sky130_fd_sc_" + kit + "__clkinv_4") << kit;
+    EXPECT_EQ(count["sky130_fd_sc_" + kit + "__clkinv_4"], 1) << kit;
+    EXPECT_EQ(count["sky130_fd_sc_" + kit + "__clkbuf_2"], 4) << kit;
+    EXPECT_EQ(count["sky130_fd_sc_hd__dfxtp_1"], 16) << kit;
+    EXPECT_EQ(cells.size(), 21u) << kit;
+  }
+
+  Spef spef = read_spef((committed("inverted_root") / "tree.spef").string());
+  EXPECT_EQ(spef.nets.size(), 6u);
+  int leaves = 0;
+  for (const auto& net : spef.nets) {
+    if (net.name.rfind("n_leaf", 0) != 0) continue;
+    ++leaves;
+    EXPECT_EQ(sinks_on(net), 4u) << net.name;
+  }
+  EXPECT_EQ(leaves, 4);
+
+  // root H on met3 and met4, leaf H on met1 and met2
+  RouteFile route = read_route((committed("inverted_root") / "tree.route").string());
+  for (const auto& row : route.rows) {
+    if (row.length_um <= 0 || row.net == "clk") continue;
+    std::set<std::string> layers = row.net == "n_root" ? std::set<std::string>{"met3", "met4"}
+                                                       : std::set<std::string>{"met1", "met2"};
+    EXPECT_TRUE(layers.count(row.layer)) << route.path << ":" << row.line << " " << row.net << " on " << row.layer;
+  }
+
+  ClockSettings clock = read_clock((committed("inverted_root") / "clock.toml").string());
+  EXPECT_DOUBLE_EQ(clock.period, 20e-9);
+  EXPECT_DOUBLE_EQ(clock.duty, 0.5);
+}
+
+// Every sink clocks on the root edge opposite to the one applied, and the
+// sink arrivals from the wire solver spread over more than 2 ps
+TEST(TreeCases, InvertedRootSinksTakeTheOtherEdgeWithSkew) {
+  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
+  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  CaseFiles files = find_case(committed("inverted_root").string());
+  ClockSettings clock = read_clock(files.clock);
+  Spef spef = read_spef(files.spef);
+
+  for (const char* kit : {"hdll", "hd"}) {
+    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port);
+    ASSERT_EQ(tree.sink_count, 16u) << kit;
+    for (const std::string root_edge : {"rise", "fall"}) {
+      SCOPED_TRACE(fmt::format("{} root {}", kit, root_edge));
+      std::string sink_edge = root_edge == "rise" ? "fall" : "rise";
+      std::vector<StageTiming> stages = time_tree_stages(tree, spef, libraries.written, clock.root_slew, root_edge);
+      ASSERT_EQ(stages.size(), tree.stages.size());
+
+      std::vector<double> arrival(stages.size(), 0);
+      std::vector<double> sinks;
+      for (std::size_t index = 0; index < stages.size(); ++index) {
+        const StageTiming& stage = stages[index];
+        for (const LoadTiming& load : stage.loads) {
+          double at = arrival[index] + load.delay;
+          if (load.load->sink) {
+            EXPECT_EQ(stage.net_edge, sink_edge) << load.node;
+            sinks.push_back(at);
+          } else {
+            arrival.at(std::size_t(load.load->next_stage)) = at;
+          }
+        }
+      }
+      ASSERT_EQ(sinks.size(), 16u);
+      auto [earliest, latest] = std::minmax_element(sinks.begin(), sinks.end());
+      EXPECT_GT(*latest - *earliest, 2e-12);
+      std::cout << fmt::format("{:<4} root {:<4} sinks {:<4} earliest {:8.2f} ps latest {:8.2f} ps skew {:6.2f} ps\n",
+                               kit, root_edge, sink_edge, *earliest * 1e12, *latest * 1e12,
+                               (*latest - *earliest) * 1e12);
+    }
+  }
 }
 
 // ----------------------------------------------------------------------
