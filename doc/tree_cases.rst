@@ -8,7 +8,7 @@ Tree cases datasheet
 
 The tree cases are small clock trees that the timer and its accuracy tests
 run on. ``olclocktree gen-tree KIND`` writes each one from a fixed seed into
-tests/cases/tree_KIND, and ``make cases`` writes all four. A case is timed in
+tests/cases/tree_KIND, and ``make cases`` writes all five. A case is timed in
 both kits from the same wires, so the hdll and hd netlists carry the same
 instance names and differ only in the driver cells. Every sink is the CLK pin
 of sky130_fd_sc_hd__dfxtp_1.
@@ -41,7 +41,7 @@ fifth of the smaller segment's capacitance becomes a coupling capacitor.
 2. Cases
 ========
 
-The four cases are listed below. The wire capacitance is the range over the
+The five cases are listed below. The wire capacitance is the range over the
 case's nets as ``olclocktree check`` reports it (the check-cases step of
 .ci/run), without pin capacitance.
 
@@ -58,7 +58,20 @@ mixed_leaves   6     16     17 to 48   two clkbuf_2 and two clkinv_4 leaves unde
 vias           6     12     4 to 45    a met5 trunk of 1.6 um and met3 bars of
                                        1.2 um, reached through every cut from mcon
                                        to via4
+inverted_root  6     16     17 to 49   the h16 shape under a clkinv_4 root, so
+                                       every sink clocks on the root edge opposite
+                                       to the one applied
 =============  ====  =====  =========  ===========================================
+
+The inverted_root case carries 616 um of wire on n_root (a 200 um met3 bar
+and 416 um of met4 arms). Its unbalanced H places the sinks 43 to 127 ps
+apart in the wire solver's stage chain, and
+TreeCases.InvertedRootSinksTakeTheOtherEdgeWithSkew requires more than 2 ps in
+both kits and on both root edges. A rising edge on port clk reaches every
+sink as a falling edge, so the dfxtp_1 sinks are clocked by the falling edge
+of clk. Insertion delay on this case must be measured from that falling edge
+and must not include the 10 ns half period. Tree timing is not built yet, and
+row olclocktree:review2:case3 of signoff/pending stands for it.
 
 A unit test writes every case again and compares each file with the committed
 one, so a change to the generator must be followed by ``make cases``. The same
@@ -70,7 +83,7 @@ connects exactly the pins of its stage.
 
 ``olclocktree check CASE`` holds every net to the rules of the architecture's
 RC checks and stops at the end with ``RC check PASS`` or ``RC check FAIL``
-and the number of findings. All four cases pass. The planted fault of
+and the number of findings. Every case passes. The planted fault of
 signoff/hdll.toml (tests/faults/segment_r_1000.patch) makes the generator
 write the first met5 resistor of tree_vias 1000 times too large, and the check
 then fails on that resistor at 17.81 ohm/um against the met5 band of 0.0099 to
