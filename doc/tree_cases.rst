@@ -91,6 +91,5 @@ then fails on that resistor at 17.81 ohm/um against the met5 band of 0.0099 to
 
 OpenSTA reads each case with both written libraries (tcl/read_views.tcl), and
 each net's wire capacitance from report_net agrees with the SPEF reader's sum
-within 0.1 %. The hd library does not hold dfxtp_1 yet, so OpenSTA links the
-sinks as black boxes with warning 198. That warning stands on signoff/pending
-as olclocktree:opensta_spef until the flip-flop is characterised.
+within 0.1 %. The written hd library holds dfxtp_1, so every sink links to
+a characterised cell, and a black-box warning for it would fail the test.

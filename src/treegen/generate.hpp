@@ -12,7 +12,7 @@ namespace olct {
 
 // The kinds of tree that gen-tree writes, each with its fixed seed
 struct TreeKind {
-  std::string name;        // h16, long_branch, mixed_leaves, vias
+  std::string name;        // h16, long_branch, mixed_leaves, vias, inverted_root
   unsigned seed = 0;
   std::string description;
 };

@@ -63,8 +63,9 @@ TEST(clock_file, reads_every_key_in_si) {
 }
 
 TEST(clock_file, committed_cases_read) {
-  for (const char* name : {"tree_h16", "tree_long_branch", "tree_mixed_leaves", "tree_vias"}) {
-    CaseFiles files = find_case(source_dir().string() + "/tests/cases/" + name);
+  for (const auto& folder : tree_cases()) {
+    std::string name = folder.filename().string();
+    CaseFiles files = find_case(folder.string());
     EXPECT_NO_THROW(read_clock(files.clock)) << name;
     EXPECT_FALSE(files.route.empty()) << name;
   }

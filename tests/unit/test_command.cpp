@@ -133,7 +133,8 @@ TEST(ReduceCommand, EveryStageOfEveryCase) {
   TempDir folder;
   const std::string key = "olclocktree:reduce_sink_nets";
   bool missed = false;
-  for (const char* name : {"tree_h16", "tree_long_branch", "tree_mixed_leaves", "tree_vias"}) {
+  for (const auto& case_folder : tree_cases()) {
+    std::string name = case_folder.filename().string();
     std::string output;
     int status = olclocktree(fmt::format("reduce tests/cases/{}", name), folder, output);
     EXPECT_TRUE(contains(output, "n_root ")) << output;

@@ -29,8 +29,8 @@ const fs::path source = olct::test::source_dir();
 const std::string pending_key = "olclocktree:opensta_spef";
 const double tolerance = 0.001;
 
-// The hd library does not hold the sink flip-flop yet, so OpenSTA makes it
-// a black box. That warning, and no other, stands as a listed miss.
+// A sink flip-flop missing from the hd library becomes a black box. That
+// warning, and no other, may stand as a listed miss.
 const std::regex black_box(R"(^Warning 198: .* module sky130_fd_sc_hd__dfxtp_1 not found\. Creating black box for \S+\.$)");
 
 struct StaRun {

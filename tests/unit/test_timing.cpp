@@ -251,6 +251,32 @@ TEST(Propagation, InvertingLeavesCaptureFromTheFallingRootEdge) {
   }
 }
 
+// clkinv_4 root over clkbuf_2 leaves at a 20 ns period: every sink
+// captures from the falling root edge, and neither insertion delay nor
+// skew holds its 10 ns
+TEST(Propagation, InvertedRootHoldsNoHalfPeriod) {
+  auto timed = time_case("tree_inverted_root");
+  double half = timed->clock.period * timed->clock.duty;
+  ASSERT_DOUBLE_EQ(half, 10e-9);
+  for (const KitTiming& kit : timed->kits) {
+    double least = 1, most = 0;
+    for (const SinkTiming& sink : kit.sinks) {
+      EXPECT_TRUE(sink.marked) << kit.kit << " " << sink.instance;
+      EXPECT_EQ(sink.root_edge, "fall");
+      EXPECT_EQ(sink.delay, sink.after_fall.delay);
+      EXPECT_NEAR(sink.capture_time, sink.delay + half, 1e-18);
+      least = std::min(least, sink.after_fall.delay);
+      most = std::max(most, sink.after_fall.delay);
+    }
+    EXPECT_FALSE(kit.summary.mixed);
+    EXPECT_EQ(kit.summary.insertion_min, least) << kit.kit;
+    EXPECT_EQ(kit.summary.insertion_max, most) << kit.kit;
+    EXPECT_LT(kit.summary.insertion_max, 3e-9) << kit.kit;
+    EXPECT_NEAR(kit.summary.skew, most - least, 1e-18) << kit.kit;
+    EXPECT_GT(kit.summary.skew, 2e-12) << kit.kit;
+  }
+}
+
 TEST(Propagation, OneProgressLinePerLevelAndRootEdge) {
   std::vector<std::string> lines;
   PropagationOptions options;
