@@ -14,11 +14,13 @@ Both commands start from a clean clone and do all of their own set-up.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make run`  | Builds, extracts the cell netlists, characterises both kits afresh, writes build/lib/olclocktree_hdll__ss_n40C_1v44.lib and build/lib/olclocktree_hd__ss_n40C_1v44.lib, and runs `olclocktree check` on every tree case in tests/cases |
+| `make run`  | Builds, extracts the cell netlists, characterises both kits unless build/char holds a finished run, writes build/lib/olclocktree_hdll__ss_n40C_1v44.lib and build/lib/olclocktree_hd__ss_n40C_1v44.lib, runs `olclocktree check` on every tree case in tests/cases, then times tests/cases/tree_h16 in both kits and prints its skew report |
 | `make test` | Runs the unit tests with ctest, then `signoff run` on signoff/hdll.toml and signoff/hd.toml |
 
-`JOBS=N` limits the ngspice workers (default: one a core). `.ci/run`
-installs the Debian packages, runs both commands and prints the step times.
+`JOBS=N` limits the ngspice workers (default: one a core), and `make run
+CASE=tests/cases/tree_vias` times another case. `make char` characterises
+afresh. `.ci/run` installs the Debian packages, runs both commands and prints
+the step times.
 
 ## 2. Required tools
 
@@ -59,7 +61,9 @@ section 3).
 | src/parasitics | technology LEF bands, route files, RC checks, moments and pi models |
 | src/dcalc      | effective capacitance, Thevenin driver, reduction of each tree stage |
 | src/mna        | transient of each stage's net from its driver, the wire solver |
-| src/reference  | transistor-level benches: the pi playback, each stage into its whole net, and linear RC nets |
+| src/timing     | propagation of both root edges through the tree, capture times, skew and insertion delay |
+| src/report     | skew.rpt and skew.csv |
+| src/reference  | transistor-level benches: the pi playback, each stage into its whole net, whole trees, and linear RC nets |
 | src/treegen    | generator of the tree cases |
 | tcl            | OpenSTA scripts |
 | decks          | SPICE deck templates and the cell list |
@@ -71,7 +75,7 @@ section 3).
 ## 4. Tree cases and RC checks
 
 A tree case is a folder with one SPEF, its route file, a netlist for each kit
-(tree_hdll.v and tree_hd.v, the same instance names) and clock.toml. The four
+(tree_hdll.v and tree_hd.v, the same instance names) and clock.toml. The five
 committed cases are written by `make cases` (`olclocktree gen-tree KIND` with
 each kind's fixed seed), and a unit test regenerates them and compares every
 file.
@@ -96,14 +100,40 @@ written libraries in build/lib, so `make run` must have written them first.
 
 The wire solver drives each stage's whole net from that Thevenin source with
 its own MNA transient and gives the cell delay, each interconnect delay and
-each load pin's slew. accuracy_stage holds every stage of the four tree
+each load pin's slew. accuracy_stage holds every stage of the five tree
 cases to a transistor-level ngspice bench of the same stage. The benches
 keep their ngspice output in build/reference under a hash of the deck and
 every file that it includes, so a rerun, and each planted fault in signoff's
 copy, simulates only a deck that changed. doc/delay_calculation.rst gives
 the method and the measured errors.
 
-## 6. Continuous integration
+## 6. Timing a tree
+
+`olclocktree time CASE` times one case in both kits and writes skew.rpt and
+skew.csv into build/time/CASE (`--out` gives another folder). Both written
+libraries are loaded in every run, because the sinks of the hdll trees are
+hd dfxtp_1. Both root edges are propagated stage by stage in level order
+from an ideal ramp of clock.toml's root slew at the root port. Each sink
+keeps the root edge from which its capturing CLK edge comes and its delay
+from that edge. A sink fed by the falling root edge is marked, and its
+capture time holds period times duty on top of its delay.
+
+The outputs are listed below.
+
+| File      | Contents |
+|-----------|----------|
+| skew.rpt  | one row a sink with the hdll and hd root edge, delay, capture time and slew side by side, then each kit's skew, insertion delay and latest and earliest sink |
+| skew.csv  | the same rows, one column a figure and kit, times in ps |
+
+Insertion delay is the least and greatest delay, with no edge time in it.
+Skew is the latest capture time less the earliest. A stage that cannot be
+timed (a lookup outside a table, a fit or iteration that does not settle, a
+transient that does not complete) stops the run with the kit, root edge and
+stage named. The command then exits 1 and removes any skew.rpt and skew.csv
+of an earlier run from the folder. doc/tree_timing.rst gives the method and
+its measured error against whole-tree ngspice runs.
+
+## 7. Continuous integration
 
 `.ci/run` installs the Debian packages, runs the steps of `make run` and then
 `make test`, prints signoff/pending, and fails when either signoff run ends
