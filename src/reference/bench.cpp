@@ -66,14 +66,19 @@ const SpefNet& BenchStage::net() const {
   return *found;
 }
 
-BenchStage open_stage(const BenchSetup& setup, const BenchInputs& inputs) {
+BenchStage open_case(const BenchSetup& setup, const BenchInputs& inputs) {
   BenchStage bench;
   bench.files = find_case(setup.case_folder);
   bench.clock = read_clock(bench.files.clock);
-  std::string verilog = bench.files.netlist(setup.kit);
-  bench.tree = build_clock_tree(read_verilog(verilog), inputs.timing.structure, bench.clock.root_port);
+  bench.tree = build_clock_tree(read_verilog(bench.files.netlist(setup.kit)), inputs.timing.structure,
+                                bench.clock.root_port);
   bench.spef = read_spef(bench.files.spef);
+  return bench;
+}
 
+BenchStage open_stage(const BenchSetup& setup, const BenchInputs& inputs) {
+  BenchStage bench = open_case(setup, inputs);
+  std::string verilog = bench.files.netlist(setup.kit);
   auto found = std::find_if(bench.tree.stages.begin(), bench.tree.stages.end(),
                             [&](const TreeStage& stage) { return stage.net == setup.net; });
   if (found == bench.tree.stages.end())
@@ -106,7 +111,7 @@ std::string ports_on(const std::string& netlist, const DriverSpec& cell, const s
   return ports;
 }
 
-std::string net_cards(const SpefNet& net, const std::string& spef_path, NodeNames& names) {
+std::string net_cards(const SpefNet& net, const std::string& spef_path, NodeNames& names, const std::string& tag) {
   std::vector<std::string> grounded = capacitor_nodes(net);
   std::string cards;
   for (std::size_t k = 0; k < net.resistors.size(); ++k) {
@@ -114,11 +119,11 @@ std::string net_cards(const SpefNet& net, const std::string& spef_path, NodeName
     if (!(resistor.ohms > 0))
       throw SpefError(fmt::format("{}:{}: resistor {} of net {} has {} ohm, which ngspice cannot take", spef_path,
                                   resistor.line, resistor.id, net.name, resistor.ohms));
-    cards += fmt::format("rnet{}  {}  {}  {}\n", k + 1, names(resistor.node1), names(resistor.node2),
+    cards += fmt::format("r{}{}  {}  {}  {}\n", tag, k + 1, names(resistor.node1), names(resistor.node2),
                          spice_number(resistor.ohms));
   }
   for (std::size_t k = 0; k < net.capacitors.size(); ++k)
-    cards += fmt::format("cnet{}  {}  0  {}\n", k + 1, names(grounded[k]), spice_number(net.capacitors[k].farads));
+    cards += fmt::format("c{}{}  {}  0  {}\n", tag, k + 1, names(grounded[k]), spice_number(net.capacitors[k].farads));
   return cards;
 }
 
@@ -204,6 +209,13 @@ double expected_slew(const ArcTables& arc, const std::string& output_edge, doubl
   return arc.slew(output_edge, slew, farads);
 }
 
+double expected_delay(const ArcTables& arc, const std::string& output_edge, double input_slew, double load) {
+  const Table& table = arc.delay_table(output_edge);
+  double slew = std::clamp(input_slew, table.index_1.front() * arc.slew_derate, table.index_1.back() * arc.slew_derate);
+  double farads = std::clamp(load, table.index_2.front(), table.index_2.back());
+  return arc.delay(output_edge, slew, farads);
+}
+
 std::string bench_job_name(const std::string& prefix, std::size_t index, const BenchSetup& setup) {
   std::string name = fmt::format("{}{:02}.{}.{}.{}.{}", prefix, index, fs::path(setup.case_folder).filename().string(),
                                  setup.kit, setup.net, setup.input_edge);
@@ -221,19 +233,24 @@ std::string setup_text(const BenchSetup& setup) {
 // Batches
 // ----------------------------------------------------------------------
 
+void check_edge_and_slew(const BenchSetup& setup) {
+  if (setup.input_edge != "rise" && setup.input_edge != "fall")
+    throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
+  if (!(setup.input_slew > 0))
+    throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
+}
+
 std::vector<SpiceJob> bench_jobs(
     const std::vector<BenchSetup>& setups, const std::string& deck_file,
-    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, const std::string&, std::size_t)>& make) {
+    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, const std::string&, std::size_t)>& make,
+    const std::function<void(const BenchSetup&)>& check) {
   std::map<std::string, std::unique_ptr<BenchInputs>> shared;
   std::map<std::string, std::string> templates;
   std::vector<SpiceJob> jobs;
   for (std::size_t index = 0; index < setups.size(); ++index) {
     const BenchSetup& setup = setups[index];
     naming(setup_text(setup), [&] {
-      if (setup.input_edge != "rise" && setup.input_edge != "fall")
-        throw std::runtime_error(fmt::format("input edge {} is neither rise nor fall", setup.input_edge));
-      if (!(setup.input_slew > 0))
-        throw std::runtime_error(fmt::format("input slew {} s is not above 0", setup.input_slew));
+      check(setup);
       auto& inputs = shared[setup.cells + "\n" + setup.decks + "\n" + setup.libraries];
       if (!inputs) inputs = load_bench_inputs(setup);
       auto [deck, fresh] = templates.emplace(setup.decks, "");

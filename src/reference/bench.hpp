@@ -48,6 +48,7 @@ const DriverSpec* find_driver(const BenchInputs& inputs, const std::string& cell
 bool find_sink(const BenchInputs& inputs, const std::string& cell, DriverSpec& placed);
 
 // The case, its tree in the setup's kit and the stage of the setup's net
+// (the root port's net when opened by open_case)
 struct BenchStage {
   CaseFiles files;
   ClockSettings clock;
@@ -57,6 +58,7 @@ struct BenchStage {
   const TreeStage& stage() const { return tree.stages.at(index); }
   const SpefNet& net() const;
 };
+BenchStage open_case(const BenchSetup& setup, const BenchInputs& inputs);
 BenchStage open_stage(const BenchSetup& setup, const BenchInputs& inputs);
 
 // Legal SPICE names for SPEF nodes, which contain the delimiter
@@ -64,6 +66,7 @@ class NodeNames {
  public:
   const std::string& operator()(const std::string& node);
   const std::string& legend() const { return legend_; }
+  std::size_t size() const { return names_.size(); }
 
  private:
   std::map<std::string, std::string> names_;
@@ -75,8 +78,10 @@ std::string ports_on(const std::string& netlist, const DriverSpec& cell, const s
                      const std::string& output);
 
 // One resistor card for each SPEF resistor and one grounded capacitor card
-// for each SPEF capacitor (coupling at factor 1), behind a comment
-std::string net_cards(const SpefNet& net, const std::string& spef_path, NodeNames& names);
+// for each SPEF capacitor (coupling at factor 1), named r<tag>1.. and
+// c<tag>1.., so that a deck of several nets gives each its own tag
+std::string net_cards(const SpefNet& net, const std::string& spef_path, NodeNames& names,
+                      const std::string& tag = "net");
 
 // Every load of the stage at transistor level: a cell with its output on
 // its own net's total capacitance, a sink with D low and Q on the case's
@@ -102,19 +107,25 @@ constexpr double bench_ramp_start = 20e-12;
 // The driver's table slew at load, the slew and load both clamped into the
 // table, since the value only sets the time step
 double expected_slew(const ArcTables& arc, const std::string& output_edge, double input_slew, double load);
+double expected_delay(const ArcTables& arc, const std::string& output_edge, double input_slew, double load);
 
 // A ngspice job name from a prefix, an index and the setup
 std::string bench_job_name(const std::string& prefix, std::size_t index, const BenchSetup& setup);
 
 std::string setup_text(const BenchSetup& setup);
 
-// Jobs of a batch: each setup's edge and slew are checked, the shared
-// inputs and the deck template (deck_file in the setup's decks folder) are
-// read once for each set of paths, and make(setup, inputs, template, index)
-// writes each setup's deck. A failure is thrown again with its setup named.
+// Throws when the setup's input edge is neither rise nor fall or its input
+// slew is not above 0
+void check_edge_and_slew(const BenchSetup& setup);
+
+// Jobs of a batch: each setup passes check, the shared inputs and the deck
+// template (deck_file in the setup's decks folder) are read once for each
+// set of paths, and make(setup, inputs, template, index) writes each
+// setup's deck. A failure is thrown again with its setup named.
 std::vector<SpiceJob> bench_jobs(
     const std::vector<BenchSetup>& setups, const std::string& deck_file,
-    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, const std::string&, std::size_t)>& make);
+    const std::function<SpiceJob(const BenchSetup&, const BenchInputs&, const std::string&, std::size_t)>& make,
+    const std::function<void(const BenchSetup&)>& check = check_edge_and_slew);
 
 // measure(index, run) for every run; each failure is named with its setup,
 // and one MeasureError lists them all
