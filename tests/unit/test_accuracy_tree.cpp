@@ -64,7 +64,7 @@ std::vector<TreeCase> every_case(const std::string& kit) {
     auto tree = std::make_shared<const ClockTree>(
         build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, tree_case.clock.root_port));
     tree_case.timing = propagate_tree(kit, tree, spef, tree_case.clock, libraries.written);
-    setups.push_back(bench_setup_for(folder, kit, tree_case.clock.root_port, "rise", 0));
+    setups.push_back(bench_setup_for(folder, kit, "", "", 0));
     cases.push_back(std::move(tree_case));
   }
 
@@ -206,8 +206,12 @@ void check_skew(const std::string& kit) {
     bool earliest_clear = order.size() > 1 && reference[order[1]].capture_time - earliest.capture_time > 2e-12;
     std::string timer_latest_node = timer_latest.instance + ":" + timer_latest.pin;
     std::string timer_earliest_node = timer_earliest.instance + ":" + timer_earliest.pin;
-    if (latest_clear) EXPECT_EQ(timer_latest_node, latest.node) << tree_case.name << " " << kit << " latest";
-    if (earliest_clear) EXPECT_EQ(timer_earliest_node, earliest.node) << tree_case.name << " " << kit << " earliest";
+    if (latest_clear) {
+      EXPECT_EQ(timer_latest_node, latest.node) << tree_case.name << " " << kit << " latest";
+    }
+    if (earliest_clear) {
+      EXPECT_EQ(timer_earliest_node, earliest.node) << tree_case.name << " " << kit << " earliest";
+    }
 
     std::cout << fmt::format("{:<22} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}  {} {} {}, {} {} {}\n", tree_case.name,
                              timer_skew * 1e12, reference_skew * 1e12, (timer_skew - reference_skew) * 1e12,
@@ -258,8 +262,9 @@ TEST(tree_slew, every_sink_both_kits) { check_sink_slews(); }
 // Benchmark
 // ----------------------------------------------------------------------
 
-// tree_h16 in each kit: the timer's two root edges against one fresh
-// whole-tree ngspice run on one thread, into a cache folder of its own
+// tree_h16: the timer's two root edges in each kit against fresh
+// whole-tree ngspice runs of both kits, one thread each, into a cache
+// folder of their own. Each run's time is ngspice's own from its log.
 TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
   std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
   Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
@@ -269,23 +274,30 @@ TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
 
-  for (const std::string kit : {"hdll", "hd"}) {
+  std::vector<std::string> names = {"hdll", "hd"};
+  std::vector<double> timer_seconds;
+  std::vector<BenchSetup> setups;
+  std::vector<std::size_t> stages;
+  for (const std::string& kit : names) {
     auto tree = std::make_shared<const ClockTree>(
         build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port));
     auto start = std::chrono::steady_clock::now();
     KitTiming timing = propagate_tree(kit, tree, spef, clock, libraries.written);
-    double timer = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    timer_seconds.push_back(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+    stages.push_back(tree->stages.size());
+    setups.push_back(bench_setup_for(folder, kit, "", "", 0));
+  }
 
-    TempDir scratch(kit);
-    SpicePool pool(scratch.file("runs"), 1);
-    ResultCache cache(scratch.file("reference"));
-    start = std::chrono::steady_clock::now();
-    std::vector<TreeBenchResult> bench =
-        run_tree_benches({bench_setup_for(folder, kit, clock.root_port, "rise", 0)}, pool, cache);
-    double spice = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    ASSERT_EQ(cache.simulated(), 1u);
-    ASSERT_EQ(bench.size(), 1u);
-    std::cout << fmt::format("{:<5} tree_h16, {} stages, {} sinks: timer {:.1f} ms, ngspice {:.2f} s, ratio {:.0f}\n",
-                             kit, tree->stages.size(), timing.sinks.size(), timer * 1e3, spice, spice / timer);
+  TempDir scratch;
+  SpicePool pool(scratch.file("runs"), 2);
+  ResultCache cache(scratch.file("reference"));
+  std::vector<TreeBenchResult> benches = run_tree_benches(setups, pool, cache);
+  ASSERT_EQ(cache.simulated(), 2u);
+  for (std::size_t k = 0; k < names.size(); ++k) {
+    ASSERT_GT(benches[k].seconds, 0);
+    std::cout << fmt::format("{:<5} tree_h16, {} stages, {} sinks, both root edges: timer {:.1f} ms, ngspice {:.1f} s "
+                             "({} equations), ratio {:.0f}\n",
+                             names[k], stages[k], benches[k].sinks.size(), timer_seconds[k] * 1e3, benches[k].seconds,
+                             benches[k].equations, benches[k].seconds / timer_seconds[k]);
   }
 }
