@@ -100,11 +100,23 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
                         fmt::format("{} {:.2f} ps", sink_key(latest), ps(latest.capture_time)),
                         fmt::format("{} {:.2f} ps", sink_key(earliest), ps(earliest.capture_time)));
   }
-  for (const KitTiming& kit : kits)
-    if (kit.summary.mixed)
-      text += fmt::format("{}: the sinks capture on both root edges, so its skew holds the half period of the "
-                          "marked sinks.\n",
-                          kit.kit);
+
+  // mixed leaves: each root edge's group on its own
+  for (const KitTiming& kit : kits) {
+    if (!kit.summary.mixed) continue;
+    text += fmt::format("\n{}: the sinks capture on both root edges, so the skew above holds the falling edge's "
+                        "time. Within each edge group:\n",
+                        kit.kit);
+    text += fmt::format("{:<6} {:<10} {:>6} {:>10}  {:<28} {}\n", "kit", "root edge", "sinks", "skew ps",
+                        "latest sink", "earliest sink");
+    for (const EdgeGroup& group : kit.summary.groups) {
+      const SinkTiming& latest = kit.sinks.at(group.latest);
+      const SinkTiming& earliest = kit.sinks.at(group.earliest);
+      text += fmt::format("{:<6} {:<10} {:>6} {:>10.2f}  {:<28} {}\n", kit.kit, group.root_edge, group.sinks,
+                          ps(group.skew), fmt::format("{} {:.2f} ps", sink_key(latest), ps(latest.delay)),
+                          fmt::format("{} {:.2f} ps", sink_key(earliest), ps(earliest.delay)));
+    }
+  }
   return text;
 }
 

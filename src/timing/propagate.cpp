@@ -40,8 +40,30 @@ std::vector<StageTiming> propagate_edge(const std::string& kit, const ClockTree&
   }
 }
 
-// Every load pin's delay from the root edge, summed along the tree
-std::map<std::string, SinkEdge> arrivals(const ClockTree& tree, const std::vector<StageTiming>& stages) {
+// Each stage's edge must be complete at every load pin before the opposite
+// edge reaches the driver's input, half a period later, or the pulse
+// that the tree passes on is cut short. Complete is taken as the pin's
+// middle crossing plus its whole slew.
+void check_half_period(const std::string& kit, const ClockTree& tree, const std::vector<StageTiming>& stages,
+                       const std::string& root_edge, const ClockSettings& clock) {
+  double half = clock.period * std::min(clock.duty, 1 - clock.duty);
+  for (std::size_t index = 0; index < stages.size(); ++index)
+    for (const LoadTiming& load : stages[index].loads)
+      if (load.delay + load.slew >= half)
+        throw TimingError(fmt::format(
+            "{}, root {} edge, {}: pin {} completes its edge {:.1f} ps after the driver's input (delay {:.1f} ps "
+            "plus slew {:.1f} ps), not within the shorter half period of {:.1f} ps",
+            kit, root_edge, stage_name(tree.stages[index]), load.node, (load.delay + load.slew) * 1e12,
+            load.delay * 1e12, load.slew * 1e12, half * 1e12));
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Load pins
+// ----------------------------------------------------------------------
+
+std::map<std::string, SinkEdge> load_arrivals(const ClockTree& tree, const std::vector<StageTiming>& stages) {
   std::map<std::string, SinkEdge> at_pin;
   for (std::size_t index = 0; index < stages.size(); ++index) {
     const TreeStage& stage = tree.stages[index];
@@ -61,8 +83,6 @@ std::map<std::string, SinkEdge> arrivals(const ClockTree& tree, const std::vecto
   }
   return at_pin;
 }
-
-}  // namespace
 
 // ----------------------------------------------------------------------
 // Capture edge
@@ -124,6 +144,21 @@ SkewSummary summarise_skew(const std::vector<SinkTiming>& sinks) {
     summary.mixed = summary.mixed || sink.root_edge != sinks.front().root_edge;
   }
   summary.skew = sinks[summary.latest].capture_time - sinks[summary.earliest].capture_time;
+
+  // each root edge's own sinks
+  for (const char* root_edge : {"rise", "fall"}) {
+    EdgeGroup group;
+    group.root_edge = root_edge;
+    for (std::size_t k = 0; k < sinks.size(); ++k) {
+      if (sinks[k].root_edge != root_edge) continue;
+      if (group.sinks++ == 0) group.latest = group.earliest = k;
+      if (sinks[k].delay > sinks[group.latest].delay) group.latest = k;
+      if (sinks[k].delay < sinks[group.earliest].delay) group.earliest = k;
+    }
+    if (group.sinks == 0) continue;
+    group.skew = sinks[group.latest].delay - sinks[group.earliest].delay;
+    summary.groups.push_back(group);
+  }
   return summary;
 }
 
@@ -143,8 +178,10 @@ KitTiming propagate_tree(const std::string& kit, std::shared_ptr<const ClockTree
   timing.tree = tree;
   timing.after_rise = propagate_edge(kit, *tree, spef, clock, written, "rise", options);
   timing.after_fall = propagate_edge(kit, *tree, spef, clock, written, "fall", options);
-  std::map<std::string, SinkEdge> rise = arrivals(*tree, timing.after_rise);
-  std::map<std::string, SinkEdge> fall = arrivals(*tree, timing.after_fall);
+  check_half_period(kit, *tree, timing.after_rise, "rise", clock);
+  check_half_period(kit, *tree, timing.after_fall, "fall", clock);
+  std::map<std::string, SinkEdge> rise = load_arrivals(*tree, timing.after_rise);
+  std::map<std::string, SinkEdge> fall = load_arrivals(*tree, timing.after_fall);
 
   for (const TreeStage& stage : tree->stages)
     for (const TreeLoad& load : stage.loads) {

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -43,6 +44,15 @@ struct SinkTiming {
   bool marked = false;        // captures from the root's falling edge
 };
 
+// Sinks that capture from one root edge
+struct EdgeGroup {
+  std::string root_edge;
+  std::size_t sinks = 0;
+  double skew = 0;              // latest delay less the earliest in the group
+  std::size_t latest = 0;       // sink indices
+  std::size_t earliest = 0;
+};
+
 struct SkewSummary {
   double skew = 0;              // latest capture time less the earliest
   double insertion_min = 0;     // least delay, no edge time in it
@@ -50,7 +60,12 @@ struct SkewSummary {
   std::size_t latest = 0;       // sink indices by capture time
   std::size_t earliest = 0;
   bool mixed = false;           // sinks capture on both root edges
+  std::vector<EdgeGroup> groups;  // rise group first
 };
+
+// Every load pin's edge, delay from the root edge and slew, by SPEF node
+// ("instance:pin"), from the stages of one root edge in level order
+std::map<std::string, SinkEdge> load_arrivals(const ClockTree& tree, const std::vector<StageTiming>& stages);
 
 // Pin edge on which a sequential cell captures, from its ff group's
 // clocked_on in the first library that holds the cell. Throws TimingError
@@ -61,7 +76,8 @@ std::string capture_edge(const std::vector<const LibertyLibrary*>& libraries, co
 // Root edge, delay, slew and capture time of one sink from its two edges
 void assign_capture(SinkTiming& sink, double period, double duty);
 
-// Throws TimingError when there are no sinks
+// Throws TimingError when there are no sinks. Ties go to the sink first in
+// order.
 SkewSummary summarise_skew(const std::vector<SinkTiming>& sinks);
 
 struct KitTiming {
@@ -79,8 +95,9 @@ struct PropagationOptions {
 };
 
 // Both root edges through every stage in level order, from an ideal ramp of
-// clock.root_slew at the root port. A stage that cannot be timed throws
-// TimingError naming the kit, the root edge and the stage.
+// clock.root_slew at the root port. A stage that cannot be timed, or whose
+// edge at a load pin (delay plus slew) does not end within the shorter half
+// period, throws TimingError naming the kit, the root edge and the stage.
 KitTiming propagate_tree(const std::string& kit, std::shared_ptr<const ClockTree> tree, const Spef& spef,
                          const ClockSettings& clock, const std::vector<const LibertyLibrary*>& written,
                          const PropagationOptions& options = {});

@@ -166,25 +166,65 @@ void check_paths(const std::string& kit) {
 // accuracy_skew
 // ----------------------------------------------------------------------
 
+// Names of one comparison: the timer's sink must be the bench's where the
+// bench's leads the next by more than 2 ps, and must lie within the skew
+// bound of the bench's extreme in every case, so that a tie is no licence
+// to name a sink from the other end of the tree
+struct NameCheck {
+  int strict = 0;   // comparisons where the bench's sink led clearly
+};
+
+// Bench sinks of one group in order of time, and the timer's named sinks
+void check_names(const std::vector<ReferenceSink>& reference, const std::vector<std::size_t>& order,
+                 const std::vector<double>& times, std::size_t timer_latest, std::size_t timer_earliest, double bound,
+                 const std::string& where, NameCheck& latest_count, NameCheck& earliest_count, std::string& line) {
+  std::size_t latest = order.back(), earliest = order.front();
+  bool latest_clear = order.size() > 1 && times[latest] - times[order[order.size() - 2]] > 2e-12;
+  bool earliest_clear = order.size() > 1 && times[order[1]] - times[earliest] > 2e-12;
+  if (latest_clear) {
+    ++latest_count.strict;
+    EXPECT_EQ(reference[timer_latest].node, reference[latest].node) << where << " latest";
+  }
+  if (earliest_clear) {
+    ++earliest_count.strict;
+    EXPECT_EQ(reference[timer_earliest].node, reference[earliest].node) << where << " earliest";
+  }
+  EXPECT_LE(times[latest] - times[timer_latest], bound)
+      << where << ": the timer's latest sink " << reference[timer_latest].node << " is "
+      << (times[latest] - times[timer_latest]) * 1e12 << " ps before the bench's latest " << reference[latest].node;
+  EXPECT_LE(times[timer_earliest] - times[earliest], bound)
+      << where << ": the timer's earliest sink " << reference[timer_earliest].node << " is "
+      << (times[timer_earliest] - times[earliest]) * 1e12 << " ps after the bench's earliest "
+      << reference[earliest].node;
+  line += fmt::format("  latest {} / {}{}, earliest {} / {}{}", reference[timer_latest].node, reference[latest].node,
+                      latest_clear ? " (compared)" : " (tie)", reference[timer_earliest].node,
+                      reference[earliest].node, earliest_clear ? " (compared)" : " (tie)");
+}
+
 // Skew with the edge times of its two sinks taken out, so that the half
-// period of a mixed tree cannot loosen the bound
+// period of a mixed tree cannot loosen the bound; then the skew of each
+// root edge's group on its own
 void check_skew(const std::string& kit) {
-  std::cout << fmt::format("{:<22} {:>10} {:>10} {:>8} {:>8}  {}\n", "case", "timer ps", "bench ps", "diff ps",
-                           "bound ps", "latest / earliest (timer, bench)");
+  NameCheck latest_names, earliest_names;
+  double largest = 0;
+  std::cout << fmt::format("{:<22} {:<6} {:>10} {:>10} {:>8} {:>8}  {}\n", "case", "group", "timer ps", "bench ps",
+                           "diff ps", "bound ps", "timer / bench sinks");
   for (const TreeCase& tree_case : cases_of(kit)) {
     const ClockSettings& clock = tree_case.clock;
     const std::vector<SinkTiming>& timer = tree_case.timing.sinks;
     std::vector<ReferenceSink> reference = reference_sinks(tree_case);
     ASSERT_EQ(timer.size(), reference.size());
-
-    for (std::size_t k = 0; k < timer.size(); ++k)
+    for (std::size_t k = 0; k < timer.size(); ++k) {
+      ASSERT_EQ(timer[k].instance + ":" + timer[k].pin, reference[k].node);
       EXPECT_EQ(timer[k].root_edge, reference[k].root_edge) << tree_case.name << " " << kit << " " << reference[k].node;
+    }
 
-    // reference order by capture time
+    // whole tree, by capture time
+    std::vector<double> capture;
+    for (const ReferenceSink& sink : reference) capture.push_back(sink.capture_time);
     std::vector<std::size_t> order(reference.size());
     for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
-    std::sort(order.begin(), order.end(),
-              [&](std::size_t a, std::size_t b) { return reference[a].capture_time < reference[b].capture_time; });
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return capture[a] < capture[b]; });
     const ReferenceSink& earliest = reference[order.front()];
     const ReferenceSink& latest = reference[order.back()];
     double reference_skew = latest.capture_time - earliest.capture_time -
@@ -199,26 +239,46 @@ void check_skew(const std::string& kit) {
     EXPECT_LE(std::fabs(timer_skew - reference_skew), bound)
         << fmt::format("{} {}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 25 %",
                        tree_case.name, kit, timer_skew * 1e12, reference_skew * 1e12);
+    largest = std::max(largest, reference_skew);
+    std::string line = fmt::format("{:<22} {:<6} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}", tree_case.name, "tree",
+                                   timer_skew * 1e12, reference_skew * 1e12, (timer_skew - reference_skew) * 1e12,
+                                   bound * 1e12);
+    check_names(reference, order, capture, summary.latest, summary.earliest, bound, tree_case.name + " " + kit,
+                latest_names, earliest_names, line);
+    std::cout << line << "\n";
 
-    // names, where the bench's sink leads the next by more than 2 ps
-    bool latest_clear = order.size() > 1 &&
-                        latest.capture_time - reference[order[order.size() - 2]].capture_time > 2e-12;
-    bool earliest_clear = order.size() > 1 && reference[order[1]].capture_time - earliest.capture_time > 2e-12;
-    std::string timer_latest_node = timer_latest.instance + ":" + timer_latest.pin;
-    std::string timer_earliest_node = timer_earliest.instance + ":" + timer_earliest.pin;
-    if (latest_clear) {
-      EXPECT_EQ(timer_latest_node, latest.node) << tree_case.name << " " << kit << " latest";
+    // each root edge's group, by delay
+    if (!summary.mixed) continue;
+    for (const EdgeGroup& group : summary.groups) {
+      std::vector<double> delay;
+      std::vector<std::size_t> members;
+      for (std::size_t k = 0; k < reference.size(); ++k) {
+        delay.push_back(reference[k].delay);
+        if (reference[k].root_edge == group.root_edge) members.push_back(k);
+      }
+      ASSERT_EQ(members.size(), group.sinks) << tree_case.name << " " << kit << " " << group.root_edge;
+      std::sort(members.begin(), members.end(), [&](std::size_t a, std::size_t b) { return delay[a] < delay[b]; });
+      double group_reference = delay[members.back()] - delay[members.front()];
+      double group_bound = std::max(2e-12, 0.25 * group_reference);
+      std::string where = fmt::format("{} {} {} group", tree_case.name, kit, group.root_edge);
+      EXPECT_LE(std::fabs(group.skew - group_reference), group_bound)
+          << fmt::format("{}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 25 %", where,
+                         group.skew * 1e12, group_reference * 1e12);
+      std::string group_line =
+          fmt::format("{:<22} {:<6} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}", "", group.root_edge, group.skew * 1e12,
+                      group_reference * 1e12, (group.skew - group_reference) * 1e12, group_bound * 1e12);
+      check_names(reference, members, delay, group.latest, group.earliest, group_bound, where, latest_names,
+                  earliest_names, group_line);
+      std::cout << group_line << "\n";
     }
-    if (earliest_clear) {
-      EXPECT_EQ(timer_earliest_node, earliest.node) << tree_case.name << " " << kit << " earliest";
-    }
-
-    std::cout << fmt::format("{:<22} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}  {} {} {}, {} {} {}\n", tree_case.name,
-                             timer_skew * 1e12, reference_skew * 1e12, (timer_skew - reference_skew) * 1e12,
-                             bound * 1e12, timer_latest_node, latest.node,
-                             latest_clear ? "(compared)" : "(within 2 ps of the next)", timer_earliest_node,
-                             earliest.node, earliest_clear ? "(compared)" : "(within 2 ps of the next)");
   }
+
+  // the cases must be able to catch a wrong name and a halved skew
+  EXPECT_GE(latest_names.strict, 1) << kit << ": no case has a latest sink that leads the next by more than 2 ps";
+  EXPECT_GE(earliest_names.strict, 1) << kit << ": no case has an earliest sink that leads the next by more than 2 ps";
+  EXPECT_GT(largest, 8e-12) << kit << ": no case has a bench skew above four times the 2 ps floor";
+  std::cout << fmt::format("{}: names compared {} times for the latest sink and {} for the earliest\n", kit,
+                           latest_names.strict, earliest_names.strict);
 }
 
 // ----------------------------------------------------------------------
@@ -250,6 +310,56 @@ void check_sink_slews() {
   }
 }
 
+// Every driver cell's input pin, delay and slew within 10 % of the
+// whole-tree run, both kits and root edges. The root cell's input, on the
+// port's net, shows whether both take the root slew alike.
+void check_driver_inputs() {
+  const std::string key = "olclocktree:tree_driver_inputs";
+  int misses = 0;
+  for (const std::string kit : {"hdll", "hd"}) {
+    double worst_delay = 0, worst_slew = 0;
+    std::string delay_where, slew_where;
+    for (const TreeCase& tree_case : cases_of(kit)) {
+      for (const char* root_edge : {"rise", "fall"}) {
+        bool rising = std::string(root_edge) == "rise";
+        const TreeBenchEdge& bench = rising ? tree_case.bench.rise : tree_case.bench.fall;
+        std::map<std::string, SinkEdge> timer = load_arrivals(
+            *tree_case.timing.tree, rising ? tree_case.timing.after_rise : tree_case.timing.after_fall);
+        ASSERT_EQ(bench.drivers.size(), tree_case.timing.tree->stages.size() - 1) << tree_case.name;
+        for (std::size_t k = 0; k < bench.drivers.size(); ++k) {
+          const BenchPin& pin = bench.drivers[k];
+          auto found = timer.find(pin.node);
+          ASSERT_NE(found, timer.end()) << tree_case.name << " " << pin.node;
+          EXPECT_EQ(found->second.pin_edge, bench.driver_edges[k]) << tree_case.name << " " << pin.node;
+          double delay = (found->second.delay - pin.delay) / pin.delay;
+          double slew = (found->second.slew - pin.slew) / pin.slew;
+          bool missed = std::fabs(delay) > 0.10 || std::fabs(slew) > 0.10;
+          misses += missed;
+          if (missed)
+            std::cout << fmt::format("{} {} {} root {}: delay {:.2f} ps against {:.2f} ps, slew {:.2f} ps against {:.2f} ps\n",
+                                     kit, tree_case.name, pin.node, root_edge, found->second.delay * 1e12,
+                                     pin.delay * 1e12, found->second.slew * 1e12, pin.slew * 1e12);
+          std::string where = fmt::format("{} {} root {}", tree_case.name, pin.node, root_edge);
+          if (std::fabs(delay) > std::fabs(worst_delay)) worst_delay = delay, delay_where = where;
+          if (std::fabs(slew) > std::fabs(worst_slew)) worst_slew = slew, slew_where = where;
+          if (tree_case.timing.tree->stages[k + 1].level == 1)
+            std::cout << fmt::format("{} {} {} root {}: input slew {:.2f} ps, bench {:.2f} ps ({:+.2f} %)\n", kit,
+                                     tree_case.name, pin.node, root_edge, found->second.slew * 1e12, pin.slew * 1e12,
+                                     100 * slew);
+        }
+      }
+    }
+    std::cout << fmt::format("{} driver inputs: worst delay {:+.2f} % ({}), worst slew {:+.2f} % ({}) against 10 %\n",
+                             kit, 100 * worst_delay, delay_where, 100 * worst_slew, slew_where);
+  }
+  if (misses) {
+    EXPECT_TRUE(pending_lists(key)) << misses << " driver input figures miss 10 % and " << key << " is not listed";
+    std::cout << "listed miss " << key << "\n";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " is listed but every driver input passed";
+  }
+}
+
 }  // namespace
 
 TEST(accuracy_path, every_case_hdll) { check_paths("hdll"); }
@@ -257,6 +367,7 @@ TEST(accuracy_path, every_case_hd) { check_paths("hd"); }
 TEST(accuracy_skew, every_case_hdll) { check_skew("hdll"); }
 TEST(accuracy_skew, every_case_hd) { check_skew("hd"); }
 TEST(tree_slew, every_sink_both_kits) { check_sink_slews(); }
+TEST(tree_drivers, every_driver_input_both_kits) { check_driver_inputs(); }
 
 // ----------------------------------------------------------------------
 // Benchmark

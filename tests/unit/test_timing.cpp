@@ -4,6 +4,7 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -122,6 +123,9 @@ TEST(Skew, UnequalArrivalsInBothOrdersGiveTheSameSkewAndNames) {
     EXPECT_NEAR(summary.insertion_min, 640e-12, 1e-18);
     EXPECT_NEAR(summary.insertion_max, 700e-12, 1e-18);
     EXPECT_FALSE(summary.mixed);
+    ASSERT_EQ(summary.groups.size(), 1u);
+    EXPECT_NEAR(summary.groups[0].skew, 60e-12, 1e-18);
+    EXPECT_EQ((*sinks)[summary.groups[0].latest].instance, "ff_a");
   }
 }
 
@@ -140,19 +144,36 @@ TEST(Skew, FallingRootEdgeAddsItsTimeToTheCaptureTimeOnly) {
   EXPECT_NEAR(summary.skew, 12e-12, 1e-18);
 }
 
-// Buffered sink 700 ps after the rising edge, inverted sink 610 ps after
-// the falling edge at 10 ns: skew 10610 - 700 = 9910 ps, insertion 610 to 700 ps
+// Period 20 ns, duty 0.4: buffered sinks 700 and 712 ps after the rising
+// edge, inverted sinks 610 and 640 ps after the falling edge at 8000 ps.
+// Skew 8640 - 700 = 7940 ps, insertion 610 to 712 ps, group skews 12 and
+// 30 ps. Taking the falling edge at period times (1 - duty) would give 12640.
 TEST(Skew, MixedLeavesTakeSkewFromCaptureTimes) {
-  std::vector<SinkTiming> sinks = {sink_of("ff_buf", "rise", 700e-12), sink_of("ff_inv", "fall", 610e-12)};
+  std::vector<SinkTiming> sinks = {
+      sink_of("ff_buf0", "rise", 700e-12, 20e-9, 0.4), sink_of("ff_inv0", "fall", 610e-12, 20e-9, 0.4),
+      sink_of("ff_buf1", "rise", 712e-12, 20e-9, 0.4), sink_of("ff_inv1", "fall", 640e-12, 20e-9, 0.4)};
   for (int order = 0; order < 2; ++order) {
     SkewSummary summary = summarise_skew(sinks);
-    EXPECT_NEAR(summary.skew, 9910e-12, 1e-18);
-    EXPECT_EQ(sinks[summary.latest].instance, "ff_inv");
-    EXPECT_EQ(sinks[summary.earliest].instance, "ff_buf");
+    EXPECT_NEAR(summary.skew, 7940e-12, 1e-18);
+    EXPECT_EQ(sinks[summary.latest].instance, "ff_inv1");
+    EXPECT_EQ(sinks[summary.earliest].instance, "ff_buf0");
     EXPECT_NEAR(summary.insertion_min, 610e-12, 1e-18);
-    EXPECT_NEAR(summary.insertion_max, 700e-12, 1e-18);
+    EXPECT_NEAR(summary.insertion_max, 712e-12, 1e-18);
     EXPECT_TRUE(summary.mixed);
-    std::swap(sinks[0], sinks[1]);
+
+    ASSERT_EQ(summary.groups.size(), 2u);
+    const EdgeGroup& rise = summary.groups[0];
+    const EdgeGroup& fall = summary.groups[1];
+    EXPECT_EQ(rise.root_edge, "rise");
+    EXPECT_EQ(rise.sinks, 2u);
+    EXPECT_NEAR(rise.skew, 12e-12, 1e-18);
+    EXPECT_EQ(sinks[rise.latest].instance, "ff_buf1");
+    EXPECT_EQ(sinks[rise.earliest].instance, "ff_buf0");
+    EXPECT_EQ(fall.root_edge, "fall");
+    EXPECT_NEAR(fall.skew, 30e-12, 1e-18);
+    EXPECT_EQ(sinks[fall.latest].instance, "ff_inv1");
+    EXPECT_EQ(sinks[fall.earliest].instance, "ff_inv0");
+    std::reverse(sinks.begin(), sinks.end());
   }
 }
 
@@ -307,6 +328,11 @@ TEST(Report, RowsOfBothKitsSideBySide) {
   }
   EXPECT_TRUE(contains(report, "| fall*"));
   EXPECT_TRUE(contains(report, "hdll: the sinks capture on both root edges"));
+  for (const KitTiming& kit : timed->kits)
+    for (const EdgeGroup& group : kit.summary.groups)
+      EXPECT_TRUE(contains(report, fmt::format("{:<6} {:<10} {:>6} {:>10.2f}", kit.kit, group.root_edge, group.sinks,
+                                               group.skew * 1e12)))
+          << kit.kit << " " << group.root_edge;
   EXPECT_EQ(std::count(csv.begin(), csv.end(), '\n'), 17);
   for (const KitTiming& kit : timed->kits) {
     const SinkTiming& latest = kit.sinks[kit.summary.latest];
@@ -366,8 +392,42 @@ TEST(TimeCommand, RootSlewPastTheTableStopsWithNoReport) {
   EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
   EXPECT_TRUE(contains(output, "stage n_root (root sky130_fd_sc_hdll__clkbuf_8)")) << output;
   EXPECT_TRUE(contains(output, "slew 6")) << output;
+  EXPECT_TRUE(contains(output, "outside the table")) << output;
   EXPECT_FALSE(fs::exists(out / "skew.rpt"));
   EXPECT_FALSE(fs::exists(out / "skew.csv"));
+}
+
+// The last slew index (5 ns) is inside the table, so the case is timed
+TEST(TimeCommand, RootSlewAtTheLastIndexIsTimed) {
+  TempDir folder;
+  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
+    std::string clock = slurp(case_folder / "clock.toml");
+    std::size_t at = clock.find("root_slew_ns");
+    clock.replace(at, clock.find('\n', at) - at, "root_slew_ns = 5.0");
+    write_text(case_folder / "clock.toml", clock);
+  });
+  std::string output;
+  EXPECT_EQ(olclocktree(fmt::format("time {} --out {}", copy.string(), (folder / "out").string()), folder, output), 0)
+      << output;
+  EXPECT_TRUE(fs::exists(folder / "out/skew.rpt"));
+}
+
+// At a 2 ns period the leaf edges (about 1.1 ns of delay and slew from the
+// leaf's input) do not end within the 1 ns half period
+TEST(TimeCommand, HalfPeriodShorterThanAStageEdgeStops) {
+  TempDir folder;
+  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
+    std::string clock = slurp(case_folder / "clock.toml");
+    std::size_t at = clock.find("period_ns");
+    clock.replace(at, clock.find('\n', at) - at, "period_ns = 2.0");
+    write_text(case_folder / "clock.toml", clock);
+  });
+  fs::path out = folder / "out";
+  std::string output;
+  EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
+  EXPECT_TRUE(contains(output, "not within the shorter half period of 1000.0 ps")) << output;
+  EXPECT_TRUE(contains(output, "stage n_leaf")) << output;
+  EXPECT_FALSE(fs::exists(out / "skew.rpt"));
 }
 
 // leaf0's net at 100 times its capacitance loads clkbuf_2 past its last load index
