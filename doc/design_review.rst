@@ -7,11 +7,11 @@ Design review record
 ======================
 
 olclocktree characterises the clock drivers of the sky130_fd_sc_hd and
-sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and will
-time clock trees from SPEF against those tables. Its plan has had two design
+sky130_fd_sc_hdll kits at ss_n40C_1v44 with ngspice, writes Liberty, and
+times clock trees from SPEF against those tables. Its plan has had two design
 reviews and one review of the amended plan, and the work of issues 5, 10,
-19 and 11 one more each. This record gives every finding, the change taken, and the
-test or run that covers it at issue 10.
+19, 11 and 12 one more each. This record gives every finding, the change
+taken, and the test or run that covers it at issue 12.
 
 At issue 2 the corner reader, the driver characteriser with its grid
 refinement, pin capacitance by charge over swing, the Liberty writer for
@@ -23,9 +23,11 @@ RC checks with the route file, the four generated tree cases and the planted
 driver, the pi playback in ngspice and the planted near and far swap. Issue
 10 added the nand2_1 of both kits, sky130_fd_sc_hd__dfxtp_1 with its setup,
 hold, min_pulse_width and clock-to-Q push-out, internal and leakage power for
-every cell, and the Yosys mapping test. Every
-other part stands on signoff/pending under its
-own row, and a finding whose part is not built is covered by nothing yet.
+every cell, and the Yosys mapping test. Issue 11 added the wire solver and
+the stage benches, and issue 12 the propagation of both root edges, skew and
+insertion delay, the skew report, the whole-tree benches and the two skew
+faults. Every other part stands on signoff/pending under its own row, and a
+finding whose part is not built is covered by nothing yet.
 
 1. First review
 ===============
@@ -54,9 +56,9 @@ present coverage.
        flip-flops from the hd library and requires every cell to come from one
        of the two (architecture, sections 1 and 3).
      - YosysMapWritten.HdllLogicWithHdFlipFlops maps the Johnson counter's
-       flip-flops onto hd dfxtp_1 and its logic onto hdll cells. Timing one
-       case with the hdll netlist waits for tree timing (pending row
-       olclocktree:tree_timing)
+       flip-flops onto hd dfxtp_1 and its logic onto hdll cells.
+       TimeCommand.WritesTheReportAndCsv times tree_h16 with the hdll
+       netlist and its hd sinks
    * - 2
      - Constraint searches cannot return a negative hold and fail on their own
        probes
@@ -107,9 +109,11 @@ present coverage.
      - Each sink records the root edge of its capture edge. Arrivals from the
        falling edge get period times duty added and are marked (architecture,
        section 6.3).
-     - In part. tests/cases/tree_mixed_leaves holds the failing case
-       (TreeCases.MixedLeavesHasBothLeafCells). Skew is not built, pending
-       row olclocktree:skew_report
+     - tests/cases/tree_mixed_leaves holds the failing case
+       (TreeCases.MixedLeavesHasBothLeafCells).
+       Propagation.InvertingLeavesCaptureFromTheFallingRootEdge,
+       Skew.MixedLeavesTakeSkewFromCaptureTimes, and accuracy_skew against
+       the whole-tree run, each group apart (finding T1)
    * - 6
      - Thevenin fit has three unknowns for two targets
      - hdll clkbuf_2 rising into 83.3 fF is matched by any R_d from 0 to
@@ -130,7 +134,10 @@ present coverage.
      - Any stage failure or sink without an arrival ends the run non-zero,
        names the stage and writes no report. Tables reach 5 ns (architecture,
        sections 4.3 and 6.2).
-     - Not built yet, pending row olclocktree:tree_timing
+     - TimeCommand.RootSlewPastTheTableStopsWithNoReport (6 ns, past the
+       5 ns index), TimeCommand.BranchPastTheTableStopsWithNoReport (leaf0's
+       net at 100 times its capacitance) and
+       TimeCommand.HalfPeriodShorterThanAStageEdgeStops
    * - 8
      - CI time does not close
      - Some 3,250 to 5,700 runs, each paying model start-up, and a writer fault
@@ -154,7 +161,11 @@ present coverage.
        Names compared only where the reference's latest or earliest sink leads
        the next by more than 2 ps. A planted patch halves the skew
        (architecture, sections 7.2 and 7.3).
-     - Not built yet, pending row olclocktree:skew_report
+     - accuracy_skew.every_case_hdll and accuracy_skew.every_case_hd, and
+       tests/faults/skew_half.patch, a fault of both signoff configurations.
+       Names are compared where the bench's sink leads the next by more than
+       2 ps, and at least one case of each kit must have such a sink
+       (finding T2)
    * - 10
      - The midpoint rule has no floor and no cap
      - 2 % of a 17 ps slew is 0.34 ps, below the kit's own scatter of about
@@ -194,9 +205,8 @@ present coverage.
        (0.5 %), and accuracy_pi_playback on n_root of every case
 
 The two planted patches of findings 4 and 9 (interconnect delay halved, skew
-halved) land with accuracy_stage and accuracy_skew and stand on the pending
-list as olclocktree:fault:wire_delay_half and olclocktree:fault:skew_half. Note that the 5 ns table reach of finding 7 is already in the
-built grid (section 3.1), although no test holds it yet.
+halved) landed with accuracy_stage and accuracy_skew. The 5 ns table reach
+of finding 7 is held by TimeCommand.RootSlewAtTheLastIndexIsTimed.
 
 2. Second review
 ================
@@ -244,7 +254,9 @@ shown from the project's own data in section 3.
      - Keep the time of the root edge apart from the delay and add it only
        when skew is formed. Insertion delay is reported, and both accuracy
        bounds are applied, without it.
-     - Not built yet, pending row olclocktree:review2:case3
+     - Propagation.InvertedRootHoldsNoHalfPeriod on tree_inverted_root, and
+       accuracy_path and accuracy_skew, which compare delays without the
+       edge time and each sink's root edge apart
    * - 4
      - R_d from the delay slope can leave the Thevenin fit without a solution
        at heavy loads. A step through R_d already has a 20-80 % slew of
@@ -718,7 +730,8 @@ findings are below.
      - None in this issue. Each stage is compared at one input slew, as the
        requirement asks. The whole-tree run of accuracy_path measures the
        chained error.
-     - Not built yet, pending row olclocktree:transistor_runs
+     - accuracy_path.every_case_hdll and accuracy_path.every_case_hd
+       (doc/tree_timing.rst, section 5.1)
    * - S7
      - The ideal source is never compared at a useful bound
      - accuracy_stage holds the root port's nets to the 2 ps floor, while
@@ -741,3 +754,133 @@ findings are below.
      - The run lasts 10 times the net's largest Elmore delay longer.
      - accuracy_stage (every figure measured)
 
+
+9. Review of issue 12
+=====================
+
+The plan for tree timing, the skew report, the whole-tree bench,
+accuracy_path, accuracy_skew and the two skew faults was given to one design
+reviewer with the requirements alone. Its twelve findings are below, with
+the change taken for each. Finding T3 was checked by applying the planted
+patch, under which Skew.UnequalArrivalsInBothOrdersGiveTheSameSkewAndNames
+fails on the skew's value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - On mixed leaves accuracy_skew bounds no skew
+     - Buffered sinks at 700 and 712 ps and inverted sinks at 610 and
+       618 ps in the bench against 700 and 740 ps and 600 and 630 ps in the
+       timer: with the edge time removed both are near -80 ps and pass,
+       while each group's skew is three times off.
+     - high
+     - The summary holds the skew and named sinks of each root edge's
+       group. The report prints them on a mixed tree, and accuracy_skew holds
+       each group's skew and names to the bench with the same bound.
+     - accuracy_skew.every_case_hdll, accuracy_skew.every_case_hd,
+       Skew.MixedLeavesTakeSkewFromCaptureTimes,
+       Report.RowsOfBothKitsSideBySide
+   * - T2
+     - The name check never fires
+     - Every leaf's sinks sit on a symmetric H and tie within 2 ps, so a
+       timer that names the latest sink in both places passes.
+     - high
+     - tree_inverted_root was reshaped so that its latest and earliest sinks
+       each lead the next clearly. accuracy_skew fails when no case of a kit
+       compares a latest or an earliest name, and in every case the timer's
+       named sink must lie within the skew bound of the bench's.
+     - accuracy_skew.every_case_hdll, accuracy_skew.every_case_hd
+   * - T3
+     - The order test does not catch the swap
+     - Arrivals of 700 and 730 ps give -30 ps in both orders under the swap.
+     - medium
+     - None needed. The test asserts the skew's value and both names in each
+       order, not only that the orders agree.
+     - Skew.UnequalArrivalsInBothOrdersGiveTheSameSkewAndNames
+   * - T4
+     - The 2 ps floor hides the faults on balanced cases
+     - A bench skew of 0.4 ps passes a swapped or halved skew.
+     - medium
+     - accuracy_skew fails unless some case of each kit has a bench skew
+       above 8 ps, four times the floor.
+     - accuracy_skew.every_case_hdll, accuracy_skew.every_case_hd
+   * - T5
+     - The root slew's thresholds are not pinned
+     - A ramp taken 0 to 100 % over the root slew moves every sink alike,
+       which skew cancels and 10 % of the path hides.
+     - medium
+     - None needed in the code, because the timer's ramp and the bench's PWL
+       both take the libraries' 20 and 80 % thresholds. The root cell's
+       input slew is compared with the bench's in every case.
+     - tree_drivers.every_driver_input_both_kits
+   * - T6
+     - A sink that the traversal does not reach drops out
+     - A dfxtp_1 clocked from a second port is not timed.
+     - medium
+     - None. A flip-flop on another port's net is a sink of another clock,
+       and the timer times the net of clock.toml's root port. Every sink that
+       the tree reaches must have an arrival after both root edges.
+     - Propagation.SinkDelayIsTheSumOfItsStages
+   * - T7
+     - The failed-stage tests do not prove their cause
+     - Any exit other than 0 passes, and a slew at exactly the last index is
+       not tried.
+     - medium
+     - Both tests match the lookup's message, and a root slew of exactly the
+       last index (5 ns) is timed. A Ceff iteration at its step limit throws
+       (Ceff.StepLimit). A failure on one root edge takes the same path as on
+       both and is named with its edge.
+     - TimeCommand.RootSlewPastTheTableStopsWithNoReport,
+       TimeCommand.BranchPastTheTableStopsWithNoReport,
+       TimeCommand.RootSlewAtTheLastIndexIsTimed
+   * - T8
+     - A period too short for the tree is not seen
+     - At a 2 ns period the leaf edges of an hdll tree are not complete
+       when the next edge arrives, yet both timer and bench settle each edge.
+     - medium
+     - A load pin whose delay from the driver's input plus its slew does not
+       end within the shorter half period stops the run. The pulse width at
+       the sinks against min_pulse_width belongs with the budgets.
+     - TimeCommand.HalfPeriodShorterThanAStageEdgeStops
+   * - T9
+     - Parts of the issue are not in the plan
+     - The benchmark, the progress line, this record and the pending rows.
+     - medium
+     - All are built. The benchmark simulates into a cache folder of its own,
+       so it times ngspice and not a read of a kept result.
+     - tree_benchmark.h16_timer_against_its_whole_tree_run,
+       Propagation.OneProgressLinePerLevelAndRootEdge
+   * - T10
+     - Kept results may be stale or missing
+     - A changed netlist or model under an unchanged deck.
+     - low
+     - None needed. The key covers every included file, the .spiceinit and
+       ngspice's version (finding S4). A fault copy carries build/reference,
+       and a missing result is simulated, never skipped.
+     - ResultCacheKey tests, the skew_swap and skew_half faults
+   * - T11
+     - At duty 0.5 a wrong edge time cannot be seen
+     - Period times (1 - duty) gives the same capture times.
+     - low
+     - The falling-edge and mixed-leaf hand calculations are at duty 0.4.
+     - Skew.FallingRootEdgeAddsItsTimeToTheCaptureTimeOnly,
+       Skew.MixedLeavesTakeSkewFromCaptureTimes
+   * - T12
+     - The bench's step and initial state are not set
+     - A coarse step moves crossings by about 1 ps, and a latch left at its
+       metastable point changes the first window.
+     - low
+     - The largest step is the fastest expected slew over 40, and halving it
+       in the h16 hdll deck moved no delay by more than 0.054 ps and no slew
+       by more than 0.049 ps. Every measured pin is checked against its rail
+       at the end of each hold. The flip-flops' Q is not checked, because
+       only the CLK pins are measured.
+     - tree_timing.rst, section 5.6
