@@ -82,6 +82,16 @@ fs::path edited_h16(const TempDir& folder, const std::function<void(const fs::pa
   return copy;
 }
 
+// A copy of tree_h16 with one clock.toml line replaced
+fs::path clock_edited_h16(const TempDir& folder, const std::string& key, const std::string& line) {
+  return edited_h16(folder, [&](const fs::path& case_folder) {
+    std::string clock = slurp(case_folder / "clock.toml");
+    std::size_t at = clock.find(key);
+    clock.replace(at, clock.find('\n', at) - at, line);
+    write_text(case_folder / "clock.toml", clock);
+  });
+}
+
 // Every ground capacitance of one D_NET, and its total, times factor
 void scale_net(const fs::path& spef, const std::string& net_index, double factor) {
   std::istringstream in(slurp(spef));
@@ -379,12 +389,7 @@ TEST(TimeCommand, WritesTheReportAndCsv) {
 // A root slew of 6 ns lies past the last slew index (5 ns) of clkbuf_8
 TEST(TimeCommand, RootSlewPastTheTableStopsWithNoReport) {
   TempDir folder;
-  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
-    std::string clock = slurp(case_folder / "clock.toml");
-    std::size_t at = clock.find("root_slew_ns");
-    clock.replace(at, clock.find('\n', at) - at, "root_slew_ns = 6.0");
-    write_text(case_folder / "clock.toml", clock);
-  });
+  fs::path copy = clock_edited_h16(folder, "root_slew_ns", "root_slew_ns = 6.0");
   fs::path out = folder / "out";
   fs::create_directories(out);
   write_text(out / "skew.rpt", "an earlier run's report\n");
@@ -400,12 +405,7 @@ TEST(TimeCommand, RootSlewPastTheTableStopsWithNoReport) {
 // The last slew index (5 ns) is inside the table, so the case is timed
 TEST(TimeCommand, RootSlewAtTheLastIndexIsTimed) {
   TempDir folder;
-  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
-    std::string clock = slurp(case_folder / "clock.toml");
-    std::size_t at = clock.find("root_slew_ns");
-    clock.replace(at, clock.find('\n', at) - at, "root_slew_ns = 5.0");
-    write_text(case_folder / "clock.toml", clock);
-  });
+  fs::path copy = clock_edited_h16(folder, "root_slew_ns", "root_slew_ns = 5.0");
   std::string output;
   EXPECT_EQ(olclocktree(fmt::format("time {} --out {}", copy.string(), (folder / "out").string()), folder, output), 0)
       << output;
@@ -416,12 +416,7 @@ TEST(TimeCommand, RootSlewAtTheLastIndexIsTimed) {
 // leaf's input) do not end within the 1 ns half period
 TEST(TimeCommand, HalfPeriodShorterThanAStageEdgeStops) {
   TempDir folder;
-  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
-    std::string clock = slurp(case_folder / "clock.toml");
-    std::size_t at = clock.find("period_ns");
-    clock.replace(at, clock.find('\n', at) - at, "period_ns = 2.0");
-    write_text(case_folder / "clock.toml", clock);
-  });
+  fs::path copy = clock_edited_h16(folder, "period_ns", "period_ns = 2.0");
   fs::path out = folder / "out";
   std::string output;
   EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
