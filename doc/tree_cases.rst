@@ -58,20 +58,44 @@ mixed_leaves   6     16     17 to 48   two clkbuf_2 and two clkinv_4 leaves unde
 vias           6     12     4 to 45    a met5 trunk of 1.6 um and met3 bars of
                                        1.2 um, reached through every cut from mcon
                                        to via4
-inverted_root  6     16     17 to 49   the h16 shape under a clkinv_4 root, so
-                                       every sink clocks on the root edge opposite
-                                       to the one applied
+inverted_root  6     10     0.8 to 49  the h16 root H under a clkinv_4, so every
+                                       sink clocks on the root edge opposite to
+                                       the one applied, with a lone earliest and
+                                       a lone latest sink
 =============  ====  =====  =========  ===========================================
 
 The inverted_root case carries 616 um of wire on n_root (a 200 um met3 bar
-and 416 um of met4 arms). Its unbalanced H places the sinks 43 to 127 ps
-apart in the wire solver's stage chain, and
-TreeCases.InvertedRootSinksTakeTheOtherEdgeWithSkew requires more than 2 ps in
-both kits and on both root edges. A rising edge on port clk reaches every
-sink as a falling edge, so the dfxtp_1 sinks are clocked by the falling edge
-of clk. Insertion delay on this case must be measured from that falling edge
-and must not include the 10 ns half period. Tree timing is not built yet, and
-row olclocktree:review2:case3 of signoff/pending stands for it.
+and 416 um of met4 arms). leaf0 and leaf2 each drive an H of four sinks on
+177 um and 170 um of met1 and met2. leaf1 drives a single sink (ff4) placed
+5 um to the right of and 5 um below its output, and leaf3 a single sink (ff9)
+at the end of a 296 um stub of 148 um of met1 followed by 148 um of met2. An
+H leaf can carry at most 240 um of wire, so leaf3 carries the heaviest load
+and leaf1 the lightest. ff9 is then the latest sink and ff4 the earliest, and
+accuracy_skew compares both names with the whole-tree run.
+
+A rising edge on port clk reaches every sink as a falling edge, so the
+dfxtp_1 sinks are clocked by the falling edge of clk. Insertion delay on this
+case must be measured from that falling edge and must not include the 10 ns
+half period.
+
+The skew and the leads on the falling root edge are given below, from the
+timer (``olclocktree time``) and from the whole-tree bench. A lead is the
+time by which the latest sink follows the second latest, or by which the
+earliest sink precedes the second earliest.
+
+====  ==========  ==========  ===========  ===========  ===========  ===========
+Kit   Skew timer  Skew bench  Latest lead  Latest lead  Earliest     Earliest
+      (ps)        (ps)        timer (ps)   bench (ps)   lead timer   lead bench
+                                                        (ps)         (ps)
+====  ==========  ==========  ===========  ===========  ===========  ===========
+hdll  340.63      341.17      73.62        78.06        259.45       255.46
+hd    294.41      295.20      63.77        67.72        224.07       220.86
+====  ==========  ==========  ===========  ===========  ===========  ===========
+
+TreeCases.InvertedRootSinksTakeTheOtherEdgeWithSkew requires more than 2 ps
+between the earliest and the latest sink in the wire solver's stage chain,
+in both kits and on both root edges. On the falling root edge it also
+requires the latest and the earliest sink each to lead by more than 5 ps.
 
 A unit test writes every case again and compares each file with the committed
 one, so a change to the generator must be followed by ``make cases``. The same

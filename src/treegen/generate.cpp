@@ -25,7 +25,7 @@ const std::vector<TreeKind>& tree_kinds() {
       {"long_branch",   620,  "clkbuf_8 root, two clkbuf_2 leaves, one 620 um met2 branch, 8 sinks"},
       {"mixed_leaves",  2204, "clkbuf_8 root, two clkbuf_2 and two clkinv_4 leaves, 16 sinks"},
       {"vias",          4505, "root net through every cut to met5, buf_4 and clkbuf_2 leaves, 12 sinks"},
-      {"inverted_root", 1207, "unbalanced H-tree, clkinv_4 root, four clkbuf_2 leaves, 16 sinks"},
+      {"inverted_root", 1207, "unbalanced H-tree, clkinv_4 root, four clkbuf_2 leaves, 10 sinks, two alone"},
   };
   return kinds;
 }
@@ -390,11 +390,13 @@ std::vector<std::size_t> sink_row(Router& router, Net& net, int& count, Point fi
 // The cases
 // ----------------------------------------------------------------------
 
-void build_h16(Router& router, Random& random, const std::string& root_cell, bool mixed) {
+// Root H on met3 and met4 with a leaf input at every arm end; the tap is
+// off centre and every arm differs
+std::vector<Instance> root_h(Router& router, Random& random, const std::string& root_cell,
+                             const std::vector<std::string>& cells, bool mixed) {
   Instance root = router.place("root", root_cell, {300, 300}, "clk", "n_root");
   port_net(router, root);
 
-  // Root H on met3 and met4; the tap is off centre and every arm differs
   Net& root_net = router.net("n_root");
   std::size_t root_pin = router.pin(root_net, root, true);
   Point tap = root_net.nodes[root_pin].at;
@@ -408,8 +410,6 @@ void build_h16(Router& router, Random& random, const std::string& root_cell, boo
     shape.down[side] = 100 + random.uniform(-spread, spread);
   }
   std::vector<Point> leaf_points = h_ends(tap, shape);
-  const char* cells[4] = {"clkbuf_2", "clkbuf_2", "clkbuf_2", "clkbuf_2"};
-  if (mixed) cells[1] = cells[2] = "clkinv_4";
 
   std::vector<Instance> leaves;
   std::vector<std::size_t> leaf_pins;
@@ -419,23 +419,69 @@ void build_h16(Router& router, Random& random, const std::string& root_cell, boo
     leaf_pins.push_back(router.pin(root_net, leaves.back(), false));
   }
   h_net(router, root_net, root_pin, shape, met3, leaf_pins);
+  return leaves;
+}
 
-  // Leaf H on met1 and met2, one size a leaf
+// Leaf H on met1 and met2 with a sink at every arm end
+void leaf_h(Router& router, Net& net, std::size_t driver, int& count, double width, double height) {
+  HShape shape;
+  shape.left = shape.right = width;
+  for (int side = 0; side < 2; ++side) shape.up[side] = shape.down[side] = height;
+  std::vector<std::size_t> sinks;
+  for (const Point& end : h_ends(net.nodes[driver].at, shape)) {
+    Instance& sink = router.place_input_at(fmt::format("ff{}", count++), "dfxtp_1", end, net.name);
+    sinks.push_back(router.pin(net, sink, false));
+  }
+  h_net(router, net, driver, shape, met1, sinks);
+}
+
+// One sink whose CLK pin sits right and below the driver pin, reached on
+// met1 then met2
+void lone_sink(Router& router, Net& net, std::size_t driver, int& count, double right_um, double down_um) {
+  Point at = net.nodes[driver].at;
+  Point target{at.x + right_um, at.y - down_um};
+  Instance& sink = router.place_input_at(fmt::format("ff{}", count++), "dfxtp_1", target, net.name);
+  std::size_t pin = router.pin(net, sink, false);
+  router.land(net, router.route(net, driver, target, met1, met2), pin);
+}
+
+void build_h16(Router& router, Random& random, const std::string& root_cell, bool mixed) {
+  std::vector<std::string> cells(4, "clkbuf_2");
+  if (mixed) cells[1] = cells[2] = "clkinv_4";
+  std::vector<Instance> leaves = root_h(router, random, root_cell, cells, mixed);
+
+  // Leaf H, one size a leaf
   int count = 0;
   for (const Instance& leaf : leaves) {
     Net& net = router.net(leaf.output_net);
     std::size_t driver = router.pin(net, leaf, true);
-    HShape leaf_shape;
     double width = mixed ? random.uniform(30, 40) : random.uniform(20, 60);
     double height = mixed ? random.uniform(30, 40) : random.uniform(20, 55);
-    leaf_shape.left = leaf_shape.right = width;
-    for (int side = 0; side < 2; ++side) leaf_shape.up[side] = leaf_shape.down[side] = height;
-    std::vector<std::size_t> sinks;
-    for (const Point& end : h_ends(net.nodes[driver].at, leaf_shape)) {
-      Instance& sink = router.place_input_at(fmt::format("ff{}", count++), "dfxtp_1", end, net.name);
-      sinks.push_back(router.pin(net, sink, false));
+    leaf_h(router, net, driver, count, width, height);
+  }
+}
+
+// The h16 root H under a clkinv_4. leaf1 drives one sink beside it, and
+// leaf3 one sink at the end of a 280 to 300 um stub, more wire than an H
+// leaf can carry (240 um at most). The earliest and latest sinks then stand
+// clear of the rest, so accuracy_skew compares both names.
+void build_inverted_root(Router& router, Random& random) {
+  std::vector<Instance> leaves = root_h(router, random, "clkinv_4", std::vector<std::string>(4, "clkbuf_2"), false);
+
+  int count = 0;
+  for (int k = 0; k < 4; ++k) {
+    Net& net = router.net(leaves[k].output_net);
+    std::size_t driver = router.pin(net, leaves[k], true);
+    if (k == 1) {
+      lone_sink(router, net, driver, count, 5, 5);
+    } else if (k == 3) {
+      double stub = random.uniform(280, 300);
+      lone_sink(router, net, driver, count, stub / 2, stub / 2);
+    } else {
+      double width = random.uniform(20, 40);
+      double height = random.uniform(20, 40);
+      leaf_h(router, net, driver, count, width, height);
     }
-    h_net(router, net, driver, leaf_shape, met1, sinks);
   }
 }
 
@@ -781,7 +827,7 @@ void generate_tree_case(const std::string& kind, unsigned seed, const TechBands&
   Router router(design, nominal);
   if (kind == "h16") build_h16(router, random, "clkbuf_8", false);
   else if (kind == "mixed_leaves") build_h16(router, random, "clkbuf_8", true);
-  else if (kind == "inverted_root") build_h16(router, random, "clkinv_4", false);
+  else if (kind == "inverted_root") build_inverted_root(router, random);
   else if (kind == "long_branch") build_long_branch(router, random);
   else build_vias(router, random);
   couple_parallel_runs(design);

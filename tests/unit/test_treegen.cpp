@@ -257,6 +257,8 @@ TEST(TreeCases, ViasUsesEveryCutAndWideMetal) {
   EXPECT_GE(sinks, 8u);
 }
 
+// leaf0 and leaf2 carry an H of four sinks, leaf1 one sink beside it and
+// leaf3 one sink on a stub longer than the wire of either H
 TEST(TreeCases, InvertedRootHasAClkinv4RootOverFourBuffers) {
   for (const std::string kit : {"hdll", "hd"}) {
     auto cells = instances_of(committed("inverted_root") / ("tree_" + kit + ".v"));
@@ -265,36 +267,41 @@ TEST(TreeCases, InvertedRootHasAClkinv4RootOverFourBuffers) {
     EXPECT_EQ(cells["root"], "sky130_fd_sc_" + kit + "__clkinv_4") << kit;
     EXPECT_EQ(count["sky130_fd_sc_" + kit + "__clkinv_4"], 1) << kit;
     EXPECT_EQ(count["sky130_fd_sc_" + kit + "__clkbuf_2"], 4) << kit;
-    EXPECT_EQ(count["sky130_fd_sc_hd__dfxtp_1"], 16) << kit;
-    EXPECT_EQ(cells.size(), 21u) << kit;
+    EXPECT_EQ(count["sky130_fd_sc_hd__dfxtp_1"], 10) << kit;
+    EXPECT_EQ(cells.size(), 15u) << kit;
   }
 
   Spef spef = read_spef((committed("inverted_root") / "tree.spef").string());
   EXPECT_EQ(spef.nets.size(), 6u);
-  int leaves = 0;
-  for (const auto& net : spef.nets) {
-    if (net.name.rfind("n_leaf", 0) != 0) continue;
-    ++leaves;
-    EXPECT_EQ(sinks_on(net), 4u) << net.name;
-  }
-  EXPECT_EQ(leaves, 4);
+  std::map<std::string, std::size_t> sinks;
+  for (const auto& net : spef.nets)
+    if (net.name.rfind("n_leaf", 0) == 0) sinks[net.name] = sinks_on(net);
+  std::map<std::string, std::size_t> expected = {{"n_leaf0", 4}, {"n_leaf1", 1}, {"n_leaf2", 4}, {"n_leaf3", 1}};
+  EXPECT_EQ(sinks, expected);
 
-  // root H on met3 and met4, leaf H on met1 and met2
+  // root H on met3 and met4, leaf wire on met1 and met2
   RouteFile route = read_route((committed("inverted_root") / "tree.route").string());
+  std::map<std::string, double> wire_um;
   for (const auto& row : route.rows) {
     if (row.length_um <= 0 || row.net == "clk") continue;
+    wire_um[row.net] += row.length_um;
     std::set<std::string> layers = row.net == "n_root" ? std::set<std::string>{"met3", "met4"}
                                                        : std::set<std::string>{"met1", "met2"};
     EXPECT_TRUE(layers.count(row.layer)) << route.path << ":" << row.line << " " << row.net << " on " << row.layer;
   }
+  EXPECT_LT(wire_um["n_leaf1"], 20.0);
+  EXPECT_GT(wire_um["n_leaf3"], wire_um["n_leaf0"]);
+  EXPECT_GT(wire_um["n_leaf3"], wire_um["n_leaf2"]);
 
   ClockSettings clock = read_clock((committed("inverted_root") / "clock.toml").string());
   EXPECT_DOUBLE_EQ(clock.period, 20e-9);
   EXPECT_DOUBLE_EQ(clock.duty, 0.5);
 }
 
-// Every sink clocks on the root edge opposite to the one applied, and the
-// sink arrivals from the wire solver spread over more than 2 ps
+// Every sink clocks on the root edge opposite to the one applied. In the
+// wire solver's stage chain the sinks spread over more than 2 ps on both
+// root edges, and on the falling root edge, which the sinks capture from,
+// the latest and the earliest sink each lead the next by more than 5 ps.
 TEST(TreeCases, InvertedRootSinksTakeTheOtherEdgeWithSkew) {
   std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
   Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
@@ -305,7 +312,7 @@ TEST(TreeCases, InvertedRootSinksTakeTheOtherEdgeWithSkew) {
 
   for (const char* kit : {"hdll", "hd"}) {
     ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port);
-    ASSERT_EQ(tree.sink_count, 16u) << kit;
+    ASSERT_EQ(tree.sink_count, 10u) << kit;
     for (const std::string root_edge : {"rise", "fall"}) {
       SCOPED_TRACE(fmt::format("{} root {}", kit, root_edge));
       std::string sink_edge = root_edge == "rise" ? "fall" : "rise";
@@ -313,25 +320,35 @@ TEST(TreeCases, InvertedRootSinksTakeTheOtherEdgeWithSkew) {
       ASSERT_EQ(stages.size(), tree.stages.size());
 
       std::vector<double> arrival(stages.size(), 0);
-      std::vector<double> sinks;
+      std::vector<std::pair<double, std::string>> sinks;
       for (std::size_t index = 0; index < stages.size(); ++index) {
         const StageTiming& stage = stages[index];
         for (const LoadTiming& load : stage.loads) {
           double at = arrival[index] + load.delay;
           if (load.load->sink) {
             EXPECT_EQ(stage.net_edge, sink_edge) << load.node;
-            sinks.push_back(at);
+            sinks.push_back({at, load.node});
           } else {
             arrival.at(std::size_t(load.load->next_stage)) = at;
           }
         }
       }
-      ASSERT_EQ(sinks.size(), 16u);
-      auto [earliest, latest] = std::minmax_element(sinks.begin(), sinks.end());
-      EXPECT_GT(*latest - *earliest, 2e-12);
-      std::cout << fmt::format("{:<4} root {:<4} sinks {:<4} earliest {:8.2f} ps latest {:8.2f} ps skew {:6.2f} ps\n",
-                               kit, root_edge, sink_edge, *earliest * 1e12, *latest * 1e12,
-                               (*latest - *earliest) * 1e12);
+      ASSERT_EQ(sinks.size(), 10u);
+      std::sort(sinks.begin(), sinks.end());
+      const auto& earliest = sinks.front();
+      const auto& latest = sinks.back();
+      double earliest_lead = sinks[1].first - earliest.first;
+      double latest_lead = latest.first - sinks[sinks.size() - 2].first;
+      EXPECT_GT(latest.first - earliest.first, 2e-12);
+      if (root_edge == "fall") {
+        EXPECT_GT(earliest_lead, 5e-12) << earliest.second;
+        EXPECT_GT(latest_lead, 5e-12) << latest.second;
+      }
+      std::cout << fmt::format("{:<4} root {:<4} sinks {:<4} earliest {:<8} {:8.2f} ps, lead {:6.2f} ps, "
+                               "latest {:<8} {:8.2f} ps, lead {:6.2f} ps, skew {:6.2f} ps\n",
+                               kit, root_edge, sink_edge, earliest.second, earliest.first * 1e12,
+                               earliest_lead * 1e12, latest.second, latest.first * 1e12, latest_lead * 1e12,
+                               (latest.first - earliest.first) * 1e12);
     }
   }
 }

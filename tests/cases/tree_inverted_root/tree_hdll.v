@@ -56,17 +56,17 @@ module tree_inverted_root(clk, d);
     .Q()
   );
   sky130_fd_sc_hd__dfxtp_1 ff5 (
-    .CLK(n_leaf1),
+    .CLK(n_leaf2),
     .D(d),
     .Q()
   );
   sky130_fd_sc_hd__dfxtp_1 ff6 (
-    .CLK(n_leaf1),
+    .CLK(n_leaf2),
     .D(d),
     .Q()
   );
   sky130_fd_sc_hd__dfxtp_1 ff7 (
-    .CLK(n_leaf1),
+    .CLK(n_leaf2),
     .D(d),
     .Q()
   );
@@ -76,36 +76,6 @@ module tree_inverted_root(clk, d);
     .Q()
   );
   sky130_fd_sc_hd__dfxtp_1 ff9 (
-    .CLK(n_leaf2),
-    .D(d),
-    .Q()
-  );
-  sky130_fd_sc_hd__dfxtp_1 ff10 (
-    .CLK(n_leaf2),
-    .D(d),
-    .Q()
-  );
-  sky130_fd_sc_hd__dfxtp_1 ff11 (
-    .CLK(n_leaf2),
-    .D(d),
-    .Q()
-  );
-  sky130_fd_sc_hd__dfxtp_1 ff12 (
-    .CLK(n_leaf3),
-    .D(d),
-    .Q()
-  );
-  sky130_fd_sc_hd__dfxtp_1 ff13 (
-    .CLK(n_leaf3),
-    .D(d),
-    .Q()
-  );
-  sky130_fd_sc_hd__dfxtp_1 ff14 (
-    .CLK(n_leaf3),
-    .D(d),
-    .Q()
-  );
-  sky130_fd_sc_hd__dfxtp_1 ff15 (
     .CLK(n_leaf3),
     .D(d),
     .Q()
