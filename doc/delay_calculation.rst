@@ -200,8 +200,9 @@ built from commit 06d0fcd on 2026-12-23 (32 nets), the largest difference was
 6.4 Every stage against its transistor-level bench
 --------------------------------------------------
 
-accuracy_stage times every stage of the four tree cases in both kits from
-both root edges, 22 stages and 44 benches per kit. Each stage takes the
+accuracy_stage times every stage of the tree cases in both kits from both
+root edges, 22 stages and 44 benches per kit over the four cases of the run
+below. Each stage takes the
 slew that the solver gives at its driver's input, and the root port's net
 the root slew of clock.toml. The stage bench (decks/stage_bench.sp) runs the
 driver's extracted netlist from a ramp of that slew into every R and C of
@@ -235,6 +236,15 @@ hdll  fall  driver pin delay    -6.99 ps   -1.11 %  0.22   tree_h16 n_root
 hdll  fall  interconnect delay  +0.34 ps   +2.26 %  0.17   tree_long_branch n_leaf1, ff7 (14.94 ps)
 hdll  fall  load pin slew       +7.52 ps   +1.98 %  0.40   tree_long_branch n_leaf1, ff7
 ====  ====  ==================  =========  =======  =====  ==============================================
+
+tree_inverted_root was added after that run. In run tt-2,
+test_accuracy_stage at commit 03ef7bd with all 56 benches of each kit read
+back from build/reference, three rows change, all on that case. The load pin
+slew of its single-sink leaf1 is the worst hd rise figure (+3.63 ps, +4.77 %,
+0.95 of the bound, ff4) and the worst hdll rise figure (+3.98 ps, +4.55 %,
+0.91 of the bound, ff4), and its leaf3 gives the worst hdll fall load pin
+slew (+3.88 ps, +2.04 %, 0.41 of the bound, ff9). The other rows are as
+above.
 
 The load pin delays follow the driver pin delays within a few tenths of a
 picosecond and are not listed. The wire delay of the 620 um branch is 14.9

@@ -95,7 +95,7 @@ present coverage.
        (architecture, sections 7.2 and 7.3).
      - accuracy_stage.every_stage_hd and accuracy_stage.every_stage_hdll
        hold the driver pin, each interconnect delay and each load pin apart,
-       on every stage of the four tree cases. The 620 um met2 branch of
+       on every stage of every tree case. The 620 um met2 branch of
        tree_long_branch (TreeCases.LongBranchHasSixHundredMicronsOnOneLayer)
        has 14.9 ps of wire delay in the stage bench. The planted
        tests/faults/wire_delay_half.patch, a fault of both signoff

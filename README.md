@@ -139,29 +139,31 @@ its measured error against whole-tree ngspice runs.
 `make test`, prints signoff/pending, and fails when either signoff run ends
 in FAIL or ERROR or when the list names an accuracy check. Its last lines
 give each step's time, the time of each configuration's planted faults and of
-each fault (with the stage benches that a fault simulated and read back),
+each fault (with the benches that a fault simulated and read back),
 the characteriser's run count and the cores it had. signoff
 prints only the faults check's total, so each fault's time is taken from the
 first and last file written in its folder under build/signoff/NAME/faults.
 
-CI must end within 60 minutes on two cores. Run ci-16, `.ci/run` on a clean
-clone of commit 6a59132 with an empty HOME under `taskset -c 0,1`, took
-31 min 46 s. It ran while a second clean clone used the other six cores of
-the host, so its steps are slower than on an idle machine (run ci-13 took
-195 s to build and 732 s to characterise). Its step times are given below.
+CI must end within 60 minutes on two cores. Run ci-20, `.ci/run` on a clean
+clone of commit 03ef7bd with an empty HOME under `taskset -c 0,1`, took
+34 min 59 s. Its step times are given below.
 
-| Step          | Time    |
-|---------------|---------|
-| apt packages  | 3 s     |
-| build         | 266 s   |
-| extract       | 10 s    |
-| characterise  | 937 s   |
-| liberty       | 1 s     |
-| check cases   | 1 s     |
-| make test     | 688 s   |
+| Step              | Time    |
+|-------------------|---------|
+| apt packages      | 3 s     |
+| build             | 310 s   |
+| extract           | 10 s    |
+| characterise      | 858 s   |
+| liberty           | 2 s     |
+| check cases       | 1 s     |
+| time default case | 1 s     |
+| make test         | 914 s   |
 
-Each planted fault took between 9 s and 39 s, of which the rebuild is a few
-seconds. The wire_delay_half fault reruns accuracy_stage in signoff's copy
-and read all 44 stage benches of its kit back from build/reference without
-a run. doc/characterisation.rst (section 3) compares the earlier runs with
-the one before the compiler cache and the warm-started flip-flop searches.
+make test holds ctest (716 s), which simulates the 56 stage benches and
+the 10 whole-tree benches of each run once, and the two signoff runs with
+their planted faults (126 s for hdll and 68 s for hd). Each planted fault
+took between 10 s and 33 s. The wire_delay_half, skew_swap and skew_half
+faults rerun accuracy_stage or accuracy_skew in signoff's copy and read
+every bench back from build/reference without a run. doc/characterisation.rst (section 3)
+compares the earlier runs with the one before the compiler cache and the
+warm-started flip-flop searches.
