@@ -159,11 +159,11 @@ clone of commit 03ef7bd with an empty HOME under `taskset -c 0,1`, took
 | time default case | 1 s     |
 | make test         | 914 s   |
 
-make test holds ctest (716 s), which simulates the 56 stage benches and
-the 10 whole-tree benches of each run once, and the two signoff runs with
+make test holds ctest (716 s), which simulates the 56 stage benches of
+each kit and the 10 whole-tree benches once, and the two signoff runs with
 their planted faults (126 s for hdll and 68 s for hd). Each planted fault
 took between 10 s and 33 s. The wire_delay_half, skew_swap and skew_half
 faults rerun accuracy_stage or accuracy_skew in signoff's copy and read
-every bench back from build/reference without a run. doc/characterisation.rst (section 3)
-compares the earlier runs with the one before the compiler cache and the
-warm-started flip-flop searches.
+every bench back from build/reference without a run.
+doc/characterisation.rst (section 3) compares the earlier runs with the one
+before the compiler cache and the warm-started flip-flop searches.
