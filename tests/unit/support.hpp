@@ -11,12 +11,15 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "char/driver.hpp"
+#include "dcalc/stage.hpp"
+#include "liberty/corner.hpp"
 #include "reference/bench.hpp"
 
 namespace olct::test {
@@ -118,6 +121,22 @@ inline unsigned requested_workers() {
   char* end = nullptr;
   const long value = std::strtol(jobs, &end, 10);
   return (*end == '\0' && value > 0) ? unsigned(value) : 0;
+}
+
+// The written libraries of both kits in build/lib at the shared corner
+inline olct::TimingLibraries written_libraries() {
+  std::map<std::string, olct::KitSpec> kits = olct::read_cells((source_dir() / "decks/cells.toml").string());
+  olct::Corner corner = olct::select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  return olct::read_timing_libraries((source_dir() / "build/lib").string(), corner);
+}
+
+// The lines of a text, without their ends
+inline std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream in(text);
+  std::string line;
+  while (std::getline(in, line)) lines.push_back(line);
+  return lines;
 }
 
 // The tree cases tests/cases/tree_*, in name order

@@ -49,9 +49,7 @@ struct Solved {
 // delay from the driver pin, against ngspice of the same linear net,
 // within 0.5 % or 0.5 ps, whichever is larger
 TEST(accuracy_solver, largest_net_of_every_case) {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  TimingLibraries libraries = written_libraries();
 
   std::vector<Solved> solved;
   std::vector<fs::path> cases = tree_cases();

@@ -35,12 +35,6 @@ const fs::path source = source_dir();
 
 double bound_of(double reference) { return std::max(0.05 * std::fabs(reference), 2e-12); }
 
-TimingLibraries written_libraries() {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  return read_timing_libraries((source / "build/lib").string(), corner);
-}
-
 StageBenchSetup bench_setup(const fs::path& folder, const std::string& kit, const StageTiming& timing) {
   return bench_setup_for(folder, kit, timing.stage->net, timing.input_edge, timing.input_slew);
 }

@@ -49,9 +49,7 @@ struct ReferenceSink {
 };
 
 std::vector<TreeCase> every_case(const std::string& kit) {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  TimingLibraries libraries = written_libraries();
 
   std::vector<TreeCase> cases;
   std::vector<BenchSetup> setups;
@@ -377,9 +375,7 @@ TEST(tree_drivers, every_driver_input_both_kits) { check_driver_inputs(); }
 // whole-tree ngspice runs of both kits, one thread each, into a cache
 // folder of their own. Each run's time is ngspice's own from its log.
 TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  TimingLibraries libraries = written_libraries();
   fs::path folder = source / "tests/cases/tree_h16";
   CaseFiles files = find_case(folder.string());
   ClockSettings clock = read_clock(files.clock);

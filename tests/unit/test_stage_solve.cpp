@@ -37,10 +37,8 @@ struct Case {
 };
 
 Case open_case(const std::string& name, const std::string& kit) {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
   Case loaded;
-  loaded.libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  loaded.libraries = written_libraries();
   CaseFiles files = find_case((source / "tests/cases" / name).string());
   loaded.clock = read_clock(files.clock);
   loaded.tree = build_clock_tree(read_verilog(files.netlist(kit)), loaded.libraries.structure, loaded.clock.root_port);
@@ -253,9 +251,7 @@ TEST(StageSolve, NetWithoutResistorsIsRefusedWithThePinNamed) {
   spef.erase(from, to - from);
   write_text(folder / "tree.spef", spef);
 
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  TimingLibraries libraries = written_libraries();
   CaseFiles files = find_case(folder.string());
   ClockTree tree = build_clock_tree(read_verilog(files.netlist("hd")), libraries.structure, "clk");
   Spef read = read_spef(files.spef);

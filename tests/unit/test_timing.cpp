@@ -53,10 +53,8 @@ struct Timed {
 
 // Both kits of one committed case, as the time command takes them
 std::unique_ptr<Timed> time_case(const std::string& name, const PropagationOptions& options = {}) {
-  std::map<std::string, KitSpec> cells = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(cells.at("hd").liberty, cells.at("hdll").liberty);
   auto timed = std::make_unique<Timed>();
-  timed->libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  timed->libraries = written_libraries();
   CaseFiles files = find_case((source / "tests/cases" / name).string());
   timed->clock = read_clock(files.clock);
   timed->spef = read_spef(files.spef);

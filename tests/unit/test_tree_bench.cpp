@@ -45,12 +45,6 @@ BenchSetup tree_setup(const fs::path& folder, const std::string& kit) {
   return bench_setup_for(folder, kit, "", "", 0);
 }
 
-TimingLibraries written_libraries() {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  return read_timing_libraries((source / "build/lib").string(), corner);
-}
-
 ClockTree tree_of(const fs::path& folder, const std::string& kit, const TimingLibraries& libraries) {
   CaseFiles files = find_case(folder.string());
   return build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, read_clock(files.clock).root_port);
@@ -74,14 +68,6 @@ std::vector<std::string> net_edges(const ClockTree& tree, const TimingLibraries&
     edges.push_back(stage_arc(stage, libraries.written).inverting() ? flipped(parent) : parent);
   }
   return edges;
-}
-
-std::vector<std::string> lines_of(const std::string& text) {
-  std::vector<std::string> lines;
-  std::istringstream in(text);
-  std::string line;
-  while (std::getline(in, line)) lines.push_back(line);
-  return lines;
 }
 
 std::vector<std::string> words_of(const std::string& line) {

@@ -303,9 +303,7 @@ TEST(TreeCases, InvertedRootHasAClkinv4RootOverFourBuffers) {
 // root edges, and on the falling root edge, which the sinks capture from,
 // the latest and the earliest sink each lead the next by more than 5 ps.
 TEST(TreeCases, InvertedRootSinksTakeTheOtherEdgeWithSkew) {
-  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
-  Corner corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
-  TimingLibraries libraries = read_timing_libraries((source / "build/lib").string(), corner);
+  TimingLibraries libraries = olct::test::written_libraries();
   CaseFiles files = find_case(committed("inverted_root").string());
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
