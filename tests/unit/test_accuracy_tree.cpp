@@ -66,15 +66,20 @@ std::vector<TreeCase> every_case(const std::string& kit) {
     cases.push_back(std::move(tree_case));
   }
 
-  SpicePool pool((fs::temp_directory_path() / fmt::format("olct_tree_benches_{}_{}", kit, ::getpid())).string(),
-                 requested_workers());
-  ResultCache cache((source / "build/reference").string());
-  auto start = std::chrono::steady_clock::now();
-  std::vector<TreeBenchResult> benches = run_tree_benches(setups, pool, cache);
-  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  for (std::size_t k = 0; k < cases.size(); ++k) cases[k].bench = benches.at(k);
-  std::cout << fmt::format("{} whole-tree benches, {} simulated and {} kept, on {} workers in {:.1f} s ({})\n",
-                           setups.size(), cache.simulated(), cache.reused(), pool.workers(), seconds, kit);
+  // run folders of this process only, removed once the runs are read
+  fs::path runs = fs::temp_directory_path() / fmt::format("olct_tree_benches_{}_{}", kit, ::getpid());
+  {
+    SpicePool pool(runs.string(), requested_workers());
+    ResultCache cache((source / "build/reference").string());
+    auto start = std::chrono::steady_clock::now();
+    std::vector<TreeBenchResult> benches = run_tree_benches(setups, pool, cache);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    for (std::size_t k = 0; k < cases.size(); ++k) cases[k].bench = benches.at(k);
+    std::cout << fmt::format("{} whole-tree benches, {} simulated and {} kept, on {} workers in {:.1f} s ({})\n",
+                             setups.size(), cache.simulated(), cache.reused(), pool.workers(), seconds, kit);
+  }
+  std::error_code ignored;
+  fs::remove_all(runs, ignored);
   return cases;
 }
 
