@@ -202,17 +202,23 @@ std::string include_cards(const std::set<std::string>& netlists) {
   return includes;
 }
 
+namespace {
+
+// Input slew and load clamped into a table's axes
+std::pair<double, double> clamped(const ArcTables& arc, const Table& table, double input_slew, double load) {
+  return {std::clamp(input_slew, table.index_1.front() * arc.slew_derate, table.index_1.back() * arc.slew_derate),
+          std::clamp(load, table.index_2.front(), table.index_2.back())};
+}
+
+}  // namespace
+
 double expected_slew(const ArcTables& arc, const std::string& output_edge, double input_slew, double load) {
-  const Table& table = arc.slew_table(output_edge);
-  double slew = std::clamp(input_slew, table.index_1.front() * arc.slew_derate, table.index_1.back() * arc.slew_derate);
-  double farads = std::clamp(load, table.index_2.front(), table.index_2.back());
+  auto [slew, farads] = clamped(arc, arc.slew_table(output_edge), input_slew, load);
   return arc.slew(output_edge, slew, farads);
 }
 
 double expected_delay(const ArcTables& arc, const std::string& output_edge, double input_slew, double load) {
-  const Table& table = arc.delay_table(output_edge);
-  double slew = std::clamp(input_slew, table.index_1.front() * arc.slew_derate, table.index_1.back() * arc.slew_derate);
-  double farads = std::clamp(load, table.index_2.front(), table.index_2.back());
+  auto [slew, farads] = clamped(arc, arc.delay_table(output_edge), input_slew, load);
   return arc.delay(output_edge, slew, farads);
 }
 

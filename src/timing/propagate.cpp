@@ -183,6 +183,8 @@ KitTiming propagate_tree(const std::string& kit, std::shared_ptr<const ClockTree
   std::map<std::string, SinkEdge> rise = load_arrivals(*tree, timing.after_rise);
   std::map<std::string, SinkEdge> fall = load_arrivals(*tree, timing.after_fall);
 
+  // the library's groups are searched once a cell and pin, not once a sink
+  std::map<std::string, std::string> edges;
   for (const TreeStage& stage : tree->stages)
     for (const TreeLoad& load : stage.loads) {
       if (!load.sink) continue;
@@ -190,7 +192,9 @@ KitTiming propagate_tree(const std::string& kit, std::shared_ptr<const ClockTree
       sink.instance = load.instance;
       sink.cell = load.cell;
       sink.pin = load.pin;
-      sink.capture_edge = capture_edge(written, load.cell, load.pin);
+      auto [edge, fresh] = edges.emplace(load.cell + ":" + load.pin, "");
+      if (fresh) edge->second = capture_edge(written, load.cell, load.pin);
+      sink.capture_edge = edge->second;
       std::string node = load.instance + ":" + load.pin;
       auto after_rise = rise.find(node), after_fall = fall.find(node);
       if (after_rise == rise.end() || after_fall == fall.end())

@@ -445,10 +445,10 @@ void lone_sink(Router& router, Net& net, std::size_t driver, int& count, double 
   router.land(net, router.route(net, driver, target, met1, met2), pin);
 }
 
-void build_h16(Router& router, Random& random, const std::string& root_cell, bool mixed) {
+void build_h16(Router& router, Random& random, bool mixed) {
   std::vector<std::string> cells(4, "clkbuf_2");
   if (mixed) cells[1] = cells[2] = "clkinv_4";
-  std::vector<Instance> leaves = root_h(router, random, root_cell, cells, mixed);
+  std::vector<Instance> leaves = root_h(router, random, "clkbuf_8", cells, mixed);
 
   // Leaf H, one size a leaf
   int count = 0;
@@ -825,8 +825,8 @@ void generate_tree_case(const std::string& kind, unsigned seed, const TechBands&
   design.name = "tree_" + kind;
   Random random(seed);
   Router router(design, nominal);
-  if (kind == "h16") build_h16(router, random, "clkbuf_8", false);
-  else if (kind == "mixed_leaves") build_h16(router, random, "clkbuf_8", true);
+  if (kind == "h16") build_h16(router, random, false);
+  else if (kind == "mixed_leaves") build_h16(router, random, true);
   else if (kind == "inverted_root") build_inverted_root(router, random);
   else if (kind == "long_branch") build_long_branch(router, random);
   else build_vias(router, random);
