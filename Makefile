@@ -38,8 +38,10 @@ test: unit signoff
 # Paths under the root are hashed relative to it, and the working folder is
 # kept out of the hash even with debug information, so a copy hits the cache
 # for every file that its patch leaves alone. The launcher names both folders
-# itself, so that a bare cmake --build uses the same cache.
-LAUNCHER := env;CCACHE_DIR=$(CURDIR)/build/ccache;CCACHE_BASEDIR=$(CURDIR);CCACHE_NOHASHDIR=1;CCACHE_MAXSIZE=2G;ccache
+# itself, so that a bare cmake --build uses the same cache. ccache hashes
+# LANG and LC_* into every key, and signoff's fault copies build under a
+# locale of their own, so the launcher fixes all four to C.
+LAUNCHER := env;LANG=C;LC_ALL=C;LC_CTYPE=C;LC_MESSAGES=C;CCACHE_DIR=$(CURDIR)/build/ccache;CCACHE_BASEDIR=$(CURDIR);CCACHE_NOHASHDIR=1;CCACHE_MAXSIZE=2G;ccache
 
 # A build folder copied from another checkout (signoff's fault copies)
 # holds a cache that names the other source tree, so it is configured afresh.
