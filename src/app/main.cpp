@@ -6,6 +6,7 @@
 #include <CLI/CLI.hpp>
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -105,6 +106,50 @@ int check_case(const fs::path& case_path, const std::string& interconnect, bool 
 }
 
 // ----------------------------------------------------------------------
+// Case input shared by reduce and time
+// ----------------------------------------------------------------------
+
+// Every rule of check on every net of the case's SPEF, the layer rule only
+// when the route file is there. A failed check prints its report and stops
+// the command before anything is reduced or timed.
+RcReport check_case_rc(const CaseFiles& files, const Spef& spef, const std::string& interconnect) {
+  RcReport report;
+  if (files.route.empty()) {
+    report = check_rc(spef, nullptr, nullptr);
+  } else {
+    TechLefFiles techlef = read_interconnect(interconnect);
+    TechBands bands = read_tech_bands(techlef.min, techlef.max);
+    RouteFile route = read_route(files.route);
+    report = check_rc(spef, &route, &bands);
+  }
+  if (!report.passed()) {
+    std::cout << format_rc_report(report);
+    throw std::runtime_error(fmt::format("{}: the RC checks failed, so the case is not timed", files.spef));
+  }
+  return report;
+}
+
+std::string rc_check_line(const CaseFiles& files, const RcReport& report) {
+  if (report.layer_rule_run)
+    return fmt::format("RC check PASS on {} nets, layer rule run with {}", report.nets.size(), files.route);
+  return fmt::format("RC check PASS on {} nets, layer rule not run: no route file beside {}", report.nets.size(),
+                     files.spef);
+}
+
+// The root port is named in clock.toml, so a port that the netlist lacks is
+// reported there
+ClockTree case_tree(const CaseFiles& files, const ClockSettings& clock, const std::string& kit,
+                    const std::vector<const LibertyLibrary*>& libraries) {
+  VerilogModule module = read_verilog(files.netlist(kit));
+  bool found = std::any_of(module.ports.begin(), module.ports.end(),
+                           [&](const VerilogPort& port) { return port.name == clock.root_port; });
+  if (!found)
+    throw CaseError(fmt::format("{}: root_port {} is not a port of module {} in {}", clock.root_port_source,
+                                clock.root_port, module.name, module.path));
+  return build_clock_tree(module, libraries, clock.root_port);
+}
+
+// ----------------------------------------------------------------------
 // reduce
 // ----------------------------------------------------------------------
 
@@ -125,17 +170,21 @@ std::string reduction_row(const TreeStage& stage, const StageReduction& reductio
 // Every stage of a case in each kit, both net edges. A stage that cannot be
 // reduced is printed with its reason and makes the command exit 1.
 int reduce_case(const std::string& folder, const std::vector<std::string>& kits, const std::string& lib_dir,
-                const Corner& corner, double slew_override) {
+                const Corner& corner, const double* slew_ns, const std::string& interconnect) {
+  if (slew_ns && !(std::isfinite(*slew_ns) && *slew_ns > 0))
+    throw std::runtime_error(fmt::format("reduce: --slew {} is not a slew above 0 ns", *slew_ns));
   CaseFiles files = find_case(folder);
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
-  double input_slew = slew_override > 0 ? slew_override * 1e-9 : clock.root_slew;
+  RcReport rc = check_case_rc(files, spef, interconnect);
+  std::cout << rc_check_line(files, rc) << "\n";
+  double input_slew = slew_ns ? *slew_ns * 1e-9 : clock.root_slew;
 
   TimingLibraries timing = read_timing_libraries(lib_dir, corner);
 
   int failed = 0;
   for (const std::string& kit : kits) {
-    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), timing.structure, clock.root_port);
+    ClockTree tree = case_tree(files, clock, kit, timing.structure);
     std::cout << fmt::format("== {} {}: {} stages, input slew {:.1f} ps at every driver input\n", folder, kit,
                              tree.stages.size(), input_slew * 1e12);
     std::cout << fmt::format("{:<10} {:<7} {:<4} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:<3} {:>9} {:>9}\n",
@@ -173,25 +222,36 @@ void write_text_file(const fs::path& path, const std::string& text) {
 // Both kits, both root edges. The report is written only when every stage
 // of both kits was timed; a report left from an earlier run is removed
 // first, so a failed run leaves none behind.
-int time_case(const std::string& folder, const std::string& lib_dir, std::string out_dir, const Corner& corner) {
-  CaseFiles files = find_case(folder);
-  if (out_dir.empty()) out_dir = (fs::path("build/time") / fs::path(files.folder).filename()).string();
+int time_case(const std::string& folder, const std::string& lib_dir, std::string out_dir, const Corner& corner,
+              const std::string& interconnect) {
+  if (out_dir.empty()) {
+    fs::path case_path(folder);
+    if (!case_path.has_filename()) case_path = case_path.parent_path();
+    out_dir = (fs::path("build/time") / case_path.filename()).string();
+  }
   fs::path report = fs::path(out_dir) / "skew.rpt", csv = fs::path(out_dir) / "skew.csv";
   fs::remove(report);
   fs::remove(csv);
 
+  CaseFiles files = find_case(folder);
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
+  RcReport rc = check_case_rc(files, spef, interconnect);
+  std::cout << rc_check_line(files, rc) << "\n";
   TimingLibraries timing = read_timing_libraries(lib_dir, corner);
 
+  std::vector<std::shared_ptr<const ClockTree>> trees;
+  const std::vector<std::string> kit_names = {"hdll", "hd"};
+  for (const std::string& kit : kit_names)
+    trees.push_back(std::make_shared<const ClockTree>(case_tree(files, clock, kit, timing.structure)));
+  compare_tree_sinks(*trees[0], files.netlist(kit_names[0]), *trees[1], files.netlist(kit_names[1]));
+
   std::vector<KitTiming> kits;
-  for (const std::string kit : {"hdll", "hd"}) {
-    auto tree = std::make_shared<const ClockTree>(
-        build_clock_tree(read_verilog(files.netlist(kit)), timing.structure, clock.root_port));
+  for (std::size_t k = 0; k < kit_names.size(); ++k) {
     PropagationOptions options;
-    if (tree->stages.size() >= progress_stages)
+    if (trees[k]->stages.size() >= progress_stages)
       options.progress = [](const std::string& line) { std::cerr << line << "\n"; };
-    kits.push_back(propagate_tree(kit, tree, spef, clock, timing.written, options));
+    kits.push_back(propagate_tree(kit_names[k], trees[k], spef, clock, timing.written, options));
   }
 
   ReportHeader header;
@@ -200,6 +260,7 @@ int time_case(const std::string& folder, const std::string& lib_dir, std::string
   for (const LibertyLibrary* library : timing.written) header.libraries.push_back(library->path);
   header.command = fmt::format("olclocktree time {} --lib {} --out {}", folder, lib_dir, out_dir);
   header.clock = clock;
+  header.rc_check = rc_check_line(files, rc);
   std::string report_text = skew_report_text(header, kits);
   std::string csv_text = skew_csv_text(kits);
 
@@ -270,12 +331,14 @@ int main(int argc, char** argv) {
   reduce_command->add_option("--kit", reduce_kits, "hdll, hd or both")->capture_default_str();
   reduce_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
   reduce_command->add_option("--slew", reduce_slew_ns, "input slew in ns at every driver (default: the root slew)");
+  reduce_command->add_option("--interconnect", interconnect)->capture_default_str();
 
   auto* time_command = app.add_subcommand("time", "skew and insertion delay of one case in both kits");
   std::string time_out;
   time_command->add_option("case", case_path, "case folder")->required();
   time_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
   time_command->add_option("--out", time_out, "report folder (default build/time/CASE)");
+  time_command->add_option("--interconnect", interconnect)->capture_default_str();
 
   CLI11_PARSE(app, argc, argv);
 
@@ -300,11 +363,12 @@ int main(int argc, char** argv) {
     auto kits = read_cells(cells);
     Corner corner = corner_of(kits);
 
-    if (*time_command) return time_case(case_path, lib_dir, time_out, corner);
+    if (*time_command) return time_case(case_path, lib_dir, time_out, corner, interconnect);
 
     if (*reduce_command) {
       for (const std::string& key : reduce_kits) kit_of(kits, key);
-      return reduce_case(case_path, reduce_kits, lib_dir, corner, reduce_slew_ns);
+      const double* slew = reduce_command->count("--slew") ? &reduce_slew_ns : nullptr;
+      return reduce_case(case_path, reduce_kits, lib_dir, corner, slew, interconnect);
     }
 
     if (*corner_command) {

@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <map>
 #include <toml++/toml.hpp>
@@ -17,12 +18,22 @@ namespace olct {
 
 namespace {
 
+// "clock.toml:12" for a key's own line
+std::string where(const std::string& path, const toml::node* node) {
+  if (!node || node->source().begin.line == 0) return path;
+  return fmt::format("{}:{}", path, node->source().begin.line);
+}
+
 double need_number(const toml::table& table, const std::string& key, const std::string& path) {
   const toml::node* node = table.get(key);
   if (!node) throw CaseError(fmt::format("{}: missing key {}", path, key));
-  if (auto value = node->value_exact<double>()) return *value;
-  if (auto value = node->value_exact<int64_t>()) return static_cast<double>(*value);
-  throw CaseError(fmt::format("{}: key {} is not a number", path, key));
+  double value = 0;
+  if (auto real = node->value_exact<double>()) value = *real;
+  else if (auto integer = node->value_exact<int64_t>()) value = static_cast<double>(*integer);
+  else throw CaseError(fmt::format("{}: key {} is not a number", where(path, node), key));
+  if (!std::isfinite(value))
+    throw CaseError(fmt::format("{}: key {} is {}, not a finite number", where(path, node), key, value));
+  return value;
 }
 
 }  // namespace
@@ -39,14 +50,15 @@ ClockSettings read_clock(const std::string& path) {
                                                 "logic_max_ns", "logic_min_ns", "data_slew_ns", "q_load_ff"};
   for (const auto& [key, node] : table)
     if (std::find(keys.begin(), keys.end(), std::string(key.str())) == keys.end())
-      throw CaseError(fmt::format("{}: unknown key {}", path, key.str()));
+      throw CaseError(fmt::format("{}: unknown key {}", where(path, &node), key.str()));
 
   ClockSettings clock;
   const toml::node* port = table.get("root_port");
   if (!port) throw CaseError(fmt::format("{}: missing key root_port", path));
   if (!port->is_string() || port->value<std::string>()->empty())
-    throw CaseError(fmt::format("{}: key root_port is not a port name", path));
+    throw CaseError(fmt::format("{}: key root_port is not a port name", where(path, port)));
   clock.root_port = *port->value<std::string>();
+  clock.root_port_source = where(path, port);
   clock.root_slew = need_number(table, "root_slew_ns", path) * 1e-9;
   clock.period = need_number(table, "period_ns", path) * 1e-9;
   clock.duty = need_number(table, "duty", path);
@@ -56,13 +68,16 @@ ClockSettings read_clock(const std::string& path) {
   clock.q_load = need_number(table, "q_load_ff", path) * 1e-15;
 
   // ranges
-  if (!(clock.root_slew > 0)) throw CaseError(fmt::format("{}: root_slew_ns must be above 0", path));
-  if (!(clock.period > 0)) throw CaseError(fmt::format("{}: period_ns must be above 0", path));
-  if (!(clock.duty > 0 && clock.duty < 1)) throw CaseError(fmt::format("{}: duty must lie between 0 and 1", path));
-  if (clock.logic_min < 0 || clock.logic_max < clock.logic_min)
-    throw CaseError(fmt::format("{}: logic delays must satisfy 0 <= logic_min_ns <= logic_max_ns", path));
-  if (!(clock.data_slew > 0)) throw CaseError(fmt::format("{}: data_slew_ns must be above 0", path));
-  if (clock.q_load < 0) throw CaseError(fmt::format("{}: q_load_ff must not be negative", path));
+  auto refuse = [&](const std::string& key, const std::string& rule) {
+    throw CaseError(fmt::format("{}: key {} {}", where(path, table.get(key)), key, rule));
+  };
+  if (!(clock.root_slew > 0)) refuse("root_slew_ns", "must be above 0");
+  if (!(clock.period > 0)) refuse("period_ns", "must be above 0");
+  if (!(clock.duty > 0 && clock.duty < 1)) refuse("duty", "must lie between 0 and 1");
+  if (clock.logic_min < 0) refuse("logic_min_ns", "must not be negative");
+  if (clock.logic_max < clock.logic_min) refuse("logic_max_ns", "must not be below logic_min_ns");
+  if (!(clock.data_slew > 0)) refuse("data_slew_ns", "must be above 0");
+  if (clock.q_load < 0) refuse("q_load_ff", "must not be negative");
   return clock;
 }
 

@@ -15,6 +15,7 @@ class CaseError : public std::runtime_error {
 
 struct ClockSettings {
   std::string root_port;
+  std::string root_port_source;  // "clock.toml:LINE", for errors about the port
   double root_slew = 0;     // seconds, 20-80 % of the ideal root ramp
   double period = 0;        // seconds
   double duty = 0.5;

@@ -36,6 +36,8 @@ class TreeBuilder {
     if (port.direction != "input")
       fail(port.line, fmt::format("root port {} is declared {}, not input", root_port, port.direction));
 
+    check_open_clock_pins();
+
     ClockTree tree;
     tree.root_port = root_port;
     TreeStage root;
@@ -67,18 +69,78 @@ class TreeBuilder {
     throw NetlistError(fmt::format("{}:{}: {}", module_.path, line, message));
   }
 
+  const LibertyCell* find_cell(std::size_t index) {
+    if (cells_[index]) return cells_[index];
+    for (const LibertyLibrary* library : libraries_)
+      if (const LibertyCell* cell = library->find_cell(module_.instances[index].cell)) return cells_[index] = cell;
+    return nullptr;
+  }
+
+  static const std::string* net_at(const VerilogInstance& instance, const std::string& pin) {
+    for (const auto& [name, net] : instance.connections)
+      if (name == pin) return net.empty() ? nullptr : &net;
+    return nullptr;
+  }
+
+  // Open clock pins
+  // A sink with an open clock pin, or a clock cell with an open input,
+  // would drop out of the tree with everything below it, so both stop the
+  // run. A clock cell is a combinational cell whose output reaches a clock
+  // pin, found by walking back from every clock pin.
+  void check_open_clock_pins() {
+    std::vector<std::string> pending;
+    std::set<std::string> clock_nets;
+    for (std::size_t index = 0; index < module_.instances.size(); ++index) {
+      const LibertyCell* cell = find_cell(index);
+      if (!cell || !cell->sequential) continue;
+      const VerilogInstance& instance = module_.instances[index];
+      for (const LibertyPin& pin : cell->pins) {
+        if (!pin.clock) continue;
+        const std::string* net = net_at(instance, pin.name);
+        if (!net)
+          fail(instance.line,
+               fmt::format("clock pin {} of {} ({}) is left open", pin.name, instance.name, cell->name));
+        if (clock_nets.insert(*net).second) pending.push_back(*net);
+      }
+    }
+
+    std::map<std::string, std::vector<std::size_t>> drivers;
+    for (std::size_t index = 0; index < module_.instances.size(); ++index) {
+      const LibertyCell* cell = find_cell(index);
+      if (!cell || cell->sequential) continue;
+      for (const LibertyPin& pin : cell->pins)
+        if (pin.direction == "output")
+          if (const std::string* net = net_at(module_.instances[index], pin.name)) drivers[*net].push_back(index);
+    }
+
+    std::set<std::size_t> checked;
+    while (!pending.empty()) {
+      std::string net = pending.back();
+      pending.pop_back();
+      auto found = drivers.find(net);
+      if (found == drivers.end()) continue;
+      for (std::size_t index : found->second) {
+        if (!checked.insert(index).second) continue;
+        const VerilogInstance& instance = module_.instances[index];
+        for (const LibertyPin& pin : cells_[index]->pins) {
+          if (pin.direction != "input") continue;
+          const std::string* input = net_at(instance, pin.name);
+          if (!input)
+            fail(instance.line, fmt::format("input {} of {} ({}) is left open, and its output {} reaches clock pins",
+                                            pin.name, instance.name, cells_[index]->name, net));
+          if (clock_nets.insert(*input).second) pending.push_back(*input);
+        }
+      }
+    }
+  }
+
   int driver_line(const TreeStage& stage) const {
     return module_.instances[instance_index_.at(stage.driver_instance)].line;
   }
 
   const LibertyCell& cell_of(std::size_t index) {
-    if (cells_[index]) return *cells_[index];
+    if (const LibertyCell* cell = find_cell(index)) return *cell;
     const VerilogInstance& instance = module_.instances[index];
-    for (const LibertyLibrary* library : libraries_)
-      if (const LibertyCell* cell = library->find_cell(instance.cell)) {
-        cells_[index] = cell;
-        return *cell;
-      }
     fail(instance.line, fmt::format("cell {} of instance {} is in none of the loaded libraries", instance.cell,
                                     instance.name));
   }
@@ -196,6 +258,31 @@ class TreeBuilder {
 ClockTree build_clock_tree(const VerilogModule& module, const std::vector<const LibertyLibrary*>& libraries,
                            const std::string& root_port) {
   return TreeBuilder(module, libraries).build(root_port);
+}
+
+namespace {
+
+std::set<std::string> sinks_of(const ClockTree& tree) {
+  std::set<std::string> sinks;
+  for (const TreeStage& stage : tree.stages)
+    for (const TreeLoad& load : stage.loads)
+      if (load.sink) sinks.insert(load.instance + ":" + load.pin);
+  return sinks;
+}
+
+}  // namespace
+
+void compare_tree_sinks(const ClockTree& first, const std::string& first_path, const ClockTree& second,
+                        const std::string& second_path) {
+  const std::set<std::string> first_sinks = sinks_of(first), second_sinks = sinks_of(second);
+  for (const std::string& sink : first_sinks)
+    if (!second_sinks.count(sink))
+      throw NetlistError(fmt::format("{}: sink {} is on the clock tree, but not on the tree of {} ({} and {} sinks)",
+                                     first_path, sink, second_path, first_sinks.size(), second_sinks.size()));
+  for (const std::string& sink : second_sinks)
+    if (!first_sinks.count(sink))
+      throw NetlistError(fmt::format("{}: sink {} is on the clock tree, but not on the tree of {} ({} and {} sinks)",
+                                     second_path, sink, first_path, second_sinks.size(), first_sinks.size()));
 }
 
 }  // namespace olct

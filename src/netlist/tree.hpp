@@ -46,4 +46,10 @@ struct ClockTree {
 ClockTree build_clock_tree(const VerilogModule& module, const std::vector<const LibertyLibrary*>& libraries,
                            const std::string& root_port);
 
+// The two kits' trees of one case must reach the same sinks. Throws
+// NetlistError naming the file whose tree holds a sink that the other's
+// lacks, and the sink.
+void compare_tree_sinks(const ClockTree& first, const std::string& first_path, const ClockTree& second,
+                        const std::string& second_path);
+
 }  // namespace olct

@@ -62,7 +62,8 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
                       ps(clock.root_slew), clock.period * 1e9, clock.duty);
   for (std::size_t k = 0; k < header.libraries.size(); ++k)
     text += fmt::format("{:<12} {}\n", k == 0 ? "libraries" : "", header.libraries[k]);
-  text += fmt::format("{:<12} {}\n\n", "written by", header.command);
+  text += fmt::format("{:<12} {}\n", "written by", header.command);
+  text += fmt::format("{:<12} {}\n\n", "parasitics", header.rc_check);
 
   text += fmt::format(
       "Delay runs from the root edge's middle-threshold crossing to the sink's capture edge. A sink marked * "

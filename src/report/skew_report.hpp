@@ -16,6 +16,7 @@ struct ReportHeader {
   std::string corner;
   std::vector<std::string> libraries;
   std::string command;
+  std::string rc_check;   // the RC check's verdict, and whether the layer rule ran
   ClockSettings clock;
 };
 

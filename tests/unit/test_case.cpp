@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // test_case.cpp: case folders and clock.toml
 // ----------------------------------------------------------------------
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include <string>
@@ -101,6 +102,34 @@ TEST(clock_file, limits_just_past_and_just_inside) {
   EXPECT_NO_THROW(read_clock(folder.file("clock.toml")));
   write_text(folder / "clock.toml", with_line("duty", "duty = 0.999"));
   EXPECT_NO_THROW(read_clock(folder.file("clock.toml")));
+}
+
+TEST(clock_file, infinite_and_nan_values_fail_naming_file_line_and_key) {
+  TempDir folder;
+  int line = 1;
+  for (const char* key : {"root_slew_ns", "period_ns", "duty", "logic_max_ns", "logic_min_ns", "data_slew_ns",
+                          "q_load_ff"}) {
+    ++line;
+    for (const char* value : {"inf", "-inf", "nan"}) {
+      SCOPED_TRACE(fmt::format("{} = {}", key, value));
+      std::string message = clock_error(folder, with_line(key, fmt::format("{} = {}", key, value)));
+      EXPECT_TRUE(contains(message, fmt::format("clock.toml:{}: key {}", line, key))) << message;
+      EXPECT_TRUE(contains(message, "finite")) << message;
+    }
+  }
+
+  // a finite period far beyond any clock is read; only the infinite one fails
+  write_text(folder / "clock.toml", with_line("period_ns", "period_ns = 1e300"));
+  EXPECT_DOUBLE_EQ(read_clock(folder.file("clock.toml")).period, 1e291);
+  EXPECT_TRUE(contains(clock_error(folder, with_line("period_ns", "period_ns = inf")), "period_ns is inf"));
+}
+
+TEST(clock_file, range_errors_name_the_line) {
+  TempDir folder;
+  std::string message = clock_error(folder, with_line("duty", "duty = 1.0"));
+  EXPECT_TRUE(contains(message, "clock.toml:4: key duty must lie between 0 and 1")) << message;
+  message = clock_error(folder, with_line("q_load_ff", "q_load_ff = -0.001"));
+  EXPECT_TRUE(contains(message, "clock.toml:8: key q_load_ff must not be negative")) << message;
 }
 
 TEST(clock_file, missing_file_fails) {

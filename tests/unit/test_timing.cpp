@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <string>
@@ -423,16 +424,171 @@ TEST(TimeCommand, HalfPeriodShorterThanAStageEdgeStops) {
   EXPECT_FALSE(fs::exists(out / "skew.rpt"));
 }
 
-// leaf0's net at 100 times its capacitance loads clkbuf_2 past its last load index
+// leaf0's net at 100 times its capacitance loads clkbuf_2 past its last load
+// index. Such a net breaks the layer rule, so the route file is removed and
+// the rule left out.
 TEST(TimeCommand, BranchPastTheTableStopsWithNoReport) {
   TempDir folder;
-  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) { scale_net(case_folder / "tree.spef", "*3", 100); });
+  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
+    scale_net(case_folder / "tree.spef", "*3", 100);
+    fs::remove(case_folder / "tree.route");
+  });
   ASSERT_TRUE(contains(slurp(copy / "tree.spef"), "\n1 *3:1 0.200834\n"));
   fs::path out = folder / "out";
   std::string output;
   EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
+  EXPECT_TRUE(contains(output, "layer rule not run")) << output;
   EXPECT_TRUE(contains(output, "stage n_leaf0 (leaf0 sky130_fd_sc_hdll__clkbuf_2)")) << output;
   EXPECT_TRUE(contains(output, "outside the table")) << output;
   EXPECT_FALSE(fs::exists(out / "skew.rpt"));
   EXPECT_FALSE(fs::exists(out / "skew.csv"));
+}
+
+// Each way the case lookup can fail removes the earlier run's report first
+TEST(TimeCommand, FailedCaseLookupLeavesNoEarlierReport) {
+  const std::vector<std::pair<std::string, std::function<void(const fs::path&)>>> faults = {
+      {"no folder", [](const fs::path& copy) { fs::remove_all(copy); }},
+      {"no SPEF", [](const fs::path& copy) { fs::remove(copy / "tree.spef"); }},
+      {"two SPEFs", [](const fs::path& copy) { fs::copy_file(copy / "tree.spef", copy / "other.spef"); }},
+      {"no clock.toml", [](const fs::path& copy) { fs::remove(copy / "clock.toml"); }},
+  };
+  for (const auto& [name, edit] : faults) {
+    TempDir folder;
+    fs::path copy = edited_h16(folder, edit);
+    fs::path out = folder / "out";
+    fs::create_directories(out);
+    write_text(out / "skew.rpt", "an earlier run's report\n");
+    write_text(out / "skew.csv", "an earlier run's rows\n");
+    std::string output;
+    EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0)
+        << name << "\n" << output;
+    EXPECT_TRUE(contains(output, copy.string())) << name << "\n" << output;
+    EXPECT_FALSE(fs::exists(out / "skew.rpt")) << name;
+    EXPECT_FALSE(fs::exists(out / "skew.csv")) << name;
+  }
+}
+
+// SPEF faults that check finds are not timed
+TEST(TimeCommand, SpefThatFailsTheRcCheckIsNotTimed) {
+  const std::vector<std::pair<std::string, std::pair<std::string, std::string>>> faults = {
+      {"total 9.2 % off", {"*D_NET *3 0.0204856", "*D_NET *3 0.0223703"}},
+      {"second driver", {"*I *13:CLK I *C 140.071 386.383", "*I *13:CLK O *C 140.071 386.383"}},
+      {"repeated resistor id", {"2 *3:1 *3:2 21.1600", "1 *3:1 *3:2 21.1600"}},
+      {"lost *CAP line", {"\n2 *3:2 0.00200834\n", "\n"}},
+  };
+  for (const auto& [name, edit] : faults) {
+    TempDir folder;
+    fs::path copy = edited_h16(folder, [&, &edit = edit](const fs::path& case_folder) {
+      std::string spef = slurp(case_folder / "tree.spef");
+      std::size_t at = spef.find(edit.first);
+      ASSERT_NE(at, std::string::npos) << edit.first;
+      spef.replace(at, edit.first.size(), edit.second);
+      write_text(case_folder / "tree.spef", spef);
+    });
+    fs::path out = folder / "out";
+    fs::create_directories(out);
+    write_text(out / "skew.rpt", "an earlier run's report\n");
+    std::string output;
+    EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0)
+        << name << "\n" << output;
+    EXPECT_TRUE(contains(output, "RC check FAIL")) << name << "\n" << output;
+    EXPECT_TRUE(contains(output, (copy / "tree.spef").string() + ": the RC checks failed")) << name << "\n" << output;
+    EXPECT_FALSE(fs::exists(out / "skew.rpt")) << name;
+  }
+}
+
+// Without a route file the layer rule is left out, and both the console and
+// the report say so
+TEST(TimeCommand, LayerRuleLeftOutWithoutARouteFile) {
+  TempDir folder;
+  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) { fs::remove(case_folder / "tree.route"); });
+  fs::path out = folder / "out";
+  std::string output;
+  ASSERT_EQ(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
+  const std::string line = "RC check PASS on 6 nets, layer rule not run: no route file beside " +
+                           (copy / "tree.spef").string();
+  EXPECT_TRUE(contains(output, line)) << output;
+  EXPECT_TRUE(contains(slurp(out / "skew.rpt"), line));
+
+  ASSERT_EQ(olclocktree(fmt::format("time tests/cases/tree_h16 --out {}", out.string()), folder, output), 0) << output;
+  EXPECT_TRUE(contains(slurp(out / "skew.rpt"), "RC check PASS on 6 nets, layer rule run with tests/cases/tree_h16/tree.route"));
+}
+
+// An infinite period stops the run at clock.toml's line; a finite one of
+// 1 s is timed
+TEST(TimeCommand, InfinitePeriodIsRefusedAndFiniteIsTimed) {
+  TempDir folder;
+  fs::path copy = clock_edited_h16(folder, "period_ns", "period_ns = inf");
+  fs::path out = folder / "out";
+  fs::create_directories(out);
+  write_text(out / "skew.rpt", "an earlier run's report\n");
+  std::string output;
+  EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
+  EXPECT_TRUE(contains(output, (copy / "clock.toml").string() + ":4: key period_ns is inf, not a finite number"))
+      << output;
+  EXPECT_FALSE(fs::exists(out / "skew.rpt"));
+
+  TempDir finite;
+  copy = clock_edited_h16(finite, "period_ns", "period_ns = 1e9");
+  EXPECT_EQ(olclocktree(fmt::format("time {} --out {}", copy.string(), (finite / "out").string()), finite, output), 0)
+      << output;
+  EXPECT_FALSE(contains(slurp(finite / "out/skew.rpt"), "nan"));
+}
+
+// clock.toml names the root port, so a port that the netlist lacks is
+// reported against clock.toml's line
+TEST(TimeCommand, RootPortThatIsNoPortNamesClockToml) {
+  TempDir folder;
+  fs::path copy = clock_edited_h16(folder, "root_port", "root_port    = \"clk_in\"");
+  std::string output;
+  EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), (folder / "out").string()), folder, output), 0);
+  EXPECT_TRUE(contains(output, (copy / "clock.toml").string() + ":2: root_port clk_in is not a port of module")) << output;
+}
+
+// hd's netlist with one flip-flop fewer than hdll's
+TEST(TimeCommand, KitNetlistsWithDifferentSinksNameFileAndSink) {
+  TempDir folder;
+  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
+    std::string netlist = slurp(case_folder / "tree_hd.v");
+    std::size_t at = netlist.find("  sky130_fd_sc_hd__dfxtp_1 ff15 (");
+    ASSERT_NE(at, std::string::npos);
+    netlist.erase(at, netlist.find(");\n", at) + 3 - at);
+    write_text(case_folder / "tree_hd.v", netlist);
+  });
+  std::string output;
+  EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), (folder / "out").string()), folder, output), 0);
+  EXPECT_TRUE(contains(output, (copy / "tree_hdll.v").string() + ": sink ff15:CLK is on the clock tree, but not on the tree of " +
+                                   (copy / "tree_hd.v").string() + " (16 and 15 sinks)"))
+      << output;
+}
+
+// ----------------------------------------------------------------------
+// reduce command
+// ----------------------------------------------------------------------
+
+TEST(ReduceCommand, SlewNotAboveZeroIsRefused) {
+  for (const std::string slew : {"-1", "0", "nan", "inf"}) {
+    TempDir folder;
+    std::string output;
+    EXPECT_NE(olclocktree("reduce tests/cases/tree_h16 --slew " + slew, folder, output), 0) << slew << "\n" << output;
+    EXPECT_TRUE(contains(output, "is not a slew above 0 ns")) << slew << "\n" << output;
+  }
+  TempDir folder;
+  std::string output;
+  EXPECT_EQ(olclocktree("reduce tests/cases/tree_h16 --kit hd --slew 0.01", folder, output), 0) << output;
+  EXPECT_TRUE(contains(output, "input slew 10.0 ps at every driver input")) << output;
+}
+
+TEST(ReduceCommand, ZeroOhmResistorIsRefusedByTheRcCheck) {
+  TempDir folder;
+  fs::path copy = edited_h16(folder, [](const fs::path& case_folder) {
+    std::string spef = slurp(case_folder / "tree.spef");
+    const std::string resistor = "\n2 *3:1 *3:2 21.1600\n";
+    spef.replace(spef.find(resistor), resistor.size(), "\n2 *3:1 *3:2 0\n");
+    write_text(case_folder / "tree.spef", spef);
+  });
+  std::string output;
+  EXPECT_NE(olclocktree("reduce " + copy.string(), folder, output), 0) << output;
+  EXPECT_TRUE(contains(output, "0 ohm is not above zero")) << output;
+  EXPECT_TRUE(contains(output, (copy / "tree.spef").string() + ": the RC checks failed")) << output;
 }

@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // test_tree.cpp: clock tree graph from a root port to the sinks
 // ----------------------------------------------------------------------
+#include <algorithm>
 #include <fstream>
 #include <string>
 #include <vector>
@@ -206,6 +207,48 @@ TEST_F(ClockTreeTest, OpenBufferOutput) {
   EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "leaf_b (")) +
                                        ": output X of leaf_b (sky130_fd_sc_hd__clkbuf_2) is left open"))
       << message;
+}
+
+// A cell cut off by an open pin must stop the run, not drop out with its sinks
+TEST_F(ClockTreeTest, OpenBufferInput) {
+  const std::string path = kCases + "/open_input.v";
+  const std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "leaf_buf[1]  (")) +
+                                       ": input A of leaf_buf[1] (sky130_fd_sc_hd__clkbuf_2) is left open"))
+      << message;
+}
+
+TEST_F(ClockTreeTest, MissingInverterInput) {
+  const std::string path = kCases + "/missing_input.v";
+  const std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "leaf_inv_0 (")) +
+                                       ": input A of leaf_inv_0 (sky130_fd_sc_hd__clkinv_4) is left open"))
+      << message;
+}
+
+TEST_F(ClockTreeTest, OpenSinkClock) {
+  const std::string path = kCases + "/open_clock.v";
+  const std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "ff[3]  (")) +
+                                       ": clock pin CLK of ff[3] (sky130_fd_sc_hd__dfxtp_1) is left open"))
+      << message;
+}
+
+// One kit's tree lacking a sink is named against the file that holds it,
+// in either order of the two trees
+TEST_F(ClockTreeTest, KitTreesWithDifferentSinksNameFileAndSink) {
+  const ClockTree full = tree_of(kCases + "/clean_tree.v");
+  ClockTree fewer = full;
+  for (TreeStage& stage : fewer.stages)
+    stage.loads.erase(std::remove_if(stage.loads.begin(), stage.loads.end(),
+                                     [](const TreeLoad& load) { return load.instance == "ff[2]"; }),
+                      stage.loads.end());
+
+  EXPECT_NO_THROW(compare_tree_sinks(full, "tree_hdll.v", full, "tree_hd.v"));
+  const std::string first = error_of([&] { compare_tree_sinks(full, "tree_hdll.v", fewer, "tree_hd.v"); });
+  EXPECT_EQ(first, "tree_hdll.v: sink ff[2]:CLK is on the clock tree, but not on the tree of tree_hd.v (7 and 6 sinks)");
+  const std::string second = error_of([&] { compare_tree_sinks(fewer, "tree_hdll.v", full, "tree_hd.v"); });
+  EXPECT_EQ(second, "tree_hd.v: sink ff[2]:CLK is on the clock tree, but not on the tree of tree_hdll.v (7 and 6 sinks)");
 }
 
 TEST_F(ClockTreeTest, ReconvergentGateReachedTwice) {

@@ -88,14 +88,21 @@ capacitors, and each resistor within its own layer's band from the kit's min
 and max technology LEF with 25 % margin. Coupling capacitors are grounded with
 a factor of 1, and the report says so. Without a route file the command stops,
 unless `--no-layer-check` is given, and the report then says that the layer
-rule was not run. doc/route_file.rst gives the route file's format.
+rule was not run. Each finding is printed with the file and line it comes
+from. doc/route_file.rst gives the route file's format.
+
+`reduce` and `time` run every one of these rules on every net before they
+reduce or time anything, and a case that breaks one is printed with its
+findings and not timed. Without a route file beside the SPEF they leave the
+layer rule out, and the console and skew.rpt say so.
 
 ## 5. Pi models, the driver and the wire solver
 
 `olclocktree reduce CASE` reduces every net of a case to a pi model by moment
 matching, iterates the driver's effective capacitance against the written
 tables, and fits the Thevenin driver that the wire solver uses. It prints
-one row per stage and net edge for each kit. Every number comes from the
+one row per stage and net edge for each kit. `--slew` sets another input
+slew in ns at every driver, and a slew that is not above 0 is refused. Every number comes from the
 written libraries in build/lib, so `make run` must have written them first.
 
 The wire solver drives each stage's whole net from that Thevenin source with
@@ -129,8 +136,12 @@ Insertion delay is the least and greatest delay, with no edge time in it.
 Skew is the latest capture time less the earliest. A stage that cannot be
 timed (a lookup outside a table, a fit or iteration that does not settle, a
 transient that does not complete) stops the run with the kit, root edge and
-stage named. The command then exits 1 and removes any skew.rpt and skew.csv
-of an earlier run from the folder. doc/tree_timing.rst gives the method and
+stage named. So does bad input: a clock.toml value that is not a finite
+number or out of its range, a root_port that is no port of the netlist, a
+tree cell with an open input or clock pin, or a sink that one kit's netlist
+has and the other's lacks. Each is refused with its file, line and cause.
+The command then exits 1 and removes any skew.rpt and skew.csv of an earlier
+run from the folder, also when the case folder itself cannot be read. doc/tree_timing.rst gives the method and
 its measured error against whole-tree ngspice runs.
 
 ## 7. Continuous integration
