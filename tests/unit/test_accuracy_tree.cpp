@@ -238,9 +238,9 @@ void check_skew(const std::string& kit) {
     const SinkTiming& timer_earliest = timer.at(summary.earliest);
     double timer_skew =
         summary.skew - (edge_time(timer_latest.root_edge, clock) - edge_time(timer_earliest.root_edge, clock));
-    double bound = std::max(2e-12, 0.25 * std::fabs(reference_skew));
+    double bound = std::max(2e-12, 0.10 * std::fabs(reference_skew));
     EXPECT_LE(std::fabs(timer_skew - reference_skew), bound)
-        << fmt::format("{} {}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 25 %",
+        << fmt::format("{} {}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 10 %",
                        tree_case.name, kit, timer_skew * 1e12, reference_skew * 1e12);
     largest = std::max(largest, reference_skew);
     std::string line = fmt::format("{:<22} {:<6} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}", tree_case.name, "tree",
@@ -262,10 +262,10 @@ void check_skew(const std::string& kit) {
       ASSERT_EQ(members.size(), group.sinks) << tree_case.name << " " << kit << " " << group.root_edge;
       std::sort(members.begin(), members.end(), [&](std::size_t a, std::size_t b) { return delay[a] < delay[b]; });
       double group_reference = delay[members.back()] - delay[members.front()];
-      double group_bound = std::max(2e-12, 0.25 * group_reference);
+      double group_bound = std::max(2e-12, 0.10 * group_reference);
       std::string where = fmt::format("{} {} {} group", tree_case.name, kit, group.root_edge);
       EXPECT_LE(std::fabs(group.skew - group_reference), group_bound)
-          << fmt::format("{}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 25 %", where,
+          << fmt::format("{}: skew {:.2f} ps misses the bench's {:.2f} ps by more than 2 ps or 10 %", where,
                          group.skew * 1e12, group_reference * 1e12);
       std::string group_line =
           fmt::format("{:<22} {:<6} {:>10.2f} {:>10.2f} {:>8.2f} {:>8.2f}", "", group.root_edge, group.skew * 1e12,
