@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -58,16 +59,30 @@ void copy_project(const fs::path& copy) {
   fs::copy_file(source / "build/cmake/CMakeCache.txt", copy / "build/cmake/CMakeCache.txt");
 }
 
+// A locale that is neither the caller's LANG nor its LC_ALL
+std::string other_locale() {
+  const char* lang = std::getenv("LANG");
+  const char* all = std::getenv("LC_ALL");
+  for (const std::string candidate : {"C.UTF-8", "POSIX"})
+    if ((!lang || candidate != lang) && (!all || candidate != all)) return candidate;
+  return "C";
+}
+
 // Environment of the copy's commands
 // A make that started ctest passes its jobserver and variables down, and
 // the caller's own CCACHE_ settings (CCACHE_DISABLE, CCACHE_RECACHE) would
-// change the counts, so both are dropped.
+// change the counts, so both are dropped. The copy is built under another
+// locale than the original, as signoff's fault runs are, because ccache
+// hashes LANG and LC_* into its keys.
 std::string environment(const fs::path& cache) {
   std::string prefix = "env -u MAKEFLAGS -u MFLAGS -u GNUMAKEFLAGS -u MAKELEVEL -u MAKEOVERRIDES";
   for (char** entry = environ; *entry; ++entry) {
     const std::string variable = *entry;
     if (variable.rfind("CCACHE_", 0) == 0) prefix += " -u " + variable.substr(0, variable.find('='));
   }
+  const std::string locale = other_locale();
+  for (const std::string variable : {"LANG", "LC_ALL", "LC_CTYPE", "LC_MESSAGES"})
+    prefix += " " + variable + "=" + locale;
   return prefix + " CCACHE_DIR='" + cache.string() + "'";
 }
 
@@ -213,7 +228,7 @@ TEST(FaultRebuild, RecompilesOnlyThePatchedFiles) {
           << file << " was compiled, yet the patch leaves it alone";
 
     const auto seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cout << fmt::format("{}: {} of {} compilations missed the cache, {} hit, {:.0f} s\n", patch.filename().string(),
-                             misses, objects, hits, seconds);
+    std::cout << fmt::format("{}: {} of {} compilations missed the cache, {} hit, {:.0f} s, built under LANG={}\n",
+                             patch.filename().string(), misses, objects, hits, seconds, other_locale());
   }
 }
