@@ -247,7 +247,7 @@ class Parser {
     expect('{', "after library (...)");
     if (root.args.size() != 1) lexer_.fail(root.line, "library group needs exactly one name");
     library_.name = root.args.front();
-    parse_body(root, "");
+    parse_body(root, "", 1);
 
     const Token tail = lexer_.next();
     if (tail.kind != Kind::end)
@@ -314,7 +314,8 @@ class Parser {
 
   static bool is_bus(const std::string& type) { return type == "bus" || type == "bundle"; }
 
-  Body parse_body(LibertyGroup& group, const std::string& parent_type) {
+  // depth counts the library group as 1
+  Body parse_body(LibertyGroup& group, const std::string& parent_type, int depth) {
     Body body;
 
     while (true) {
@@ -342,12 +343,14 @@ class Parser {
       }
       if (!is_punct(close, '{'))
         lexer_.fail(name.line, fmt::format("missing ';' after {} (...)", name.text));
+      if (depth >= liberty_nesting_limit)
+        lexer_.fail(name.line, fmt::format("group nesting deeper than {} levels", liberty_nesting_limit));
 
       LibertyGroup child;
       child.type = name.text;
       child.args = std::move(args);
       child.line = name.line;
-      Body inner = parse_body(child, group.type);
+      Body inner = parse_body(child, group.type, depth + 1);
       if (child.type == "pin" && (group.type == "cell" || is_bus(group.type)))
         collect_pins(child, inner.lines, body.pins);
       if (is_bus(child.type) && group.type == "cell") {

@@ -58,6 +58,11 @@ struct LibertyLibrary {
   const LibertyCell* find_cell(const std::string& name) const;
 };
 
+// Deepest group nesting that is read, the library group counting as one.
+// The kit libraries nest about six deep. The parser recurses once a level,
+// so a deeper file is refused before it can exhaust the stack.
+constexpr int liberty_nesting_limit = 64;
+
 // Reads a Liberty file, plain or gzipped. Throws LibertyError naming the
 // file and line on a syntax error, an unterminated group or a bad number.
 LibertyLibrary read_liberty(const std::string& path);

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <string>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "liberty/reader.hpp"
@@ -444,6 +445,52 @@ TEST(LibertyReader, OtherGarbledInput) {
     const std::string message = error_reading(dir, item.text);
     EXPECT_TRUE(starts_with(message, path + item.expected)) << message;
   }
+}
+
+// ----------------------------------------------------------------------
+// Nesting depth
+// ----------------------------------------------------------------------
+
+// A library with a chain of groups, depth levels counting the library
+// itself, each group head on a line of its own
+std::string nested_library(int depth) {
+  std::string text = "library (deep) {\n";
+  for (int level = 2; level <= depth; ++level) text += "g (x) {\n";
+  for (int level = 1; level <= depth; ++level) text += "}\n";
+  return text;
+}
+
+TEST(LibertyReader, NestingAtTheLimitIsRead) {
+  TempDir dir;
+  const std::string path = dir.file("case.lib");
+  write_text(path, nested_library(liberty_nesting_limit));
+  const LibertyLibrary library = read_liberty(path);
+
+  const LibertyGroup* group = &library.root;
+  for (int level = 2; level <= liberty_nesting_limit; ++level) {
+    ASSERT_EQ(group->groups.size(), 1u) << "level " << level;
+    group = &group->groups.front();
+  }
+  EXPECT_TRUE(group->groups.empty());
+  EXPECT_EQ(group->line, liberty_nesting_limit);
+}
+
+TEST(LibertyReader, NestingOnePastTheLimitFails) {
+  TempDir dir;
+  const std::string path = dir.file("case.lib");
+  const std::string message = error_reading(dir, nested_library(liberty_nesting_limit + 1));
+  const std::string expected = fmt::format("{}:{}: group nesting deeper than {} levels", path,
+                                           liberty_nesting_limit + 1, liberty_nesting_limit);
+  EXPECT_TRUE(starts_with(message, expected)) << message;
+}
+
+// About 200 kB of text, which once overflowed the stack of the recursive parser
+TEST(LibertyReader, TwentyThousandLevelsFail) {
+  TempDir dir;
+  const std::string path = dir.file("case.lib");
+  const std::string message = error_reading(dir, nested_library(20000));
+  EXPECT_TRUE(starts_with(message, fmt::format("{}:{}: group nesting deeper", path, liberty_nesting_limit + 1)))
+      << message;
 }
 
 }  // namespace
