@@ -362,6 +362,18 @@ TEST(LibertyReader, BadNumberInCapacitance) {
   }
 }
 
+TEST(LibertyReader, HexNumbersFail) {
+  TempDir dir;
+  const std::string path = dir.file("case.lib");
+  std::string message = error_reading(
+      dir, "library (hex) {\n  capacitive_load_unit (1, pf);\n  cell (nokit_cell) {\n    pin (A) {\n"
+           "      capacitance : 0x10;\n    }\n  }\n}\n");
+  EXPECT_TRUE(starts_with(message, path + ":5: cannot read '0x10' of capacitance")) << message;
+
+  message = error_reading(dir, "library (hex) {\n  capacitive_load_unit (0x1p0, pf);\n}\n");
+  EXPECT_TRUE(starts_with(message, path + ":2: capacitive_load_unit needs")) << message;
+}
+
 TEST(LibertyReader, CapacitanceWithoutUnit) {
   TempDir dir;
   const std::string path = dir.file("case.lib");

@@ -281,6 +281,16 @@ TEST(Spef, BadNumbersFail) {
   expect_at(error_of(clean_with(folder, 43, "*N *3:1 *C 36.1 y")), folder.file("variant.spef"), 43, "bad number 'y'");
 }
 
+// strtod reads hexadecimal, so 0x10 once passed as 16 ohm
+TEST(Spef, HexNumbersFail) {
+  TempDir folder;
+  const std::string path = folder.file("variant.spef");
+  expect_at(error_of(clean_with(folder, 54, "3 *3:2 *4:A 0x10")), path, 54, "bad number '0x10'");
+  expect_at(error_of(clean_with(folder, 54, "3 *3:2 *4:A 0X1p4")), path, 54, "bad number '0X1p4'");
+  expect_at(error_of(clean_with(folder, 48, "3 *4:A 0x1p-12")), path, 48, "bad number '0x1p-12'");
+  expect_at(error_of(clean_with(folder, 38, "*D_NET *3 0x1")), path, 38, "bad number '0x1'");
+}
+
 TEST(Spef, CapacitorFieldCounts) {
   TempDir folder;
   const std::string path = folder.file("variant.spef");
