@@ -20,6 +20,7 @@
 
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
+#include "util/number.hpp"
 
 namespace olct {
 
@@ -185,16 +186,8 @@ double unit_scale(const std::string& unit) {
   std::smatch match;
   if (!std::regex_match(unit, match, form)) throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
   double count = 1.0;
-  if (match[1].matched) {
-    std::size_t used = 0;
-    try {
-      count = std::stod(match[1].str(), &used);
-    } catch (const std::logic_error&) {
-      used = 0;
-    }
-    if (used != std::size_t(match[1].length()) || !(count > 0))
-      throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
-  }
+  if (match[1].matched && (!parse_number(match[1].str(), count) || !(count > 0)))
+    throw std::runtime_error(fmt::format("unit '{}' is not understood", unit));
   std::string name = lower(match[2]);
   static const std::map<std::string, double> scales = {
       {"s", 1},      {"ms", 1e-3},  {"us", 1e-6},  {"ns", 1e-9}, {"ps", 1e-12}, {"f", 1},     {"pf", 1e-12},

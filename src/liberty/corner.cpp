@@ -16,6 +16,8 @@
 
 #include <fmt/format.h>
 
+#include "util/number.hpp"
+
 namespace fs = std::filesystem;
 
 namespace olct {
@@ -84,14 +86,10 @@ class LineReader {
   gzFile gzfile_ = nullptr;
 };
 
-double parse_number(const std::string& text, const std::string& file, int line,
-                    const std::string& attribute) {
-  std::string t = unquote(text);
-  const char* begin = t.c_str();
-  char* end = nullptr;
-  errno = 0;
-  double v = std::strtod(begin, &end);
-  if (t.empty() || end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(v))
+double number_of(const std::string& text, const std::string& file, int line, const std::string& attribute) {
+  const std::string t = unquote(text);
+  double v = 0;
+  if (!parse_number(t, v))
     throw CornerError(fmt::format("{}:{}: cannot parse number '{}' of {}", file, line, t, attribute));
   return v;
 }
@@ -267,7 +265,7 @@ KitHeader read_header(const std::string& path) {
       if (std::regex_match(st.text, m, simple_re)) {
         const std::string name = m[1];
         if (std::find(number_names.begin(), number_names.end(), name) != number_names.end())
-          numbers[name] = parse_number(m[2], path, st.line, name);
+          numbers[name] = number_of(m[2], path, st.line, name);
         else if (std::find(string_names.begin(), string_names.end(), name) != string_names.end())
           strings[name] = unquote(m[2]);
       } else if (std::regex_match(st.text, m, call_re)) {
@@ -276,14 +274,14 @@ KitHeader read_header(const std::string& path) {
           auto args = split_args(m[2]);
           if (args.size() != 2)
             throw CornerError(fmt::format("{}:{}: capacitive_load_unit needs (scale, unit)", path, st.line));
-          h.capacitive_load_scale = parse_number(args[0], path, st.line, name);
+          h.capacitive_load_scale = number_of(args[0], path, st.line, name);
           h.capacitive_load_name = unquote(args[1]);
           have_capunit = true;
         } else if (name == "voltage_map") {
           auto args = split_args(m[2]);
           if (args.size() != 2)
             throw CornerError(fmt::format("{}:{}: voltage_map needs (name, value)", path, st.line));
-          h.voltage_map[unquote(args[0])] = parse_number(args[1], path, st.line, "voltage_map");
+          h.voltage_map[unquote(args[0])] = number_of(args[1], path, st.line, "voltage_map");
         }
       }
     }

@@ -3,9 +3,6 @@
 // ----------------------------------------------------------------------
 #include "liberty/lef.hpp"
 
-#include <cerrno>
-#include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -13,16 +10,12 @@
 
 #include <fmt/format.h>
 
+#include "util/number.hpp"
+
 namespace olct {
 namespace {
 
-bool parse_positive(const std::string& s, double& v) {
-  const char* b = s.c_str();
-  char* e = nullptr;
-  errno = 0;
-  v = std::strtod(b, &e);
-  return e != b && *e == '\0' && errno != ERANGE && std::isfinite(v) && v > 0;
-}
+bool parse_positive(const std::string& s, double& v) { return parse_number(s, v) && v > 0; }
 
 }  // namespace
 

@@ -5,9 +5,10 @@
 
 #include <fmt/format.h>
 
-#include <cmath>
 #include <regex>
 #include <sstream>
+
+#include "util/number.hpp"
 
 namespace olct {
 
@@ -20,12 +21,6 @@ const std::regex run_error(
     R"(^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|no such vector|)"
     R"(Unable to open|unknown subckt|Too (few|many) parameters|is not a valid|singular matrix|)"
     R"(^\s*Undefined parameter)");
-
-bool parse_number(const std::string& text, double& value) {
-  std::istringstream in(text);
-  in >> value;
-  return in && in.peek() == std::char_traits<char>::eof() && std::isfinite(value);
-}
 
 }  // namespace
 

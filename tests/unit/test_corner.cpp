@@ -9,6 +9,8 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -234,6 +236,27 @@ TEST(ReadHeader, BadNumberNamesFileAndLine) {
   const std::string msg = error_of([&] { read_header(file.string()); });
   EXPECT_NE(msg.find(file.string() + ":" + std::to_string(line)), std::string::npos) << msg;
   EXPECT_NE(msg.find("1.4x4"), std::string::npos) << msg;
+}
+
+TEST(ReadHeader, HexNumberFails) {
+  TempDir dir("hex");
+  const std::string good = tiny_header("kit__ss_n40C_1v44", "ss_n40C_1v44", "1.44", "-40");
+  for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+           {"nom_voltage : 1.44", "nom_voltage : 0x1p0"},
+           {"nom_process : 1", "nom_process : 0x1"},
+           {"capacitive_load_unit(1,", "capacitive_load_unit(0x1,"}}) {
+    std::string text = good;
+    const auto pos = text.find(from);
+    ASSERT_NE(pos, std::string::npos) << from;
+    text.replace(pos, from.size(), to);
+    int line = 1;
+    for (std::size_t k = 0; k < pos; ++k) line += text[k] == '\n';
+    const fs::path file = dir / "hex.lib";
+    write_text(file, text);
+    const std::string msg = error_of([&] { read_header(file.string()); });
+    EXPECT_NE(msg.find(file.string() + ":" + std::to_string(line) + ": cannot parse number '0x1"), std::string::npos)
+        << to << ": " << msg;
+  }
 }
 
 TEST(ReadHeader, MissingFileFails) {

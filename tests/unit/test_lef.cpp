@@ -72,6 +72,14 @@ TEST(LefArea, MalformedSizeFails) {
   EXPECT_NE(msg.find("malformed SIZE"), std::string::npos) << msg;
 }
 
+TEST(LefArea, HexSizeFails) {
+  olct::test::TempDir dir;
+  const std::string lef = dir.file("hex.lef");
+  olct::test::write_text(lef, "MACRO tiny__hex_1\n  CLASS CORE ;\n  SIZE 0x10 BY 2.720 ;\nEND tiny__hex_1\n");
+  const std::string msg = error_of(lef, "tiny__hex_1");
+  EXPECT_NE(msg.find(lef + ":3: MACRO tiny__hex_1 has a malformed SIZE"), std::string::npos) << msg;
+}
+
 TEST(LefArea, MissingFileFails) {
   const std::string missing = olct::test::source_dir().string() + "/tests/cases/lef/none.lef";
   const std::string msg = error_of(missing, "tiny__buf_1");

@@ -83,6 +83,11 @@ TEST(MeasureLog, GarbledValueFails) {
   EXPECT_TRUE(fails(kHead + "d_0 = inf\n", "d_0"));
 }
 
+TEST(MeasureLog, HexValueFails) {
+  EXPECT_TRUE(fails(kHead + "d_0                 =  0x10 targ=  1.123448e-09 trig=  1.050000e-09\n", "d_0"));
+  EXPECT_TRUE(fails(kHead + "d_0 = 0X1p-4\n", "d_0"));
+}
+
 TEST(MeasureLog, ValueCutShortFails) { EXPECT_TRUE(fails(kHead + "d_0                 =\n", "d_0")); }
 
 TEST(MeasureLog, FailedMeasureFails) {
