@@ -178,9 +178,11 @@ class Checker {
     std::unordered_map<std::string, int> resistor_lines;
     for (const SpefResistor& resistor : net.resistors) {
       const std::string element = resistor_element(resistor.id, resistor.node1, resistor.node2);
-      if (!std::isfinite(resistor.ohms) || !(resistor.ohms > 0))
-        add("values", net.name, element, fmt::format("{} ohm is not above zero and finite", resistor.ohms),
-            resistor.line);
+      if (!std::isfinite(resistor.ohms))
+        add("values", net.name, element, fmt::format("{} ohm is not finite", resistor.ohms), resistor.line);
+      else if (resistor.ohms < resistor_floor_ohms)
+        add("values", net.name, element,
+            fmt::format("{} ohm is below the floor of {} ohm", resistor.ohms, resistor_floor_ohms), resistor.line);
       for (const std::string* node : {&resistor.node1, &resistor.node2}) {
         if (!owns(*node))
           add("values", net.name, element, fmt::format("node {} is not a node of the net", *node), resistor.line);

@@ -12,6 +12,9 @@
 
 namespace olct {
 
+// A smaller resistor swamps the MNA matrix with its conductance
+constexpr double resistor_floor_ohms = 1e-6;
+
 // One failed rule, naming the net and the element (resistor id, capacitor
 // id or node) with the measured value and the limit it broke
 struct RcFinding {

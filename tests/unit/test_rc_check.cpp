@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "parasitics/rc_check.hpp"
@@ -444,6 +445,7 @@ TEST(RcCheck, ZeroResistor) {
   const RcReport report = check_plain(test_case);
   ASSERT_EQ(checks_of(report), Checks{"values"}) << all_findings(report);
   EXPECT_EQ(report.findings[0].element, "resistor 4 (n_trunk:3 n_trunk:4)");
+  EXPECT_EQ(report.findings[0].message, "0 ohm is below the floor of 1e-06 ohm");
 }
 
 TEST(RcCheck, NegativeResistor) {
@@ -460,9 +462,23 @@ TEST(RcCheck, NotFiniteResistor) {
   EXPECT_EQ(checks_of(check_plain(test_case)), Checks{"values"});
 }
 
-TEST(RcCheck, SmallestPositiveResistorPasses) {
+// A resistor below the floor is taken by the MNA solver as a conductance
+// that swamps the matrix, so 1e-200 ohm fails as 0 ohm does
+TEST(RcCheck, ResistorBelowFloor) {
+  for (const double ohms : {1e-200, std::nextafter(resistor_floor_ohms, 0.0), 0.99e-6, 0.0}) {
+    Case test_case = clean_stack();
+    test_case.resistor("4").ohms = ohms;
+    const RcReport report = check_plain(test_case);
+    ASSERT_EQ(checks_of(report), Checks{"values"}) << ohms << "\n" << all_findings(report);
+    const std::string& message = report.findings[0].message;
+    EXPECT_NE(message.find(fmt::format("{} ohm", ohms)), std::string::npos) << message;
+    EXPECT_NE(message.find("floor of 1e-06 ohm"), std::string::npos) << message;
+  }
+}
+
+TEST(RcCheck, ResistorAtFloorPasses) {
   Case test_case = clean_stack();
-  test_case.resistor("4").ohms = std::numeric_limits<double>::denorm_min();
+  test_case.resistor("4").ohms = resistor_floor_ohms;
   EXPECT_TRUE(check_plain(test_case).passed());
 }
 

@@ -81,14 +81,15 @@ each kind's fixed seed), and a unit test regenerates them and compares every
 file.
 
 `olclocktree check CASE` reads the SPEF and the route file beside it and prints
-the RC check report. Every net is held to these rules: resistances above zero,
-capacitances not negative, every node reached from the driver pin through
-resistors, no resistor loop, the declared total within 0.1 % of the summed
-capacitors, and each resistor within its own layer's band from the kit's min
-and max technology LEF with 25 % margin. Coupling capacitors are grounded with
-a factor of 1, and the report says so. Without a route file the command stops,
-unless `--no-layer-check` is given, and the report then says that the layer
-rule was not run. doc/route_file.rst gives the route file's format.
+the RC check report. Every net is held to these rules: resistances of at least
+1e-6 ohm (a smaller one swamps the MNA matrix), capacitances not negative,
+every node reached from the driver pin through resistors, no resistor loop, the
+declared total within 0.1 % of the summed capacitors, and each resistor within
+its own layer's band from the kit's min and max technology LEF with 25 %
+margin. Coupling capacitors are grounded with a factor of 1, and the report
+says so. Without a route file the command stops, unless `--no-layer-check` is
+given, and the report then says that the layer rule was not run.
+doc/route_file.rst gives the route file's format.
 
 ## 5. Pi models, the driver and the wire solver
 
