@@ -106,9 +106,15 @@ class Checker {
   }
 
  private:
+  // A finding at a SPEF line, or at a route file row
   void add(const std::string& check, const std::string& net, const std::string& element, const std::string& message,
            int line) {
-    report_.findings.push_back({check, net, element, message, line});
+    report_.findings.push_back({check, net, element, message, report_.spef_path, line});
+  }
+
+  void add_at_row(const std::string& check, const std::string& net, const std::string& element,
+                  const std::string& message, const RouteRow& row) {
+    report_.findings.push_back({check, net, element, message, report_.route_path, row.line});
   }
 
   // Per net
@@ -260,8 +266,8 @@ class Checker {
       const bool same = (row.node1 == resistor.node1 && row.node2 == resistor.node2) ||
                         (row.node1 == resistor.node2 && row.node2 == resistor.node1);
       if (!same)
-        add("route", net.name, element,
-            fmt::format("route row on line {} names nodes {} {}", row.line, row.node1, row.node2), row.line);
+        add_at_row("route", net.name, element,
+                   fmt::format("route row on line {} names nodes {} {}", row.line, row.node1, row.node2), row);
       resistor_band(net, element, resistor, row, margin);
     }
 
@@ -293,28 +299,28 @@ class Checker {
   // of the other rows from unmatched_rows, once per row
   bool row_usable(const std::string& net, const std::string& element, const RouteRow& row, const LayerBand* band) {
     if (!band) {
-      add("layer", net, element, fmt::format("route row on line {} has unknown layer {}", row.line, row.layer),
-          row.line);
+      add_at_row("layer", net, element,
+                 fmt::format("route row on line {} has unknown layer {}", row.line, row.layer), row);
       return false;
     }
     const std::string size = row_size(row);
     if (band->cut) {
       if (row.length_um > 0) {
-        add("layer", net, element, size + ": via row has a length", row.line);
+        add_at_row("layer", net, element, size + ": via row has a length", row);
         return false;
       }
       if (!(band->cut_ohms_max > 0)) {
-        add("layer", net, element, size + ": cut layer has no RESISTANCE in the technology LEF", row.line);
+        add_at_row("layer", net, element, size + ": cut layer has no RESISTANCE in the technology LEF", row);
         return false;
       }
       return true;
     }
     if (row.length_um == 0) {
-      add("layer", net, element, size + ": wire row has length 0", row.line);
+      add_at_row("layer", net, element, size + ": wire row has length 0", row);
       return false;
     }
     if (row.width_um == 0) {
-      add("layer", net, element, size + ": wire row has width 0", row.line);
+      add_at_row("layer", net, element, size + ": wire row has width 0", row);
       return false;
     }
     return true;
@@ -330,10 +336,10 @@ class Checker {
       const double low = band->cut_ohms_min * (1 - margin);
       const double high = band->cut_ohms_max * (1 + margin);
       if (resistor.ohms < low || resistor.ohms > high)
-        add("layer", net.name, element,
-            fmt::format("{}: {} ohm outside {} .. {} ohm", size, value_text(resistor.ohms), value_text(low),
-                        value_text(high)),
-            row.line);
+        add_at_row("layer", net.name, element,
+                   fmt::format("{}: {} ohm outside {} .. {} ohm", size, value_text(resistor.ohms), value_text(low),
+                               value_text(high)),
+                   row);
       return;
     }
 
@@ -341,10 +347,10 @@ class Checker {
     const double low = band->sheet_ohms_min / row.width_um * (1 - margin);
     const double high = band->sheet_ohms_max / row.width_um * (1 + margin);
     if (per_um < low || per_um > high)
-      add("layer", net.name, element,
-          fmt::format("{}: {} ohm/um outside {} .. {} ohm/um", size, value_text(per_um), value_text(low),
-                      value_text(high)),
-          row.line);
+      add_at_row("layer", net.name, element,
+                 fmt::format("{}: {} ohm/um outside {} .. {} ohm/um", size, value_text(per_um), value_text(low),
+                             value_text(high)),
+                 row);
   }
 
   void unmatched_rows() {
@@ -353,7 +359,7 @@ class Checker {
       const RouteRow& row = route_->rows[k];
       const std::string element = resistor_element(row.resistor, row.node1, row.node2);
       const std::string lacks = net_names_.count(row.net) ? "a resistor that the SPEF net lacks" : "a net that the SPEF lacks";
-      add("route", row.net, element, fmt::format("route row on line {} names {}", row.line, lacks), row.line);
+      add_at_row("route", row.net, element, fmt::format("route row on line {} names {}", row.line, lacks), row);
       row_usable(row.net, element, row, bands_->find(row.layer));
     }
   }
@@ -420,8 +426,11 @@ std::string format_rc_report(const RcReport& report) {
 
   if (!report.findings.empty()) {
     text += "\n";
-    for (const RcFinding& finding : report.findings)
-      text += fmt::format("{}  {}  {}  {}\n", finding.check, finding.net, finding.element, finding.message);
+    for (const RcFinding& finding : report.findings) {
+      const std::string where =
+          finding.line > 0 ? fmt::format("{}:{}:", finding.file, finding.line) : finding.file + ":";
+      text += fmt::format("{} {}  {}  {}  {}\n", where, finding.check, finding.net, finding.element, finding.message);
+    }
   }
 
   text += "\n";

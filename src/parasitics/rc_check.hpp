@@ -22,7 +22,8 @@ struct RcFinding {
   std::string net;
   std::string element;
   std::string message;
-  int line = 0;          // SPEF or route file line, 0 when none applies
+  std::string file;      // the SPEF, or the route file for a route row
+  int line = 0;          // line in file, 0 when none applies
 };
 
 struct RcNetSummary {
@@ -56,9 +57,11 @@ struct RcReport {
 // equal). route and bands are both given or both null.
 RcReport check_rc(const Spef& spef, const RouteFile* route, const TechBands* bands);
 
-// The printed report: a line per net, then every finding, then the verdict
-// line "RC check PASS" or "RC check FAIL (N findings)". Names the coupling
-// grounding and, when it was not run, that the layer rule was not run.
+// The printed report: a line per net, then every finding led by its file
+// and line ("FILE:LINE:", or "FILE:" when no line applies), then the
+// verdict line "RC check PASS" or "RC check FAIL (N findings)". Names the
+// coupling grounding and, when it was not run, that the layer rule was not
+// run.
 std::string format_rc_report(const RcReport& report);
 
 }  // namespace olct

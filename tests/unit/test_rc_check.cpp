@@ -277,7 +277,9 @@ TEST(RcCheck, LayerFindingFormat) {
                           .cap("n_trunk:3", farads_per_um * 40)
                           .cap("n_trunk:4", farads_per_um * 40)
                           .close());
+  spef.path = "layer_format.spef";
   RouteFile route;
+  route.path = "layer_format.route";
   route.rows = {{"n_trunk", "6", "drv:X", "n_trunk:3", "met5", 1.6, 20, 1},
                 {"n_trunk", "7", "n_trunk:3", "n_trunk:4", "met5", 1.6, 40, 2},
                 {"n_trunk", "8", "n_trunk:4", "b0:A", "met5", 1.6, 20, 3}};
@@ -285,7 +287,8 @@ TEST(RcCheck, LayerFindingFormat) {
   const RcReport report = check_rc(spef, &route, &bands);
   ASSERT_EQ(checks_of(report), Checks{"layer"}) << format_rc_report(report);
   const std::string text = format_rc_report(report);
-  EXPECT_NE(text.find("layer  n_trunk  resistor 7 (n_trunk:3 n_trunk:4)  met5 w 1.60 um l 40.00 um: "
+  EXPECT_NE(text.find("\nlayer_format.route:2: layer  n_trunk  resistor 7 (n_trunk:3 n_trunk:4)  "
+                      "met5 w 1.60 um l 40.00 um: "
                       "17.81 ohm/um outside 0.0134 .. 0.0280 ohm/um\n"),
             std::string::npos)
       << text;
@@ -422,6 +425,7 @@ TEST(RcCheck, RouteMissesResistor) {
   const RcReport report = check_with_route(test_case);
   ASSERT_EQ(checks_of(report), Checks{"route"}) << all_findings(report);
   EXPECT_EQ(report.findings[0].element, "resistor 6 (n_trunk:5 n_trunk:6)");
+  EXPECT_EQ(report.findings[0].file, "clean_stack.spef");
 }
 
 TEST(RcCheck, RouteNodesInEitherOrder) {
@@ -632,6 +636,52 @@ TEST(RcCheck, EveryFindingCollected) {
 
   const std::string text = format_rc_report(report);
   EXPECT_NE(text.find("\nRC check FAIL (5 findings)\n"), std::string::npos) << text;
+}
+
+// SPEF findings name the SPEF and its line, or the SPEF alone when no line
+// applies
+TEST(RcCheck, SpefFindingsNameFileAndLine) {
+  Case test_case = clean_stack();
+  test_case.resistor("4").ohms = 0;
+  test_case.net().capacitors[0].line = 0;
+  test_case.net().capacitors[0].farads = -1e-16;
+  test_case.reclose();
+  const RcReport report = check_plain(test_case);
+  ASSERT_EQ(checks_of(report), (Checks{"values", "values"})) << all_findings(report);
+  EXPECT_EQ(report.findings[0].file, "clean_stack.spef");
+
+  const std::string text = format_rc_report(report);
+  const std::string capacitor = "\nclean_stack.spef: values  n_trunk  capacitor 1 (drv:X)  ";
+  const std::string resistor =
+      fmt::format("\nclean_stack.spef:{}: values  n_trunk  resistor 4 (n_trunk:3 n_trunk:4)  0 ohm is below",
+                  test_case.resistor("4").line);
+  EXPECT_NE(text.find(capacitor), std::string::npos) << text;
+  EXPECT_NE(text.find(resistor), std::string::npos) << text;
+}
+
+TEST(RcCheck, RouteFindingNamesRouteFileAndLine) {
+  Case test_case = clean_stack();
+  test_case.row("3").layer = "nokit_met9";
+  const RcReport report = check_with_route(test_case);
+  ASSERT_EQ(checks_of(report), Checks{"layer"}) << all_findings(report);
+  EXPECT_EQ(report.findings[0].file, "clean_stack.route");
+
+  const int line = test_case.row("3").line;
+  const std::string row = fmt::format("\nclean_stack.route:{}: layer  n_trunk  resistor 3 (n_trunk:2 n_trunk:3)  "
+                                      "route row on line {} has unknown layer nokit_met9\n",
+                                      line, line);
+  EXPECT_NE(format_rc_report(report).find(row), std::string::npos) << all_findings(report);
+}
+
+// The net capacitance finding of the layer rule names the *D_NET line
+TEST(RcCheck, NetCapacitanceFindingNamesSpefLine) {
+  Case test_case = clean_stack();
+  for (SpefCapacitor& capacitor : test_case.net().capacitors) capacitor.farads *= 2;
+  test_case.reclose();
+  const RcReport report = check_with_route(test_case);
+  ASSERT_EQ(checks_of(report), Checks{"layer"}) << all_findings(report);
+  const std::string line = fmt::format("\nclean_stack.spef:{}: layer  n_trunk  net capacitance  ", test_case.net().line);
+  EXPECT_NE(format_rc_report(report).find(line), std::string::npos) << all_findings(report);
 }
 
 TEST(RcCheck, ReportTable) {
