@@ -589,6 +589,6 @@ TEST(ReduceCommand, ZeroOhmResistorIsRefusedByTheRcCheck) {
   });
   std::string output;
   EXPECT_NE(olclocktree("reduce " + copy.string(), folder, output), 0) << output;
-  EXPECT_TRUE(contains(output, "0 ohm is not above zero")) << output;
+  EXPECT_TRUE(contains(output, (copy / "tree.spef").string() + ":304: values  n_leaf0  resistor 2 (n_leaf0:1 n_leaf0:2)  0 ohm is below the floor of 1e-06 ohm")) << output;
   EXPECT_TRUE(contains(output, (copy / "tree.spef").string() + ": the RC checks failed")) << output;
 }
