@@ -26,8 +26,9 @@ hold, min_pulse_width and clock-to-Q push-out, internal and leakage power for
 every cell, and the Yosys mapping test. Issue 11 added the wire solver and
 the stage benches, and issue 12 the propagation of both root edges, skew and
 insertion delay, the skew report, the whole-tree benches and the two skew
-faults. Every other part stands on signoff/pending under its own row, and a
-finding whose part is not built is covered by nothing yet.
+faults. Issue 30 repaired the three findings of section 10. Every other part
+stands on signoff/pending under its own row, and a finding whose part is not
+built is covered by nothing yet.
 
 1. First review
 ===============
@@ -157,7 +158,8 @@ present coverage.
        48 ps. Symmetric leaves tie, and the tool and ngspice break ties
        differently.
      - medium
-     - Skew within 2 ps or 25 % of the reference skew, whichever is larger.
+     - Skew within 2 ps or 10 % of the reference skew, whichever is larger
+       (25 % until finding 30).
        Names compared only where the reference's latest or earliest sink leads
        the next by more than 2 ps. A planted patch halves the skew
        (architecture, sections 7.2 and 7.3).
@@ -884,3 +886,83 @@ fails on the skew's value.
        at the end of each hold. The flip-flops' Q is not checked, because
        only the CLK pins are measured.
      - tree_timing.rst, section 5.6
+
+10. Findings 29 to 31
+=====================
+
+The review of the plan that followed issue 12 gave the three findings below
+against built parts. Issue 30 took the change for each. Every unit test named
+here was run on the code before the change, and each failed there, except the
+cases that sit at a limit (a Liberty nesting of exactly 64 levels and a
+resistor of exactly 1e-6 ohm). The routed fixture of finding 31 is issue 31's,
+and it stands on signoff/pending as olclocktree:flow_shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 29
+     - Planted faults compiled everything under signoff's locale
+     - A copy built with LANG and LC_ALL set to C.UTF-8 missed all 39
+       compilations, and the ten faults took 1,098 s on two cores.
+     - high
+     - The compiler launcher in the Makefile sets LANG, LC_ALL, LC_CTYPE and
+       LC_MESSAGES to C, so the cache key no longer holds the caller's
+       locale. The test builds its copy under a locale that is neither the
+       caller's LANG nor its LC_ALL (POSIX under C.UTF-8).
+     - FaultRebuild.RecompilesOnlyThePatchedFiles, and the per-fault times
+       of .ci/run (README, section 7)
+   * - 30
+     - The skew bound was wider than the class it belongs to
+     - 2 ps or 25 % passes a timer 164 ps off on tree_long_branch.
+     - medium
+     - 2 ps or 10 % of the bench's skew, for the whole tree and each root
+       edge's group, and the skew faults' expected text with it.
+     - accuracy_skew.every_case_hdll, accuracy_skew.every_case_hd, the
+       skew_half and skew_swap faults of both signoff configurations
+   * - 31
+     - Bad input was accepted or timed without a word
+     - period_ns = inf timed to a skew of -nan; a buffer or flip-flop with
+       an open A or CLK pin dropped out of tree_h16 (12 and 15 sinks);
+       time and reduce never ran check's rules; a failed case lookup left
+       the old skew.rpt; 20,000 nested Liberty groups overflowed the stack;
+       a SPEF value 0x10 read as 16 ohm; 0 and 1e-200 ohm were reduced;
+       reduce --slew -1, 0 and nan fell back to the root slew; findings and
+       netlist differences named no file or line.
+     - high
+     - Each is refused with its file, line and cause, and leaves no report
+       of an earlier run. clock.toml values must be finite. An open input
+       of a tree cell or an open clock pin of a sink stops the tree build.
+       time and reduce run every RC rule first, and leave out only the
+       layer rule when no route file is there, saying so on the console
+       and in skew.rpt. Liberty groups nest at most 64 deep. Numbers are
+       decimal only. Resistors below 1e-6 ohm are refused. Both kits'
+       trees must reach the same sinks, and a root_port that is no port is
+       reported at clock.toml's line.
+     - clock_file.infinite_and_nan_values_fail_naming_file_line_and_key,
+       clock_file.range_errors_name_the_line,
+       ClockTreeTest.OpenBufferInput, ClockTreeTest.MissingInverterInput,
+       ClockTreeTest.OpenSinkClock,
+       ClockTreeTest.KitTreesWithDifferentSinksNameFileAndSink,
+       TimeCommand.FailedCaseLookupLeavesNoEarlierReport,
+       TimeCommand.SpefThatFailsTheRcCheckIsNotTimed,
+       TimeCommand.LayerRuleLeftOutWithoutARouteFile,
+       TimeCommand.InfinitePeriodIsRefusedAndFiniteIsTimed,
+       TimeCommand.RootPortThatIsNoPortNamesClockToml,
+       TimeCommand.KitNetlistsWithDifferentSinksNameFileAndSink,
+       ReduceCommand.SlewNotAboveZeroIsRefused,
+       ReduceCommand.ZeroOhmResistorIsRefusedByTheRcCheck,
+       LibertyReader.NestingAtTheLimitIsRead,
+       LibertyReader.NestingOnePastTheLimitFails,
+       LibertyReader.TwentyThousandLevelsFail, ParseNumber.OtherFormsRefused,
+       Spef.HexNumbersFail, LibertyReader.HexNumbersFail,
+       ReadHeader.HexNumberFails, LefArea.HexSizeFails,
+       RcCheck.ResistorBelowFloor, RcCheck.ResistorAtFloorPasses,
+       RcCheck.SpefFindingsNameFileAndLine,
+       RcCheck.RouteFindingNamesRouteFileAndLine

@@ -144,25 +144,29 @@ root edge, is within 2.81 % (hdll) and 3.25 % (hd).
 5.2 Skew against the whole-tree run
 -----------------------------------
 
-accuracy_skew holds each case's skew within 2 ps or 25 % of the bench's,
+accuracy_skew holds each case's skew within 2 ps or 10 % of the bench's,
 with the edge times of the two named sinks taken out, and on
 tree_mixed_leaves each root edge's group as well. The table gives the
-whole tree's figure.
+whole tree's figure, with the bounds of the make test run of issue 30
+(2026-12-23), whose timer and bench figures equal the earlier run's.
 
 ==================  ====  =========  =========  =========  ==========================
 Case                Kit   Timer ps   Bench ps   Bound ps   Names compared
 ==================  ====  =========  =========  =========  ==========================
-tree_h16            hdll  98.20      98.82      24.70      none (ties)
-tree_h16            hd    84.81      85.35      21.34      none (ties)
-tree_inverted_root  hdll  340.63     341.17     85.29      latest ff9, earliest ff4
-tree_inverted_root  hd    294.41     295.20     73.80      latest ff9, earliest ff4
-tree_long_branch    hdll  655.77     657.87     164.47     latest ff7
-tree_long_branch    hd    567.37     569.15     142.29     latest ff7
-tree_mixed_leaves   hdll  -386.23    -372.22    93.05      none (ties)
-tree_mixed_leaves   hd    -343.25    -332.42    83.10      none (ties)
-tree_vias           hdll  64.22      62.96      15.74      none (ties)
-tree_vias           hd    55.13      52.80      13.20      none (ties)
+tree_h16            hdll  98.20      98.82      9.88       none (ties)
+tree_h16            hd    84.81      85.35      8.54       none (ties)
+tree_inverted_root  hdll  340.63     341.17     34.12      latest ff9, earliest ff4
+tree_inverted_root  hd    294.41     295.20     29.52      latest ff9, earliest ff4
+tree_long_branch    hdll  655.77     657.87     65.79      latest ff7
+tree_long_branch    hd    567.37     569.15     56.91      latest ff7
+tree_mixed_leaves   hdll  -386.23    -372.22    37.22      none (ties)
+tree_mixed_leaves   hd    -343.25    -332.42    33.24      none (ties)
+tree_vias           hdll  64.22      62.96      6.30       none (ties)
+tree_vias           hd    55.13      52.80      5.28       none (ties)
 ==================  ====  =========  =========  =========  ==========================
+
+The largest error is 14.01 ps of 372.22 ps (3.8 %, tree_mixed_leaves,
+hdll).
 
 On tree_mixed_leaves the latest capture comes from an inverted sink and the
 earliest from a buffered one, so the figure with the edge time taken out is
