@@ -91,6 +91,13 @@ fs::path clock_edited_h16(const TempDir& folder, const std::string& key, const s
   });
 }
 
+// An output folder that holds an earlier run's report and rows
+fs::path earlier_output(const TempDir& folder) {
+  fs::path out = earlier_output(folder);
+  write_text(out / "skew.csv", "an earlier run's rows\n");
+  return out;
+}
+
 // Every ground capacitance of one D_NET, and its total, times factor
 void scale_net(const fs::path& spef, const std::string& net_index, double factor) {
   std::istringstream in(slurp(spef));
@@ -389,9 +396,7 @@ TEST(TimeCommand, WritesTheReportAndCsv) {
 TEST(TimeCommand, RootSlewPastTheTableStopsWithNoReport) {
   TempDir folder;
   fs::path copy = clock_edited_h16(folder, "root_slew_ns", "root_slew_ns = 6.0");
-  fs::path out = folder / "out";
-  fs::create_directories(out);
-  write_text(out / "skew.rpt", "an earlier run's report\n");
+  fs::path out = earlier_output(folder);
   std::string output;
   EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
   EXPECT_TRUE(contains(output, "stage n_root (root sky130_fd_sc_hdll__clkbuf_8)")) << output;
@@ -455,10 +460,7 @@ TEST(TimeCommand, FailedCaseLookupLeavesNoEarlierReport) {
   for (const auto& [name, edit] : faults) {
     TempDir folder;
     fs::path copy = edited_h16(folder, edit);
-    fs::path out = folder / "out";
-    fs::create_directories(out);
-    write_text(out / "skew.rpt", "an earlier run's report\n");
-    write_text(out / "skew.csv", "an earlier run's rows\n");
+    fs::path out = earlier_output(folder);
     std::string output;
     EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0)
         << name << "\n" << output;
@@ -485,9 +487,7 @@ TEST(TimeCommand, SpefThatFailsTheRcCheckIsNotTimed) {
       spef.replace(at, edit.first.size(), edit.second);
       write_text(case_folder / "tree.spef", spef);
     });
-    fs::path out = folder / "out";
-    fs::create_directories(out);
-    write_text(out / "skew.rpt", "an earlier run's report\n");
+    fs::path out = earlier_output(folder);
     std::string output;
     EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0)
         << name << "\n" << output;
@@ -519,9 +519,7 @@ TEST(TimeCommand, LayerRuleLeftOutWithoutARouteFile) {
 TEST(TimeCommand, InfinitePeriodIsRefusedAndFiniteIsTimed) {
   TempDir folder;
   fs::path copy = clock_edited_h16(folder, "period_ns", "period_ns = inf");
-  fs::path out = folder / "out";
-  fs::create_directories(out);
-  write_text(out / "skew.rpt", "an earlier run's report\n");
+  fs::path out = earlier_output(folder);
   std::string output;
   EXPECT_NE(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
   EXPECT_TRUE(contains(output, (copy / "clock.toml").string() + ":4: key period_ns is inf, not a finite number"))
