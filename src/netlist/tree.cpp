@@ -275,14 +275,15 @@ std::set<std::string> sinks_of(const ClockTree& tree) {
 void compare_tree_sinks(const ClockTree& first, const std::string& first_path, const ClockTree& second,
                         const std::string& second_path) {
   const std::set<std::string> first_sinks = sinks_of(first), second_sinks = sinks_of(second);
-  for (const std::string& sink : first_sinks)
-    if (!second_sinks.count(sink))
-      throw NetlistError(fmt::format("{}: sink {} is on the clock tree, but not on the tree of {} ({} and {} sinks)",
-                                     first_path, sink, second_path, first_sinks.size(), second_sinks.size()));
-  for (const std::string& sink : second_sinks)
-    if (!first_sinks.count(sink))
-      throw NetlistError(fmt::format("{}: sink {} is on the clock tree, but not on the tree of {} ({} and {} sinks)",
-                                     second_path, sink, first_path, second_sinks.size(), first_sinks.size()));
+  auto lacking = [](const std::set<std::string>& sinks, const std::string& path, const std::set<std::string>& other,
+                    const std::string& other_path) {
+    for (const std::string& sink : sinks)
+      if (!other.count(sink))
+        throw NetlistError(fmt::format("{}: sink {} is on the clock tree, but not on the tree of {} ({} and {} sinks)",
+                                       path, sink, other_path, sinks.size(), other.size()));
+  };
+  lacking(first_sinks, first_path, second_sinks, second_path);
+  lacking(second_sinks, second_path, first_sinks, first_path);
 }
 
 }  // namespace olct
