@@ -93,7 +93,9 @@ fs::path clock_edited_h16(const TempDir& folder, const std::string& key, const s
 
 // An output folder that holds an earlier run's report and rows
 fs::path earlier_output(const TempDir& folder) {
-  fs::path out = earlier_output(folder);
+  fs::path out = folder / "out";
+  fs::create_directories(out);
+  write_text(out / "skew.rpt", "an earlier run's report\n");
   write_text(out / "skew.csv", "an earlier run's rows\n");
   return out;
 }
