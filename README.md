@@ -153,30 +153,34 @@ its measured error against whole-tree ngspice runs.
 in FAIL or ERROR or when the list names an accuracy check. Its last lines
 give each step's time, the time of each configuration's planted faults and of
 each fault (with the benches that a fault simulated and read back),
-the characteriser's run count and the cores it had. signoff
-prints only the faults check's total, so each fault's time is taken from the
-first and last file written in its folder under build/signoff/NAME/faults.
+the characteriser's run count and the cores it had.
 
-CI must end within 60 minutes on two cores. Run ci-20, `.ci/run` on a clean
-clone of commit 03ef7bd with an empty HOME under `taskset -c 0,1`, took
-34 min 59 s. Its step times are given below.
+CI must end within 60 minutes on two cores. Run ci-30, `.ci/run` on a clean
+clone of commit 32fa585 with an empty HOME under `taskset -c 0,1`, took
+18 min 32 s. Its step times are given below.
 
 | Step              | Time    |
 |-------------------|---------|
-| apt packages      | 3 s     |
-| build             | 310 s   |
-| extract           | 10 s    |
-| characterise      | 858 s   |
-| liberty           | 2 s     |
+| apt packages      | 2 s     |
+| build             | 174 s   |
+| extract           | 6 s     |
+| characterise      | 441 s   |
+| liberty           | 1 s     |
 | check cases       | 1 s     |
 | time default case | 1 s     |
-| make test         | 914 s   |
+| make test         | 485 s   |
 
-make test holds ctest (716 s), which simulates the 56 stage benches of
+make test holds ctest (353 s), which simulates the 56 stage benches of
 each kit and the 10 whole-tree benches once, and the two signoff runs with
-their planted faults (126 s for hdll and 68 s for hd). Each planted fault
-took between 10 s and 33 s. The wire_delay_half, skew_swap and skew_half
-faults rerun accuracy_stage or accuracy_skew in signoff's copy and read
-every bench back from build/reference without a run.
+their planted faults (74 s for hdll and 34 s for hd). Each fault's time is
+the span from the first to the last file written in its folder under
+build/signoff/NAME/faults, because signoff prints only the faults check's
+total. Each planted fault took between 7 s and 23 s. In the same run
+test_fault_rebuild built a copy for each fault under another locale than
+its own and found one cache miss for each patched file and none else. The
+wire_delay_half, skew_swap and skew_half faults rerun accuracy_stage or
+accuracy_skew in signoff's copy and read every bench back from
+build/reference without a run. The earlier run ci-20 took 34 min 59 s on
+the same two-core setting.
 doc/characterisation.rst (section 3) compares the earlier runs with the one
 before the compiler cache and the warm-started flip-flop searches.
