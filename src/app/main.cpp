@@ -82,25 +82,26 @@ fs::path spef_of(const fs::path& case_path) {
   return found.front();
 }
 
+// Every rule on every net, the layer rule only when route_path is given
+RcReport run_rc_rules(const Spef& spef, const std::string& route_path, const std::string& interconnect) {
+  if (route_path.empty()) return check_rc(spef, nullptr, nullptr);
+  TechLefFiles files = read_interconnect(interconnect);
+  TechBands bands = read_tech_bands(files.min, files.max);
+  RouteFile route = read_route(route_path);
+  return check_rc(spef, &route, &bands);
+}
+
 int check_case(const fs::path& case_path, const std::string& interconnect, bool no_layer_check) {
   fs::path spef_path = spef_of(case_path);
   fs::path route_path = fs::path(spef_path).replace_extension(".route");
   Spef spef = read_spef(spef_path.string());
 
-  RcReport report;
-  if (no_layer_check) {
-    report = check_rc(spef, nullptr, nullptr);
-  } else {
-    if (!fs::exists(route_path))
-      throw std::runtime_error(fmt::format(
-          "{}: no route file beside the SPEF, so the layer rule cannot run (--no-layer-check runs the other rules "
-          "and the report says that it was left out)",
-          route_path.string()));
-    TechLefFiles files = read_interconnect(interconnect);
-    TechBands bands = read_tech_bands(files.min, files.max);
-    RouteFile route = read_route(route_path.string());
-    report = check_rc(spef, &route, &bands);
-  }
+  if (!no_layer_check && !fs::exists(route_path))
+    throw std::runtime_error(fmt::format(
+        "{}: no route file beside the SPEF, so the layer rule cannot run (--no-layer-check runs the other rules "
+        "and the report says that it was left out)",
+        route_path.string()));
+  RcReport report = run_rc_rules(spef, no_layer_check ? "" : route_path.string(), interconnect);
   std::cout << format_rc_report(report);
   return report.passed() ? 0 : 1;
 }
@@ -113,15 +114,7 @@ int check_case(const fs::path& case_path, const std::string& interconnect, bool 
 // when the route file is there. A failed check prints its report and stops
 // the command before anything is reduced or timed.
 RcReport check_case_rc(const CaseFiles& files, const Spef& spef, const std::string& interconnect) {
-  RcReport report;
-  if (files.route.empty()) {
-    report = check_rc(spef, nullptr, nullptr);
-  } else {
-    TechLefFiles techlef = read_interconnect(interconnect);
-    TechBands bands = read_tech_bands(techlef.min, techlef.max);
-    RouteFile route = read_route(files.route);
-    report = check_rc(spef, &route, &bands);
-  }
+  RcReport report = run_rc_rules(spef, files.route, interconnect);
   if (!report.passed()) {
     std::cout << format_rc_report(report);
     throw std::runtime_error(fmt::format("{}: the RC checks failed, so the case is not timed", files.spef));
