@@ -66,7 +66,8 @@ bool looks_like_value(const Token& token) {
 }
 
 // Whitespace tokens over the whole file, so that an entry may run over
-// several lines. Backslash escapes are kept in the token text.
+// several lines. Backslash escapes are kept in the token text. A backslash
+// that ends a token escapes nothing, so it stops the read.
 std::vector<Token> tokenise(std::string_view text, const std::string& path, int& last_line) {
   std::vector<Token> tokens;
   tokens.reserve(text.size() / 6 + 16);
@@ -108,7 +109,12 @@ std::vector<Token> tokenise(std::string_view text, const std::string& path, int&
     // plain token
     const std::size_t start = at;
     while (at < size && !is_space(text[at]) && text[at] != '"' && !is_comment(text, at)) {
-      if (text[at] == '\\' && at + 1 < size && text[at + 1] != '\n') ++at;
+      if (text[at] == '\\') {
+        if (at + 1 == size || is_space(text[at + 1]))
+          throw SpefError(fmt::format("{}:{}: '{}' ends in a backslash that escapes nothing", path, line,
+                                      text.substr(start, at + 1 - start)));
+        ++at;
+      }
       ++at;
     }
     tokens.push_back({text.substr(start, at - start), line, false});
@@ -117,6 +123,17 @@ std::vector<Token> tokenise(std::string_view text, const std::string& path, int&
   last_line = (!text.empty() && text.back() == '\n') ? line - 1 : line;
   if (last_line < 1) last_line = 1;
   return tokens;
+}
+
+// A backslash and the character after it read as that character
+std::string unescape(std::string_view text) {
+  std::string name;
+  name.reserve(text.size());
+  for (std::size_t k = 0; k < text.size(); ++k) {
+    if (text[k] == '\\' && k + 1 < text.size()) ++k;
+    name += text[k];
+  }
+  return name;
 }
 
 // ----------------------------------------------------------------------
@@ -202,6 +219,16 @@ struct MappedName {
   std::string name;
   int line = 0;
 };
+
+// A name as written (escaped, after *NAME_MAP) and where it was first seen
+struct WrittenName {
+  std::string text;
+  int line = 0;
+};
+
+// Names of one scope (a net's nodes, the nets, the ports) by their
+// unescaped form
+using NameScope = std::unordered_map<std::string, WrittenName>;
 
 class Reader {
  public:
@@ -295,7 +322,7 @@ class Reader {
     return token.text[0];
   }
 
-  // Name map expansion (*12, *12:A)
+  // Name map expansion (*12, *12:A), escapes kept
   std::string expand(const Token& token) const {
     const std::string_view text = token.text;
     if (token.quoted || text.empty() || text[0] != '*') return std::string(text);
@@ -317,6 +344,24 @@ class Reader {
       name.append(text.substr(digits));
     }
     return name;
+  }
+
+  // The unescaped name. Two names that are written differently but read
+  // the same in one scope stop the read, because every later lookup would
+  // take the first for the second.
+  std::string scoped_name(const std::string& written, int line, NameScope& scope, std::string_view what) const {
+    std::string name = unescape(written);
+    const auto found = scope.find(name);
+    if (found == scope.end())
+      scope.emplace(name, WrittenName{written, line});
+    else if (found->second.text != written)
+      fail(line, fmt::format("{} '{}' reads as {}, the same name as '{}' on line {}", what, written, name,
+                             found->second.text, found->second.line));
+    return name;
+  }
+
+  std::string node_name(const Token& token, NameScope& scope, std::string_view what) const {
+    return scoped_name(expand(token), token.line, scope, what);
   }
 
   // ------------------------------------------------------------------
@@ -352,9 +397,11 @@ class Reader {
       ++position_;
 
       switch (slot) {
-        case key_design:
-          spef_.design = std::string(operand(key, "a name").text);
+        case key_design: {
+          const Token& design = operand(key, "a name");
+          spef_.design = design.quoted ? std::string(design.text) : unescape(design.text);
           break;
+        }
         case key_design_flow:
           operand(key, "a quoted string");
           while (!at_end() && peek().quoted) ++position_;
@@ -448,7 +495,7 @@ class Reader {
         }
       } else if (key.text == "*D") {
         ++position_;
-        const std::string cell = expand(operand(key, "a cell name"));
+        const std::string cell = unescape(expand(operand(key, "a cell name")));
         if (connection) connection->driving_cell = cell;
       } else {
         return;
@@ -461,7 +508,7 @@ class Reader {
       const Token& name = peek();
       ++position_;
       SpefPort port;
-      port.name = expand(name);
+      port.name = node_name(name, port_names_, "port");
       port.line = name.line;
       port.direction = direction(operand(name, "a direction"));
       read_attributes(nullptr);
@@ -478,7 +525,7 @@ class Reader {
     ++position_;
     SpefNet net;
     net.line = key.line;
-    net.name = expand(operand(key, "a net name"));
+    net.name = scoped_name(expand(operand(key, "a net name")), key.line, net_names_, "net");
     open_net_ = &net;
     net.total_farads = number(operand(key, "a total capacitance"), "the net total") * spef_.capacitance_scale;
 
@@ -486,6 +533,7 @@ class Reader {
     if (!inserted)
       fail(key.line, fmt::format("net {} is declared twice (first at line {})", net.name,
                                  spef_.nets[first->second].line));
+    NameScope nodes;
 
     const std::string where = fmt::format(" in *D_NET {}", net.name);
     int stage = 0;
@@ -506,16 +554,16 @@ class Reader {
       stage = section;
       ++position_;
 
-      if (section == 1) read_connections(net);
-      if (section == 2) read_capacitors(net);
-      if (section == 3) read_resistors(net);
+      if (section == 1) read_connections(net, nodes);
+      if (section == 2) read_capacitors(net, nodes);
+      if (section == 3) read_resistors(net, nodes);
     }
 
     open_net_ = nullptr;
     spef_.nets.push_back(std::move(net));
   }
 
-  void read_connections(SpefNet& net) {
+  void read_connections(SpefNet& net, NameScope& nodes) {
     while (!at_end()) {
       const Token& key = peek();
       if (!is_keyword(key)) fail(key.line, fmt::format("unexpected '{}' in *CONN of {}", key.text, net.name));
@@ -524,12 +572,13 @@ class Reader {
         ++position_;
         SpefConnection connection;
         connection.line = key.line;
-        connection.name = expand(operand(key, "a name"));
+        const std::string written = expand(operand(key, "a name"));
+        connection.name = scoped_name(written, key.line, nodes, "node");
         if (key.text == "*P") {
           connection.kind = SpefConnection::Kind::port;
           connection.pin = connection.name;
         } else {
-          split_pin(connection, key.line);
+          split_pin(connection, written, key.line);
         }
         connection.direction = direction(operand(key, "a direction"));
         read_attributes(&connection);
@@ -538,7 +587,7 @@ class Reader {
         ++position_;
         SpefNodeCoordinate coordinate;
         coordinate.line = key.line;
-        coordinate.node = expand(operand(key, "a node name"));
+        coordinate.node = scoped_name(expand(operand(key, "a node name")), key.line, nodes, "node");
         if (at_end()) fail_truncated();
         if (peek().text != "*C") fail(key.line, fmt::format("*N {} lacks *C x y", coordinate.node));
         const Token& coordinate_key = peek();
@@ -554,21 +603,21 @@ class Reader {
     }
   }
 
-  // Instance and pin split at the last delimiter that is not escaped
-  void split_pin(SpefConnection& connection, int line) const {
-    const std::string& name = connection.name;
+  // Instance and pin split at the last delimiter that is not escaped,
+  // then each unescaped
+  void split_pin(SpefConnection& connection, const std::string& written, int line) const {
     std::size_t split = std::string::npos;
-    for (std::size_t k = 0; k < name.size(); ++k) {
-      if (name[k] == '\\') {
+    for (std::size_t k = 0; k < written.size(); ++k) {
+      if (written[k] == '\\') {
         ++k;
         continue;
       }
-      if (name[k] == spef_.delimiter) split = k;
+      if (written[k] == spef_.delimiter) split = k;
     }
-    if (split == std::string::npos || split == 0 || split + 1 == name.size())
-      fail(line, fmt::format("instance pin '{}' is not instance{}pin", name, spef_.delimiter));
-    connection.instance = name.substr(0, split);
-    connection.pin = name.substr(split + 1);
+    if (split == std::string::npos || split == 0 || split + 1 == written.size())
+      fail(line, fmt::format("instance pin '{}' is not instance{}pin", written, spef_.delimiter));
+    connection.instance = unescape(std::string_view(written).substr(0, split));
+    connection.pin = unescape(std::string_view(written).substr(split + 1));
   }
 
   // ------------------------------------------------------------------
@@ -603,18 +652,18 @@ class Reader {
     return token;
   }
 
-  void read_capacitors(SpefNet& net) {
+  void read_capacitors(SpefNet& net, NameScope& nodes) {
     EntrySpan previous;
     while (const Token* id = entry_id(previous, "*CAP")) {
       SpefCapacitor capacitor;
       capacitor.id = std::string(id->text);
       capacitor.line = id->line;
-      capacitor.node1 = expand(entry_field(*id, "*CAP", false));
+      capacitor.node1 = node_name(entry_field(*id, "*CAP", false), nodes, "node");
 
       if (at_end()) fail_truncated();
       const Token* value = &peek();
       if (!looks_like_value(*value)) {
-        capacitor.node2 = expand(entry_field(*id, "*CAP", false));
+        capacitor.node2 = node_name(entry_field(*id, "*CAP", false), nodes, "node");
         value = &entry_field(*id, "*CAP", true);
       } else {
         ++position_;
@@ -627,14 +676,14 @@ class Reader {
     }
   }
 
-  void read_resistors(SpefNet& net) {
+  void read_resistors(SpefNet& net, NameScope& nodes) {
     EntrySpan previous;
     while (const Token* id = entry_id(previous, "*RES")) {
       SpefResistor resistor;
       resistor.id = std::string(id->text);
       resistor.line = id->line;
-      resistor.node1 = expand(entry_field(*id, "*RES", false));
-      resistor.node2 = expand(entry_field(*id, "*RES", false));
+      resistor.node1 = node_name(entry_field(*id, "*RES", false), nodes, "node");
+      resistor.node2 = node_name(entry_field(*id, "*RES", false), nodes, "node");
       const Token& value = entry_field(*id, "*RES", true);
       resistor.ohms = number(value, "*RES") * spef_.resistance_scale;
 
@@ -649,6 +698,8 @@ class Reader {
   int last_line_ = 1;
   std::unordered_map<std::uint64_t, MappedName> names_;
   std::unordered_map<std::string, std::size_t> net_index_;
+  NameScope net_names_;
+  NameScope port_names_;
   const SpefNet* open_net_ = nullptr;
 };
 

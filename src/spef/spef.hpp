@@ -16,6 +16,26 @@ class SpefError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// ----------------------------------------------------------------------
+// Names
+// ----------------------------------------------------------------------
+//
+// Every name that the model holds is expanded through *NAME_MAP and then
+// unescaped, so it compares equal to the same name read from the Verilog
+// netlist. A backslash and the character after it stand for that character
+// (q\[3\] is q[3], ctrl\.state\.out\[0\]\$_DFF_P_ is
+// ctrl.state.out[0]$_DFF_P_). An escaped hierarchy divider reads as the
+// divider itself, so with *DIVIDER / both a\/b and a/b are the name a/b.
+//
+// An instance pin is split at its last delimiter that is not escaped before
+// the parts are unescaped (a\:b:CLK is instance a:b, pin CLK). Node names of
+// *CONN, *N, *CAP and *RES are unescaped whole, so a node keeps the net:index
+// form (q\[3\]:12 is q[3]:12) and a pin node stays instance:pin.
+//
+// Two names that are written differently but read the same stop the read
+// at the second, when both are nodes of one net, both are nets, or both are
+// ports. A backslash that ends a token stops the read as well.
+
 // One *CONN entry. Names are expanded through *NAME_MAP: a port is "clk",
 // an instance pin "b0:A" (instance, delimiter, pin)
 struct SpefConnection {
@@ -87,12 +107,14 @@ struct Spef {
   std::vector<SpefNet> nets;       // in file order
   std::size_t coupling_capacitors = 0;
 
+  // By the unescaped name
   const SpefNet* find_net(const std::string& name) const;
 };
 
-// Reads a SPEF file. Values are converted to farads and ohms. Throws
-// SpefError naming the file and line on a construct the reader does not
-// know, a bad number, a missing *END, or a *name that *NAME_MAP lacks.
+// Reads a SPEF file. Values are converted to farads and ohms, names as
+// given under Names above. Throws SpefError naming the file and line on a
+// construct the reader does not know, a bad number, a missing *END, a *name
+// that *NAME_MAP lacks, or a name that the escape rules refuse.
 Spef read_spef(const std::string& path);
 
 }  // namespace olct

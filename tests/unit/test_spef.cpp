@@ -11,6 +11,7 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "parasitics/rc_check.hpp"
 #include "spef/spef.hpp"
 #include "support.hpp"
 
@@ -49,6 +50,46 @@ std::string clean_header() {
   std::string text, line;
   for (int number = 1; number <= 14 && std::getline(in, line); ++number) text += line + "\n";
   return text;
+}
+
+// Escaped names as OpenRCX writes them, after lines 1 to 14 of clean.spef
+const std::string kEscapedBody = R"(*NAME_MAP
+*1 clk
+*2 clknet\[0\]
+*3 u\.root
+*4 ctrl\.state\.out\[0\]\$_DFF_P_
+*5 other\[1\]
+*PORTS
+*1 I
+*D_NET *2 0.0009
+*CONN
+*I *3:X O *D sky130_fd_sc_hd__clkbuf_8
+*I *4:CLK I *L 0.0017 *D sky130_fd_sc_hd__dfxtp_1
+*I ctrl\.state\.out\[1\]\$_DFF_P_:CLK I
+*N *2:1 *C 1.0 2.0
+*N clknet\[0\]:2 *C 3.0 2.0
+*CAP
+1 *2:1 0.0002
+2 clknet\[0\]:2 *5:4 0.0003
+3 ctrl\.state\.out\[0\]\$_DFF_P_:CLK 0.0001
+4 ctrl\.state\.out\[1\]\$_DFF_P_:CLK 0.0003
+*RES
+1 *3:X *2:1 1.5
+2 *2:1 clknet\[0\]:2 2.5
+3 clknet\[0\]:2 *4:CLK 3.5
+4 *2:2 ctrl\.state\.out\[1\]\$_DFF_P_:CLK 4.5
+*END
+)";
+
+// The escaped file with its line `line` replaced and `tail` added
+std::string escaped_with(const TempDir& folder, int line = 0, const std::string& text = "",
+                         const std::string& tail = "") {
+  std::istringstream in(clean_header() + kEscapedBody);
+  std::string out, current;
+  for (int number = 1; std::getline(in, current); ++number) out += (number == line ? text : current) + "\n";
+  const std::string path = folder.file("escaped.spef");
+  olct::test::write_text(path, out + tail);
+  return path;
 }
 
 void expect_relative(double actual, double expected) {
@@ -130,7 +171,7 @@ TEST(Spef, CleanRootNet) {
   EXPECT_DOUBLE_EQ(net->connections[0].y_um, 25.8);
   EXPECT_EQ(net->connections[1].name, "b0:A");
   EXPECT_DOUBLE_EQ(net->connections[1].load_farads, 0.0018e-12);
-  EXPECT_EQ(net->connections[2].instance, "leaf\\/x");
+  EXPECT_EQ(net->connections[2].instance, "leaf/x");
   EXPECT_EQ(net->connections[2].pin, "A");
   EXPECT_FALSE(net->connections[2].has_xy);
   EXPECT_EQ(net->connections[2].line, 42);
@@ -154,7 +195,7 @@ TEST(Spef, CleanRootNet) {
   EXPECT_EQ(coupling.node2, "n_other:4");
   EXPECT_DOUBLE_EQ(coupling.farads, 0.0002e-12);
   EXPECT_EQ(coupling.line, 47);
-  EXPECT_EQ(net->capacitors[3].node1, "leaf\\/x:A");
+  EXPECT_EQ(net->capacitors[3].node1, "leaf/x:A");
 
   // resistors, the second split over two lines
   ASSERT_EQ(net->resistors.size(), 4u);
@@ -374,6 +415,113 @@ TEST(Spef, SharedCouplingCountedInEachNet) {
   ASSERT_EQ(spef.nets.size(), 2u);
   EXPECT_EQ(spef.nets[0].capacitors[1].node2, "n_b:1");
   EXPECT_EQ(spef.nets[1].capacitors[1].node2, "n_a:1");
+}
+
+// ----------------------------------------------------------------------
+// Escaped names
+// ----------------------------------------------------------------------
+
+TEST(Spef, EscapedNamesReadUnescaped) {
+  TempDir folder;
+  const Spef spef = read_spef(escaped_with(folder));
+  ASSERT_EQ(spef.nets.size(), 1u);
+  EXPECT_EQ(spef.ports[0].name, "clk");
+  EXPECT_EQ(spef.find_net("clknet\\[0\\]"), nullptr);
+  const SpefNet* net = spef.find_net("clknet[0]");
+  ASSERT_NE(net, nullptr);
+  EXPECT_EQ(net->name, "clknet[0]");
+
+  // mapped and inline pins
+  ASSERT_EQ(net->connections.size(), 3u);
+  EXPECT_EQ(net->connections[0].name, "u.root:X");
+  EXPECT_EQ(net->connections[0].instance, "u.root");
+  EXPECT_EQ(net->connections[0].pin, "X");
+  EXPECT_EQ(net->connections[1].name, "ctrl.state.out[0]$_DFF_P_:CLK");
+  EXPECT_EQ(net->connections[1].instance, "ctrl.state.out[0]$_DFF_P_");
+  EXPECT_EQ(net->connections[1].pin, "CLK");
+  EXPECT_EQ(net->connections[1].driving_cell, "sky130_fd_sc_hd__dfxtp_1");
+  EXPECT_EQ(net->connections[2].instance, "ctrl.state.out[1]$_DFF_P_");
+  EXPECT_EQ(net->connections[2].line, 27);
+
+  // nodes keep the net:index form
+  ASSERT_EQ(net->coordinates.size(), 2u);
+  EXPECT_EQ(net->coordinates[0].node, "clknet[0]:1");
+  EXPECT_EQ(net->coordinates[1].node, "clknet[0]:2");
+  EXPECT_EQ(net->capacitors[1].node1, "clknet[0]:2");
+  EXPECT_EQ(net->capacitors[1].node2, "other[1]:4");
+  EXPECT_EQ(net->capacitors[2].node1, "ctrl.state.out[0]$_DFF_P_:CLK");
+  EXPECT_EQ(net->resistors[2].node2, "ctrl.state.out[0]$_DFF_P_:CLK");
+  EXPECT_EQ(net->resistors[3].node1, "clknet[0]:2");
+}
+
+// Mapped and inline forms of one node must meet in one graph
+TEST(Spef, EscapedNodesMatchAcrossSections) {
+  TempDir folder;
+  const Spef spef = read_spef(escaped_with(folder));
+  const RcReport report = check_rc(spef, nullptr, nullptr);
+  EXPECT_TRUE(report.passed()) << format_rc_report(report);
+  ASSERT_EQ(report.nets.size(), 1u);
+  EXPECT_EQ(report.nets[0].nodes, 5u);
+  EXPECT_EQ(report.coupling_grounded, 1u);
+}
+
+TEST(Spef, EscapedDelimiterStaysInInstance) {
+  TempDir folder;
+  const Spef spef = read_spef(escaped_with(folder, 27, R"(*I a\:b:CLK I)"));
+  const SpefConnection& pin = spef.nets[0].connections[2];
+  EXPECT_EQ(pin.instance, "a:b");
+  EXPECT_EQ(pin.pin, "CLK");
+  EXPECT_EQ(pin.name, "a:b:CLK");
+
+  expect_at(error_of(escaped_with(folder, 27, R"(*I a\:b\:CLK I)")), folder.file("escaped.spef"), 27,
+            "instance pin 'a\\:b\\:CLK' is not instance:pin");
+}
+
+TEST(Spef, EscapedDividerReadsAsDivider) {
+  TempDir folder;
+  const Spef spef = read_spef(escaped_with(folder, 27, R"(*I top\/u0:A I)"));
+  EXPECT_EQ(spef.divider, '/');
+  EXPECT_EQ(spef.nets[0].connections[2].instance, "top/u0");
+  EXPECT_EQ(spef.nets[0].connections[2].name, "top/u0:A");
+}
+
+// Either form may come first
+TEST(Spef, NodeWrittenTwoWaysFails) {
+  TempDir folder;
+  const std::string path = folder.file("escaped.spef");
+  expect_at(error_of(escaped_with(folder, 34, "4 ctrl.state.out[1]$_DFF_P_:CLK 0.0003")), path, 34,
+            R"(node 'ctrl.state.out[1]$_DFF_P_:CLK' reads as ctrl.state.out[1]$_DFF_P_:CLK, the same name as )"
+            R"('ctrl\.state\.out\[1\]\$_DFF_P_:CLK' on line 27)");
+  expect_at(error_of(escaped_with(folder, 27, "*I ctrl.state.out[1]$_DFF_P_:CLK I")), path, 34,
+            R"(the same name as 'ctrl.state.out[1]$_DFF_P_:CLK' on line 27)");
+  expect_at(error_of(escaped_with(folder, 37, "2 *2:1 clknet[0]:2 2.5")), path, 37,
+            R"(node 'clknet[0]:2' reads as clknet[0]:2, the same name as 'clknet\[0\]:2' on line 29)");
+  expect_at(error_of(escaped_with(folder, 27, R"(*I top\/u0:A I *I top/u0:A I)")), path, 27,
+            R"(node 'top/u0:A' reads as top/u0:A, the same name as 'top\/u0:A' on line 27)");
+}
+
+TEST(Spef, NetWrittenTwoWaysFails) {
+  TempDir folder;
+  const std::string path = folder.file("escaped.spef");
+  expect_at(error_of(escaped_with(folder, 0, "", "*D_NET clknet[0] 0\n*CONN\n*I u1:X O\n*END\n")), path, 41,
+            R"(net 'clknet[0]' reads as clknet[0], the same name as 'clknet\[0\]' on line 23)");
+  expect_at(error_of(escaped_with(folder, 0, "", "*D_NET clknet\\[0\\] 0\n*CONN\n*I u1:X O\n*END\n")), path,
+            41, "net clknet[0] is declared twice (first at line 23)");
+}
+
+TEST(Spef, PortWrittenTwoWaysFails) {
+  TempDir folder;
+  expect_at(error_of(escaped_with(folder, 22, R"(*1 I \clk I)")), folder.file("escaped.spef"), 22,
+            R"(port '\clk' reads as clk, the same name as 'clk' on line 22)");
+}
+
+TEST(Spef, BackslashEndingTokenFails) {
+  TempDir folder;
+  const std::string path = folder.file("escaped.spef");
+  expect_at(error_of(escaped_with(folder, 20, R"(*5 other\)")), path, 20, R"('other\' ends in a backslash)");
+  expect_at(error_of(escaped_with(folder, 27, "*I u1:CLK\\\tI")), path, 27, R"('u1:CLK\' ends in a backslash)");
+  expect_at(error_of(escaped_with(folder, 0, "", R"(*D_NET n_last 0 *END\)")), path, 41,
+            R"('*END\' ends in a backslash)");
 }
 
 // ----------------------------------------------------------------------
