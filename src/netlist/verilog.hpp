@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -34,6 +35,7 @@ struct VerilogModule {
   std::vector<VerilogPort> ports;
   std::vector<std::string> wires;
   std::vector<VerilogInstance> instances;
+  std::map<std::string, std::vector<std::string>> aliases;  // representative net, every name merged by assign
 };
 
 // Reads one module of structural Verilog as Yosys and OpenROAD write it:
