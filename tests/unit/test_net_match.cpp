@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // test_net_match.cpp: clock nets bound to SPEF nets
 // ----------------------------------------------------------------------
+#include <filesystem>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -8,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "liberty/reader.hpp"
+#include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
 #include "parasitics/net_match.hpp"
@@ -21,6 +23,7 @@ using namespace olct::test;
 namespace {
 
 const std::string kCells = source_dir().string() + "/tests/cases/liberty/tree_cells.lib";
+const std::string kHdllDrivers = source_dir().string() + "/lib/olclocktree_hdll__ss_n40C_1v44.lib";
 
 // Escaped identifiers as Yosys and OpenROAD write them
 const std::string kVerilog = R"(module escaped_tree(clk, d);
@@ -213,9 +216,10 @@ TEST_F(NetMatchTest, DrivingCellMismatchFails) {
 // A twin swap times the hd netlist with the hdll tree's cell names
 TEST_F(NetMatchTest, DrivingCellComparedWithNetlistNotTree) {
   load();
+  const std::string hd = "sky130_fd_sc_hd__";
   for (TreeStage& stage : tree.stages) {
     if (!stage.driver_cell.empty()) stage.driver_cell = "sky130_fd_sc_hdll__clkbuf_8";
-    for (TreeLoad& load : stage.loads) load.cell.replace(0, std::string("sky130_fd_sc_hd__").size(), "sky130_fd_sc_hdll__");
+    for (TreeLoad& load : stage.loads) load.cell.replace(0, hd.size(), "sky130_fd_sc_hdll__");
   }
   ClockTree twin = tree;
   bind_clock_nets(tree, module, spef);
@@ -258,6 +262,28 @@ TEST_F(NetMatchTest, NoSpefNetFails) {
   module.aliases["clknet[0]"] = {"clknet[0]", "clk_leaf"};
   expect_at(error_binding(), verilog_path, line_of(kVerilog, "u.root"),
             "clock net clknet[0] is not in SPEF " + spef_path + " (aliases clk_leaf)");
+}
+
+// The committed cases hold no escapes, so every stage keeps its name and
+// every SPEF net is a clock net
+TEST_F(NetMatchTest, CommittedCasesBindUnchanged) {
+  const LibertyLibrary hdll = read_liberty(kHdllDrivers);
+  const std::vector<std::filesystem::path> cases = tree_cases();
+  ASSERT_FALSE(cases.empty());
+  for (const std::filesystem::path& folder : cases) {
+    const Spef committed = read_spef((folder / "tree.spef").string());
+    const std::string root = read_clock((folder / "clock.toml").string()).root_port;
+    for (const char* netlist : {"tree_hdll.v", "tree_hd.v"}) {
+      SCOPED_TRACE(folder.filename().string() + "/" + netlist);
+      const VerilogModule written = read_verilog((folder / netlist).string());
+      ClockTree bound = build_clock_tree(written, {&hdll, cells_}, root);
+      const ClockTree before = bound;
+      ASSERT_NO_THROW(bind_clock_nets(bound, written, committed));
+      ASSERT_EQ(bound.stages.size(), before.stages.size());
+      for (std::size_t k = 0; k < bound.stages.size(); ++k) EXPECT_EQ(bound.stages[k].net, before.stages[k].net);
+      EXPECT_EQ(clock_nets_only(committed, bound).nets.size(), committed.nets.size());
+    }
+  }
 }
 
 // ----------------------------------------------------------------------
