@@ -63,6 +63,7 @@ void expect_refusals(const std::vector<Refusal>& cases) {
   const std::string path = dir.file("case.v");
   for (const auto& item : cases) {
     SCOPED_TRACE(item.text);
+    ASSERT_FALSE(item.expected.empty());
     write_text(path, item.text);
     const std::string message = error_of([&] { read_verilog(path); });
     EXPECT_TRUE(starts_with(message, path + item.expected)) << message;
@@ -164,6 +165,7 @@ TEST(VerilogReader, RequiredFailures) {
   };
   for (const auto& item : cases) {
     SCOPED_TRACE(item.text);
+    ASSERT_FALSE(item.expected.empty());
     write_text(path, item.text);
     const std::string message = error_of([&] { read_verilog(path); });
     EXPECT_TRUE(starts_with(message, path + item.expected)) << message;
@@ -217,6 +219,7 @@ TEST(VerilogReader, OtherRefusedSyntax) {
   };
   for (const auto& item : cases) {
     SCOPED_TRACE(item.text);
+    ASSERT_FALSE(item.expected.empty());
     write_text(path, item.text);
     const std::string message = error_of([&] { read_verilog(path); });
     EXPECT_TRUE(starts_with(message, path + item.expected)) << message;
@@ -414,16 +417,12 @@ TEST(VerilogReader, ConstantWidthJustInside) {
 
 TEST(VerilogReader, AssignTakesTheFirstDeclaredWire) {
   TempDir dir;
-  for (const std::string declarations : {"  wire a;\n  wire b;\n", "  wire b;\n  wire a;\n"}) {
-    const std::string first = declarations.substr(7, 1);
-    const std::string second = first == "a" ? "b" : "a";
+  for (const auto& [first, second] : std::vector<std::pair<std::string, std::string>>{{"a", "b"}, {"b", "a"}}) {
     for (const std::string assign : {"  assign a = b;\n", "  assign b = a;\n"}) {
-      SCOPED_TRACE(declarations + assign);
-      const VerilogModule module =
-          read_text(dir, "module top;\n" + declarations + "  nokit_cell u0 (.A(a), .B(b));\n" + assign + "endmodule\n");
-      const Connections expected =
-          first == "a" ? Connections{{"A", "a"}, {"B", "a"}} : Connections{{"A", "b"}, {"B", "b"}};
-      EXPECT_EQ(connections_of(module), expected);
+      SCOPED_TRACE(first + " declared first, " + assign);
+      const VerilogModule module = read_text(dir, "module top;\n  wire " + first + ";\n  wire " + second +
+                                                      ";\n  nokit_cell u0 (.A(a), .B(b));\n" + assign + "endmodule\n");
+      EXPECT_EQ(connections_of(module), (Connections{{"A", first}, {"B", first}}));
       ASSERT_EQ(module.aliases.size(), 1u);
       EXPECT_EQ(module.aliases.at(first), (std::vector<std::string>{first, second}));
     }
