@@ -255,7 +255,7 @@ int time_case(const std::string& folder, const std::string& lib_dir, std::string
   header.clock = clock;
   header.rc_check = rc_check_line(files, rc);
   std::string report_text = skew_report_text(header, kits);
-  std::string csv_text = skew_csv_text(kits);
+  std::string csv_text = skew_csv_text(clock, kits);
 
   fs::create_directories(out_dir);
   write_text_file(report, report_text);

@@ -45,7 +45,64 @@ std::string csv_field(const std::string& text) {
   return quoted + "\"";
 }
 
+// Each sink's high time in the kit's own order; a refusal names the kit
+std::vector<double> kit_high_times(const KitTiming& kit, const ClockSettings& clock) {
+  std::vector<double> high_times;
+  for (const SinkTiming& sink : kit.sinks) {
+    try {
+      high_times.push_back(sink_high_time(sink, clock));
+    } catch (const TimingError& error) {
+      throw TimingError(fmt::format("{}: {}", kit.kit, error.what()));
+    }
+  }
+  return high_times;
+}
+
 }  // namespace
+
+// ----------------------------------------------------------------------
+// High time
+// ----------------------------------------------------------------------
+
+double sink_high_time(const SinkTiming& sink, const ClockSettings& clock) {
+  if (!(clock.period > 0) || !(clock.duty > 0) || !(clock.duty < 1))
+    throw TimingError(fmt::format("period {} s and duty {} give no clock pulse, so sink {} has no high time",
+                                  clock.period, clock.duty, sink_key(sink)));
+  const SinkEdge& rise = sink.after_rise;
+  const SinkEdge& fall = sink.after_fall;
+  double high = 0;
+  if (rise.pin_edge == "rise" && fall.pin_edge == "fall") {
+    high = clock.period * clock.duty + fall.delay - rise.delay;
+  } else if (rise.pin_edge == "fall" && fall.pin_edge == "rise") {
+    // inverted path: the pin rises after the root's falling edge and falls
+    // after the next period's rising edge
+    high = clock.period * (1 - clock.duty) + rise.delay - fall.delay;
+  } else {
+    throw TimingError(fmt::format("sink {} sees {} after the rising root edge and {} after the falling one, so its "
+                                  "clock pin has no high time",
+                                  sink_key(sink), rise.pin_edge, fall.pin_edge));
+  }
+
+  if (!(high > 0))
+    throw TimingError(fmt::format("sink {} has a high time of {:.2f} ps at its clock pin, not above 0, so the tree "
+                                  "swallows the clock pulse",
+                                  sink_key(sink), ps(high)));
+  if (!(high < clock.period))
+    throw TimingError(fmt::format("sink {} has a high time of {:.2f} ps at its clock pin, not below the period of "
+                                  "{:.2f} ps, so the tree swallows the low phase",
+                                  sink_key(sink), ps(high), ps(clock.period)));
+  return high;
+}
+
+HighTimeRange high_time_range(const std::vector<double>& high_times) {
+  if (high_times.empty()) throw TimingError("no sinks to take the high time over");
+  HighTimeRange range;
+  for (std::size_t k = 1; k < high_times.size(); ++k) {
+    if (high_times[k] < high_times[range.least]) range.least = k;
+    if (high_times[k] > high_times[range.greatest]) range.greatest = k;
+  }
+  return range;
+}
 
 // ----------------------------------------------------------------------
 // skew.rpt
@@ -54,6 +111,8 @@ std::string csv_field(const std::string& text) {
 std::string skew_report_text(const ReportHeader& header, const std::vector<KitTiming>& kits) {
   std::vector<std::vector<std::size_t>> rows = join_sinks(kits);
   const ClockSettings& clock = header.clock;
+  std::vector<std::vector<double>> high_times;
+  for (const KitTiming& kit : kits) high_times.push_back(kit_high_times(kit, clock));
 
   std::string text = "olclocktree skew report\n\n";
   text += fmt::format("{:<12} {}\n", "case", header.case_folder);
@@ -70,7 +129,7 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
       "captures from the root's falling edge, and its capture time holds the falling edge's time, {:.1f} ps.\n\n",
       ps(clock.period * clock.duty));
 
-  // sink rows
+  // capture edge rows
   std::string title = fmt::format("{:<24} {:<4}", "sink", "pin");
   std::string units = fmt::format("{:<24} {:<4}", "", "");
   for (const KitTiming& kit : kits) {
@@ -89,6 +148,31 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
     text += line + "\n";
   }
 
+  // both root edge rows
+  text += "\nEach sink after both root edges, with the pin's edge after the root's rising edge (fall on an inverted "
+          "path). The high time runs from the rising edge at the sink's clock pin to its next falling edge, and "
+          "the duty is the high time over the period.\n\n";
+  title = fmt::format("{:<24} {:<4}", "sink", "pin");
+  units = fmt::format("{:<24} {:<4}", "", "");
+  for (const KitTiming& kit : kits) {
+    title += fmt::format(" | {:<5} {:>10} {:>10} {:>10} {:>10} {:>10} {:>6}", kit.kit, "rise delay", "rise slew",
+                         "fall delay", "fall slew", "high", "duty");
+    units += fmt::format(" | {:<5} {:>10} {:>10} {:>10} {:>10} {:>10} {:>6}", "pin", "ps", "ps", "ps", "ps", "ps", "%");
+  }
+  text += title + "\n" + units + "\n";
+  for (std::size_t row = 0; row < rows.size(); ++row) {
+    const SinkTiming& first = kits.front().sinks[row];
+    std::string line = fmt::format("{:<24} {:<4}", first.instance, first.pin);
+    for (std::size_t k = 0; k < kits.size(); ++k) {
+      const SinkTiming& sink = kits[k].sinks[rows[row][k]];
+      double high = high_times[k][rows[row][k]];
+      line += fmt::format(" | {:<5} {:>10.2f} {:>10.2f} {:>10.2f} {:>10.2f} {:>10.2f} {:>6.2f}",
+                          sink.after_rise.pin_edge, ps(sink.after_rise.delay), ps(sink.after_rise.slew),
+                          ps(sink.after_fall.delay), ps(sink.after_fall.slew), ps(high), 100 * high / clock.period);
+    }
+    text += line + "\n";
+  }
+
   // each kit's figures
   text += fmt::format("\n{:<6} {:>10} {:>14} {:>14}  {:<28} {}\n", "kit", "skew ps", "insertion min",
                       "insertion max", "latest sink", "earliest sink");
@@ -100,6 +184,18 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
                         ps(summary.insertion_min), ps(summary.insertion_max),
                         fmt::format("{} {:.2f} ps", sink_key(latest), ps(latest.capture_time)),
                         fmt::format("{} {:.2f} ps", sink_key(earliest), ps(earliest.capture_time)));
+  }
+
+  // each kit's high time
+  text += fmt::format("\n{:<6} {:<40} {}\n", "kit", "least high time", "greatest high time");
+  for (std::size_t k = 0; k < kits.size(); ++k) {
+    HighTimeRange range = high_time_range(high_times[k]);
+    auto named = [&](std::size_t index) {
+      double high = high_times[k][index];
+      return fmt::format("{} {:.2f} ps ({:.2f} %)", sink_key(kits[k].sinks[index]), ps(high),
+                         100 * high / clock.period);
+    };
+    text += fmt::format("{:<6} {:<40} {}\n", kits[k].kit, named(range.least), named(range.greatest));
   }
 
   // mixed leaves: each root edge's group on its own
@@ -125,19 +221,29 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
 // skew.csv
 // ----------------------------------------------------------------------
 
-std::string skew_csv_text(const std::vector<KitTiming>& kits) {
+std::string skew_csv_text(const ClockSettings& clock, const std::vector<KitTiming>& kits) {
   std::vector<std::vector<std::size_t>> rows = join_sinks(kits);
+  std::vector<std::vector<double>> high_times;
+  for (const KitTiming& kit : kits) high_times.push_back(kit_high_times(kit, clock));
+
   std::string text = "sink,pin";
   for (const KitTiming& kit : kits)
-    text += fmt::format(",{0}_root_edge,{0}_marked,{0}_delay_ps,{0}_capture_ps,{0}_slew_ps", kit.kit);
+    text += fmt::format(",{0}_root_edge,{0}_marked,{0}_delay_ps,{0}_capture_ps,{0}_slew_ps,{0}_inverted,"
+                        "{0}_rise_delay_ps,{0}_rise_slew_ps,{0}_fall_delay_ps,{0}_fall_slew_ps,{0}_high_ps,"
+                        "{0}_duty_pct",
+                        kit.kit);
   text += "\n";
   for (std::size_t row = 0; row < rows.size(); ++row) {
     const SinkTiming& first = kits.front().sinks[row];
     text += csv_field(first.instance) + "," + csv_field(first.pin);
     for (std::size_t k = 0; k < kits.size(); ++k) {
       const SinkTiming& sink = kits[k].sinks[rows[row][k]];
+      double high = high_times[k][rows[row][k]];
       text += fmt::format(",{},{},{:.3f},{:.3f},{:.3f}", sink.root_edge, sink.marked ? 1 : 0, ps(sink.delay),
                           ps(sink.capture_time), ps(sink.slew));
+      text += fmt::format(",{},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f}", sink.after_rise.pin_edge == "fall" ? 1 : 0,
+                          ps(sink.after_rise.delay), ps(sink.after_rise.slew), ps(sink.after_fall.delay),
+                          ps(sink.after_fall.slew), ps(high), 100 * high / clock.period);
     }
     text += "\n";
   }
