@@ -338,7 +338,7 @@ TEST(Report, RowsOfBothKitsSideBySide) {
   header.command = "olclocktree time tests/cases/tree_mixed_leaves";
   header.clock = timed->clock;
   std::string report = skew_report_text(header, timed->kits);
-  std::string csv = skew_csv_text(timed->kits);
+  std::string csv = skew_csv_text(timed->clock, timed->kits);
 
   for (const SinkTiming& sink : timed->kits.front().sinks) {
     EXPECT_TRUE(contains(report, "\n" + sink.instance + " ")) << sink.instance;
@@ -352,6 +352,9 @@ TEST(Report, RowsOfBothKitsSideBySide) {
                                                group.skew * 1e12)))
           << kit.kit << " " << group.root_edge;
   EXPECT_EQ(std::count(csv.begin(), csv.end(), '\n'), 17);
+  for (const std::string& line : lines_of(csv)) EXPECT_EQ(std::count(line.begin(), line.end(), ','), 25) << line;
+  EXPECT_TRUE(contains(csv, ",hd_high_ps,hd_duty_pct\n")) << csv;
+  EXPECT_TRUE(contains(report, "least high time")) << report;
   for (const KitTiming& kit : timed->kits) {
     const SinkTiming& latest = kit.sinks[kit.summary.latest];
     EXPECT_TRUE(contains(report, fmt::format("{:<6} {:>10.2f}", kit.kit, kit.summary.skew * 1e12)));
@@ -363,10 +366,11 @@ TEST(Report, KitsWithDifferentSinksAreRefused) {
   auto timed = time_case("tree_h16");
   timed->kits[1].sinks[3].instance = "ff_elsewhere";
   ReportHeader header;
+  header.clock = timed->clock;
   EXPECT_THROW(skew_report_text(header, timed->kits), TimingError);
-  EXPECT_THROW(skew_csv_text(timed->kits), TimingError);
+  EXPECT_THROW(skew_csv_text(timed->clock, timed->kits), TimingError);
   timed->kits[1].sinks.pop_back();
-  EXPECT_THROW(skew_csv_text(timed->kits), TimingError);
+  EXPECT_THROW(skew_csv_text(timed->clock, timed->kits), TimingError);
 }
 
 TEST(Report, EscapedNamesAreQuotedInTheCsv) {
@@ -374,7 +378,9 @@ TEST(Report, EscapedNamesAreQuotedInTheCsv) {
   kit.kit = "hd";
   kit.sinks = {sink_of("\\dpath.a_reg.out[0],x ", "rise", 700e-12)};
   kit.summary = summarise_skew(kit.sinks);
-  std::string csv = skew_csv_text({kit});
+  ClockSettings clock;
+  clock.period = 20e-9;
+  std::string csv = skew_csv_text(clock, {kit});
   EXPECT_TRUE(contains(csv, "\n\"\\dpath.a_reg.out[0],x \",CLK,rise,0,700.000,")) << csv;
 }
 
