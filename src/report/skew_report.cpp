@@ -155,9 +155,9 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
   title = fmt::format("{:<24} {:<4}", "sink", "pin");
   units = fmt::format("{:<24} {:<4}", "", "");
   for (const KitTiming& kit : kits) {
-    title += fmt::format(" | {:<5} {:>10} {:>10} {:>10} {:>10} {:>10} {:>6}", kit.kit, "rise delay", "rise slew",
+    title += fmt::format(" | {:<5} {:>11} {:>11} {:>11} {:>11} {:>10} {:>6}", kit.kit, "rise delay", "rise slew",
                          "fall delay", "fall slew", "high", "duty");
-    units += fmt::format(" | {:<5} {:>10} {:>10} {:>10} {:>10} {:>10} {:>6}", "pin", "ps", "ps", "ps", "ps", "ps", "%");
+    units += fmt::format(" | {:<5} {:>11} {:>11} {:>11} {:>11} {:>10} {:>6}", "pin", "ps", "ps", "ps", "ps", "ps", "%");
   }
   text += title + "\n" + units + "\n";
   for (std::size_t row = 0; row < rows.size(); ++row) {
@@ -166,7 +166,7 @@ std::string skew_report_text(const ReportHeader& header, const std::vector<KitTi
     for (std::size_t k = 0; k < kits.size(); ++k) {
       const SinkTiming& sink = kits[k].sinks[rows[row][k]];
       double high = high_times[k][rows[row][k]];
-      line += fmt::format(" | {:<5} {:>10.2f} {:>10.2f} {:>10.2f} {:>10.2f} {:>10.2f} {:>6.2f}",
+      line += fmt::format(" | {:<5} {:>11.2f} {:>11.2f} {:>11.2f} {:>11.2f} {:>10.2f} {:>6.2f}",
                           sink.after_rise.pin_edge, ps(sink.after_rise.delay), ps(sink.after_rise.slew),
                           ps(sink.after_fall.delay), ps(sink.after_fall.slew), ps(high), 100 * high / clock.period);
     }

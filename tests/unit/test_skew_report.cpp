@@ -203,9 +203,9 @@ TEST(SkewReport, RowHoldsBothRootEdges) {
 
   const std::string sink_a = "\nff_a" + std::string(21, ' ') + "CLK  | ";
   const std::string sink_b = "\nff_b" + std::string(21, ' ') + "CLK  | ";
-  EXPECT_TRUE(contains(report, sink_a + "rise      300.00      80.00     320.00      70.00    2520.00  50.40\n"))
+  EXPECT_TRUE(contains(report, sink_a + "rise       300.00       80.00      320.00       70.00    2520.00  50.40\n"))
       << report;
-  EXPECT_TRUE(contains(report, sink_b + "fall      330.00      80.00     290.00      70.00    2540.00  50.80\n"))
+  EXPECT_TRUE(contains(report, sink_b + "fall       330.00       80.00      290.00       70.00    2540.00  50.80\n"))
       << report;
   EXPECT_TRUE(contains(report, sink_a + "rise      300.00     300.00     80.00\n")) << report;
   EXPECT_TRUE(contains(report, "The high time runs from the rising edge at the sink's clock pin to its next falling "
