@@ -11,6 +11,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <set>
 
 #include "char/driver.hpp"
@@ -28,6 +29,7 @@
 #include "spice/pool.hpp"
 #include "timing/propagate.hpp"
 #include "treegen/generate.hpp"
+#include "util/paths.hpp"
 
 namespace fs = std::filesystem;
 using namespace olct;
@@ -273,17 +275,22 @@ int time_case(const std::string& folder, const std::string& lib_dir, std::string
 int main(int argc, char** argv) {
   CLI::App app{"olclocktree: clock tree timing on characterised sky130 tables"};
   app.require_subcommand(1);
-  std::string cells = "decks/cells.toml";
-  app.add_option("--cells", cells, "cell list")->capture_default_str();
+  app.footer(
+      "DATA is PREFIX/share/olclocktree for an installed PREFIX/bin/olclocktree, or share/olclocktree in the build\n"
+      "folder, which links to the source tree's decks and build/lib. An option given on the line always wins.\n"
+      "The defaults of time --out, gen-tree --out, liberty --out and --pending, and the work folders of\n"
+      "characterise and liberty (--char, --extracted, --runs) are relative to the current folder.");
+  std::string cells;
+  app.add_option("--cells", cells, "cell list (default DATA/decks/cells.toml)");
 
   auto* corner_command = app.add_subcommand("corner", "print the shared low-supply corner");
 
   auto* char_command = app.add_subcommand("characterise", "simulate the tables of the kits' cells through one pool");
   std::vector<std::string> kit_keys = {"hd", "hdll"};
-  std::string kit_key, decks = "decks", extracted = "build/extracted", char_dir = "build/char", runs = "build/runs";
+  std::string kit_key, decks, extracted = "build/extracted", char_dir = "build/char", runs = "build/runs";
   unsigned jobs = 0;
   char_command->add_option("--kit", kit_keys, "hd, hdll or both")->capture_default_str();
-  char_command->add_option("--decks", decks)->capture_default_str();
+  char_command->add_option("--decks", decks, "deck templates (default DATA/decks)");
   char_command->add_option("--extracted", extracted)->capture_default_str();
   char_command->add_option("--char", char_dir)->capture_default_str();
   char_command->add_option("--runs", runs, "run folders")->capture_default_str();
@@ -296,17 +303,18 @@ int main(int argc, char** argv) {
   char_command->add_flag("--full-brackets", full_brackets, "search every flip-flop grid point on its full bracket");
 
   auto* lib_command = app.add_subcommand("liberty", "write one kit's library from build/char");
-  std::string lib_dir = "build/lib", pending = "signoff/pending";
+  std::string lib_dir, pending = "signoff/pending";
   lib_command->add_option("--kit", kit_key, "hd or hdll")->required();
   lib_command->add_option("--char", char_dir)->capture_default_str();
-  lib_command->add_option("--out", lib_dir)->capture_default_str();
+  lib_command->add_option("--out", lib_dir, "library folder (default build/lib)");
   lib_command->add_option("--pending", pending)->capture_default_str();
 
   auto* check_command = app.add_subcommand("check", "RC checks of a case's SPEF and route file");
-  std::string case_path, interconnect = "decks/interconnect.toml";
+  std::string case_path, interconnect;
+  const std::string interconnect_help = "technology LEF files (default DATA/decks/interconnect.toml)";
   bool no_layer_check = false;
   check_command->add_option("case", case_path, "case folder or SPEF file")->required();
-  check_command->add_option("--interconnect", interconnect)->capture_default_str();
+  check_command->add_option("--interconnect", interconnect, interconnect_help);
   check_command->add_flag("--no-layer-check", no_layer_check, "run without a route file; the layer rule is left out");
 
   auto* gen_command = app.add_subcommand("gen-tree", "write one generated clock tree case");
@@ -315,27 +323,41 @@ int main(int argc, char** argv) {
   gen_command->add_option("kind", tree_kind, "h16, long_branch, mixed_leaves, vias or inverted_root")->required();
   gen_command->add_option("--out", tree_out, "case folder (default tests/cases/tree_KIND)");
   gen_command->add_option("--seed", tree_seed, "seed (default: the kind's own)");
-  gen_command->add_option("--interconnect", interconnect)->capture_default_str();
+  gen_command->add_option("--interconnect", interconnect, interconnect_help);
 
   auto* reduce_command = app.add_subcommand("reduce", "pi model, Ceff and Thevenin driver of every stage of a case");
   std::vector<std::string> reduce_kits = {"hdll", "hd"};
   double reduce_slew_ns = 0;
   reduce_command->add_option("case", case_path, "case folder")->required();
   reduce_command->add_option("--kit", reduce_kits, "hdll, hd or both")->capture_default_str();
-  reduce_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
+  reduce_command->add_option("--lib", lib_dir, "folder of the written libraries (default DATA/lib)");
   reduce_command->add_option("--slew", reduce_slew_ns, "input slew in ns at every driver (default: the root slew)");
-  reduce_command->add_option("--interconnect", interconnect)->capture_default_str();
+  reduce_command->add_option("--interconnect", interconnect, interconnect_help);
 
   auto* time_command = app.add_subcommand("time", "skew and insertion delay of one case in both kits");
   std::string time_out;
   time_command->add_option("case", case_path, "case folder")->required();
-  time_command->add_option("--lib", lib_dir, "folder of the written libraries")->capture_default_str();
-  time_command->add_option("--out", time_out, "report folder (default build/time/CASE)");
-  time_command->add_option("--interconnect", interconnect)->capture_default_str();
+  time_command->add_option("--lib", lib_dir, "folder of the written libraries (default DATA/lib)");
+  time_command->add_option("--out", time_out, "report folder (default build/time/CASE under the current folder)");
+  time_command->add_option("--interconnect", interconnect, interconnect_help);
 
   CLI11_PARSE(app, argc, argv);
 
   try {
+    // Defaults from the data folder, searched only when an option is left out
+    std::optional<DataFolder> data;
+    auto data_default = [&](std::string& option, const char* below) {
+      if (!option.empty()) return;
+      if (!data) data = find_data_folder(executable_path());
+      option = (data->required() / below).string();
+    };
+    if (!*check_command && !*gen_command) data_default(cells, "decks/cells.toml");
+    if (*char_command) data_default(decks, "decks");
+    if (*gen_command || *reduce_command || *time_command || (*check_command && !no_layer_check))
+      data_default(interconnect, "decks/interconnect.toml");
+    if (*reduce_command || *time_command) data_default(lib_dir, "lib");
+    if (*lib_command && lib_dir.empty()) lib_dir = "build/lib";
+
     if (*check_command) return check_case(case_path, interconnect, no_layer_check);
 
     if (*gen_command) {

@@ -11,10 +11,8 @@ TimingLibraries read_timing_libraries(const std::string& folder, const Corner& c
   TimingLibraries timing;
   for (const char* kit : {"hd", "hdll"})
     timing.libraries.push_back(read_liberty(fmt::format("{}/olclocktree_{}__{}.lib", folder, kit, corner.name)));
-  timing.libraries.push_back(read_liberty(corner.hd.file));
-  timing.libraries.push_back(read_liberty(corner.hdll.file));
-  for (const LibertyLibrary& library : timing.libraries) timing.structure.push_back(&library);
-  timing.written = {timing.structure[0], timing.structure[1]};
+  for (const LibertyLibrary& library : timing.libraries) timing.written.push_back(&library);
+  timing.structure = timing.written;
   return timing;
 }
 
