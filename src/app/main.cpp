@@ -344,12 +344,13 @@ int main(int argc, char** argv) {
   CLI11_PARSE(app, argc, argv);
 
   try {
-    // Defaults from the data folder, searched only when an option is left out
+    // Defaults from the data folder, searched only when an option is left out.
+    // The build folder's links are resolved, so the report names the files read.
     std::optional<DataFolder> data;
     auto data_default = [&](std::string& option, const char* below) {
       if (!option.empty()) return;
       if (!data) data = find_data_folder(executable_path());
-      option = (data->required() / below).string();
+      option = fs::weakly_canonical(data->required() / below).string();
     };
     if (!*check_command && !*gen_command) data_default(cells, "decks/cells.toml");
     if (*char_command) data_default(decks, "decks");

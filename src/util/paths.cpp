@@ -32,12 +32,13 @@ fs::path executable_path() {
 DataFolder find_data_folder(const fs::path& program) {
   DataFolder data;
   const fs::path bin = program.parent_path();
-  for (const fs::path& folder : {bin.parent_path() / "share/olclocktree", bin / "share/olclocktree"}) {
-    if (!data.searched.empty() && data.searched.back() == folder.lexically_normal()) continue;
-    data.searched.push_back(folder.lexically_normal());
+  for (const fs::path& candidate : {bin.parent_path() / "share/olclocktree", bin / "share/olclocktree"}) {
+    const fs::path folder = candidate.lexically_normal();
+    if (!data.searched.empty() && data.searched.back() == folder) continue;  // a program in the root folder
+    data.searched.push_back(folder);
     std::error_code error;
     if (fs::is_regular_file(folder / "decks/cells.toml", error)) {
-      data.root = data.searched.back();
+      data.root = folder;
       break;
     }
   }

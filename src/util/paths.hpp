@@ -13,9 +13,6 @@ struct DataFolder {
   std::filesystem::path root;                   // empty when none was found
   std::vector<std::filesystem::path> searched;  // in search order
 
-  std::filesystem::path decks() const { return root / "decks"; }
-  std::filesystem::path libraries() const { return root / "lib"; }
-
   // The root; throws naming every folder searched when none was found
   const std::filesystem::path& required() const;
 };

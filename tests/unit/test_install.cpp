@@ -113,8 +113,6 @@ TEST(DataFolder, InstallAheadOfBuildFolder) {
   DataFolder data = find_data_folder(root / "bin/olclocktree");
   EXPECT_EQ(data.root, root / "share/olclocktree");
   EXPECT_EQ(data.required(), root / "share/olclocktree");
-  EXPECT_EQ(data.decks(), root / "share/olclocktree/decks");
-  EXPECT_EQ(data.libraries(), root / "share/olclocktree/lib");
 }
 
 TEST(DataFolder, InstallAlone) {
@@ -143,7 +141,7 @@ TEST(DataFolder, DecksWithoutCellListAreNoDataFolder) {
 TEST(DataFolder, BuildProgramFindsTheSourceDecks) {
   DataFolder data = find_data_folder(build_program);
   ASSERT_FALSE(data.root.empty()) << build_program;
-  EXPECT_EQ(fs::canonical(data.decks()), fs::canonical(source / "decks"));
+  EXPECT_EQ(fs::canonical(data.root / "decks"), fs::canonical(source / "decks"));
 }
 
 // ----------------------------------------------------------------------
@@ -170,6 +168,8 @@ TEST(Install, PutsProgramDecksAndLibraries) {
     EXPECT_EQ(slurp(written_library(prefix / "share/olclocktree/lib", kit)),
               slurp(written_library(source / "build/lib", kit)))
         << kit;
+  for (const auto& entry : fs::recursive_directory_iterator(prefix.path()))
+    EXPECT_FALSE(entry.is_symlink()) << entry.path() << " is a link, not a file of the install";
   const fs::perms mode = fs::status(prefix / "bin/olclocktree").permissions();
   EXPECT_NE(mode & fs::perms::owner_exec, fs::perms::none);
 }
@@ -199,7 +199,8 @@ TEST(Install, TimeFromAnotherFolder) {
   const std::string report = slurp(out / "skew.rpt");
   EXPECT_TRUE(contains(report, "olclocktree skew report")) << report;
   for (const char* kit : {"hd", "hdll"})
-    EXPECT_TRUE(contains(report, written_library(prefix / "share/olclocktree/lib", kit).string())) << report;
+    EXPECT_TRUE(contains(report, written_library(fs::canonical(prefix / "share/olclocktree/lib"), kit).string()))
+        << report;
   EXPECT_TRUE(fs::is_regular_file(out / "skew.csv"));
   EXPECT_TRUE(fs::is_empty(work.path()));
 }
