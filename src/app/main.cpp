@@ -21,8 +21,10 @@
 #include "liberty/corner.hpp"
 #include "liberty/writer.hpp"
 #include "netlist/case.hpp"
+#include "netlist/case_tree.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
+#include "parasitics/net_match.hpp"
 #include "parasitics/rc_check.hpp"
 #include "report/skew_report.hpp"
 #include "spef/spef.hpp"
@@ -84,12 +86,22 @@ fs::path spef_of(const fs::path& case_path) {
   return found.front();
 }
 
-// Every rule on every net, the layer rule only when route_path is given
-RcReport run_rc_rules(const Spef& spef, const std::string& route_path, const std::string& interconnect) {
+// Every rule on every net of spef, the layer rule only when route_path is
+// given. When spef holds only some nets of whole, the route rows of the
+// other nets of whole are left out with them; a row naming a net that whole
+// lacks is still checked, and refused.
+RcReport run_rc_rules(const Spef& spef, const std::string& route_path, const std::string& interconnect,
+                      const Spef* whole = nullptr) {
   if (route_path.empty()) return check_rc(spef, nullptr, nullptr);
   TechLefFiles files = read_interconnect(interconnect);
   TechBands bands = read_tech_bands(files.min, files.max);
   RouteFile route = read_route(route_path);
+  if (whole)
+    route.rows.erase(std::remove_if(route.rows.begin(), route.rows.end(),
+                                    [&](const RouteRow& row) {
+                                      return !spef.find_net(row.net) && whole->find_net(row.net);
+                                    }),
+                     route.rows.end());
   return check_rc(spef, &route, &bands);
 }
 
@@ -112,11 +124,12 @@ int check_case(const fs::path& case_path, const std::string& interconnect, bool 
 // Case input shared by reduce and time
 // ----------------------------------------------------------------------
 
-// Every rule of check on every net of the case's SPEF, the layer rule only
+// Every rule of check on every clock net of the case, the layer rule only
 // when the route file is there. A failed check prints its report and stops
 // the command before anything is reduced or timed.
-RcReport check_case_rc(const CaseFiles& files, const Spef& spef, const std::string& interconnect) {
-  RcReport report = run_rc_rules(spef, files.route, interconnect);
+RcReport check_case_rc(const CaseFiles& files, const Spef& clock_nets, const Spef& whole,
+                       const std::string& interconnect) {
+  RcReport report = run_rc_rules(clock_nets, files.route, interconnect, &whole);
   if (!report.passed()) {
     std::cout << format_rc_report(report);
     throw std::runtime_error(fmt::format("{}: the RC checks failed, so the case is not timed", files.spef));
@@ -126,22 +139,32 @@ RcReport check_case_rc(const CaseFiles& files, const Spef& spef, const std::stri
 
 std::string rc_check_line(const CaseFiles& files, const RcReport& report) {
   if (report.layer_rule_run)
-    return fmt::format("RC check PASS on {} nets, layer rule run with {}", report.nets.size(), files.route);
-  return fmt::format("RC check PASS on {} nets, layer rule not run: no route file beside {}", report.nets.size(),
+    return fmt::format("RC check PASS on {} clock nets, layer rule run with {}", report.nets.size(), files.route);
+  return fmt::format("RC check PASS on {} clock nets, layer rule not run: no route file beside {}", report.nets.size(),
                      files.spef);
 }
 
-// The root port is named in clock.toml, so a port that the netlist lacks is
-// reported there
-ClockTree case_tree(const CaseFiles& files, const ClockSettings& clock, const std::string& kit,
-                    const std::vector<const LibertyLibrary*>& libraries) {
-  VerilogModule module = read_verilog(files.netlist(kit));
-  bool found = std::any_of(module.ports.begin(), module.ports.end(),
-                           [&](const VerilogPort& port) { return port.name == clock.root_port; });
-  if (!found)
-    throw CaseError(fmt::format("{}: root_port {} is not a port of module {} in {}", clock.root_port_source,
-                                clock.root_port, module.name, module.path));
-  return build_clock_tree(module, libraries, clock.root_port);
+// Both kits' trees of a case, bound to the SPEF, with the same sinks
+std::vector<ClockTree> case_trees(const CaseFiles& files, const ClockSettings& clock, const Spef& spef,
+                                  const std::vector<std::string>& kits,
+                                  const std::vector<const LibertyLibrary*>& libraries) {
+  std::vector<ClockTree> trees;
+  std::vector<VerilogModule> modules(kits.size());
+  for (std::size_t k = 0; k < kits.size(); ++k)
+    trees.push_back(load_case_tree(files, clock, kits[k], libraries, nullptr, &modules[k]));
+  for (std::size_t k = 1; k < trees.size(); ++k)
+    compare_tree_sinks(trees[0], files.netlist(kits[0]), trees[k], files.netlist(kits[k]));
+  for (std::size_t k = 0; k < kits.size(); ++k) bind_clock_nets(trees[k], modules[k], spef);
+  return trees;
+}
+
+// The clock nets of every tree, for the RC checks
+Spef clock_nets_of(const Spef& spef, const std::vector<ClockTree>& trees) {
+  Spef nets = clock_nets_only(spef, trees.front());
+  for (std::size_t k = 1; k < trees.size(); ++k)
+    for (const SpefNet& net : clock_nets_only(spef, trees[k]).nets)
+      if (!nets.find_net(net.name)) nets.nets.push_back(net);
+  return nets;
 }
 
 // ----------------------------------------------------------------------
@@ -171,15 +194,16 @@ int reduce_case(const std::string& folder, const std::vector<std::string>& kits,
   CaseFiles files = find_case(folder);
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
-  RcReport rc = check_case_rc(files, spef, interconnect);
+  TimingLibraries timing = read_timing_libraries(lib_dir, corner);
+  std::vector<ClockTree> trees = case_trees(files, clock, spef, kits, timing.structure);
+  RcReport rc = check_case_rc(files, clock_nets_of(spef, trees), spef, interconnect);
   std::cout << rc_check_line(files, rc) << "\n";
   double input_slew = slew_ns ? *slew_ns * 1e-9 : clock.root_slew;
 
-  TimingLibraries timing = read_timing_libraries(lib_dir, corner);
-
   int failed = 0;
-  for (const std::string& kit : kits) {
-    ClockTree tree = case_tree(files, clock, kit, timing.structure);
+  for (std::size_t k = 0; k < kits.size(); ++k) {
+    const std::string& kit = kits[k];
+    const ClockTree& tree = trees[k];
     std::cout << fmt::format("== {} {}: {} stages, input slew {:.1f} ps at every driver input\n", folder, kit,
                              tree.stages.size(), input_slew * 1e12);
     std::cout << fmt::format("{:<10} {:<7} {:<4} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9} {:<3} {:>9} {:>9}\n",
@@ -231,15 +255,14 @@ int time_case(const std::string& folder, const std::string& lib_dir, std::string
   CaseFiles files = find_case(folder);
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
-  RcReport rc = check_case_rc(files, spef, interconnect);
-  std::cout << rc_check_line(files, rc) << "\n";
   TimingLibraries timing = read_timing_libraries(lib_dir, corner);
+  const std::vector<std::string> kit_names = {"hdll", "hd"};
+  std::vector<ClockTree> bound = case_trees(files, clock, spef, kit_names, timing.structure);
+  RcReport rc = check_case_rc(files, clock_nets_of(spef, bound), spef, interconnect);
+  std::cout << rc_check_line(files, rc) << "\n";
 
   std::vector<std::shared_ptr<const ClockTree>> trees;
-  const std::vector<std::string> kit_names = {"hdll", "hd"};
-  for (const std::string& kit : kit_names)
-    trees.push_back(std::make_shared<const ClockTree>(case_tree(files, clock, kit, timing.structure)));
-  compare_tree_sinks(*trees[0], files.netlist(kit_names[0]), *trees[1], files.netlist(kit_names[1]));
+  for (ClockTree& tree : bound) trees.push_back(std::make_shared<const ClockTree>(std::move(tree)));
 
   std::vector<KitTiming> kits;
   for (std::size_t k = 0; k < kit_names.size(); ++k) {

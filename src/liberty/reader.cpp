@@ -22,6 +22,17 @@ const std::string* LibertyGroup::attribute(const std::string& name) const {
   return found == simple.end() ? nullptr : &found->second;
 }
 
+bool LibertyTiming::combinational() const {
+  return timing_type.empty() || timing_type == "combinational" || timing_type == "combinational_rise" ||
+         timing_type == "combinational_fall";
+}
+
+bool LibertyPin::combinational_from(const std::string& input) const {
+  for (const LibertyTiming& timing : timings)
+    if (timing.related_pin == input && timing.combinational()) return true;
+  return false;
+}
+
 const LibertyPin* LibertyCell::find_pin(const std::string& name) const {
   for (const auto& pin : pins)
     if (pin.name == name) return &pin;
@@ -448,6 +459,19 @@ class Parser {
       raw.has_fall = true;
     }
     if (auto found = lines.find("function"); found != lines.end()) raw.pin.function = found->second.value;
+
+    // Timing arcs, one a related pin
+    for (const LibertyGroup& child : group.groups) {
+      if (child.type != "timing") continue;
+      const std::string* related = child.attribute("related_pin");
+      if (!related) continue;
+      LibertyTiming timing;
+      if (const std::string* type = child.attribute("timing_type")) timing.timing_type = *type;
+      if (const std::string* sense = child.attribute("timing_sense")) timing.timing_sense = *sense;
+      timing.line = child.line;
+      std::istringstream names(*related);
+      while (names >> timing.related_pin) raw.pin.timings.push_back(timing);
+    }
 
     for (const auto& name : group.args) {
       raw.pin.name = name;

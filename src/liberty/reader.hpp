@@ -29,6 +29,16 @@ struct LibertyGroup {
   const std::string* attribute(const std::string& name) const;
 };
 
+// One timing group of an output pin, from related_pin
+struct LibertyTiming {
+  std::string related_pin;
+  std::string timing_type;          // empty when absent (combinational)
+  std::string timing_sense;
+  int line = 0;
+
+  bool combinational() const;
+};
+
 struct LibertyPin {
   std::string name;
   std::string direction;            // input, output, inout, internal
@@ -37,6 +47,10 @@ struct LibertyPin {
   double rise_capacitance = 0;      // farads; capacitance when absent
   double fall_capacitance = 0;
   std::string function;
+  std::vector<LibertyTiming> timings;  // one a related pin of each timing group
+
+  // A combinational arc from the input pin to this pin
+  bool combinational_from(const std::string& input) const;
 };
 
 struct LibertyCell {

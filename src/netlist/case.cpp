@@ -82,14 +82,17 @@ ClockSettings read_clock(const std::string& path) {
 }
 
 std::string CaseFiles::netlist(const std::string& kit) const {
+  if (!shared.empty()) return shared;
   return (fs::path(folder) / ("tree_" + kit + ".v")).string();
 }
 
 CaseFiles find_case(const std::string& folder) {
   if (!fs::is_directory(folder)) throw CaseError(fmt::format("{}: no such case folder", folder));
-  std::vector<fs::path> spefs;
-  for (const auto& entry : fs::directory_iterator(folder))
+  std::vector<fs::path> spefs, netlists;
+  for (const auto& entry : fs::directory_iterator(folder)) {
     if (entry.path().extension() == ".spef") spefs.push_back(entry.path());
+    if (entry.path().extension() == ".v" && entry.is_regular_file()) netlists.push_back(entry.path());
+  }
   if (spefs.size() != 1)
     throw CaseError(fmt::format("{}: holds {} SPEF files, not one", folder, spefs.size()));
 
@@ -100,6 +103,19 @@ CaseFiles find_case(const std::string& folder) {
   if (fs::exists(route)) files.route = route.string();
   files.clock = (fs::path(folder) / "clock.toml").string();
   if (!fs::exists(files.clock)) throw CaseError(fmt::format("{}: no clock.toml", folder));
+
+  // Netlists
+  const bool hdll = fs::exists(fs::path(folder) / "tree_hdll.v"), hd = fs::exists(fs::path(folder) / "tree_hd.v");
+  if (hdll != hd)
+    throw CaseError(fmt::format("{}: holds {} but no {}", folder, hdll ? "tree_hdll.v" : "tree_hd.v",
+                                hdll ? "tree_hd.v" : "tree_hdll.v"));
+  if (!hdll) {
+    if (netlists.size() != 1)
+      throw CaseError(fmt::format("{}: holds {} Verilog files; a case needs tree_hdll.v and tree_hd.v, or one "
+                                  "netlist for both kits",
+                                  folder, netlists.size()));
+    files.shared = netlists.front().string();
+  }
   return files;
 }
 

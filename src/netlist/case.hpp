@@ -29,17 +29,20 @@ struct ClockSettings {
 // unknown key throws CaseError naming the file and the key.
 ClockSettings read_clock(const std::string& path);
 
-// A case folder: one SPEF, its route file, tree_KIT.v per kit, clock.toml
+// A case folder: one SPEF, its route file when there is one, clock.toml, and
+// either tree_hdll.v and tree_hd.v or one netlist that serves both kits
 struct CaseFiles {
   std::string folder;
   std::string spef;
   std::string route;        // empty when the folder holds none
   std::string clock;
-  std::string netlist(const std::string& kit) const;  // folder/tree_KIT.v
+  std::string shared;       // the one netlist, empty when each kit has its own
+  std::string netlist(const std::string& kit) const;  // folder/tree_KIT.v, or the shared one
 };
 
 // Throws CaseError when the folder is missing or holds no SPEF, more than
-// one, or no clock.toml
+// one, no clock.toml, one of tree_hdll.v and tree_hd.v without the other,
+// or, without both, not exactly one .v file
 CaseFiles find_case(const std::string& folder);
 
 }  // namespace olct

@@ -56,11 +56,16 @@ class TreeBuilder {
           continue;
         }
         TreeStage next = stage_through(load, tree.stages[index], static_cast<int>(index));
+        if (next.net.empty()) {
+          load.dummy = true;
+          continue;
+        }
         load.next_stage = static_cast<int>(tree.stages.size());
         tree.stages.push_back(std::move(next));
       }
       tree.stages[index].loads = std::move(loads);
     }
+    if (tree.sink_count == 0) fail(port.line, fmt::format("the clock tree from port {} reaches no sink", root_port));
     return tree;
   }
 
@@ -100,6 +105,9 @@ class TreeBuilder {
         if (!net)
           fail(instance.line,
                fmt::format("clock pin {} of {} ({}) is left open", pin.name, instance.name, cell->name));
+        if (module_.constants.count(*net))
+          fail(instance.line, fmt::format("clock pin {} of {} ({}) is tied to constant {}", pin.name, instance.name,
+                                          cell->name, *net));
         if (clock_nets.insert(*net).second) pending.push_back(*net);
       }
     }
@@ -138,15 +146,17 @@ class TreeBuilder {
     return module_.instances[instance_index_.at(stage.driver_instance)].line;
   }
 
-  const LibertyCell& cell_of(std::size_t index) {
+  // A black box is allowed anywhere but on the tree
+  const LibertyCell& cell_of(std::size_t index, const std::string& pin) {
     if (const LibertyCell* cell = find_cell(index)) return *cell;
     const VerilogInstance& instance = module_.instances[index];
-    fail(instance.line, fmt::format("cell {} of instance {} is in none of the loaded libraries", instance.cell,
-                                    instance.name));
+    fail(instance.line, fmt::format("instance {} (cell {}) is on the clock tree at pin {}, but no loaded library "
+                                    "holds cell {}",
+                                    instance.name, instance.cell, pin, instance.cell));
   }
 
   const LibertyPin& pin_of(std::size_t index, const std::string& pin) {
-    const LibertyCell& cell = cell_of(index);
+    const LibertyCell& cell = cell_of(index, pin);
     const LibertyPin* found = cell.find_pin(pin);
     if (!found)
       fail(module_.instances[index].line,
@@ -186,7 +196,7 @@ class TreeBuilder {
       const VerilogInstance& instance = module_.instances[index];
       if (!stage.driver_instance.empty() && instance.name == stage.driver_instance && pin == stage.driver_output)
         continue;
-      const LibertyCell& cell = cell_of(index);
+      const LibertyCell& cell = cell_of(index, pin);
       const LibertyPin& library_pin = pin_of(index, pin);
 
       if (!reached_.insert(index).second)
@@ -197,6 +207,7 @@ class TreeBuilder {
       load.instance = instance.name;
       load.cell = cell.name;
       load.pin = pin;
+      load.line = instance.line;
       if (cell.sequential) {
         if (!library_pin.clock)
           fail(instance.line, fmt::format("clock net {} reaches pin {} of {} ({}), which is not a clock pin",
@@ -213,28 +224,27 @@ class TreeBuilder {
     return loads;
   }
 
+  // The stage behind the one output with a combinational arc from the
+  // reached pin; a stage with no net is a dummy load
   TreeStage stage_through(const TreeLoad& load, const TreeStage& parent, int parent_index) {
     const std::size_t index = instance_index_.at(load.instance);
     const VerilogInstance& instance = module_.instances[index];
-    const LibertyCell& cell = cell_of(index);
+    const LibertyCell& cell = cell_of(index, load.pin);
 
     std::vector<const LibertyPin*> outputs;
     for (const auto& pin : cell.pins)
-      if (pin.direction == "output") outputs.push_back(&pin);
+      if (pin.direction == "output" && pin.combinational_from(load.pin)) outputs.push_back(&pin);
     if (outputs.size() != 1)
-      fail(instance.line, fmt::format("cell {} of instance {} has {} output pins; the clock tree needs exactly one",
-                                      cell.name, instance.name, outputs.size()));
+      fail(instance.line, fmt::format("pin {} of {} ({}) on clock net {} has {} combinational arcs to an output; "
+                                      "the clock tree needs exactly one",
+                                      load.pin, instance.name, cell.name, parent.net, outputs.size()));
     const std::string& output = outputs.front()->name;
 
-    std::string net;
-    for (const auto& [pin, connected] : instance.connections)
-      if (pin == output) net = connected;
-    if (net.empty())
-      fail(instance.line, fmt::format("output {} of {} ({}) is left open, so its clock net has no driver", output,
-                                      instance.name, cell.name));
-
     TreeStage stage;
-    stage.net = net;
+    const std::string* net = net_at(instance, output);
+    if (!net || drives_nothing(*net, index, output)) return stage;
+
+    stage.net = *net;
     stage.driver_instance = instance.name;
     stage.driver_cell = cell.name;
     stage.driver_input = load.pin;
@@ -242,6 +252,16 @@ class TreeBuilder {
     stage.level = parent.level + 1;
     stage.parent = parent_index;
     return stage;
+  }
+
+  // No other pin and no port on the net
+  bool drives_nothing(const std::string& net, std::size_t driver, const std::string& output) const {
+    if (ports_.count(net)) return false;
+    auto found = pins_on_net_.find(net);
+    if (found == pins_on_net_.end()) return true;
+    for (const auto& [index, pin] : found->second)
+      if (index != driver || pin != output) return false;
+    return true;
   }
 
   const VerilogModule& module_;
@@ -284,6 +304,87 @@ void compare_tree_sinks(const ClockTree& first, const std::string& first_path, c
   };
   lacking(first_sinks, first_path, second_sinks, second_path);
   lacking(second_sinks, second_path, first_sinks, first_path);
+}
+
+// ----------------------------------------------------------------------
+// Kits and twins
+// ----------------------------------------------------------------------
+
+namespace {
+
+const std::string kit_family = "sky130_fd_sc_";
+
+// "hd" of sky130_fd_sc_hd__clkbuf_8, empty for another name
+std::string kit_of_cell(const std::string& cell) {
+  if (cell.rfind(kit_family, 0) != 0) return "";
+  const std::size_t end = cell.find("__", kit_family.size());
+  if (end == std::string::npos || end == kit_family.size()) return "";
+  return cell.substr(kit_family.size(), end - kit_family.size());
+}
+
+const LibertyCell* cell_in(const std::vector<const LibertyLibrary*>& libraries, const std::string& name) {
+  for (const LibertyLibrary* library : libraries)
+    if (const LibertyCell* cell = library->find_cell(name)) return cell;
+  return nullptr;
+}
+
+}  // namespace
+
+std::string tree_kit(const ClockTree& tree, const std::string& path) {
+  std::string kit, first;
+  for (const TreeStage& stage : tree.stages) {
+    for (const TreeLoad& load : stage.loads) {
+      if (load.sink) continue;
+      const std::string own = kit_of_cell(load.cell);
+      if (own.empty())
+        throw NetlistError(fmt::format("{}:{}: clock cell {} of {} is of no {}KIT__ library", path, load.line,
+                                       load.cell, load.instance, kit_family));
+      if (kit.empty()) {
+        kit = own;
+        first = load.instance;
+      } else if (own != kit) {
+        throw NetlistError(fmt::format("{}:{}: clock cell {} of {} is of kit {}, but {} is of kit {}", path,
+                                       load.line, load.cell, load.instance, own, first, kit));
+      }
+    }
+  }
+  return kit;
+}
+
+ClockTree twin_tree(const ClockTree& tree, const std::string& path, const std::string& kit,
+                    const std::vector<const LibertyLibrary*>& libraries) {
+  ClockTree twin = tree;
+  std::map<std::string, std::string> renamed;
+  for (TreeStage& stage : twin.stages) {
+    for (TreeLoad& load : stage.loads) {
+      if (load.sink) continue;
+      const std::string own = kit_of_cell(load.cell);
+      const std::string name = kit_family + kit + load.cell.substr(kit_family.size() + own.size());
+      const LibertyCell* from = cell_in(libraries, load.cell);
+      const LibertyCell* to = cell_in(libraries, name);
+      if (!to)
+        throw NetlistError(fmt::format("{}:{}: clock cell {} of {} has no twin {} in the {} library", path,
+                                       load.line, load.cell, load.instance, name, kit));
+      if (!from)
+        throw NetlistError(fmt::format("{}:{}: clock cell {} of {} is in no loaded library", path, load.line,
+                                       load.cell, load.instance));
+
+      // Same pins, same output functions
+      bool same = from->pins.size() == to->pins.size();
+      for (const LibertyPin& pin : from->pins) {
+        const LibertyPin* other = to->find_pin(pin.name);
+        same = same && other && other->direction == pin.direction && other->function == pin.function;
+      }
+      if (!same)
+        throw NetlistError(fmt::format("{}:{}: clock cell {} of {} and its twin {} differ in pins or function",
+                                       path, load.line, load.cell, load.instance, name));
+      renamed[load.instance] = name;
+      load.cell = name;
+    }
+  }
+  for (TreeStage& stage : twin.stages)
+    if (!stage.driver_instance.empty()) stage.driver_cell = renamed.at(stage.driver_instance);
+  return twin;
 }
 
 }  // namespace olct

@@ -844,8 +844,9 @@ class Parser {
       lexer_.fail(line, fmt::format("assign joins constants {} and {}", kept.constant, merged.constant));
     const std::string constant = kept.constant.empty() ? merged.constant : kept.constant;
     const std::string port = kept.port.empty() ? merged.port : kept.port;
-    if (!constant.empty() && !port.empty())
-      lexer_.fail(line, fmt::format("assign ties port {} to constant {}", port, constant));
+    const std::string input = kept.input.empty() ? merged.input : kept.input;
+    if (!constant.empty() && !input.empty())
+      lexer_.fail(line, fmt::format("assign ties input port {} to constant {}", input, constant));
     if (!kept.input.empty() && !merged.input.empty())
       lexer_.fail(line, fmt::format("assign joins input ports {} and {}", kept.input, merged.input));
 
@@ -856,12 +857,14 @@ class Parser {
     groups_.erase(second);
   }
 
-  // Input port, other port, constant, wire, each by declaration order
+  // Input port, constant, other port, wire, each by declaration order. A
+  // constant drives the output ports that Yosys ties to it, so it names the
+  // net and the net stays in constants.
   std::pair<int, long long> rank(const std::string& name) const {
-    if (is_constant_net(name)) return {2, 0};
+    if (is_constant_net(name)) return {1, 0};
     const NetBit& net = bits_.at(name);
     if (net.direction == "input") return {0, net.order};
-    if (!net.direction.empty()) return {1, net.order};
+    if (!net.direction.empty()) return {2, net.order};
     return {3, net.order};
   }
 

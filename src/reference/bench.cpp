@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <sstream>
 
+#include "netlist/case_tree.hpp"
 #include "netlist/verilog.hpp"
 #include "parasitics/pi.hpp"
 #include "spice/deck.hpp"
@@ -70,9 +71,8 @@ BenchStage open_case(const BenchSetup& setup, const BenchInputs& inputs) {
   BenchStage bench;
   bench.files = find_case(setup.case_folder);
   bench.clock = read_clock(bench.files.clock);
-  bench.tree = build_clock_tree(read_verilog(bench.files.netlist(setup.kit)), inputs.timing.structure,
-                                bench.clock.root_port);
   bench.spef = read_spef(bench.files.spef);
+  bench.tree = load_case_tree(bench.files, bench.clock, setup.kit, inputs.timing.structure, &bench.spef);
   return bench;
 }
 
@@ -137,7 +137,7 @@ std::string load_cards(const BenchStage& bench, const BenchInputs& inputs, const
     const DriverSpec* cell = nullptr;
     if (load.sink) {
       if (find_sink(inputs, load.cell, placed)) cell = &placed;
-    } else if (load.next_stage >= 0) {
+    } else if (load.next_stage >= 0 || load.dummy) {
       cell = find_driver(inputs, load.cell);
     }
     if (!cell)
@@ -151,7 +151,10 @@ std::string load_cards(const BenchStage& bench, const BenchInputs& inputs, const
     // output load: the next net's total, or the case's Q load
     double output_farads = bench.clock.q_load;
     std::string output_text = "Q load of clock.toml";
-    if (!load.sink) {
+    if (load.dummy) {
+      output_farads = 0;
+      output_text = "dummy load, output open";
+    } else if (!load.sink) {
       const std::string& output_net = bench.tree.stages.at(std::size_t(load.next_stage)).net;
       const SpefNet* output = bench.spef.find_net(output_net);
       if (!output)

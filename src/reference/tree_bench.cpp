@@ -201,6 +201,21 @@ std::string tree_network(const BenchSetup& setup, const BenchInputs& inputs, con
     // sinks; every other load drives a later stage
     for (const TreeLoad& load : stage.loads) {
       std::string pin = load.instance + ":" + load.pin;
+      if (load.dummy) {
+        const DriverSpec* dummy = find_driver(inputs, load.cell);
+        if (!dummy)
+          throw std::runtime_error(fmt::format("{}: dummy load {} ({}) on net {} is not a driver of the cell list, so "
+                                               "it has no extracted netlist",
+                                               setup.cells, load.instance, load.cell, stage.net));
+        std::string netlist = extracted_netlist(setup.extracted, dummy->name);
+        netlists.insert(netlist);
+        cards += fmt::format("* dummy load {} ({}), output open\n", load.instance, dummy->name);
+        cards += fmt::format("xdummy_{}_{}  {}  {}\n", s + 1, &load - stage.loads.data() + 1,
+                             ports_on(netlist, *dummy, names(pin), fmt::format("dummy_{}_{}_out", s + 1,
+                                                                               &load - stage.loads.data() + 1)),
+                             dummy->name);
+        continue;
+      }
       if (!load.sink) {
         bool drives = load.next_stage > int(s) && std::size_t(load.next_stage) < tree.stages.size() &&
                       tree.stages[std::size_t(load.next_stage)].driver_instance == load.instance &&

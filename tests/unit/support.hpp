@@ -148,6 +148,13 @@ inline std::vector<std::filesystem::path> tree_cases() {
   return cases;
 }
 
+// The tree cases and the routed fixture, for the whole-tree benches
+inline std::vector<std::filesystem::path> timed_cases() {
+  std::vector<std::filesystem::path> cases = tree_cases();
+  cases.push_back(source_dir() / "tests/fixtures/flow_shift");
+  return cases;
+}
+
 // A bench of one stage with the project's decks, netlists and libraries
 inline BenchSetup bench_setup_for(const std::filesystem::path& folder, const std::string& kit, const std::string& net,
                                   const std::string& input_edge, double input_slew) {

@@ -15,6 +15,7 @@
 
 #include "dcalc/stage.hpp"
 #include "liberty/corner.hpp"
+#include "netlist/case_tree.hpp"
 #include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
@@ -53,14 +54,14 @@ std::vector<TreeCase> every_case(const std::string& kit) {
 
   std::vector<TreeCase> cases;
   std::vector<BenchSetup> setups;
-  for (const fs::path& folder : tree_cases()) {
+  for (const fs::path& folder : timed_cases()) {
     CaseFiles files = find_case(folder.string());
     TreeCase tree_case;
     tree_case.name = folder.filename().string();
     tree_case.clock = read_clock(files.clock);
     Spef spef = read_spef(files.spef);
     auto tree = std::make_shared<const ClockTree>(
-        build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, tree_case.clock.root_port));
+        load_case_tree(files, tree_case.clock, kit, libraries.structure, &spef));
     tree_case.timing = propagate_tree(kit, tree, spef, tree_case.clock, libraries.written);
     setups.push_back(bench_setup_for(folder, kit, "", "", 0));
     cases.push_back(std::move(tree_case));
@@ -392,7 +393,7 @@ TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
   std::vector<std::size_t> stages;
   for (const std::string& kit : names) {
     auto tree = std::make_shared<const ClockTree>(
-        build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port));
+        load_case_tree(files, clock, kit, libraries.structure, &spef));
     auto start = std::chrono::steady_clock::now();
     KitTiming timing = propagate_tree(kit, tree, spef, clock, libraries.written);
     timer_seconds.push_back(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
@@ -413,3 +414,64 @@ TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
                              benches[k].equations, benches[k].seconds / timer_seconds[k]);
   }
 }
+
+// flow_shift: one time command, from reading the files to writing the
+// report, against the timing of its two trees alone, and the skew after
+// each root edge against the whole-tree runs read back from build/reference
+TEST(tree_benchmark, flow_shift_time_command_against_its_tree_timing) {
+  const fs::path folder = source / "tests/fixtures/flow_shift";
+  TimingLibraries libraries = written_libraries();
+  CaseFiles files = find_case(folder.string());
+  ClockSettings clock = read_clock(files.clock);
+  Spef spef = read_spef(files.spef);
+
+  double timing_seconds = 0;
+  for (const std::string kit : {"hdll", "hd"}) {
+    auto tree = std::make_shared<const ClockTree>(load_case_tree(files, clock, kit, libraries.structure, &spef));
+    auto start = std::chrono::steady_clock::now();
+    propagate_tree(kit, tree, spef, clock, libraries.written);
+    timing_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  }
+
+  TempDir scratch;
+  std::vector<double> command_seconds;
+  for (int run = 0; run < 5; ++run) {
+    std::string output;
+    auto start = std::chrono::steady_clock::now();
+    ASSERT_EQ(run_command(fmt::format("cd '{}' && '{}' time '{}' --out '{}'", source.string(),
+                                      (binary_dir() / "olclocktree").string(), folder.string(), scratch.str()),
+                          scratch / "time.out", output),
+              0)
+        << output;
+    command_seconds.push_back(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+  }
+  std::sort(command_seconds.begin(), command_seconds.end());
+  std::cout << fmt::format("flow_shift: time command {:.1f} ms (median of 5, {:.1f} to {:.1f}), both trees' timing "
+                           "alone {:.1f} ms\n",
+                           command_seconds[2] * 1e3, command_seconds.front() * 1e3, command_seconds.back() * 1e3,
+                           timing_seconds * 1e3);
+
+  // Skew after each root edge
+  for (const std::string kit : {"hdll", "hd"}) {
+    for (const TreeCase& tree_case : cases_of(kit)) {
+      if (tree_case.name != "flow_shift") continue;
+      for (const char* root_edge : {"rise", "fall"}) {
+        const bool rise = std::string(root_edge) == "rise";
+        const TreeBenchEdge& bench_edge = rise ? tree_case.bench.rise : tree_case.bench.fall;
+        double timer_low = 1, timer_high = -1, bench_low = 1, bench_high = -1;
+        for (const SinkTiming& sink : tree_case.timing.sinks) {
+          std::string pin_edge;
+          const double timer = (rise ? sink.after_rise : sink.after_fall).delay;
+          const double bench = bench_pin(bench_edge, sink.instance + ":" + sink.pin, pin_edge).delay;
+          timer_low = std::min(timer_low, timer), timer_high = std::max(timer_high, timer);
+          bench_low = std::min(bench_low, bench), bench_high = std::max(bench_high, bench);
+        }
+        std::cout << fmt::format("{:<5} flow_shift after the root {}: skew timer {:.2f} ps, bench {:.2f} ps, error "
+                                 "{:+.2f} ps\n",
+                                 kit, root_edge, (timer_high - timer_low) * 1e12, (bench_high - bench_low) * 1e12,
+                                 (timer_high - timer_low - bench_high + bench_low) * 1e12);
+      }
+    }
+  }
+}
+

@@ -4,6 +4,7 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include <filesystem>
 #include <string>
 
 #include "netlist/case.hpp"
@@ -11,6 +12,7 @@
 
 using namespace olct;
 using namespace olct::test;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -155,8 +157,39 @@ TEST(case_folder, refuses_none_two_or_no_clock) {
   write_text(folder / "a.spef", "");
   EXPECT_TRUE(contains(thrown_message<CaseError>([&] { find_case(folder.str()); }), "no clock.toml"));
   write_text(folder / "clock.toml", kGood);
+  EXPECT_TRUE(contains(thrown_message<CaseError>([&] { find_case(folder.str()); }), "holds 0 Verilog files"));
+  write_text(folder / "design.v", "");
   EXPECT_NO_THROW(find_case(folder.str()));
   EXPECT_TRUE(find_case(folder.str()).route.empty());
   write_text(folder / "b.spef", "");
   EXPECT_TRUE(contains(thrown_message<CaseError>([&] { find_case(folder.str()); }), "2 SPEF files"));
+}
+
+// One netlist serves both kits; the two kit files must come together
+TEST(case_folder, one_netlist_or_both_kit_netlists) {
+  TempDir folder;
+  write_text(folder / "design.spef", "");
+  write_text(folder / "clock.toml", kGood);
+  write_text(folder / "6_final.v", "");
+  CaseFiles shared = find_case(folder.str());
+  EXPECT_EQ(shared.shared, (folder / "6_final.v").string());
+  EXPECT_EQ(shared.netlist("hd"), shared.shared);
+  EXPECT_EQ(shared.netlist("hdll"), shared.shared);
+
+  write_text(folder / "other.v", "");
+  EXPECT_TRUE(contains(thrown_message<CaseError>([&] { find_case(folder.str()); }), "holds 2 Verilog files"));
+
+  // One kit file without the other, in both orders
+  TempDir kits;
+  write_text(kits / "design.spef", "");
+  write_text(kits / "clock.toml", kGood);
+  write_text(kits / "tree_hdll.v", "");
+  EXPECT_TRUE(contains(thrown_message<CaseError>([&] { find_case(kits.str()); }), "holds tree_hdll.v but no tree_hd.v"));
+  fs::remove(kits / "tree_hdll.v");
+  write_text(kits / "tree_hd.v", "");
+  EXPECT_TRUE(contains(thrown_message<CaseError>([&] { find_case(kits.str()); }), "holds tree_hd.v but no tree_hdll.v"));
+  write_text(kits / "tree_hdll.v", "");
+  CaseFiles both = find_case(kits.str());
+  EXPECT_TRUE(both.shared.empty());
+  EXPECT_EQ(both.netlist("hd"), (kits / "tree_hd.v").string());
 }

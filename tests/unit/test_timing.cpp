@@ -15,6 +15,7 @@
 
 #include "dcalc/stage.hpp"
 #include "liberty/corner.hpp"
+#include "netlist/case_tree.hpp"
 #include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
@@ -61,7 +62,7 @@ std::unique_ptr<Timed> time_case(const std::string& name, const PropagationOptio
   timed->spef = read_spef(files.spef);
   for (const std::string kit : {"hdll", "hd"}) {
     auto tree = std::make_shared<const ClockTree>(
-        build_clock_tree(read_verilog(files.netlist(kit)), timed->libraries.structure, timed->clock.root_port));
+        load_case_tree(files, timed->clock, kit, timed->libraries.structure, &timed->spef));
     timed->kits.push_back(
         propagate_tree(kit, tree, timed->spef, timed->clock, timed->libraries.written, options));
   }
@@ -513,13 +514,13 @@ TEST(TimeCommand, LayerRuleLeftOutWithoutARouteFile) {
   fs::path out = folder / "out";
   std::string output;
   ASSERT_EQ(olclocktree(fmt::format("time {} --out {}", copy.string(), out.string()), folder, output), 0) << output;
-  const std::string line = "RC check PASS on 6 nets, layer rule not run: no route file beside " +
+  const std::string line = "RC check PASS on 6 clock nets, layer rule not run: no route file beside " +
                            (copy / "tree.spef").string();
   EXPECT_TRUE(contains(output, line)) << output;
   EXPECT_TRUE(contains(slurp(out / "skew.rpt"), line));
 
   ASSERT_EQ(olclocktree(fmt::format("time tests/cases/tree_h16 --out {}", out.string()), folder, output), 0) << output;
-  EXPECT_TRUE(contains(slurp(out / "skew.rpt"), "RC check PASS on 6 nets, layer rule run with tests/cases/tree_h16/tree.route"));
+  EXPECT_TRUE(contains(slurp(out / "skew.rpt"), "RC check PASS on 6 clock nets, layer rule run with tests/cases/tree_h16/tree.route"));
 }
 
 // An infinite period stops the run at clock.toml's line; a finite one of

@@ -147,7 +147,7 @@ TEST_F(ClockTreeTest, FirstLibraryWins) {
              "    pin (A) { direction : input; clock : true; }\n    pin (X) { direction : output; }\n  }\n}\n");
   write_text(combinational,
              "library (c) {\n  cell (nokit_cell) {\n    pin (A) { direction : input; }\n"
-             "    pin (X) { direction : output; }\n  }\n}\n");
+             "    pin (X) { direction : output; timing () { related_pin : \"A\"; } }\n  }\n}\n");
   const std::string netlist = dir.file("one.v");
   write_text(netlist,
              "module one (clk, d);\n  input clk;\n  input d;\n  wire n;\n"
@@ -201,12 +201,38 @@ TEST_F(ClockTreeTest, PortAndOutputPinDriveOneNet) {
       << message;
 }
 
-TEST_F(ClockTreeTest, OpenBufferOutput) {
-  const std::string path = kCases + "/open_output.v";
+// A clock cell whose output is open is a dummy load with no stage
+TEST_F(ClockTreeTest, OpenBufferOutputIsADummyLoad) {
+  const ClockTree tree = tree_of(kCases + "/open_output.v");
+  ASSERT_EQ(tree.stages.size(), 3u);
+  EXPECT_EQ(tree.sink_count, 1u);
+  const TreeStage& trunk = tree.stages[1];
+  ASSERT_EQ(trunk.loads.size(), 2u);
+  EXPECT_EQ(trunk.loads[0].instance, "leaf_a");
+  EXPECT_FALSE(trunk.loads[0].dummy);
+  EXPECT_EQ(trunk.loads[0].next_stage, 2);
+  EXPECT_EQ(trunk.loads[1].instance, "leaf_b");
+  EXPECT_TRUE(trunk.loads[1].dummy);
+  EXPECT_FALSE(trunk.loads[1].sink);
+  EXPECT_EQ(trunk.loads[1].next_stage, -1);
+}
+
+// So is one whose output net has no other pin, but not one that drives a port
+TEST_F(ClockTreeTest, DummyLoadOnANetOfItsOwn) {
+  TempDir dir;
+  const std::string path = dir.file("dummy.v");
+  const std::string head = "module dummy (clk, d, y);\n  input clk;\n  input d;\n  output y;\n  wire trunk, spare;\n"
+                           "  sky130_fd_sc_hd__clkbuf_8 root_buf (.A(clk), .X(trunk));\n"
+                           "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(trunk), .D(d), .Q());\n";
+  write_text(path, head + "  sky130_fd_sc_hd__clkbuf_2 load_0 (.A(trunk), .X(spare));\nendmodule\n");
+  const ClockTree tree = tree_of(path);
+  ASSERT_EQ(tree.stages.size(), 2u);
+  ASSERT_EQ(tree.stages[1].loads.size(), 2u);
+  EXPECT_TRUE(tree.stages[1].loads[1].dummy);
+
+  write_text(path, head + "  sky130_fd_sc_hd__clkbuf_2 load_0 (.A(trunk), .X(y));\nendmodule\n");
   const std::string message = error_building(path);
-  EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "leaf_b (")) +
-                                       ": output X of leaf_b (sky130_fd_sc_hd__clkbuf_2) is left open"))
-      << message;
+  EXPECT_TRUE(starts_with(message, path + ":8: clock net y leaves the module through output port y")) << message;
 }
 
 // A cell cut off by an open pin must stop the run, not drop out with its sinks
@@ -231,6 +257,20 @@ TEST_F(ClockTreeTest, OpenSinkClock) {
   const std::string message = error_building(path);
   EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "ff[3]  (")) +
                                        ": clock pin CLK of ff[3] (sky130_fd_sc_hd__dfxtp_1) is left open"))
+      << message;
+}
+
+// A sink tied off would drop out of the tree like an open one
+TEST_F(ClockTreeTest, SinkClockTiedToAConstant) {
+  TempDir dir;
+  const std::string path = dir.file("tied.v");
+  write_text(path,
+             "module tied (clk, d);\n  input clk;\n  input d;\n"
+             "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(clk), .D(d), .Q());\n"
+             "  sky130_fd_sc_hd__dfxtp_1 ff_1 (.CLK(1'b0), .D(d), .Q());\nendmodule\n");
+  const std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":5: clock pin CLK of ff_1 (sky130_fd_sc_hd__dfxtp_1) is tied to constant "
+                                       "1'b0"))
       << message;
 }
 
@@ -284,7 +324,37 @@ TEST_F(ClockTreeTest, CellInNoLibrary) {
   const std::string path = kCases + "/nokit_cell.v";
   const std::string message = error_building(path);
   EXPECT_TRUE(starts_with(message, path + ":" + std::to_string(line_of(path, "nokit_cell leaf_buf")) +
-                                       ": cell nokit_cell of instance leaf_buf is in none of the loaded libraries"))
+                                       ": instance leaf_buf (cell nokit_cell) is on the clock tree at pin A, but no "
+                                       "loaded library holds cell nokit_cell"))
+      << message;
+}
+
+// Cells that no library holds are black boxes off the tree
+TEST_F(ClockTreeTest, BlackBoxesOffTheTree) {
+  TempDir dir;
+  const std::string path = dir.file("boxes.v");
+  write_text(path,
+             "module boxes (clk, d, y);\n  input clk;\n  input d;\n  output y;\n  wire q;\n"
+             "  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();\n"
+             "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(clk), .D(d), .Q(q));\n"
+             "  nokit_buffer out_0 (.A(q), .X(y));\nendmodule\n");
+  const ClockTree tree = tree_of(path);
+  EXPECT_EQ(tree.sink_count, 1u);
+  ASSERT_EQ(tree.stages.size(), 1u);
+  EXPECT_EQ(tree.stages[0].loads.size(), 1u);
+}
+
+// A black box that drives the clock is named by its output pin
+TEST_F(ClockTreeTest, BlackBoxDrivingAClockNet) {
+  TempDir dir;
+  const std::string path = dir.file("driven.v");
+  write_text(path,
+             "module driven (clk, d);\n  input clk;\n  input d;\n  wire gated;\n"
+             "  sky130_fd_sc_hd__clkbuf_8 root_buf (.A(clk), .X(gated));\n"
+             "  nokit_gate gate_0 (.GCLK(gated), .EN(d));\n"
+             "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(gated), .D(d), .Q());\nendmodule\n");
+  const std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":6: instance gate_0 (cell nokit_gate) is on the clock tree at pin GCLK"))
       << message;
 }
 
@@ -302,7 +372,7 @@ TEST_F(ClockTreeTest, OtherFaults) {
       {head + "endmodule\n", "nokit_port", ": module top has no port nokit_port"},
       {head + "endmodule\n", "y", ":4: root port y is declared output, not input"},
       {head + "endmodule\n", "clk", ":2: net clk on the clock tree has no loads"},
-      {head + root + "endmodule\n", "clk", ":6: net trunk on the clock tree has no loads"},
+      {head + root + "endmodule\n", "clk", ":2: the clock tree from port clk reaches no sink"},
       {head + root + "  sky130_fd_sc_hd__clkbuf_2 out_buf (.A(trunk), .X(y));\nendmodule\n", "clk",
        ":7: clock net y leaves the module through output port y"},
       {head + root + "  sky130_fd_sc_hd__clkbuf_2 u1 (.A(trunk), .X(leaf));\n"
@@ -324,21 +394,120 @@ TEST_F(ClockTreeTest, OtherFaults) {
   }
 }
 
+// The one output with an arc from the reached pin is followed
 TEST_F(ClockTreeTest, CellWithTwoOutputs) {
   TempDir dir;
   const std::string library_path = dir.file("two.lib");
-  write_text(library_path,
-             "library (two) {\n  cell (nokit_cell) {\n    pin (A) { direction : input; }\n"
-             "    pin (X) { direction : output; }\n    pin (Y) { direction : output; }\n  }\n}\n");
+  const std::string arc = "timing () { related_pin : \"A\"; }";
+  const std::string head = "library (two) {\n  cell (nokit_cell) {\n    pin (A) { direction : input; }\n"
+                           "    pin (B) { direction : input; }\n";
   const std::string path = dir.file("two.v");
   write_text(path,
-             "module two (clk, d);\n  input clk;\n  input d;\n  wire n;\n"
-             "  nokit_cell u0 (.A(clk), .X(n), .Y());\n"
-             "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(n), .D(d), .Q());\nendmodule\n");
-  const LibertyLibrary two = read_liberty(library_path);
+             "module two (clk, d);\n  input clk;\n  input d;\n  wire n, m;\n"
+             "  nokit_cell u0 (.A(clk), .B(d), .X(n), .Y(m));\n"
+             "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(n), .D(d), .Q());\n"
+             "  sky130_fd_sc_hd__dfxtp_1 ff_1 (.CLK(m), .D(d), .Q());\nendmodule\n");
   const VerilogModule module = read_verilog(path);
-  const std::string message = error_of([&] { build_clock_tree(module, {&two, cells_}, "clk"); });
-  EXPECT_TRUE(starts_with(message, path + ":5: cell nokit_cell of instance u0 has 2 output pins")) << message;
+
+  // Arcs to both outputs
+  write_text(library_path, head + "    pin (X) { direction : output; " + arc + " }\n"
+                                  "    pin (Y) { direction : output; " + arc + " }\n  }\n}\n");
+  const LibertyLibrary both = read_liberty(library_path);
+  std::string message = error_of([&] { build_clock_tree(module, {&both, cells_}, "clk"); });
+  EXPECT_TRUE(starts_with(message, path + ":5: pin A of u0 (nokit_cell) on clock net clk has 2 combinational arcs"))
+      << message;
+
+  // An arc to X only, and one from B to Y
+  write_text(library_path, head + "    pin (X) { direction : output; " + arc + " }\n"
+                                  "    pin (Y) { direction : output; timing () { related_pin : \"B\"; } }\n  }\n}\n");
+  const LibertyLibrary one = read_liberty(library_path);
+  const ClockTree tree = build_clock_tree(module, {&one, cells_}, "clk");
+  ASSERT_EQ(tree.stages.size(), 2u);
+  EXPECT_EQ(tree.stages[1].net, "n");
+  EXPECT_EQ(tree.stages[1].driver_output, "X");
+
+  // None, and a sequential arc that is not followed
+  write_text(library_path, head + "    pin (X) { direction : output; timing () { related_pin : \"A\"; "
+                                  "timing_type : rising_edge; } }\n"
+                                  "    pin (Y) { direction : output; }\n  }\n}\n");
+  const LibertyLibrary none = read_liberty(library_path);
+  message = error_of([&] { build_clock_tree(module, {&none, cells_}, "clk"); });
+  EXPECT_TRUE(starts_with(message, path + ":5: pin A of u0 (nokit_cell) on clock net clk has 0 combinational arcs"))
+      << message;
+}
+
+// ----------------------------------------------------------------------
+// Kits and twins
+// ----------------------------------------------------------------------
+
+TEST_F(ClockTreeTest, KitOfTheClockCells) {
+  const ClockTree tree = tree_of(kCases + "/clean_tree.v");
+  EXPECT_EQ(tree_kit(tree, "clean_tree.v"), "hd");
+
+  TempDir dir;
+  const std::string path = dir.file("flat.v");
+  write_text(path, "module flat (clk, d);\n  input clk;\n  input d;\n"
+                   "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(clk), .D(d), .Q());\nendmodule\n");
+  EXPECT_EQ(tree_kit(tree_of(path), path), "");
+
+  // Mixed kits, in both orders
+  ClockTree mixed = tree;
+  mixed.stages[0].loads[0].cell = "sky130_fd_sc_hdll__clkbuf_8";
+  std::string message = error_of([&] { tree_kit(mixed, "m.v"); });
+  EXPECT_NE(message.find("is of kit hd, but root_buf is of kit hdll"), std::string::npos) << message;
+  ClockTree other = tree;
+  other.stages[1].loads[0].cell = "sky130_fd_sc_hdll__clkbuf_2";
+  message = error_of([&] { tree_kit(other, "m.v"); });
+  EXPECT_NE(message.find("is of kit hdll, but root_buf is of kit hd"), std::string::npos) << message;
+
+  ClockTree foreign = tree;
+  foreign.stages[0].loads[0].cell = "nokit_buffer";
+  message = error_of([&] { tree_kit(foreign, "m.v"); });
+  EXPECT_NE(message.find("clock cell nokit_buffer of root_buf is of no sky130_fd_sc_KIT__ library"), std::string::npos)
+      << message;
+}
+
+TEST_F(ClockTreeTest, TwinTreeSwapsEveryClockCell) {
+  const LibertyLibrary hdll = read_liberty(kSource + "/lib/olclocktree_hdll__ss_n40C_1v44.lib");
+  const ClockTree tree = tree_of(kCases + "/clean_tree.v");
+  const ClockTree twin = twin_tree(tree, "clean_tree.v", "hdll", {drivers_, &hdll, cells_});
+  ASSERT_EQ(twin.stages.size(), tree.stages.size());
+  EXPECT_EQ(tree_kit(twin, "clean_tree.v"), "hdll");
+  for (std::size_t s = 0; s < twin.stages.size(); ++s) {
+    const TreeStage& stage = twin.stages[s];
+    if (!stage.driver_instance.empty())
+      EXPECT_EQ(stage.driver_cell, "sky130_fd_sc_hdll__" + tree.stages[s].driver_cell.substr(17));
+    for (std::size_t k = 0; k < stage.loads.size(); ++k) {
+      if (stage.loads[k].sink) EXPECT_EQ(stage.loads[k].cell, tree.stages[s].loads[k].cell);
+      else EXPECT_EQ(stage.loads[k].cell.rfind("sky130_fd_sc_hdll__", 0), 0u) << stage.loads[k].cell;
+      EXPECT_EQ(stage.loads[k].instance, tree.stages[s].loads[k].instance);
+    }
+  }
+  EXPECT_EQ(twin.sink_count, tree.sink_count);
+}
+
+TEST_F(ClockTreeTest, DriverWithoutATwinStopsTheRun) {
+  const ClockTree tree = tree_of(kCases + "/clean_tree.v");
+  const std::string message = error_of([&] { twin_tree(tree, "clean_tree.v", "hdll", {drivers_, cells_}); });
+  EXPECT_TRUE(starts_with(message, "clean_tree.v:")) << message;
+  EXPECT_NE(message.find("clock cell sky130_fd_sc_hd__clkbuf_8 of root_buf has no twin sky130_fd_sc_hdll__clkbuf_8 "
+                         "in the hdll library"),
+            std::string::npos)
+      << message;
+}
+
+TEST_F(ClockTreeTest, TwinWithAnotherFunctionStopsTheRun) {
+  TempDir dir;
+  const std::string path = dir.file("twin.lib");
+  write_text(path, "library (twin) {\n  cell (sky130_fd_sc_hdll__clkbuf_8) {\n    pin (A) { direction : input; }\n"
+                   "    pin (X) { direction : output; function : \"!A\"; }\n  }\n}\n");
+  const LibertyLibrary twin = read_liberty(path);
+  const ClockTree tree = tree_of(kCases + "/clean_tree.v");
+  const std::string message = error_of([&] { twin_tree(tree, "clean_tree.v", "hdll", {drivers_, &twin, cells_}); });
+  EXPECT_NE(message.find("clock cell sky130_fd_sc_hd__clkbuf_8 of root_buf and its twin sky130_fd_sc_hdll__clkbuf_8 "
+                         "differ in pins or function"),
+            std::string::npos)
+      << message;
 }
 
 }  // namespace

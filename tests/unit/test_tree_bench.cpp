@@ -21,6 +21,7 @@
 #include "dcalc/stage.hpp"
 #include "liberty/arc.hpp"
 #include "liberty/corner.hpp"
+#include "netlist/case_tree.hpp"
 #include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
@@ -47,7 +48,8 @@ BenchSetup tree_setup(const fs::path& folder, const std::string& kit) {
 
 ClockTree tree_of(const fs::path& folder, const std::string& kit, const TimingLibraries& libraries) {
   CaseFiles files = find_case(folder.string());
-  return build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, read_clock(files.clock).root_port);
+  Spef spef = read_spef(files.spef);
+  return load_case_tree(files, read_clock(files.clock), kit, libraries.structure, &spef);
 }
 
 // Equal to the 9 digits that the deck writes

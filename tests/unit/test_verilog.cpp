@@ -705,8 +705,8 @@ TEST(VerilogReader, RefusedAssigns) {
       {head + "  assign a = b;\nendmodule\n", ":7: assign joins input ports a and b"},
       {head + "  assign b = a;\nendmodule\n", ":7: assign joins input ports b and a"},
       {head + "  assign n = a;\n  assign n = b;\nendmodule\n", ":8: assign joins input ports a and b"},
-      {head + "  assign y = 1'b1;\nendmodule\n", ":7: assign ties port y to constant 1'b1"},
-      {head + "  assign n = 1'b0;\n  assign y = n;\nendmodule\n", ":8: assign ties port y to constant 1'b0"},
+      {head + "  assign a = 1'b1;\nendmodule\n", ":7: assign ties input port a to constant 1'b1"},
+      {head + "  assign n = 1'b0;\n  assign b = n;\nendmodule\n", ":8: assign ties input port b to constant 1'b0"},
       {head + "  assign n = 1'b0;\n  assign n = 1'b1;\nendmodule\n", ":8: assign joins constants 1'b0 and 1'b1"},
       {head + "  assign 1'b0 = n;\nendmodule\n", ":7: constant 1'b0 on the left side of assign"},
       {head + "  assign #1 n = a;\nendmodule\n", ":7: unknown syntax on the left side of assign at '#'"},
@@ -714,6 +714,19 @@ TEST(VerilogReader, RefusedAssigns) {
       {head + "  assign m = n;\nendmodule\n", ":7: net m is neither a port nor a declared wire"},
       {head + "  assign n = a\nendmodule\n", ":8: assign of an expression is not supported (found 'endmodule')"},
   });
+}
+
+// Yosys ties an output to a constant with assign; the constant names the net
+TEST(VerilogReader, OutputTiedToAConstant) {
+  TempDir dir;
+  const std::string path = dir.file("tied.v");
+  write_text(path, "module top (a, k);\n  input a;\n  output [1:0] k;\n  assign k = 2'h2;\nendmodule\n");
+  const VerilogModule module = read_verilog(path);
+  EXPECT_EQ(module.constants, (std::set<std::string>{"1'b0", "1'b1"}));
+  ASSERT_EQ(module.aliases.count("1'b1"), 1u);
+  EXPECT_EQ(module.aliases.at("1'b1"), (std::vector<std::string>{"1'b1", "k[1]"}));
+  ASSERT_EQ(module.aliases.count("1'b0"), 1u);
+  EXPECT_EQ(module.aliases.at("1'b0"), (std::vector<std::string>{"1'b0", "k[0]"}));
 }
 
 }  // namespace

@@ -1,8 +1,8 @@
 /* ---------------------------------------------------------------------- */
 /* tree_cells.lib: pin groups of the cells in the tree tests               */
 /* ---------------------------------------------------------------------- */
-/* Pin groups only, with round capacitances rather than measured ones.
-   The project's written libraries do not hold dfxtp_1 or nand2_1 yet. */
+/* Pin groups and bare timing groups (related pin and sense, no tables),
+   with round capacitances rather than measured ones. */
 
 library ("olct_tree_cells") {
     capacitive_load_unit(1.0, "pf");
@@ -39,6 +39,14 @@ library ("olct_tree_cells") {
         pin ("Y") {
             direction : output;
             function : "!(A&B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : negative_unate;
+            }
         }
     }
 
@@ -50,6 +58,10 @@ library ("olct_tree_cells") {
         pin ("X") {
             direction : output;
             function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+            }
         }
     }
 
@@ -61,6 +73,10 @@ library ("olct_tree_cells") {
         pin ("X") {
             direction : output;
             function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+            }
         }
     }
 
@@ -72,6 +88,10 @@ library ("olct_tree_cells") {
         pin ("Y") {
             direction : output;
             function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+            }
         }
     }
 
@@ -83,6 +103,10 @@ library ("olct_tree_cells") {
         pin ("X") {
             direction : output;
             function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+            }
         }
     }
 }
