@@ -17,10 +17,10 @@
 
 namespace olct {
 
-// The written libraries of both kits, which give every number, and the
-// kits' own files after them, read only so that a tree reaches cells that
-// are not written yet (the dfxtp_1 sinks). The views point into libraries,
-// so the record moves but is never copied.
+// The written libraries of both kits, which give every number and every
+// cell that a tree may hold. structure is the same list, the one that the
+// tree builder takes. The views point into libraries, so the record moves
+// but is never copied.
 struct TimingLibraries {
   std::vector<LibertyLibrary> libraries;
   std::vector<const LibertyLibrary*> written;
@@ -33,8 +33,8 @@ struct TimingLibraries {
   TimingLibraries& operator=(const TimingLibraries&) = delete;
 };
 
-// Reads folder/olclocktree_KIT__CORNER.lib for hd and hdll, then the
-// kits' Liberty files that the corner record names
+// Reads folder/olclocktree_KIT__CORNER.lib for hd and hdll; the kits'
+// own Liberty files are not read
 TimingLibraries read_timing_libraries(const std::string& folder, const Corner& corner);
 
 // The SPEF node of the stage's driver: the root port's name, or

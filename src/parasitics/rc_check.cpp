@@ -127,7 +127,7 @@ class Checker {
     summary.declared_farads = net.total_farads;
 
     // Nodes of the net
-    const std::string prefix = net.name + spef_.delimiter;
+    const std::string prefix = net.name + ":";
     std::unordered_set<std::string> terminals;
     for (const SpefConnection& connection : net.connections) terminals.insert(connection.name);
     const auto owns = [&](const std::string& node) {

@@ -349,8 +349,26 @@ class Reader {
   // The unescaped name. Two names that are written differently but read
   // the same in one scope stop the read, because every later lookup would
   // take the first for the second.
-  std::string scoped_name(const std::string& written, int line, NameScope& scope, std::string_view what) const {
-    std::string name = unescape(written);
+  // A node's last unescaped delimiter is read as ':', the delimiter that
+  // the rest of the program names pins and nodes with
+  std::string node_form(const std::string& written) const {
+    if (spef_.delimiter == ':') return unescape(written);
+    std::size_t split = std::string::npos;
+    for (std::size_t k = 0; k < written.size(); ++k) {
+      if (written[k] == '\\') {
+        ++k;
+        continue;
+      }
+      if (written[k] == spef_.delimiter) split = k;
+    }
+    if (split == std::string::npos) return unescape(written);
+    return unescape(std::string_view(written).substr(0, split)) + ":" +
+           unescape(std::string_view(written).substr(split + 1));
+  }
+
+  std::string scoped_name(const std::string& written, int line, NameScope& scope, std::string_view what,
+                          bool node = false) const {
+    std::string name = node ? node_form(written) : unescape(written);
     const auto found = scope.find(name);
     if (found == scope.end())
       scope.emplace(name, WrittenName{written, line});
@@ -361,7 +379,7 @@ class Reader {
   }
 
   std::string node_name(const Token& token, NameScope& scope, std::string_view what) const {
-    return scoped_name(expand(token), token.line, scope, what);
+    return scoped_name(expand(token), token.line, scope, what, true);
   }
 
   // ------------------------------------------------------------------
@@ -508,7 +526,7 @@ class Reader {
       const Token& name = peek();
       ++position_;
       SpefPort port;
-      port.name = node_name(name, port_names_, "port");
+      port.name = scoped_name(expand(name), name.line, port_names_, "port");
       port.line = name.line;
       port.direction = direction(operand(name, "a direction"));
       read_attributes(nullptr);
@@ -573,7 +591,7 @@ class Reader {
         SpefConnection connection;
         connection.line = key.line;
         const std::string written = expand(operand(key, "a name"));
-        connection.name = scoped_name(written, key.line, nodes, "node");
+        connection.name = scoped_name(written, key.line, nodes, "node", true);
         if (key.text == "*P") {
           connection.kind = SpefConnection::Kind::port;
           connection.pin = connection.name;
@@ -587,7 +605,7 @@ class Reader {
         ++position_;
         SpefNodeCoordinate coordinate;
         coordinate.line = key.line;
-        coordinate.node = scoped_name(expand(operand(key, "a node name")), key.line, nodes, "node");
+        coordinate.node = scoped_name(expand(operand(key, "a node name")), key.line, nodes, "node", true);
         if (at_end()) fail_truncated();
         if (peek().text != "*C") fail(key.line, fmt::format("*N {} lacks *C x y", coordinate.node));
         const Token& coordinate_key = peek();

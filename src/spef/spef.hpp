@@ -32,6 +32,10 @@ class SpefError : public std::runtime_error {
 // *CONN, *N, *CAP and *RES are unescaped whole, so a node keeps the net:index
 // form (q\[3\]:12 is q[3]:12) and a pin node stays instance:pin.
 //
+// Where *DELIMITER is not ':', the last unescaped delimiter of every node
+// name reads as ':' (with *DELIMITER . the node b0.A is b0:A), the form in
+// which the rest of the program names pins and nodes.
+//
 // Two names that are written differently but read the same stop the read
 // at the second, when both are nodes of one net, both are nets, or both are
 // ports. A backslash that ends a token stops the read as well.
@@ -99,7 +103,7 @@ struct Spef {
   std::string path;
   std::string design;
   char divider = '/';
-  char delimiter = ':';
+  char delimiter = ':';            // as written; node names always take ':'
   double time_scale = 1e-9;        // seconds per *T_UNIT
   double capacitance_scale = 1e-12;// farads per *C_UNIT
   double resistance_scale = 1;     // ohms per *R_UNIT

@@ -284,4 +284,32 @@ TEST(RoutedInput, NetsOffTheClockTreeAreLeftOutOfTimesRcChecks) {
   EXPECT_TRUE(contains(output, "names a net that the SPEF lacks")) << output;
 }
 
+// A SPEF with another delimiter times exactly as the one with ':'
+TEST(RoutedInput, SpefWithAnotherDelimiterTimesTheSame) {
+  TempDir folder;
+  fs::path copy = folder / "tree_h16";
+  fs::copy(source / "tests/cases/tree_h16", copy);
+  fs::remove(copy / "tree.route");
+  std::string spef = slurp(copy / "tree.spef");
+  ASSERT_TRUE(contains(spef, "*DELIMITER :"));
+  for (char& c : spef)
+    if (c == ':') c = '.';
+  write_text(copy / "tree.spef", spef);
+
+  std::string output;
+  ASSERT_EQ(olclocktree(fmt::format("time '{}' --out '{}'", copy.string(), (folder / "dot").string()), folder,
+                        output),
+            0)
+      << output;
+  fs::path plain = folder / "plain";
+  fs::create_directories(plain);
+  for (const char* name : {"tree.spef", "tree_hd.v", "tree_hdll.v", "clock.toml"})
+    fs::copy(source / "tests/cases/tree_h16" / name, plain / name);
+  ASSERT_EQ(olclocktree(fmt::format("time '{}' --out '{}'", plain.string(), (folder / "colon").string()), folder,
+                        output),
+            0)
+      << output;
+  EXPECT_EQ(slurp(folder / "dot/skew.csv"), slurp(folder / "colon/skew.csv"));
+}
+
 }  // namespace

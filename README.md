@@ -22,6 +22,13 @@ CASE=tests/cases/tree_vias` times another case. `make char` characterises
 afresh. `.ci/run` installs the Debian packages, runs both commands and prints
 the step times.
 
+After `make run`, `cmake --install build/cmake --prefix PREFIX` installs
+PREFIX/bin/olclocktree with the deck templates, the cell list and the
+written libraries under PREFIX/share/olclocktree. The command finds them
+there, and in the checkout's build folder, from its own location, so
+`check`, `reduce`, `time` and `corner` run from any folder. `time` still
+writes build/time/CASE under the current folder unless `--out` is given.
+
 ## 2. Required tools
 
 The build needs CMake, ccache, a C++17 compiler, Eigen 3, GoogleTest, CLI11,
@@ -78,7 +85,12 @@ A tree case is a folder with one SPEF, its route file, a netlist for each kit
 (tree_hdll.v and tree_hd.v, the same instance names) and clock.toml. The five
 committed cases are written by `make cases` (`olclocktree gen-tree KIND` with
 each kind's fixed seed), and a unit test regenerates them and compares every
-file.
+file. A case may instead hold one netlist of the whole design, as OpenROAD
+writes it, which serves both kits: the other kit's tree then has every clock
+cell replaced by its twin of the same function and drive. The routed
+fixture tests/fixtures/flow_shift is such a case, and `make run
+CASE=tests/fixtures/flow_shift` times it. doc/routed_input.rst gives how a
+routed design's netlist and SPEF are read, its flow and its measured error.
 
 `olclocktree check CASE` reads the SPEF and the route file beside it and prints
 the RC check report. Every net is held to these rules: resistances of at least
@@ -93,9 +105,11 @@ is printed after the file and line it comes from. Numbers in every file that
 olclocktree reads are decimal, and a Liberty file may nest groups 64 deep.
 doc/route_file.rst gives the route file's format.
 
-`reduce` and `time` run every one of these rules on every net before they
-reduce or time anything, and a case that breaks one is printed with its
-findings and not timed. Without a route file beside the SPEF they leave the
+`reduce` and `time` bind every clock net to its SPEF net, refuse a pin that
+one file has on a clock net and the other lacks, and run every one of these
+rules on every clock net before they reduce or time anything. A case that
+breaks one is printed with its findings and not timed. Nets off the clock
+tree are not checked by these two commands. Without a route file beside the SPEF they leave the
 layer rule out, and the console and skew.rpt say so.
 
 ## 5. Pi models, the driver and the wire solver
@@ -121,7 +135,8 @@ the method and the measured errors.
 `olclocktree time CASE` times one case in both kits and writes skew.rpt and
 skew.csv into build/time/CASE (`--out` gives another folder). Both written
 libraries are loaded in every run, because the sinks of the hdll trees are
-hd dfxtp_1. Both root edges are propagated stage by stage in level order
+hd dfxtp_1, and they are the only libraries loaded. The kits' Liberty files
+are read up to their first cell group, for the corner. Both root edges are propagated stage by stage in level order
 from an ideal ramp of clock.toml's root slew at the root port. Each sink
 keeps the root edge from which its capturing CLK edge comes and its delay
 from that edge. A sink fed by the falling root edge is marked, and its
@@ -131,7 +146,7 @@ The outputs are listed below.
 
 | File      | Contents |
 |-----------|----------|
-| skew.rpt  | one row a sink with the hdll and hd root edge, delay, capture time and slew side by side, then each kit's skew, insertion delay and latest and earliest sink |
+| skew.rpt  | one row a sink with the hdll and hd root edge, delay, capture time and slew side by side, then each kit's skew, insertion delay and latest and earliest sink; a second table with the delay and slew after each root edge, the high time and the duty at every sink, and each kit's least and greatest high time |
 | skew.csv  | the same rows, one column a figure and kit, times in ps |
 
 Insertion delay is the least and greatest delay, with no edge time in it.
