@@ -76,9 +76,25 @@ slew        lower to upper threshold at the pin, ps
 ==========  ===============================================================
 
 The rows are followed by each kit's skew, insertion delay and latest and
-earliest sink, and on a mixed tree by the groups. skew.csv holds the same
-rows with one column a figure and kit, and quotes an instance name that
-holds a comma. `make run` times tests/cases/tree_h16 and prints its
+earliest sink, and on a mixed tree by the groups. A second table gives both
+root edges at every sink, with these columns for each kit.
+
+==========  ===============================================================
+Column      Contents
+==========  ===============================================================
+pin         pin edge after the root's rising edge (fall on an inverted path)
+rise delay  from the root's rising edge to the pin's crossing, ps
+rise slew   lower to upper threshold after the rising root edge, ps
+fall delay  from the root's falling edge to the pin's crossing, ps
+fall slew   lower to upper threshold after the falling root edge, ps
+high        from the pin's rising edge to its next falling edge, ps
+duty        high time over the period, %
+==========  ===============================================================
+
+Each kit's least and greatest high time close the report, and a high time
+that is not between 0 and the period stops the run with the sink named.
+skew.csv holds the rows of both tables with one column a figure and kit,
+and quotes an instance name that holds a comma. `make run` times tests/cases/tree_h16 and prints its
 report. A tree of 64 stages or more prints a line on standard error as
 each level of each root edge is timed.
 
