@@ -894,8 +894,8 @@ The review of the plan that followed issue 12 gave the three findings below
 against built parts. Issue 30 took the change for each. Every unit test named
 here was run on the code before the change, and each failed there, except the
 cases that sit at a limit (a Liberty nesting of exactly 64 levels and a
-resistor of exactly 1e-6 ohm). The routed fixture of finding 31 is issue 31's,
-and it stands on signoff/pending as olclocktree:flow_shift.
+resistor of exactly 1e-6 ohm). The routed fixture of finding 31 came with
+issue 31, whose review is section 11.
 
 .. list-table::
    :header-rows: 1
@@ -966,3 +966,107 @@ and it stands on signoff/pending as olclocktree:flow_shift.
        RcCheck.ResistorBelowFloor, RcCheck.ResistorAtFloorPasses,
        RcCheck.SpefFindingsNameFileAndLine,
        RcCheck.RouteFindingNamesRouteFileAndLine
+
+11. Review of issue 31
+======================
+
+The plan for routed input (section 14 of the architecture) was given to one
+design reviewer with the requirements alone, together with a snapshot of the
+code at commit 002cbce. The reviewer ran each failing case below against
+that snapshot, most of them as edits of the fixture flow_shift. The change
+taken for each is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A clock buffer with an open output drops its sinks
+     - The leaf buffer clkbuf_1_1__f_clk with ``.X()`` while the SPEF keeps
+       its net and ten sinks: the buffer became a dummy load and the run
+       reported 14 sinks with exit 0.
+     - high
+     - A clock pin, or an input of a cell that reaches one, on a net that
+       nothing drives stops the tree build. The output of a dummy load must
+       drive no pin in the SPEF either.
+     - ClockTreeTest.ClockNetThatNothingDrives,
+       RoutedFixture.LeafWithAnOpenOutputStopsTheRun,
+       RoutedFixture.DummyOutputOnASpefNetWithPinsStopsTheRun
+   * - R2
+     - Dummy loads that CTS takes from the kit are refused
+     - The fixture's flow without -dont_use_dummy_load put
+       sky130_fd_sc_hd__bufinv_16 on a leaf net, a cell that no written
+       library holds.
+     - medium
+     - None in this issue. The pin capacitance of such a cell must come
+       from the project's own runs, never from the kit's table, so the run
+       stops naming the instance, cell and pin, and the miss stands on
+       signoff/pending as olclocktree:load_cells.
+     - RoutedFixture.KitDummyLoadAndAntennaDiodeAreTimed (a listed miss)
+   * - R3
+     - Antenna diodes on a clock net are refused
+     - OpenROAD-flow-scripts writes 6_final.v without physical-only cells,
+       so sky130_fd_sc_hd__diode_2 stays in the SPEF alone.
+     - medium
+     - As R2, under the same pending row.
+     - RoutedFixture.KitDummyLoadAndAntennaDiodeAreTimed (a listed miss)
+   * - R4
+     - A root net named otherwise in the SPEF loses its root node
+     - ``assign clk_int = clk`` with the SPEF net named clk_int and
+       ``*P clk``: binding passed, then timing stopped with no file or line.
+     - medium
+     - The root stage keeps the port as its driver node when it is bound
+       to a SPEF net of another name.
+     - RoutedFixture.RootNetWithAnotherSpefNameTimesTheSame
+   * - R5
+     - A SPEF with another delimiter fails late
+     - ``*DELIMITER |``: the RC checks passed, then timing stopped on a
+       load pin with no file or line.
+     - medium
+     - The last unescaped delimiter of every node name is read as ':'.
+     - Spef.OtherDelimiterReadsAsColon,
+       RoutedInput.SpefWithAnotherDelimiterTimesTheSame
+   * - R6
+     - An output port joined to the root clock is refused with a false cause
+     - ``assign clk_out = clk``: the SPEF's ``*P clk_out`` was reported as
+       missing from the netlist.
+     - medium
+     - A port other than the root input that an assign joins to a clock
+       net stops the run as a clock leaving the module.
+     - ClockTreeTest.ClockLeavingThroughAnAssignedPort,
+       RoutedFixture.RootLeavingThroughAnOutputPortStopsTheRun
+   * - R7
+     - The reader's comment contradicts its ranking of a constant
+     - verilog.hpp said that a port tied to a constant is refused, and the
+       code reads an output tied to one.
+     - low
+     - The comment gives the ranking that the code uses.
+     - VerilogReader.OutputTiedToAConstant, VerilogReader.RefusedAssigns
+   * - R8
+     - The pending list and this record called the fixture unbuilt
+     - signoff/pending held olclocktree:flow_shift at the snapshot.
+     - low
+     - The row was dropped after the snapshot, and section 10 points here.
+     - signoff run, which refuses a row under which nothing fails
+   * - R9
+     - ``*BUS_DELIMITER`` was read and dropped
+     - ``*BUS_DELIMITER <>`` with the clock net cn<0>: the run stopped with
+       "clock net cn[0] is not in SPEF".
+     - low
+     - Other brackets read as [ ], and a bus delimiter without a closing
+       bracket is refused.
+     - Spef.OtherBusBracketsReadAsSquare
+   * - R10
+     - An install without the written libraries succeeded
+     - ``cmake --install`` before ``make lib`` exited 0, and the installed
+       ``time`` then could not open its library.
+     - low
+     - The install checks for both written libraries before it installs
+       anything, and stops otherwise.
+     - Install.WithoutTheWrittenLibrariesFails

@@ -17,7 +17,7 @@ TimingLibraries read_timing_libraries(const std::string& folder, const Corner& c
 }
 
 std::string driver_node(const TreeStage& stage) {
-  if (stage.driver_instance.empty()) return stage.net;
+  if (stage.driver_instance.empty()) return stage.driver_output.empty() ? stage.net : stage.driver_output;
   return stage.driver_instance + ":" + stage.driver_output;
 }
 

@@ -42,6 +42,7 @@ class TreeBuilder {
     tree.root_port = root_port;
     TreeStage root;
     root.net = root_port;
+    root.driver_output = root_port;
     tree.stages.push_back(root);
 
     // Stages are appended while the loop runs, so it walks them breadth first
@@ -58,6 +59,7 @@ class TreeBuilder {
         TreeStage next = stage_through(load, tree.stages[index], static_cast<int>(index));
         if (next.net.empty()) {
           load.dummy = true;
+          load.output = next.driver_output;
           continue;
         }
         load.next_stage = static_cast<int>(tree.stages.size());
@@ -93,8 +95,13 @@ class TreeBuilder {
   // run. A clock cell is a combinational cell whose output reaches a clock
   // pin, found by walking back from every clock pin.
   void check_open_clock_pins() {
+    // Where each clock net was met, for the message
+    struct Origin {
+      int line = 0;
+      std::string what;
+    };
     std::vector<std::string> pending;
-    std::set<std::string> clock_nets;
+    std::map<std::string, Origin> clock_nets;
     for (std::size_t index = 0; index < module_.instances.size(); ++index) {
       const LibertyCell* cell = find_cell(index);
       if (!cell || !cell->sequential) continue;
@@ -108,23 +115,41 @@ class TreeBuilder {
         if (module_.constants.count(*net))
           fail(instance.line, fmt::format("clock pin {} of {} ({}) is tied to constant {}", pin.name, instance.name,
                                           cell->name, *net));
-        if (clock_nets.insert(*net).second) pending.push_back(*net);
+        Origin origin{instance.line, fmt::format("clock pin {} of {} ({})", pin.name, instance.name, cell->name)};
+        if (clock_nets.emplace(*net, origin).second) pending.push_back(*net);
       }
     }
 
+    // Drivers: combinational cells, and anything else that may drive a net
     std::map<std::string, std::vector<std::size_t>> drivers;
+    std::set<std::string> driven;
+    for (const auto& port : module_.ports)
+      if (port.direction != "output") driven.insert(port.name);
     for (std::size_t index = 0; index < module_.instances.size(); ++index) {
       const LibertyCell* cell = find_cell(index);
-      if (!cell || cell->sequential) continue;
-      for (const LibertyPin& pin : cell->pins)
-        if (pin.direction == "output")
-          if (const std::string* net = net_at(module_.instances[index], pin.name)) drivers[*net].push_back(index);
+      const VerilogInstance& instance = module_.instances[index];
+      if (!cell) {
+        for (const auto& [pin, net] : instance.connections)
+          if (!net.empty()) driven.insert(net);
+        continue;
+      }
+      for (const LibertyPin& pin : cell->pins) {
+        if (pin.direction != "output" && pin.direction != "inout") continue;
+        const std::string* net = net_at(instance, pin.name);
+        if (!net) continue;
+        driven.insert(*net);
+        if (!cell->sequential && pin.direction == "output") drivers[*net].push_back(index);
+      }
     }
 
     std::set<std::size_t> checked;
     while (!pending.empty()) {
       std::string net = pending.back();
       pending.pop_back();
+      if (!driven.count(net)) {
+        const Origin& origin = clock_nets.at(net);
+        fail(origin.line, fmt::format("{} is on net {}, which nothing drives", origin.what, net));
+      }
       auto found = drivers.find(net);
       if (found == drivers.end()) continue;
       for (std::size_t index : found->second) {
@@ -136,7 +161,9 @@ class TreeBuilder {
           if (!input)
             fail(instance.line, fmt::format("input {} of {} ({}) is left open, and its output {} reaches clock pins",
                                             pin.name, instance.name, cells_[index]->name, net));
-          if (clock_nets.insert(*input).second) pending.push_back(*input);
+          Origin origin{instance.line, fmt::format("input {} of {} ({})", pin.name, instance.name,
+                                                   cells_[index]->name)};
+          if (clock_nets.emplace(*input, origin).second) pending.push_back(*input);
         }
       }
     }
@@ -167,6 +194,17 @@ class TreeBuilder {
   // Any output pin other than the stage's own driver is a second driver
   void check_drivers(const TreeStage& stage, int line) {
     const bool root = stage.driver_instance.empty();
+
+    // A port joined to the net by assign
+    if (auto joined = module_.aliases.find(stage.net); joined != module_.aliases.end())
+      for (const std::string& name : joined->second) {
+        auto port = ports_.find(name);
+        if (name == stage.net || port == ports_.end()) continue;
+        if (port->second->direction != "input")
+          fail(line, fmt::format("clock net {} leaves the module through {} port {}", stage.net,
+                                 port->second->direction, name));
+      }
+
     if (!root && ports_.count(stage.net)) {
       const VerilogPort& port = *ports_.at(stage.net);
       if (port.direction == "output")
@@ -242,7 +280,10 @@ class TreeBuilder {
 
     TreeStage stage;
     const std::string* net = net_at(instance, output);
-    if (!net || drives_nothing(*net, index, output)) return stage;
+    if (!net || drives_nothing(*net, index, output)) {
+      stage.driver_output = output;
+      return stage;
+    }
 
     stage.net = *net;
     stage.driver_instance = instance.name;

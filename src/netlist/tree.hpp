@@ -17,6 +17,7 @@ struct TreeLoad {
   std::string pin;
   bool sink = false;        // a clock pin of a sequential cell
   bool dummy = false;       // a clock cell whose output drives nothing
+  std::string output;       // a dummy load's output pin
   int next_stage = -1;      // stage that this cell drives, -1 for a sink or dummy
   int line = 0;             // of the instance in the netlist
 };
@@ -28,7 +29,7 @@ struct TreeStage {
   std::string driver_instance;
   std::string driver_cell;
   std::string driver_input;   // the pin on the previous stage's net
-  std::string driver_output;
+  std::string driver_output;  // the root port's name at the root
   int level = 0;              // 0 for the root port's net
   int parent = -1;            // stage whose net holds driver_input
   std::vector<TreeLoad> loads;

@@ -50,9 +50,9 @@ struct VerilogModule {
 // nets, comments and escaped identifiers.
 //
 // The representative of nets joined by assign is the input port bit, else
-// the first declared port bit, else the constant, else the first declared
-// name. Two input ports, a port and a constant, or two different constants
-// on one net are refused.
+// the constant, else the first declared port bit, else the first declared
+// name. Two input ports, an input port and a constant, or two different
+// constants on one net are refused; an output tied to a constant is read.
 //
 // Throws NetlistError naming the file and line on anything else, a net that
 // is never declared, or a second module.

@@ -25,7 +25,12 @@ struct NetlistPin {
 class Binder {
  public:
   Binder(const VerilogModule& module, const Spef& spef) : module_(module), spef_(spef) {
-    for (const SpefNet& net : spef.nets) spef_nets_.emplace(net.name, &net);
+    for (const SpefNet& net : spef.nets) {
+      spef_nets_.emplace(net.name, &net);
+      for (const SpefConnection& connection : net.connections)
+        if (connection.kind == SpefConnection::Kind::pin)
+          spef_pins_.emplace(PinKey{connection.instance, connection.pin}, std::make_pair(&net, &connection));
+    }
     for (const VerilogInstance& instance : module.instances) instances_.emplace(instance.name, &instance);
     for (const VerilogPort& port : module.ports) ports_.emplace(port.name, &port);
     for (const auto& [representative, names] : module.aliases)
@@ -38,11 +43,16 @@ class Binder {
 
     // Netlist pins
     std::map<PinKey, NetlistPin> pins;
-    if (stage.driver_instance.empty())
-      pins.emplace(PinKey{"", stage.net}, NetlistPin{"port " + stage.net, line});
-    else
+    if (stage.driver_instance.empty()) {
+      const std::string& port = stage.driver_output.empty() ? stage.net : stage.driver_output;
+      pins.emplace(PinKey{"", port}, NetlistPin{"port " + port, line});
+    } else {
       add_instance_pin(pins, stage.driver_instance, stage.driver_output);
-    for (const TreeLoad& load : stage.loads) add_instance_pin(pins, load.instance, load.pin);
+    }
+    for (const TreeLoad& load : stage.loads) {
+      add_instance_pin(pins, load.instance, load.pin);
+      if (load.dummy) check_dummy_output(load);
+    }
 
     // SPEF pins against the netlist
     std::set<PinKey> spef_pins;
@@ -77,7 +87,21 @@ class Binder {
     throw NetMatchError(fmt::format("{}:{}: {}", spef_.path, line, message));
   }
 
-  std::string pin_text(const PinKey& key) const { return key.first + spef_.delimiter + key.second; }
+  std::string pin_text(const PinKey& key) const { return key.first + ":" + key.second; }
+
+  // A dummy load's output must drive nothing in the SPEF either, or the
+  // sinks of that net would drop out of the tree unseen
+  void check_dummy_output(const TreeLoad& load) const {
+    const auto found = spef_pins_.find(PinKey{load.instance, load.output});
+    if (found == spef_pins_.end()) return;
+    const SpefNet& net = *found->second.first;
+    if (net.connections.size() < 2) return;
+    fail_spef(found->second.second->line,
+              fmt::format("pin {} on SPEF net {} drives {} other pins, but in {} the output of {} ({}) is open or "
+                          "drives nothing, so the cell would be taken as a dummy load",
+                          pin_text(PinKey{load.instance, load.output}), net.name, net.connections.size() - 1,
+                          module_.path, load.instance, load.cell));
+  }
 
   const VerilogInstance& instance(const std::string& name) const {
     const auto found = instances_.find(name);
@@ -142,6 +166,7 @@ class Binder {
   std::unordered_map<std::string, const VerilogInstance*> instances_;
   std::unordered_map<std::string, const VerilogPort*> ports_;
   std::unordered_map<std::string, std::string> representatives_;
+  std::map<PinKey, std::pair<const SpefNet*, const SpefConnection*>> spef_pins_;
 };
 
 }  // namespace

@@ -12,6 +12,7 @@
 
 #include "netlist/case_tree.hpp"
 #include "netlist/verilog.hpp"
+#include "parasitics/net_match.hpp"
 #include "parasitics/pi.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
@@ -304,6 +305,8 @@ void naming(const std::string& where, const std::function<void()>& body) {
     throw SpefError(fmt::format("{}: {}", where, error.what()));
   } catch (const CaseError& error) {
     throw CaseError(fmt::format("{}: {}", where, error.what()));
+  } catch (const NetMatchError& error) {
+    throw NetMatchError(fmt::format("{}: {}", where, error.what()));
   } catch (const CornerError& error) {
     throw CornerError(fmt::format("{}: {}", where, error.what()));
   } catch (const DeckError& error) {

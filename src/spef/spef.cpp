@@ -349,10 +349,26 @@ class Reader {
   // The unescaped name. Two names that are written differently but read
   // the same in one scope stop the read, because every later lookup would
   // take the first for the second.
+  // Unescaped, with the file's bus brackets read as [ ]
+  std::string name_form(std::string_view text) const {
+    std::string name;
+    name.reserve(text.size());
+    for (std::size_t k = 0; k < text.size(); ++k) {
+      if (text[k] == '\\' && k + 1 < text.size()) {
+        name += text[++k];
+        continue;
+      }
+      if (bus_open_ != '[' && text[k] == bus_open_) name += '[';
+      else if (bus_open_ != '[' && text[k] == bus_close_) name += ']';
+      else name += text[k];
+    }
+    return name;
+  }
+
   // A node's last unescaped delimiter is read as ':', the delimiter that
   // the rest of the program names pins and nodes with
   std::string node_form(const std::string& written) const {
-    if (spef_.delimiter == ':') return unescape(written);
+    if (spef_.delimiter == ':') return name_form(written);
     std::size_t split = std::string::npos;
     for (std::size_t k = 0; k < written.size(); ++k) {
       if (written[k] == '\\') {
@@ -361,14 +377,14 @@ class Reader {
       }
       if (written[k] == spef_.delimiter) split = k;
     }
-    if (split == std::string::npos) return unescape(written);
-    return unescape(std::string_view(written).substr(0, split)) + ":" +
-           unescape(std::string_view(written).substr(split + 1));
+    if (split == std::string::npos) return name_form(written);
+    return name_form(std::string_view(written).substr(0, split)) + ":" +
+           name_form(std::string_view(written).substr(split + 1));
   }
 
   std::string scoped_name(const std::string& written, int line, NameScope& scope, std::string_view what,
                           bool node = false) const {
-    std::string name = node ? node_form(written) : unescape(written);
+    std::string name = node ? node_form(written) : name_form(written);
     const auto found = scope.find(name);
     if (found == scope.end())
       scope.emplace(name, WrittenName{written, line});
@@ -433,10 +449,16 @@ class Reader {
         case key_bus_delimiter: {
           const Token& open = operand(key, "bus brackets");
           if (open.text.size() > 2) fail(open.line, fmt::format("bad *BUS_DELIMITER '{}'", open.text));
+          bus_open_ = open.text[0];
+          bus_close_ = open.text.size() == 2 ? open.text[1] : '\0';
           // the closing bracket may stand as its own token ("[ ]")
           if (open.text.size() == 1 && !at_end() && peek().text.size() == 1 &&
-              std::string_view("]})>").find(peek().text[0]) != std::string_view::npos)
+              std::string_view("]})>").find(peek().text[0]) != std::string_view::npos) {
+            bus_close_ = peek().text[0];
             ++position_;
+          }
+          if (bus_open_ != '[' && bus_close_ == '\0')
+            fail(open.line, fmt::format("*BUS_DELIMITER '{}' has no closing bracket; only a pair is read", open.text));
           break;
         }
         case key_t_unit:
@@ -634,8 +656,8 @@ class Reader {
     }
     if (split == std::string::npos || split == 0 || split + 1 == written.size())
       fail(line, fmt::format("instance pin '{}' is not instance{}pin", written, spef_.delimiter));
-    connection.instance = unescape(std::string_view(written).substr(0, split));
-    connection.pin = unescape(std::string_view(written).substr(split + 1));
+    connection.instance = name_form(std::string_view(written).substr(0, split));
+    connection.pin = name_form(std::string_view(written).substr(split + 1));
   }
 
   // ------------------------------------------------------------------
@@ -715,6 +737,8 @@ class Reader {
   std::size_t position_ = 0;
   int last_line_ = 1;
   std::unordered_map<std::uint64_t, MappedName> names_;
+  char bus_open_ = '[';
+  char bus_close_ = ']';
   std::unordered_map<std::string, std::size_t> net_index_;
   NameScope net_names_;
   NameScope port_names_;

@@ -32,6 +32,10 @@ class SpefError : public std::runtime_error {
 // *CONN, *N, *CAP and *RES are unescaped whole, so a node keeps the net:index
 // form (q\[3\]:12 is q[3]:12) and a pin node stays instance:pin.
 //
+// Where *BUS_DELIMITER gives other brackets than [ ], unescaped brackets
+// of the file read as [ ] (with <> the net q<3> is q[3]); a bus delimiter
+// without a closing bracket is refused.
+//
 // Where *DELIMITER is not ':', the last unescaped delimiter of every node
 // name reads as ':' (with *DELIMITER . the node b0.A is b0:A), the form in
 // which the rest of the program names pins and nodes.

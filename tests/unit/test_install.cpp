@@ -205,6 +205,31 @@ TEST(Install, TimeFromAnotherFolder) {
   EXPECT_TRUE(fs::is_empty(work.path()));
 }
 
+// An install without both written libraries stops, in either absence
+TEST(Install, WithoutTheWrittenLibrariesFails) {
+  TempDir prefix("prefix"), written("written"), logs("logs");
+  const auto install_from = [&](std::string& output) {
+    return run_command(fmt::format("cd '{}' && '{}' -DCMAKE_INSTALL_PREFIX='{}' -Dwritten_folder='{}' -P "
+                                   "cmake_install.cmake",
+                                   binary_dir().string(), cache_value("CMAKE_COMMAND"), prefix.str(), written.str()),
+                       logs / "install.out", output);
+  };
+  std::string output;
+  EXPECT_NE(install_from(output), 0) << output;
+  EXPECT_TRUE(contains(output, "run make lib before cmake --install")) << output;
+  EXPECT_FALSE(fs::exists(prefix / "bin")) << output;
+
+  write_text(written / "olclocktree_hd__ss_n40C_1v44.lib", "library (olclocktree_hd) { }\n");
+  EXPECT_NE(install_from(output), 0) << output;
+  fs::remove(written / "olclocktree_hd__ss_n40C_1v44.lib");
+  write_text(written / "olclocktree_hdll__ss_n40C_1v44.lib", "library (olclocktree_hdll) { }\n");
+  EXPECT_NE(install_from(output), 0) << output;
+
+  write_text(written / "olclocktree_hd__ss_n40C_1v44.lib", "library (olclocktree_hd) { }\n");
+  EXPECT_EQ(install_from(output), 0) << output;
+  EXPECT_TRUE(fs::is_regular_file(prefix / "share/olclocktree/lib/olclocktree_hdll__ss_n40C_1v44.lib"));
+}
+
 TEST(Install, ProgramWithoutDataFolderStops) {
   TempDir prefix("prefix"), work("work"), logs("logs");
   const fs::path program = bare_program(prefix);

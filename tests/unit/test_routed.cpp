@@ -312,4 +312,121 @@ TEST(RoutedInput, SpefWithAnotherDelimiterTimesTheSame) {
   EXPECT_EQ(slurp(folder / "dot/skew.csv"), slurp(folder / "colon/skew.csv"));
 }
 
+// ----------------------------------------------------------------------
+// Findings of the design review
+// ----------------------------------------------------------------------
+
+// A leaf buffer whose output is left open in the netlist, while the SPEF
+// still holds its net and ten sinks
+TEST(RoutedFixture, LeafWithAnOpenOutputStopsTheRun) {
+  TempDir folder;
+  fs::path copy = edited_fixture(folder, [](const fs::path& case_folder) {
+    replace_once(case_folder / "6_final.v", ".X(clknet_1_1__leaf_clk));", ".X());");
+  });
+  std::string output;
+  EXPECT_EQ(olclocktree(fmt::format("time '{}' --out '{}'", copy.string(), (folder / "out").string()), folder,
+                        output),
+            1);
+  EXPECT_TRUE(contains(output, "is on net clknet_1_1__leaf_clk, which nothing drives")) << output;
+}
+
+// A dummy load whose output drives pins in the SPEF
+TEST(RoutedFixture, DummyOutputOnASpefNetWithPinsStopsTheRun) {
+  TempDir folder;
+  fs::path copy = edited_fixture(folder, [](const fs::path& case_folder) {
+    replace_once(case_folder / "6_final.v", "endmodule",
+                 " sky130_fd_sc_hd__clkbuf_2 clkload0 (.A(clknet_1_0__leaf_clk));\nendmodule");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*CONN", "*I clkload0:A I *D sky130_fd_sc_hd__clkbuf_2\n");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*CAP", "900 clkload0:A 0\n");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*RES", fmt::format("900 {} clkload0:A 1.0\n", leaf_node));
+    write_text(case_folder / "6_final.spef",
+               slurp(case_folder / "6_final.spef") +
+                   "\n*D_NET ghost 0.001\n*CONN\n*I clkload0:X O\n*I ghost_ff:D I\n*CAP\n1 ghost_ff:D 0.001\n"
+                   "*RES\n1 clkload0:X ghost_ff:D 10\n*END\n");
+  });
+  std::string output;
+  EXPECT_EQ(olclocktree(fmt::format("time '{}' --out '{}'", copy.string(), (folder / "out").string()), folder,
+                        output),
+            1);
+  EXPECT_TRUE(contains(output, "pin clkload0:X on SPEF net ghost drives 1 other pins")) << output;
+}
+
+// The root net named otherwise in the SPEF than the root port
+TEST(RoutedFixture, RootNetWithAnotherSpefNameTimesTheSame) {
+  TempDir folder;
+  fs::path copy = edited_fixture(folder, [](const fs::path& case_folder) {
+    replace_once(case_folder / "6_final.v", " wire net1;", " wire clk_int;\n assign clk_int = clk;\n wire net1;");
+    replace_once(case_folder / "6_final.v", "clkbuf_0_clk (.A(clk),", "clkbuf_0_clk (.A(clk_int),");
+    replace_once(case_folder / "6_final.spef", "*1 clk\n", "*1 clk_int\n");
+  });
+  std::string output;
+  ASSERT_EQ(olclocktree(fmt::format("time '{}' --out '{}'", copy.string(), (folder / "alias").string()), folder,
+                        output),
+            0)
+      << output;
+  ASSERT_EQ(olclocktree(fmt::format("time tests/fixtures/flow_shift --out '{}'", (folder / "plain").string()), folder,
+                        output),
+            0)
+      << output;
+  EXPECT_EQ(slurp(folder / "alias/skew.csv"), slurp(folder / "plain/skew.csv"));
+}
+
+TEST(RoutedFixture, RootLeavingThroughAnOutputPortStopsTheRun) {
+  TempDir folder;
+  fs::path copy = edited_fixture(folder, [](const fs::path& case_folder) {
+    replace_once(case_folder / "6_final.v", "    q);", "    q,\n    clk_out);");
+    replace_once(case_folder / "6_final.v", " input clk;", " input clk;\n output clk_out;\n assign clk_out = clk;");
+  });
+  std::string output;
+  EXPECT_EQ(olclocktree(fmt::format("time '{}' --out '{}'", copy.string(), (folder / "out").string()), folder,
+                        output),
+            1);
+  EXPECT_TRUE(contains(output, "clock net clk leaves the module through output port clk_out")) << output;
+}
+
+// ----------------------------------------------------------------------
+// Load cells that the project does not characterise
+// ----------------------------------------------------------------------
+
+// What real flows put on clock nets: a CTS dummy load of a kit cell
+// (bufinv_16, from a run of the fixture's flow without
+// -dont_use_dummy_load), and an antenna diode that 6_final.v leaves out
+// while the SPEF keeps it. Each must be timed as a load of its pin
+// capacitance; until the project characterises those cells, each stops the
+// run and the miss stands on the pending list.
+TEST(RoutedFixture, KitDummyLoadAndAntennaDiodeAreTimed) {
+  const std::string key = "olclocktree:load_cells";
+  TempDir folder;
+  fs::path dummy = edited_fixture(folder, [](const fs::path& case_folder) {
+    replace_once(case_folder / "6_final.v", "endmodule",
+                 " sky130_fd_sc_hd__bufinv_16 clkload0 (.A(clknet_1_0__leaf_clk));\nendmodule");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*CONN", "*I clkload0:A I *D sky130_fd_sc_hd__bufinv_16\n");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*CAP", "900 clkload0:A 0\n");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*RES", fmt::format("900 {} clkload0:A 1.0\n", leaf_node));
+  }, "dummy_case");
+  fs::path diode = edited_fixture(folder, [](const fs::path& case_folder) {
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*CONN", "*I ANTENNA_9:DIODE I *D sky130_fd_sc_hd__diode_2\n");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*CAP", "900 ANTENNA_9:DIODE 0\n");
+    add_to_net(case_folder / "6_final.spef", leaf_net, "*RES", fmt::format("900 {} ANTENNA_9:DIODE 1.0\n", leaf_node));
+  }, "diode_case");
+
+  int misses = 0;
+  for (const fs::path& copy : {dummy, diode}) {
+    std::string output;
+    const int status = olclocktree(
+        fmt::format("time '{}' --out '{}'", copy.string(), (folder / copy.filename().string()).string() + "_out"),
+        folder, output);
+    if (status != 0) {
+      ++misses;
+      std::cout << copy.filename().string() << ": " << output;
+    }
+  }
+  if (misses) {
+    EXPECT_TRUE(pending_lists(key)) << misses << " of 2 cases are not timed and " << key << " is not listed";
+    std::cout << "listed miss " << key << "\n";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " is listed but both cases were timed";
+  }
+}
+
 }  // namespace

@@ -2,6 +2,7 @@
 // test_spef.cpp: SPEF reader
 // ----------------------------------------------------------------------
 #include <chrono>
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -550,4 +551,61 @@ TEST(Spef, HundredThousandElements) {
   std::printf("read 100000 RC elements in %.3f s\n", seconds);
   ASSERT_EQ(spef.nets.size(), 1000u);
   EXPECT_EQ(spef.nets[999].resistors.size(), 50u);
+}
+
+// ----------------------------------------------------------------------
+// Other bus brackets and delimiters
+// ----------------------------------------------------------------------
+
+// <> brackets read as [ ], escaped ones kept, and a lone bracket refused
+TEST(Spef, OtherBusBracketsReadAsSquare) {
+  TempDir folder;
+  std::string text = clean_header() + kEscapedBody;
+  const std::size_t at = text.find("*BUS_DELIMITER");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, text.find('\n', at) - at, "*BUS_DELIMITER <>");
+  for (const char* from : {"clknet\\[0\\]", "other\\[1\\]"}) {
+    std::string name = from;
+    std::string bracketed = name;
+    bracketed.replace(bracketed.find("\\["), 2, "<");
+    bracketed.replace(bracketed.find("\\]"), 2, ">");
+    for (std::size_t found; (found = text.find(name)) != std::string::npos;) text.replace(found, name.size(), bracketed);
+  }
+  ASSERT_NE(text.find("*2 clknet<0>"), std::string::npos) << text;
+  const std::string path = folder.file("brackets.spef");
+  olct::test::write_text(path, text);
+  const Spef spef = read_spef(path);
+  const SpefNet* net = spef.find_net("clknet[0]");
+  ASSERT_NE(net, nullptr);
+  EXPECT_EQ(net->capacitors[1].node1, "clknet[0]:2");
+  EXPECT_EQ(net->capacitors[1].node2, "other[1]:4");
+  // An escaped bracket is the character itself
+  EXPECT_EQ(net->connections[1].instance, "ctrl.state.out[0]$_DFF_P_");
+
+  std::string lone = text;
+  lone.replace(lone.find("*BUS_DELIMITER <>"), 17, "*BUS_DELIMITER :");
+  olct::test::write_text(path, lone);
+  const int line = 1 + int(std::count(lone.begin(), lone.begin() + long(lone.find("*BUS_DELIMITER")), '\n'));
+  expect_at(error_of(path), path, line, "has no closing bracket");
+}
+
+// *DELIMITER . reads every node with ':'
+TEST(Spef, OtherDelimiterReadsAsColon) {
+  TempDir folder;
+  std::string text = clean_header() + kEscapedBody;
+  const std::size_t at = text.find("*DELIMITER :");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 12, "*DELIMITER |");
+  for (std::size_t found = text.find(":", text.find("*NAME_MAP")); found != std::string::npos;
+       found = text.find(":", found + 1))
+    text[found] = '|';
+  const std::string path = folder.file("bar.spef");
+  olct::test::write_text(path, text);
+  const Spef spef = read_spef(path);
+  const SpefNet* net = spef.find_net("clknet[0]");
+  ASSERT_NE(net, nullptr);
+  EXPECT_EQ(net->connections[0].name, "u.root:X");
+  EXPECT_EQ(net->connections[0].instance, "u.root");
+  EXPECT_EQ(net->resistors[1].node1, "clknet[0]:1");
+  EXPECT_EQ(net->resistors[2].node2, "ctrl.state.out[0]$_DFF_P_:CLK");
 }

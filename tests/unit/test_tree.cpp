@@ -274,6 +274,51 @@ TEST_F(ClockTreeTest, SinkClockTiedToAConstant) {
       << message;
 }
 
+// A clock net that nothing drives would leave its sinks off the tree; a
+// black box or a port may drive one
+TEST_F(ClockTreeTest, ClockNetThatNothingDrives) {
+  TempDir dir;
+  const std::string path = dir.file("undriven.v");
+  const std::string head = "module undriven (clk, d, other);\n  input clk;\n  input d;\n  input other;\n  wire lost;\n"
+                           "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(clk), .D(d), .Q());\n";
+  write_text(path, head + "  sky130_fd_sc_hd__dfxtp_1 ff_1 (.CLK(lost), .D(d), .Q());\nendmodule\n");
+  std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":7: clock pin CLK of ff_1 (sky130_fd_sc_hd__dfxtp_1) is on net lost, which "
+                                       "nothing drives"))
+      << message;
+
+  write_text(path, head + "  sky130_fd_sc_hd__clkbuf_2 buf_0 (.A(lost), .X(gated));\n  wire gated;\n"
+                          "  sky130_fd_sc_hd__dfxtp_1 ff_1 (.CLK(gated), .D(d), .Q());\nendmodule\n");
+  message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":7: input A of buf_0 (sky130_fd_sc_hd__clkbuf_2) is on net lost, which "
+                                       "nothing drives"))
+      << message;
+
+  // Driven by a black box, or by another clock port: off this tree, not refused
+  write_text(path, head + "  nokit_pll pll_0 (.OUT(lost));\n"
+                          "  sky130_fd_sc_hd__dfxtp_1 ff_1 (.CLK(lost), .D(d), .Q());\nendmodule\n");
+  EXPECT_EQ(tree_of(path).sink_count, 1u);
+  write_text(path, head + "  sky130_fd_sc_hd__dfxtp_1 ff_1 (.CLK(other), .D(d), .Q());\nendmodule\n");
+  EXPECT_EQ(tree_of(path).sink_count, 1u);
+}
+
+// A port joined to a clock net by assign, at the root and below it
+TEST_F(ClockTreeTest, ClockLeavingThroughAnAssignedPort) {
+  TempDir dir;
+  const std::string path = dir.file("out.v");
+  const std::string head = "module out (clk, d, clk_out);\n  input clk;\n  input d;\n  output clk_out;\n  wire trunk;\n"
+                           "  sky130_fd_sc_hd__clkbuf_8 root_buf (.A(clk), .X(trunk));\n"
+                           "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(trunk), .D(d), .Q());\n";
+  write_text(path, head + "  assign clk_out = clk;\nendmodule\n");
+  std::string message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":2: clock net clk leaves the module through output port clk_out")) << message;
+
+  write_text(path, head + "  assign clk_out = trunk;\nendmodule\n");
+  message = error_building(path);
+  EXPECT_TRUE(starts_with(message, path + ":6: clock net clk_out leaves the module through output port clk_out"))
+      << message;
+}
+
 // One kit's tree lacking a sink is named against the file that holds it,
 // in either order of the two trees
 TEST_F(ClockTreeTest, KitTreesWithDifferentSinksNameFileAndSink) {
@@ -383,7 +428,7 @@ TEST_F(ClockTreeTest, OtherFaults) {
        "clk", ":8: net leaf has two drivers: u1.X and ff_0.Q"},
       {head + root + "  sky130_fd_sc_hd__clkbuf_2 u1 (.A(trunk), .nokit_pin(trunk));\nendmodule\n", "clk",
        ":7: pin nokit_pin of instance u1 is not a pin of cell sky130_fd_sc_hd__clkbuf_2"},
-      {head + root + "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(leaf), .D(d), .Q(trunk));\nendmodule\n", "clk",
+      {head + root + "  sky130_fd_sc_hd__dfxtp_1 ff_0 (.CLK(clk), .D(d), .Q(trunk));\nendmodule\n", "clk",
        ":7: net trunk has two drivers: root_buf.X and ff_0.Q"},
   };
   for (const auto& item : cases) {

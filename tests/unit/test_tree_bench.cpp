@@ -22,6 +22,7 @@
 #include "liberty/arc.hpp"
 #include "liberty/corner.hpp"
 #include "netlist/case_tree.hpp"
+#include "parasitics/net_match.hpp"
 #include "netlist/case.hpp"
 #include "netlist/tree.hpp"
 #include "netlist/verilog.hpp"
@@ -380,8 +381,8 @@ TEST(TreeBench, SpefWithoutATreeNetIsRefused) {
   write_text(folder / "tree.spef", spef);
   std::vector<TreeBenchResult> results;
   std::string message =
-      thrown_message<SpefError>([&] { tree_bench_jobs({tree_setup(folder, "hdll")}, results); });
-  EXPECT_TRUE(contains(message, "holds no net n_leaf2")) << message;
+      thrown_message<NetMatchError>([&] { tree_bench_jobs({tree_setup(folder, "hdll")}, results); });
+  EXPECT_TRUE(contains(message, "tree_hdll.v:25: clock net n_leaf2 is not in SPEF")) << message;
 }
 
 // n_leaf0 without the resistor onto ff2's clock pin leaves the pin apart
