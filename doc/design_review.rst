@@ -1053,7 +1053,7 @@ taken for each is given beside it.
      - signoff/pending held olclocktree:flow_shift at the snapshot.
      - low
      - The row was dropped after the snapshot, and section 10 points here.
-     - signoff run, which refuses a row under which nothing fails
+     - No test; signoff/pending as committed holds no such row
    * - R9
      - ``*BUS_DELIMITER`` was read and dropped
      - ``*BUS_DELIMITER <>`` with the clock net cn<0>: the run stopped with
