@@ -365,10 +365,7 @@ class Reader {
     return name;
   }
 
-  // A node's last unescaped delimiter is read as ':', the delimiter that
-  // the rest of the program names pins and nodes with
-  std::string node_form(const std::string& written) const {
-    if (spef_.delimiter == ':') return name_form(written);
+  std::size_t last_delimiter(std::string_view written) const {
     std::size_t split = std::string::npos;
     for (std::size_t k = 0; k < written.size(); ++k) {
       if (written[k] == '\\') {
@@ -377,6 +374,14 @@ class Reader {
       }
       if (written[k] == spef_.delimiter) split = k;
     }
+    return split;
+  }
+
+  // A node's last unescaped delimiter is read as ':', the delimiter that
+  // the rest of the program names pins and nodes with
+  std::string node_form(const std::string& written) const {
+    if (spef_.delimiter == ':') return name_form(written);
+    const std::size_t split = last_delimiter(written);
     if (split == std::string::npos) return name_form(written);
     return name_form(std::string_view(written).substr(0, split)) + ":" +
            name_form(std::string_view(written).substr(split + 1));
@@ -646,14 +651,7 @@ class Reader {
   // Instance and pin split at the last delimiter that is not escaped,
   // then each unescaped
   void split_pin(SpefConnection& connection, const std::string& written, int line) const {
-    std::size_t split = std::string::npos;
-    for (std::size_t k = 0; k < written.size(); ++k) {
-      if (written[k] == '\\') {
-        ++k;
-        continue;
-      }
-      if (written[k] == spef_.delimiter) split = k;
-    }
+    const std::size_t split = last_delimiter(written);
     if (split == std::string::npos || split == 0 || split + 1 == written.size())
       fail(line, fmt::format("instance pin '{}' is not instance{}pin", written, spef_.delimiter));
     connection.instance = name_form(std::string_view(written).substr(0, split));

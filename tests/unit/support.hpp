@@ -114,6 +114,13 @@ inline int run_command(const std::string& command, const std::filesystem::path& 
   return (status != -1 && WIFEXITED(status)) ? WEXITSTATUS(status) : -1;
 }
 
+// The built olclocktree run from the source root, its output in folder
+inline int olclocktree(const std::string& arguments, const TempDir& folder, std::string& output) {
+  return run_command("cd '" + source_dir().string() + "' && '" + (binary_dir() / "olclocktree").string() + "' " +
+                         arguments,
+                     folder / "command.out", output);
+}
+
 // ngspice workers as make passes JOBS; 0 (every core) otherwise
 inline unsigned requested_workers() {
   const char* jobs = std::getenv("JOBS");

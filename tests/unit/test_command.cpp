@@ -20,13 +20,6 @@ using namespace olct::test;
 namespace {
 
 const fs::path source = source_dir();
-const fs::path tool = binary_dir() / "olclocktree";
-
-int olclocktree(const std::string& arguments, const TempDir& folder, std::string& output) {
-  return run_command(fmt::format("cd '{}' && '{}' {}", source.string(), tool.string(), arguments),
-                     folder / "command.out", output);
-}
-
 
 // A case folder holding a copy of one committed case's SPEF, and its route file when asked
 fs::path copied_case(const TempDir& folder, bool with_route) {

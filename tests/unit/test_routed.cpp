@@ -26,17 +26,12 @@ using namespace olct::test;
 namespace {
 
 const fs::path source = source_dir();
-const fs::path tool = binary_dir() / "olclocktree";
 const fs::path fixture = source / "tests/fixtures/flow_shift";
 
 // Leaf net clknet_1_0__leaf_clk of the fixture's SPEF and one of its nodes
 const std::string leaf_net = "*56";
 const std::string leaf_node = "*56:134";
 
-int olclocktree(const std::string& arguments, const TempDir& folder, std::string& output) {
-  return run_command(fmt::format("cd '{}' && '{}' {}", source.string(), tool.string(), arguments),
-                     folder / "command.out", output);
-}
 
 // A copy of the fixture, edited
 fs::path edited_fixture(const TempDir& folder, const std::function<void(const fs::path&)>& edit,

@@ -30,7 +30,6 @@ using namespace olct::test;
 namespace {
 
 const fs::path source = source_dir();
-const fs::path tool = binary_dir() / "olclocktree";
 
 SinkTiming sink_of(const std::string& name, const std::string& root_edge, double delay, double period = 20e-9,
                    double duty = 0.5) {
@@ -69,10 +68,6 @@ std::unique_ptr<Timed> time_case(const std::string& name, const PropagationOptio
   return timed;
 }
 
-int olclocktree(const std::string& arguments, const TempDir& folder, std::string& output) {
-  return run_command(fmt::format("cd '{}' && '{}' {}", source.string(), tool.string(), arguments),
-                     folder / "command.out", output);
-}
 
 // A copy of tree_h16 whose clock.toml or SPEF is changed by edit
 fs::path edited_h16(const TempDir& folder, const std::function<void(const fs::path&)>& edit) {
