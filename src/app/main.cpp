@@ -195,7 +195,7 @@ int reduce_case(const std::string& folder, const std::vector<std::string>& kits,
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
   TimingLibraries timing = read_timing_libraries(lib_dir, corner);
-  std::vector<ClockTree> trees = case_trees(files, clock, spef, kits, timing.structure);
+  std::vector<ClockTree> trees = case_trees(files, clock, spef, kits, timing.written);
   RcReport rc = check_case_rc(files, clock_nets_of(spef, trees), spef, interconnect);
   std::cout << rc_check_line(files, rc) << "\n";
   double input_slew = slew_ns ? *slew_ns * 1e-9 : clock.root_slew;
@@ -257,7 +257,7 @@ int time_case(const std::string& folder, const std::string& lib_dir, std::string
   Spef spef = read_spef(files.spef);
   TimingLibraries timing = read_timing_libraries(lib_dir, corner);
   const std::vector<std::string> kit_names = {"hdll", "hd"};
-  std::vector<ClockTree> bound = case_trees(files, clock, spef, kit_names, timing.structure);
+  std::vector<ClockTree> bound = case_trees(files, clock, spef, kit_names, timing.written);
   RcReport rc = check_case_rc(files, clock_nets_of(spef, bound), spef, interconnect);
   std::cout << rc_check_line(files, rc) << "\n";
 

@@ -12,7 +12,6 @@ TimingLibraries read_timing_libraries(const std::string& folder, const Corner& c
   for (const char* kit : {"hd", "hdll"})
     timing.libraries.push_back(read_liberty(fmt::format("{}/olclocktree_{}__{}.lib", folder, kit, corner.name)));
   for (const LibertyLibrary& library : timing.libraries) timing.written.push_back(&library);
-  timing.structure = timing.written;
   return timing;
 }
 

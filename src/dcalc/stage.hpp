@@ -18,13 +18,11 @@
 namespace olct {
 
 // The written libraries of both kits, which give every number and every
-// cell that a tree may hold. structure is the same list, the one that the
-// tree builder takes. The views point into libraries, so the record moves
-// but is never copied.
+// cell that a tree may hold. The views point into libraries, so the record
+// moves but is never copied.
 struct TimingLibraries {
   std::vector<LibertyLibrary> libraries;
   std::vector<const LibertyLibrary*> written;
-  std::vector<const LibertyLibrary*> structure;
 
   TimingLibraries() = default;
   TimingLibraries(TimingLibraries&&) = default;

@@ -73,7 +73,7 @@ BenchStage open_case(const BenchSetup& setup, const BenchInputs& inputs) {
   bench.files = find_case(setup.case_folder);
   bench.clock = read_clock(bench.files.clock);
   bench.spef = read_spef(bench.files.spef);
-  bench.tree = load_case_tree(bench.files, bench.clock, setup.kit, inputs.timing.structure, &bench.spef);
+  bench.tree = load_case_tree(bench.files, bench.clock, setup.kit, inputs.timing.written, &bench.spef);
   return bench;
 }
 

@@ -60,7 +60,7 @@ TEST(accuracy_solver, largest_net_of_every_case) {
     ClockSettings clock = read_clock(files.clock);
     Spef spef = read_spef(files.spef);
     for (const char* kit : {"hd", "hdll"}) {
-      ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port);
+      ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.written, clock.root_port);
       for (const char* root_edge : {"rise", "fall"}) {
         std::vector<StageTiming> stages = time_tree_stages(tree, spef, libraries.written, clock.root_slew, root_edge);
         auto resistors = [&](const StageTiming& stage) { return spef.find_net(stage.stage->net)->resistors.size(); };

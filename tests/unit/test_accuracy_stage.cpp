@@ -63,7 +63,7 @@ TimedCases time_every_case(const TimingLibraries& libraries, const std::vector<s
     timed.spefs.push_back(std::make_unique<Spef>(read_spef(files.spef)));
     for (const std::string& kit : kits) {
       timed.trees.push_back(std::make_unique<ClockTree>(
-          build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port)));
+          build_clock_tree(read_verilog(files.netlist(kit)), libraries.written, clock.root_port)));
       for (const char* edge : {"rise", "fall"})
         for (StageTiming& timing :
              time_tree_stages(*timed.trees.back(), *timed.spefs.back(), libraries.written, clock.root_slew, edge))
@@ -311,7 +311,7 @@ TEST(stage_probe, probe_root_nets_against_their_benches) {
     spefs.push_back(std::make_unique<Spef>(read_spef(files.spef)));
     for (const char* kit : {"hd", "hdll"}) {
       trees.push_back(std::make_unique<ClockTree>(
-          build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port)));
+          build_clock_tree(read_verilog(files.netlist(kit)), libraries.written, clock.root_port)));
       const ClockTree& tree = *trees.back();
       ASSERT_GE(tree.stages.size(), 2u);
       ASSERT_EQ(tree.stages[1].net, "n_root");

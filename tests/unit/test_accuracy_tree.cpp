@@ -61,7 +61,7 @@ std::vector<TreeCase> every_case(const std::string& kit) {
     tree_case.clock = read_clock(files.clock);
     Spef spef = read_spef(files.spef);
     auto tree = std::make_shared<const ClockTree>(
-        load_case_tree(files, tree_case.clock, kit, libraries.structure, &spef));
+        load_case_tree(files, tree_case.clock, kit, libraries.written, &spef));
     tree_case.timing = propagate_tree(kit, tree, spef, tree_case.clock, libraries.written);
     setups.push_back(bench_setup_for(folder, kit, "", "", 0));
     cases.push_back(std::move(tree_case));
@@ -393,7 +393,7 @@ TEST(tree_benchmark, h16_timer_against_its_whole_tree_run) {
   std::vector<std::size_t> stages;
   for (const std::string& kit : names) {
     auto tree = std::make_shared<const ClockTree>(
-        load_case_tree(files, clock, kit, libraries.structure, &spef));
+        load_case_tree(files, clock, kit, libraries.written, &spef));
     auto start = std::chrono::steady_clock::now();
     KitTiming timing = propagate_tree(kit, tree, spef, clock, libraries.written);
     timer_seconds.push_back(std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
@@ -427,7 +427,7 @@ TEST(tree_benchmark, flow_shift_time_command_against_its_tree_timing) {
 
   double timing_seconds = 0;
   for (const std::string kit : {"hdll", "hd"}) {
-    auto tree = std::make_shared<const ClockTree>(load_case_tree(files, clock, kit, libraries.structure, &spef));
+    auto tree = std::make_shared<const ClockTree>(load_case_tree(files, clock, kit, libraries.written, &spef));
     auto start = std::chrono::steady_clock::now();
     propagate_tree(kit, tree, spef, clock, libraries.written);
     timing_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

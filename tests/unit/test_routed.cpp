@@ -125,8 +125,8 @@ TEST(RoutedFixture, HdllTreeIsMadeByTheTwinSwap) {
   ASSERT_FALSE(files.shared.empty());
   ClockSettings clock = read_clock(files.clock);
   Spef spef = read_spef(files.spef);
-  ClockTree hd = load_case_tree(files, clock, "hd", libraries.structure, &spef);
-  ClockTree hdll = load_case_tree(files, clock, "hdll", libraries.structure, &spef);
+  ClockTree hd = load_case_tree(files, clock, "hd", libraries.written, &spef);
+  ClockTree hdll = load_case_tree(files, clock, "hdll", libraries.written, &spef);
   ASSERT_EQ(hd.stages.size(), 4u);
   ASSERT_EQ(hdll.stages.size(), 4u);
   EXPECT_EQ(hd.sink_count, 24u);

@@ -41,7 +41,7 @@ Case open_case(const std::string& name, const std::string& kit) {
   loaded.libraries = written_libraries();
   CaseFiles files = find_case((source / "tests/cases" / name).string());
   loaded.clock = read_clock(files.clock);
-  loaded.tree = build_clock_tree(read_verilog(files.netlist(kit)), loaded.libraries.structure, loaded.clock.root_port);
+  loaded.tree = build_clock_tree(read_verilog(files.netlist(kit)), loaded.libraries.written, loaded.clock.root_port);
   loaded.spef = read_spef(files.spef);
   return loaded;
 }
@@ -253,7 +253,7 @@ TEST(StageSolve, NetWithoutResistorsIsRefusedWithThePinNamed) {
 
   TimingLibraries libraries = written_libraries();
   CaseFiles files = find_case(folder.string());
-  ClockTree tree = build_clock_tree(read_verilog(files.netlist("hd")), libraries.structure, "clk");
+  ClockTree tree = build_clock_tree(read_verilog(files.netlist("hd")), libraries.written, "clk");
   Spef read = read_spef(files.spef);
   std::string message = thrown_message<PiError>(
       [&] { time_stage(stage_of(tree, "n_root"), read, libraries.written, "rise", 200e-12); });

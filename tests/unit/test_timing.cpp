@@ -61,7 +61,7 @@ std::unique_ptr<Timed> time_case(const std::string& name, const PropagationOptio
   timed->spef = read_spef(files.spef);
   for (const std::string kit : {"hdll", "hd"}) {
     auto tree = std::make_shared<const ClockTree>(
-        load_case_tree(files, timed->clock, kit, timed->libraries.structure, &timed->spef));
+        load_case_tree(files, timed->clock, kit, timed->libraries.written, &timed->spef));
     timed->kits.push_back(
         propagate_tree(kit, tree, timed->spef, timed->clock, timed->libraries.written, options));
   }

@@ -50,7 +50,7 @@ BenchSetup tree_setup(const fs::path& folder, const std::string& kit) {
 ClockTree tree_of(const fs::path& folder, const std::string& kit, const TimingLibraries& libraries) {
   CaseFiles files = find_case(folder.string());
   Spef spef = read_spef(files.spef);
-  return load_case_tree(files, read_clock(files.clock), kit, libraries.structure, &spef);
+  return load_case_tree(files, read_clock(files.clock), kit, libraries.written, &spef);
 }
 
 // Equal to the 9 digits that the deck writes

@@ -309,7 +309,7 @@ TEST(TreeCases, InvertedRootSinksTakeTheOtherEdgeWithSkew) {
   Spef spef = read_spef(files.spef);
 
   for (const char* kit : {"hdll", "hd"}) {
-    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.structure, clock.root_port);
+    ClockTree tree = build_clock_tree(read_verilog(files.netlist(kit)), libraries.written, clock.root_port);
     ASSERT_EQ(tree.sink_count, 10u) << kit;
     for (const std::string root_edge : {"rise", "fall"}) {
       SCOPED_TRACE(fmt::format("{} root {}", kit, root_edge));
