@@ -18,10 +18,11 @@ CORNER    := ss_n40C_1v44
 LIBS      := $(foreach kit,$(KITS),build/lib/olclocktree_$(kit)__$(CORNER).lib)
 EXTRACTED := build/extracted/.done
 CHARACTERISED := build/char/.done
+FLOP_RECORD := lib/sky130_fd_sc_hd__dfxtp_1__$(CORNER).flop.tsv
 TREES     := h16 long_branch mixed_leaves vias inverted_root
 CASE      ?= tests/cases/tree_h16
 
-.PHONY: run test configure build tool char lib lib-sample unit signoff corner cases check-cases time-case pi-tests \
+.PHONY: run test configure build tool char char-full lib lib-sample unit signoff corner cases check-cases time-case pi-tests \
         pi-check stage-tests tree-tests clean
 
 run: tool $(EXTRACTED)
@@ -66,14 +67,23 @@ $(EXTRACTED): decks/cells.toml
 	signoff extract signoff/hd.toml $$(sed -n 's/.*name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)".*/\1/p' decks/cells.toml)
 	touch $@
 
+# dfxtp_1's refined constraint tables come from the committed record, after
+# its first grid is searched afresh and found within the search's stop of
+# it; char-full refines them and writes that record.
 $(CHARACTERISED): | tool $(EXTRACTED)
 	rm -rf build/char build/runs
-	$(TOOL) characterise -j $(JOBS)
+	$(TOOL) characterise -j $(JOBS) --constraints $(FLOP_RECORD)
 	touch $@
 
 char: tool $(EXTRACTED)
 	rm -f $(CHARACTERISED)
 	$(MAKE) --no-print-directory $(CHARACTERISED)
+
+char-full: tool $(EXTRACTED)
+	rm -rf build/char build/runs $(CHARACTERISED)
+	$(TOOL) characterise -j $(JOBS)
+	cp build/char/hd/sky130_fd_sc_hd__dfxtp_1.flop.tsv $(FLOP_RECORD)
+	touch $(CHARACTERISED)
 
 lib: tool $(CHARACTERISED)
 	@for kit in $(KITS); do $(TOOL) liberty --kit $$kit || exit 1; done

@@ -637,7 +637,7 @@ whether a probe depends on its deck. Its eight findings are below.
        The plan's deck a CLK slew row was replaced by a round shared over the
        workers by transient length, which keeps both cores of a 2-core host
        busy in every round.
-     - doc/flipflop_and_power.rst section 2.2
+     - doc/flipflop_and_power.rst section 2.4
    * - R8
      - The ngspice test barely exercises a warm start
      - The D 5 ns point starts from D 10 ps with a half width of 4.16 ns and
@@ -1070,3 +1070,128 @@ taken for each is given beside it.
      - The install checks for both written libraries before it installs
        anything, and stops otherwise.
      - Install.WithoutTheWrittenLibrariesFails
+
+12. Review of issue 38
+======================
+
+The refinement of dfxtp_1's constraint grids (doc/flipflop_and_power.rst,
+section 2.2) was given to one design reviewer with the requirements alone,
+together with a snapshot of the code at its first draft. The reviewer read
+the code and built two small programs against src/char/grid.cpp, and ran no
+simulation. The fault that the change mends is the first row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F38
+     - Constraints missed between their fixed 3 by 3 grid points
+     - At CLK 0.5 ns, D 0.3 ns the written hold let the flop store the
+       wrong value, and setup missed by 39 to 127 ps elsewhere.
+     - high
+     - Constraint grids are refined as section 2.2 gives.
+     - accuracy_constraints.*
+   * - R1
+     - Judging middles at the full bound lets a bend pass
+     - A pulse width of 400 ps plus 0.2 times the slew up to 500 ps and a
+       slope of 0.5 above stopped at three points, 15 % off at 510 ps.
+     - high
+     - None in the split rule. A run that split at half the bound, as the
+       driver tables do, still missed after seven passes with its setup
+       grid at 10 by 10 points, largely where setup and hold cross zero and
+       1 ps is twice a search's stop. Refinement splits at 5 % or 2 ps as
+       the issue sets, so a bend between a middle and its ends can still
+       miss by up to twice that.
+     - FigureGrid.MissJustPastFivePercentSplits; the named points of
+       accuracy_constraints, which refinement never searched
+   * - R2
+     - The gate repeats the searches that refinement accepted
+     - Its middles and centres are the points of the last pass, started
+       from the recorded results, and push-out was not judged.
+     - high
+     - None for the middles and centres, which the issue sets and which
+       the gate judges with the searches that refinement recorded there. A
+       search at each of them in CI would take longer than the whole CI
+       run. The named points are searched afresh on their full brackets,
+       one recorded point of each table is searched again and must give
+       its recorded result, the flop runs at the written hold and pulse
+       width at every point, and push-out is held to setup.csv. No point a
+       quarter of the way into an interval is searched.
+     - accuracy_constraints.*
+   * - R3
+     - A stale or unrefined committed record is accepted
+     - A record of a looser rule, or a 3 by 3 record without search lines,
+       passed while its first grid agreed.
+     - high
+     - Each committed grid is rebuilt from its search lines and must pass
+       the split rule, its table values must equal its searches, and its Q
+       load must match. A deck or netlist change is caught only where it
+       moves a first-grid value by more than 0.5 ps.
+     - TakeCommitted.RecordThatFailsRefinementIsRefused,
+       TakeCommitted.MissingPointTableOrOtherCellFails
+   * - R4
+     - A capped grid threw while its tables were written
+     - With the CLK axis at 12 points and both axes missing, refine() split
+       the D axis, whose new points were never searched.
+     - medium
+     - A miss on an axis at its cap ends refinement with neither axis
+       split, and a missed grid writes no table. The path through
+       characterise itself is not run by any test.
+     - FigureGrid.CapOnOneAxisSplitsNeither
+   * - R5
+     - The warm-start test compared two committed files
+     - In CI build/char holds the committed tables, and the full-bracket
+       fixture was the old 3 by 3 one.
+     - medium
+     - The fixture is rewritten by ``--full-brackets`` over the refined
+       grids and every search. CI's fresh first grid is held to the
+       committed record by ``make char``, and that record to the fixture by
+       the test.
+     - FlopSearches.WarmGridWithinTheStopOfTheFullBrackets
+   * - R6
+     - The check at the written hold is weaker than the hold
+     - A clock-to-Q 15 % above settled at the written hold passes it.
+     - medium
+     - None. The check is for a lost value, as the issue asks, and the
+       hold's own definition is held by the 5 % or 2 ps comparison.
+     - accuracy_constraints.flop_keeps_the_captured_value_at_the_written_hold
+   * - R7
+     - Setup and push-out apart are ill-conditioned
+     - D-to-Q is flat over several ps about the setup point, so the lead
+       can wander while their sum holds.
+     - medium
+     - The issue names both figures. The 5 ps step of the setup probes
+       makes D-to-Q smooth, and both are judged.
+     - The setup grids' worst misses in doc/flipflop_and_power.rst
+   * - R8
+     - CI time and hints lost to the Liberty's ns indices
+     - An index read back from ns need not equal the record's seconds, and
+       a search without its hint costs a full bracket.
+     - medium
+     - Points match the record to 1e-9 of themselves and then take the
+       record's own point. CI was timed on two cores (README, section 7).
+     - accuracy_constraints.recorded_searches_reproduce
+   * - R9
+     - Predicted intervals were centred on the mean of the corners
+     - Corners of 100, 100, 100 and 900 ps gave an interval that left out
+       900 ps.
+     - low
+     - The interval is centred between the least and greatest corner. A
+       warm start still never probes the full bracket's ends, as before
+       this change.
+     - FlopSearches.WarmGridWithinTheStopOfTheFullBrackets
+   * - R10
+     - Stale notes, and setup.csv edges on grids of their own
+     - After the committed tables were taken the notes still named a 3 by 3
+       grid, and read_setup_csv accepted an edge with a point missing.
+     - low
+     - The committed record's grid notes replace the fresh ones, and each
+       cell and D edge of setup.csv must form a full grid.
+     - ReadSetupCsv.EachEdgeOnItsOwnGrid,
+       ReadSetupCsv.EdgeWithAPointOfItsGridMissingThrows

@@ -11,9 +11,10 @@ both kits, and each library holds its kit's nand2_1 for clock gating and for
 logic mapping. Every cell of both libraries carries internal_power on each arc
 and edge and leakage_power in each input state. All figures below come from
 the project's own ngspice runs of the netlists that ``signoff extract``
-writes, at ss_n40C_1v44. The tables are those of the characterisation run of
-2026-12-22 committed in lib/ at commit 3ccf233 (run char-10), and the kit
-distances come from the signoff run of hd at that commit.
+writes, at ss_n40C_1v44. The driver, NAND and power tables are those of the
+characterisation run of 2026-12-22 committed in lib/ at commit 3ccf233 (run
+char-10), which run char-16 of section 2.4 wrote again unchanged. The
+flip-flop's constraint tables are those of run char-14 (section 2.4).
 
 1. Gating NAND
 ==============
@@ -53,7 +54,10 @@ alone does not fix it.
 
 The searches are listed below. Each bracket reaches the full D ramp plus the
 full CLK ramp plus 1 ns on either side of the clock's 50 % crossing. Both ends
-are simulated first, and a bracket whose ends agree fails the point.
+are simulated first, and a bracket whose ends agree fails the point. A probe
+of the setup side starts its first edge 3 ns into the run and ends 3 ns
+after its last edge, so a probe at a small lead does not idle through the
+whole bracket.
 
 ==================  ============================================  ===========
 Search              Outcome and result                            Stop
@@ -106,61 +110,175 @@ on D-to-Q having one least value, as the full searches do.
 The written values are therefore those of the full brackets, and the golden
 section must keep its exact probe sequence, because a setup point taken from
 other probes moves by a few ps within that flat stretch.
-``olclocktree characterise --full-brackets`` searches every point on its full
-bracket, and tests/cases/flipflop/dfxtp_1_full_brackets.flop.tsv holds the
-record that it wrote. The probes of one round are shared over as many decks
+``olclocktree characterise --full-brackets`` searches the first grid alone,
+every point on its full bracket, and
+tests/cases/flipflop/dfxtp_1_full_brackets.flop.tsv holds the record that
+it wrote. The probes of one round are shared over as many decks
 as there are workers, longest transient first onto the deck with the least
 simulated time, so that a round keeps every worker busy. Each probe is a
 transient of its own after the one before it is destroyed, and a probe's
 result does not depend on the deck that holds it.
 
-Setup and hold are written per D edge on a 3 by 3 grid of CLK slew by D slew
-(10 ps, 223.6 ps and 5 ns each). A hold's edge is the D edge that comes after
-the clock. min_pulse_width is 1-D over the same CLK slews, the larger width
-of the two Q directions. The rising_edge clock-to-Q tables are refined like
-the driver tables, with D settled long before the clock. At the setup point
-the clock-to-Q is still pushed out, and the push-out (clock-to-Q there less
-the settled clock-to-Q at the same slews and load) is written in
-olclocktree_hd__ss_n40C_1v44.setup.csv beside the library for the budgets.
+The setup probes and the settled clock-to-Q probes run with a step of at
+most 5 ps, the others with half their faster ramp, held between 10 ps and
+20 ps. D-to-Q is flat near the setup point, and at a 10 ps or 20 ps step its
+value wanders by about 0.05 ps from one lead to the next, which moves the
+least D-to-Q by several ps. At 5 ps it is smooth to about 0.002 ps, with its
+least at the same lead as at a 2 ps step.
 
-2.2 Results
+At the setup point the clock-to-Q is still pushed out, and the push-out
+(clock-to-Q there less the settled clock-to-Q at the same slews and load) is
+written in olclocktree_hd__ss_n40C_1v44.setup.csv beside the library for
+the budgets. A hold's edge is the D edge that comes after the clock.
+min_pulse_width is taken over CLK slew alone, the larger width of the two Q
+directions. The rising_edge clock-to-Q tables are refined like the driver
+tables, with D settled long before the clock.
+
+2.2 Constraint grids
+--------------------
+
+The constraints are refined on six grids, each written on its own axes.
+
+================  ======================================  ==================
+Grid              Tables                                  Axes
+================  ======================================  ==================
+setup, per D      setup_rising, setup.csv (setup and      CLK slew, D slew
+edge              push-out); capture limit in the record
+hold, per D edge  hold_rising                             CLK slew, D slew
+min_pulse_width,  min_pulse_width                         CLK slew
+high and low
+================  ======================================  ==================
+
+Each grid starts at 10 ps, 223.6 ps and 5 ns on every axis, searched as
+above. A pass then searches the middle of every interval along each grid
+line and the centre of every cell, and an interval is split where linear or
+bilinear interpolation misses one of its figures (setup and push-out, hold,
+or the pulse width) by more than 5 % or 2 ps, whichever is larger. That is
+the specification's bound itself. The driver tables of
+doc/characterisation.rst split at half their bound, but a search stops
+within 0.5 ps, so at half this bound the rounding of three searches alone
+could call for a split. Note that inside an interval without an inflection
+the miss can reach twice the miss at its middle, which the points of
+section 2.3 that refinement never searched are there to catch. Only the
+worst interval of an axis is split in one pass, and an axis stops at 16
+points. A grid that still misses there, or one of whose searches fails,
+writes no table and fails the cell's record, so the cell is left out of the
+library.
+
+A search between grid points starts from the results at the ends of its
+interval or the corners of its cell. Its predicted interval is centred
+between the least and the greatest of them, with half their spread as its
+half width, but at least the floors of the table above. The proofs above
+then give it the result of its full bracket. The record holds every search
+of the refinement, grid points and the points between them, as search
+lines, and a note of each grid's size, passes and worst miss.
+
+A full refinement takes far longer than CI can spend, so ``make char``
+searches only the first grid afresh. Each of its values must lie within the
+0.5 ps stop of the refined record that lib/ holds at the same point, and
+that record's grids, rebuilt from its search lines, must pass the split rule
+above. The record's tables and searches then replace the fresh ones.
+``make char-full`` refines and writes that record to lib/.
+
+2.3 Checks between grid points
+------------------------------
+
+The test accuracy_constraints reads the committed hd library, its
+setup.csv and the committed record, and judges every table of dfxtp_1 at
+the points below against the bilinear lookup (linear for min_pulse_width),
+within 5 % of the search or 2 ps, whichever is larger. A setup's push-out
+is held to setup.csv by the same bound.
+
+=======================  ================================================
+Points                   Search
+=======================  ================================================
+middle of every          the one that refinement recorded there
+interval on each grid
+line, centre of every
+cell
+CLK 0.5 ns D 0.3 ns,     afresh on the full bracket
+1.0 ns 1.0 ns and
+2.5 ns 0.1 ns; pulse
+widths at CLK 0.5, 0.7,
+1.2 and 2.0 ns
+the recorded point       afresh on the full bracket, and it must give the
+nearest CLK 0.5 ns D     recorded result within 0.5 ps
+0.3 ns of each table
+=======================  ================================================
+
+At every hold point the flop is run once with D moved exactly at the
+written hold, and Q must keep the captured value. At every pulse-width
+point it is run with a CLK pulse of the written width for both Q edges, and
+Q must take the new value. A search of every middle and centre in CI would
+take longer than the whole CI run, which is why the middles and centres
+take the recorded searches.
+
+2.4 Results
 -----------
 
-Run char-10 searched every point on its full bracket. Its searches simulated
-1151 probes in 42 lockstep rounds. Run char-12 started the searches from their
-neighbours, as section 2.1 gives. Both runs are compared below by search.
+Run char-14 refined the grids of dfxtp_1 alone (``olclocktree characterise
+--kit hd --cell sky130_fd_sc_hd__dfxtp_1 -j 8``) in 38 min 24 s on 8
+workers, with 4088 ngspice runs. Its record is the one in lib/. The final
+grids are given below, with the worst miss of the last pass as a share of
+the searched value (near a zero crossing that share is large while the
+miss itself is within 2 ps).
 
-=================  ==============  ==============
-Search             char-10 probes  char-12 probes
-=================  ==============  ==============
-capture limit      302             222
-setup              359             275
-hold               302             219
-min_pulse_width    188             162
-all                1151            878
-=================  ==============  ==============
+====================  ========  ======  ============================================
+Grid                  Points    Passes  Worst miss of the last pass
+====================  ========  ======  ============================================
+setup, D rise         15 x 9    13      36.84 %, setup at CLK 1716 ps, D 522.1 ps
+setup, D fall         10 x 7    8       4.51 %, setup at CLK 1268 ps, D 36.7 ps
+hold, D rise          11 x 10   9       4.98 %, hold at CLK 5 ns, D 3209 ps
+hold, D fall          9 x 9     7       4.72 %, hold at CLK 5 ns, D 2313 ps
+min_pulse_width high  4         2       3.89 % at CLK 1418 ps
+min_pulse_width low   3         1       4.19 % at CLK 2612 ps
+====================  ========  ======  ============================================
 
-In char-12, 56 of the 66 searches started from their neighbours, none of them
-had to widen to its full bracket, and the rounds grew to 96 because a point
-waits for its neighbours. Every setup, hold, capture limit, push-out and
-pulse width of char-12 equals that of char-11 (section 4) to the last digit
-of the record, and the libraries that run ci-12 wrote are the same byte for
-byte as the samples of char-10 in lib/. Both clock-to-Q tables
-passed the refinement rule on a 5 by 3 grid (worst 2.32 % rising and 2.47 %
-falling).
+The CLK axes gain most of their points between 223.6 ps and 2.6 ns, and the
+D axes below 2.6 ns. Each axis is listed below in ps.
+
+====================  ==========================================================
+Axis                  Points
+====================  ==========================================================
+setup rise, CLK       10, 116.8, 223.6, 372.9, 522.1, 671.4, 820.6, 1119, 1418,
+                      2015, 2612, 3209, 3806, 4403, 5000
+setup rise, D         10, 223.6, 522.1, 820.6, 1119, 1418, 2015, 2612, 5000
+setup fall, CLK       10, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 2612, 3806, 5000
+setup fall, D         10, 63.4, 116.8, 223.6, 1418, 2612, 5000
+hold rise, CLK        10, 116.8, 223.6, 522.1, 820.6, 1119, 1418, 2612, 3209,
+                      3806, 5000
+hold rise, D          10, 223.6, 372.9, 522.1, 820.6, 1418, 2015, 2612, 3806, 5000
+hold fall, CLK        10, 223.6, 522.1, 820.6, 1418, 2015, 2612, 3806, 5000
+hold fall, D          10, 63.4, 116.8, 223.6, 820.6, 1418, 2015, 2612, 5000
+pulse high, CLK       10, 223.6, 2612, 5000
+pulse low, CLK        10, 223.6, 5000
+====================  ==========================================================
+
+Its searches took 25729 probes in 468 rounds (capture limit 7593, setup
+10562, hold 7273, min_pulse_width 301). Of its 2192 searches, 2182 started
+from a predicted interval and 8 of those widened to the full bracket. Run
+char-15 searched the first grid alone on full brackets
+(``--full-brackets``, 2 workers, 330 s), and tests/cases/flipflop holds its
+record. Run char-16, ``make char`` on 8 workers, searched the first grid
+from neighbours in 271 setup, 221 capture-limit, 219 hold and 162 pulse-width
+probes, 56 of its 66 searches warm and none widened, and took 168 s for the
+flip-flop. Its first grid lay within 0.5 ps of char-14's record at every
+point, so it took that record's tables. Both clock-to-Q tables passed the
+refinement rule on a 5 by 3 grid (worst 2.32 % rising and 2.47 % falling).
 Pin capacitance is 1.597 fF (CLK rise), 1.452 fF (CLK fall), 1.656 fF
 (D rise) and 1.432 fF (D fall).
 
-The constraints are given below in ns, rows by CLK slew and columns by D slew.
+The constraints at the first grid's points are given below in ns, rows by
+CLK slew and columns by D slew.
 
 =================  ==========  ==========  ==========  ==========  ==========  ==========
 CLK slew           Setup, D rise                       Setup, D fall
 -----------------  ----------------------------------  ----------------------------------
 \                  D 10 ps     D 223.6 ps  D 5 ns      D 10 ps     D 223.6 ps  D 5 ns
 =================  ==========  ==========  ==========  ==========  ==========  ==========
-10 ps              0.259       0.367       1.941       0.522       0.652       3.649
-223.6 ps           0.167       0.275       1.840       0.404       0.531       3.536
-5 ns               -0.812      -0.707      0.795       -1.144      -1.008      1.924
+10 ps              0.261       0.366       1.939       0.522       0.653       3.649
+223.6 ps           0.169       0.276       1.837       0.403       0.534       3.539
+5 ns               -0.811      -0.706      0.797       -1.144      -1.006      1.923
 =================  ==========  ==========  ==========  ==========  ==========  ==========
 
 =================  ==========  ==========  ==========  ==========  ==========  ==========
@@ -169,34 +287,67 @@ CLK slew           Hold, D rise                        Hold, D fall
 \                  D 10 ps     D 223.6 ps  D 5 ns      D 10 ps     D 223.6 ps  D 5 ns
 =================  ==========  ==========  ==========  ==========  ==========  ==========
 10 ps              -0.087      -0.195      -1.600      -0.081      -0.211      -2.762
-223.6 ps           0.004       -0.106      -1.513      0.014       -0.111      -2.699
+223.6 ps           0.004       -0.106      -1.513      0.014       -0.111      -2.700
 5 ns               0.974       0.872       -0.515      1.559       1.399       -1.472
 =================  ==========  ==========  ==========  ==========  ==========  ==========
 
-min_pulse_width is 0.458, 0.511 and 3.103 ns high and 0.812, 0.855 and
-6.157 ns low at CLK 10 ps, 223.6 ps and 5 ns. The push-out at the setup point
-runs from 21 to 89 ps on a rising D and from 34 to 49 ps on a falling D.
-signoff arcs found the cell working at each setup, hold and pulse width it
-simulated and disturbed 30 % short of it.
+min_pulse_width is 0.458, 0.511, 1.964 and 3.103 ns high at CLK 10 ps,
+223.6 ps, 2.612 ns and 5 ns, and 0.812, 0.855 and 6.157 ns low at CLK
+10 ps, 223.6 ps and 5 ns. The push-out at the setup point runs from 20.1 to
+90.9 ps on a rising D and from 34.0 to 49.3 ps on a falling D.
 
-2.3 Distance from the kit
+The run of accuracy_constraints on this record (8 workers, 75 s) judged
+1057 points and simulated 524 of them in 305 ngspice runs. The largest
+misses as a share of the bound are given below, and every check passed it.
+The bound's 5 % is taken of the searched value.
+
+=====================  ======  ===========  ==========================================
+Table                  Points  Worst share  At
+=====================  ======  ===========  ==========================================
+setup, D rise          361     0.75         CLK 1417.7 ps, D 372.9 ps: -1.5 ps
+setup, D fall          180     0.92         CLK 1268.4 ps, D 36.7 ps: 2.1 ps
+hold, D rise           292     1.00         CLK 2014.8 ps, D 820.6 ps: -4.7 ps of 94.4
+hold, D fall           211     0.95         CLK 5 ns, D 2313.3 ps: 1.9 ps
+min_pulse_width high   7       0.79         CLK 1.2 ns: -45.3 ps of 1150.5
+min_pulse_width low    6       0.94         CLK 2.0 ns: -139.1 ps of 2966.0
+=====================  ======  ===========  ==========================================
+
+The push-out in setup.csv lay within 2.4 ps (D rise) and 1.7 ps (D fall) of
+the searches. At the named points setup and hold came within 3.0 ps of the
+searches, and at every hold point the flop kept the captured value with D
+moved at the written hold. A CLK pulse of the written width lost the new
+value at eight of the 13 pulse-width points, among them CLK 0.7, 1.2 and
+2.0 ns high and 1.2 and 2.0 ns low. Each of those widths lies within the
+bound but below the searched width, because between those grid points the
+width lies above the straight line through them. That miss stands on signoff/pending as
+olclocktree:pulse_width_written.
+
+In FlopPoint.SetupPointAtAnotherLoad, D-to-Q at a 20 fF Q load with D one
+setup ahead came 1.70 ps below the setup plus the settled clock-to-Q plus
+the push-out found at 5 fF for a rising D, against a bound of 1 ps. The
+push-out is taken at the searches' Q load, and at 20 fF it is that much
+smaller. That miss stands on signoff/pending as olclocktree:setup_point_load.
+
+2.5 Distance from the kit
 -------------------------
 
 signoff's reference check reads the kit's dfxtp_1 tables at the same points.
 It does not judge constraints, but the hd configuration records their median
-distance as kit_median_error_ss_n40C_1v44_constraints_pct, which was 25.4 %.
-The distances per table are given below, as own less kit.
+distance as kit_median_error_ss_n40C_1v44_constraints_pct, which was 22.4 %
+in the signoff run of hd on the libraries of run char-16. The distances per
+table, taken from that run's reference.ss_n40C_1v44.csv, are given below as
+own less kit.
 
 =================  ======  ===============  ===========  ============  =============
 Table              Points  Median distance  Median       Largest       Mean signed
                            (ps)             distance     distance      distance (ps)
                                             (%)          (ps)
 =================  ======  ===============  ===========  ============  =============
-setup, D rise      9       163              35.7         393           +95
-setup, D fall      9       137              17.6         294           +14
-hold, D rise       9       109              25.5         353           -47
-hold, D fall       9       84               6.4          184           +81
-pulse, high        3       479              48.4         5230          -1981
+setup, D rise      135     90               31.7         401           +101
+setup, D fall      70      126              16.4         293           -34
+hold, D rise       110     89               21.6         363           -54
+hold, D fall       81      101              12.2         184           +87
+pulse, high        4       1434             51.6         5230          -2083
 pulse, low         3       357              26.1         2176          -885
 =================  ======  ===============  ===========  ============  =============
 

@@ -323,7 +323,11 @@ int main(int argc, char** argv) {
   char_command->add_option("--cell", only_cells, "characterise only these cells");
   char_command->add_option("--first-points", first_points, "points an axis before refinement")->capture_default_str();
   bool full_brackets = false;
-  char_command->add_flag("--full-brackets", full_brackets, "search every flip-flop grid point on its full bracket");
+  char_command->add_flag("--full-brackets", full_brackets,
+                         "search the first flip-flop grid alone, every point on its full bracket");
+  std::vector<std::string> committed_records;
+  char_command->add_option("--constraints", committed_records,
+                           "committed flip-flop record: search its first grid afresh and take its constraint tables");
 
   auto* lib_command = app.add_subcommand("liberty", "write one kit's library from build/char");
   std::string lib_dir, pending = "signoff/pending";
@@ -479,6 +483,11 @@ int main(int argc, char** argv) {
       if (!with_flops.empty()) {
         FlopOptions flop_options;
         flop_options.warm_starts = !full_brackets;
+        flop_options.refine = !full_brackets;
+        for (const std::string& path : committed_records) {
+          FlopRecord committed = read_flop_record(path);
+          flop_options.committed[committed.cell] = committed;
+        }
         CharSummary flops = characterise_flops(with_flops, options, flop_options, pool);
         report("flip-flops", flops, seconds_since(flop_start));
       }

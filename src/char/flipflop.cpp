@@ -321,6 +321,9 @@ void write_flop_record(const FlopRecord& record, const std::string& path) {
     out << "data_slews" << joined(table.data_slews) << "\n";
     out << "values" << joined(table.values) << "\n";
   }
+  for (const FlopSearch& search : record.searches)
+    out << fmt::format("search {} {} {} {:.17g} {:.17g} {:.17g}\n", search.name, search.edge, search.q_rises ? "rise" : "fall",
+                       search.clock_slew, search.data_slew, search.value);
   out << "end\n";
   if (!out) throw StoreError(fmt::format("{}: cannot write", path));
 }
@@ -385,6 +388,27 @@ FlopRecord read_flop_record(const std::string& path) {
                                        values.size(), table.clock_slews.size(), table.data_slews.size()));
         table.values = values;
       }
+      continue;
+    }
+    if (key == "search") {
+      close_table(where);
+      FlopSearch search;
+      std::string q_edge, extra;
+      std::vector<std::string> numbers(3);
+      if (!(words >> search.name >> search.edge >> q_edge >> numbers[0] >> numbers[1] >> numbers[2]) || (words >> extra))
+        throw StoreError(fmt::format("{}: a search line takes a name, an edge, a Q edge and three numbers", where));
+      static const std::set<std::string> names = {"capture_limit", "setup", "push_out", "hold", "min_pulse_width"};
+      if (!names.count(search.name)) throw StoreError(fmt::format("{}: no search is named {}", where, search.name));
+      if (q_edge != "rise" && q_edge != "fall") throw StoreError(fmt::format("{}: Q edge '{}'", where, q_edge));
+      search.q_rises = q_edge == "rise";
+      search.clock_slew = record_number(numbers[0], where);
+      search.data_slew = record_number(numbers[1], where);
+      search.value = record_number(numbers[2], where);
+      for (const FlopSearch& other : record.searches)
+        if (other.name == search.name && other.edge == search.edge && other.q_rises == search.q_rises &&
+            other.clock_slew == search.clock_slew && other.data_slew == search.data_slew)
+          throw StoreError(fmt::format("{}: search {} {} given twice at one point", where, search.name, search.edge));
+      record.searches.push_back(search);
       continue;
     }
     if (key == "end") {
@@ -639,11 +663,13 @@ PointTiming point_timing(double clock_slew, double data_slew, const Thresholds& 
 }
 
 // Setup side: D moves to the new level with its crossing lead ahead of the
-// clock's. Settled probes put D twice the span ahead.
+// clock's. The first of the two edges starts when the stimulus is ready and
+// the run ends settle after the last, because at slow slews a window sized
+// for the whole bracket is mostly idle and the setup probes run at a fine step.
+// Settled probes put D twice the span ahead.
 Probe setup_probe(const PointTiming& point, double lead, bool data_rises, bool settled, double load,
                   const Thresholds& levels) {
-  double farthest = settled ? 2 * point.span : point.span;
-  double clock_at = ready + std::max(farthest + levels.share(data_rises) * point.data_ramp,
+  double clock_at = ready + std::max(lead + levels.share(data_rises) * point.data_ramp,
                                      levels.share(true) * point.clock_ramp);
   Probe probe;
   probe.what = fmt::format("{} D {} lead {:.6g} s", settled ? "settled" : "setup", data_rises ? "rise" : "fall", lead);
@@ -654,8 +680,8 @@ Probe setup_probe(const PointTiming& point, double lead, bool data_rises, bool s
   probe.data = flat(data_rises ? 0 : levels.vdd);
   add_edge(probe.data, clock_at - lead, point.data_ramp, data_rises, levels);
   probe.td = clock_at - levels.share(true) * point.clock_ramp;
-  double last = (1 - levels.share(true)) * point.clock_ramp;
-  if (!settled) last = std::max(last, point.span + (1 - levels.share(data_rises)) * point.data_ramp);
+  double last = std::max((1 - levels.share(true)) * point.clock_ramp,
+                         (1 - levels.share(data_rises)) * point.data_ramp - lead);
   probe.tstop = clock_at + last + settle;
   probe.tmax = clamp_step(std::min(point.clock_ramp, point.data_ramp) / 2);
   return probe;
@@ -762,7 +788,8 @@ struct FlopJob {
   LeakageRecord leakage;
   std::map<State, double> leakage_power;
   std::vector<std::map<std::string, double>> state_ends;  // node volts at the end of each state's transient
-  std::map<std::tuple<std::size_t, std::size_t, bool>, double> settled;  // (clock, data, Q rises)
+  std::map<std::tuple<double, double, bool>, double> settled;  // (CLK slew, D slew, Q rises)
+  std::set<PointKey> settled_asked;                            // points whose settled deck has run
   ClockTable tables[2];  // Q rise, Q fall
   std::vector<std::string> failures;
   long runs = 0;
@@ -775,7 +802,8 @@ struct SearchTask {
   Kind kind = Kind::capture;
   std::string name;
   std::string edge;  // D edge, or high/low for pulses
-  std::size_t clock = 0, data = 0;
+  std::size_t clock = 0, data = 0;  // indices on the first grid
+  double clock_slew = 0, data_slew = 0;
   bool q_rises = true;
   PointTiming timing;
   double widest = 0;
@@ -788,6 +816,12 @@ struct SearchTask {
   SearchTask* after = nullptr;  // setup waits for its capture limit
   SearchTask* neighbours[3] = {nullptr, nullptr, nullptr};  // one clock slew down, one data slew down, both
   std::vector<SearchTask*> waits_for;                       // searches whose results the warm start takes
+
+  // A prediction set at creation, for points added by refinement and for
+  // checks. A setup's centre is its distance above the capture limit
+  // unless centre_absolute is set.
+  std::optional<Prediction> preset;
+  bool centre_absolute = false;
 };
 
 std::string flop_ports(const std::string& netlist, const FlopSpec& flop) {
@@ -1223,34 +1257,35 @@ void finish_energy(FlopJob& job, const std::string& name, const std::vector<doub
 }
 
 void settled_decks(Batch& batch, FlopJob& job, const Templates& templates, const CharOptions& options,
-                   const FlopOptions& flop_options) {
-  for (std::size_t clock = 0; clock < flop_options.clock_slews.size(); ++clock)
-    for (std::size_t data = 0; data < flop_options.data_slews.size(); ++data) {
-      PointTiming timing = point_timing(flop_options.clock_slews[clock], flop_options.data_slews[data], job.levels,
-                                        flop_options.margin);
-      std::string blocks;
-      for (bool q_rises : {true, false}) {
-        Probe probe = setup_probe(timing, 2 * timing.span, q_rises, true, flop_options.search_load, job.levels);
-        blocks += probe_block(templates, job, probe, q_rises ? 0 : 1, options);
-      }
-      batch.add(job.runs, fmt::format("{}.settled.c{}d{}", job.flop->name, clock, data),
-                cell_deck(templates, job, options, "settled clock-to-Q", "", flop_options.search_load, blocks),
-                [&job, clock, data](const SpiceResult& result) {
-                  try {
-                    MeasureLog log = checked_log(result);
-                    for (bool q_rises : {true, false}) {
-                      ProbeReading reading = read_probe(log, q_rises ? 0 : 1, probe_measures,
-                                                        fmt::format("{} probe {}", result.deck_path, q_rises ? 0 : 1));
-                      require_final(reading, {"qe", "dq"});
-                      if (!took_new_value(reading, job.levels.vdd, q_rises))
-                        throw MeasureError(fmt::format("{}: Q does not take D", reading.where));
-                      job.settled[{clock, data, q_rises}] = reading.values.at("dq");
-                    }
-                  } catch (const std::exception& error) {
-                    job.failures.push_back(fmt::format("settled clock-to-Q: {}", error.what()));
-                  }
-                });
+                   const FlopOptions& flop_options, const std::vector<PointKey>& points) {
+  for (const PointKey& point : points) {
+    if (!job.settled_asked.insert(point).second) continue;
+    auto [clock_slew, data_slew] = point;
+    PointTiming timing = point_timing(clock_slew, data_slew, job.levels, flop_options.margin);
+    std::string blocks;
+    for (bool q_rises : {true, false}) {
+      Probe probe = setup_probe(timing, 2 * timing.span, q_rises, true, flop_options.search_load, job.levels);
+      probe.tmax = std::min(probe.tmax, flop_options.setup_step);
+      blocks += probe_block(templates, job, probe, q_rises ? 0 : 1, options);
     }
+    batch.add(job.runs, fmt::format("{}.settled.{}", job.flop->name, job.settled_asked.size() - 1),
+              cell_deck(templates, job, options, "settled clock-to-Q", "", flop_options.search_load, blocks),
+              [&job, clock_slew, data_slew](const SpiceResult& result) {
+                try {
+                  MeasureLog log = checked_log(result);
+                  for (bool q_rises : {true, false}) {
+                    ProbeReading reading = read_probe(log, q_rises ? 0 : 1, probe_measures,
+                                                      fmt::format("{} probe {}", result.deck_path, q_rises ? 0 : 1));
+                    require_final(reading, {"qe", "dq"});
+                    if (!took_new_value(reading, job.levels.vdd, q_rises))
+                      throw MeasureError(fmt::format("{}: Q does not take D", reading.where));
+                    job.settled[{clock_slew, data_slew, q_rises}] = reading.values.at("dq");
+                  }
+                } catch (const std::exception& error) {
+                  job.failures.push_back(fmt::format("settled clock-to-Q: {}", error.what()));
+                }
+              });
+  }
 }
 
 void load_probe_deck(Batch& batch, FlopJob& job, const Templates& templates, const CharOptions& options,
@@ -1298,8 +1333,12 @@ Probe task_probe(const SearchTask& task, double argument, const FlopOptions& flo
   double load = flop_options.search_load;
   bool data_rises = task.edge == "rise";
   switch (task.kind) {
-    case Kind::capture:
-    case Kind::setup: return setup_probe(task.timing, argument, data_rises, false, load, levels);
+    case Kind::capture: return setup_probe(task.timing, argument, data_rises, false, load, levels);
+    case Kind::setup: {
+      Probe probe = setup_probe(task.timing, argument, data_rises, false, load, levels);
+      probe.tmax = std::min(probe.tmax, flop_options.setup_step);
+      return probe;
+    }
     case Kind::hold: return hold_probe(task.timing, argument, data_rises, load, levels);
     case Kind::high_pulse:
     case Kind::low_pulse:
@@ -1311,7 +1350,7 @@ Probe task_probe(const SearchTask& task, double argument, const FlopOptions& flo
 }
 
 double settled_of(const SearchTask& task) {
-  auto found = task.job->settled.find({task.clock, task.data, task.q_rises});
+  auto found = task.job->settled.find({task.clock_slew, task.data_slew, task.q_rises});
   if (found == task.job->settled.end()) throw SearchError("no settled clock-to-Q");
   return found->second;
 }
@@ -1360,6 +1399,11 @@ double ramp_change(const SearchTask& one, const SearchTask& other) {
 // except a pulse width, which only grows with the clock ramp.
 std::optional<Prediction> predict(const SearchTask& task, const FlopOptions& flop_options) {
   bool setup = task.kind == Kind::setup;
+  if (task.preset) {
+    Prediction prediction = *task.preset;
+    if (setup && !task.centre_absolute) prediction.centre += task.after->value;
+    return prediction;
+  }
   bool pulse = task.kind == Kind::high_pulse || task.kind == Kind::low_pulse;
   double floor = setup ? flop_options.setup_floor : flop_options.bracket_floor;
   std::optional<double> along_clock = handed_on(task.neighbours[0]);
@@ -1418,7 +1462,8 @@ void fail_task(SearchTask& task, const std::string& why) {
   task.active = false;
   task.finished = true;
   task.failure = why;
-  task.job->failures.push_back(fmt::format("{} {} clock {} data {}: {}", task.name, task.edge, task.clock, task.data, why));
+  task.job->failures.push_back(fmt::format("{} {} CLK slew {:.4g} ps D slew {:.4g} ps: {}", task.name, task.edge,
+                                           task.clock_slew * 1e12, task.data_slew * 1e12, why));
 }
 
 void table_pass(Batch& batch, FlopJob& job, ClockTable& table, const Templates& templates, const CharOptions& options,
@@ -1490,173 +1535,114 @@ void add_search_deck(Batch& batch, FlopJob& job, const std::vector<std::pair<Sea
             });
 }
 
-FlopTable grid_table(const std::string& name, const std::string& edge, const FlopOptions& flop_options) {
-  FlopTable table{name, edge, flop_options.clock_slews, flop_options.data_slews, {}};
-  table.values.assign(flop_options.clock_slews.size() * flop_options.data_slews.size(), std::nan(""));
-  return table;
+// ----------------------------------------------------------------------
+// Constraint grids
+// ----------------------------------------------------------------------
+
+// One refined group of constraint tables: setup with its capture limit and
+// push-out, or hold, per D edge, and min_pulse_width per CLK level
+struct ConstraintGrid {
+  ConstraintGrid(FlopJob& owner, Kind grid_kind, std::string grid_edge, FigureGrid figure_grid)
+      : job(&owner), kind(grid_kind), edge(std::move(grid_edge)), grid(std::move(figure_grid)) {}
+
+  FlopJob* job;
+  Kind kind;  // setup, hold, high_pulse or low_pulse
+  std::string edge;
+  FigureGrid grid;
+  std::map<PointKey, std::vector<SearchTask*>> searches;
+  std::string status = "refining";  // refining, pass, miss or failed
+  std::string detail;
+  RefineResult last;
+  int passes = 0;
+
+  bool pulse() const { return kind == Kind::high_pulse || kind == Kind::low_pulse; }
+  std::string title() const { return fmt::format("{} {}", pulse() ? "min_pulse_width" : kind == Kind::setup ? "setup" : "hold", edge); }
+};
+
+// The searches of one point: capture limit and setup, hold, or the pulse
+// width for Q rising and falling
+std::vector<SearchTask*> point_tasks(std::vector<std::unique_ptr<SearchTask>>& tasks, FlopJob& job, Kind kind,
+                                     const std::string& edge, PointKey point, const FlopOptions& flop_options) {
+  auto [clock_slew, data_slew] = point;
+  bool pulse = kind == Kind::high_pulse || kind == Kind::low_pulse;
+  PointTiming timing = point_timing(clock_slew, data_slew, job.levels, flop_options.margin);
+  auto make = [&](Kind task_kind, const char* name, bool q_rises) {
+    auto task = std::make_unique<SearchTask>();
+    task->job = &job;
+    task->kind = task_kind;
+    task->name = name;
+    task->edge = edge;
+    task->clock_slew = clock_slew;
+    task->data_slew = data_slew;
+    task->q_rises = q_rises;
+    task->timing = timing;
+    if (pulse) task->widest = timing.clock_ramp + 3 * flop_options.margin;
+    tasks.push_back(std::move(task));
+    return tasks.back().get();
+  };
+  bool rises = edge == "rise";
+  if (kind == Kind::setup) {
+    SearchTask* capture = make(Kind::capture, "capture_limit", rises);
+    SearchTask* setup = make(Kind::setup, "setup", rises);
+    setup->after = capture;
+    return {capture, setup};
+  }
+  if (kind == Kind::hold) return {make(Kind::hold, "hold", !rises)};
+  return {make(kind, "min_pulse_width", true), make(kind, "min_pulse_width", false)};
 }
 
-}  // namespace
+// The judged figures of a point, or the failure of one of its searches
+std::vector<double> point_figures(const ConstraintGrid& grid, const std::vector<SearchTask*>& searches) {
+  for (const SearchTask* task : searches)
+    if (!task->failure.empty()) throw SearchError(fmt::format("{}: {}", task->name, task->failure));
+  if (grid.kind == Kind::setup) return {searches[1]->value, searches[1]->clock_to_q - settled_of(*searches[1])};
+  if (grid.kind == Kind::hold) return {searches[0]->value};
+  return {std::max(searches[0]->value, searches[1]->value)};
+}
 
-CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptions& options,
-                               const FlopOptions& flop_options, SpicePool& pool) {
-  Templates templates{read_text((fs::path(options.decks) / "flop_cell.sp").string()),
-                      read_text((fs::path(options.decks) / "flop_probe.inc").string()),
-                      read_text((fs::path(options.decks) / "flop_energy.inc").string()),
-                      read_text((fs::path(options.decks) / "flop_leakage.inc").string()),
-                      read_text((fs::path(options.decks) / "flop_operating.sp").string()),
-                      read_text((fs::path(options.decks) / "flop_state.inc").string())};
-  CharOptions run_options = options;
-  run_options.model_cards = model_cards(options.models, options.corner.process);
-  long runs_before = pool.runs();
-
-  std::vector<std::unique_ptr<FlopJob>> jobs;
-  for (const KitSpec& kit : kits)
-    for (const FlopSpec& flop : kit.flops) {
-      auto job = std::make_unique<FlopJob>();
-      job->kit = &kit;
-      job->flop = &flop;
-      job->levels = thresholds(kit_header(options.corner, kit.key), options.corner.voltage);
-      job->netlist = (fs::path(options.extracted) / (flop.name + ".spice")).string();
-      job->ports = flop_ports(job->netlist, flop);
-      job->cell = subckt_nodes(job->netlist, flop.name);
-      job->record.cell = flop.name;
-      job->record.corner = options.corner.name;
-      job->record.search_load = flop_options.search_load;
-      job->leakage.corner = options.corner.name;
-      for (int k = 0; k < 2; ++k) {
-        ClockTable& table = job->tables[k];
-        table.q_rises = k == 0;
-        table.record.cell = flop.name;
-        table.record.input = flop.clock;
-        table.record.input_edge = "rise";
-        table.record.edge = table.q_rises ? "rise" : "fall";
-        table.record.corner = options.corner.name;
-      }
-      jobs.push_back(std::move(job));
-    }
-
-  // first pass: settled clock-to-Q, leakage states, energies and the load probe
-  Batch batch;
-  std::vector<std::vector<EnergyPoint>> energies(jobs.size());
-  for (std::size_t index = 0; index < jobs.size(); ++index) {
-    FlopJob& job = *jobs[index];
-    settled_decks(batch, job, templates, run_options, flop_options);
-    state_deck(batch, job, templates, run_options, flop_options);
-    for (const char* name : {"data_energy", "data_energy_clock_high"})
-      energy_deck(batch, job, templates, run_options, flop_options, name, flop_options.data_slews, {false, true},
-                  energies[index]);
-    if (flop_options.clock_to_q_tables) load_probe_deck(batch, job, templates, run_options, flop_options);
-  }
-  batch.run(pool);
-  for (auto& job : jobs) operating_deck(batch, *job, templates, run_options);
-  batch.run(pool);
-  for (std::size_t index = 0; index < jobs.size(); ++index) {
-    FlopJob& job = *jobs[index];
-    double unused_rise = 0, unused_fall = 0;
-    finish_energy(job, "data_energy", flop_options.data_slews, energies[index], flop_options.data_slews.size() / 2,
-                  job.record.data_rise_capacitance, job.record.data_fall_capacitance);
-    finish_energy(job, "data_energy_clock_high", flop_options.data_slews, energies[index],
-                  flop_options.data_slews.size() / 2, unused_rise, unused_fall);
-  }
-
-  // clock-to-Q grids, the load axis ending where either Q edge reaches its slew
-  for (auto& job : jobs) {
-    double last_load = 0;
-    for (ClockTable& table : job->tables) {
-      if (!table.active) continue;
-      double reach = 100e-15 + (options.slew_at_max_load - table.estimate.slew(100e-15)) / table.estimate.slope;
-      reach = std::round(reach * 1e17) / 1e17;
-      last_load = last_load == 0 ? reach : std::min(last_load, reach);
-    }
-    for (ClockTable& table : job->tables) {
-      if (!table.active) continue;
-      if (!(last_load > options.load_first * 4)) {
-        table.active = false;
-        table.record.status = "failed";
-        table.record.detail = fmt::format("load axis ends at {:.3g} F", last_load);
-        continue;
-      }
-      table.plan = TablePlan(geometric_axis(options.slew_first, options.slew_last, options.first_points),
-                             geometric_axis(options.load_first, last_load, options.first_points), options.rule);
-    }
-  }
-
-  // searches
-  std::vector<std::unique_ptr<SearchTask>> tasks;
-  for (auto& job : jobs) {
-    double margin = flop_options.margin;
-    for (std::size_t clock = 0; clock < flop_options.clock_slews.size(); ++clock) {
-      for (std::size_t data = 0; data < flop_options.data_slews.size(); ++data) {
-        PointTiming timing = point_timing(flop_options.clock_slews[clock], flop_options.data_slews[data], job->levels, margin);
-        for (const char* edge : {"rise", "fall"}) {
-          bool rises = std::string(edge) == "rise";
-          auto make = [&](Kind kind, const char* name, bool q_rises) {
-            auto task = std::make_unique<SearchTask>();
-            task->job = job.get();
-            task->kind = kind;
-            task->name = name;
-            task->edge = edge;
-            task->clock = clock;
-            task->data = data;
-            task->q_rises = q_rises;
-            task->timing = timing;
-            tasks.push_back(std::move(task));
-            return tasks.back().get();
-          };
-          SearchTask* capture = make(Kind::capture, "capture_limit", rises);
-          SearchTask* setup = make(Kind::setup, "setup", rises);
-          setup->after = capture;
-          make(Kind::hold, "hold", !rises);
-        }
-      }
-      PointTiming timing = point_timing(flop_options.clock_slews[clock], 0, job->levels, margin);
-      for (Kind kind : {Kind::high_pulse, Kind::low_pulse})
-        for (bool q_rises : {true, false}) {
-          auto task = std::make_unique<SearchTask>();
-          task->job = job.get();
-          task->kind = kind;
-          task->name = "min_pulse_width";
-          task->edge = kind == Kind::high_pulse ? "high" : "low";
-          task->clock = clock;
-          task->q_rises = q_rises;
-          task->timing = timing;
-          task->widest = timing.clock_ramp + 3 * margin;
-          tasks.push_back(std::move(task));
-        }
-    }
-  }
-
-  // neighbours on the grid and what each warm start waits for
-  std::map<std::tuple<const FlopJob*, Kind, std::string, bool, std::size_t, std::size_t>, SearchTask*> index;
-  for (auto& task : tasks)
-    index[{task->job, task->kind, task->edge, task->q_rises, task->clock, task->data}] = task.get();
-  auto at = [&index](const SearchTask& task, Kind kind, const std::string& edge, bool q_rises, std::size_t clock_down,
-                     std::size_t data_down) -> SearchTask* {
-    if (clock_down > task.clock || data_down > task.data) return nullptr;
-    auto found = index.find({task.job, kind, edge, q_rises, task.clock - clock_down, task.data - data_down});
-    return found == index.end() ? nullptr : found->second;
+// Grid points around a point of needed(): itself, the two ends of its
+// interval, or the four corners of its cell
+std::vector<PointKey> corners_of(const FigureGrid& grid, PointKey point) {
+  auto ends = [](const std::vector<double>& axis, double value) -> std::vector<double> {
+    auto found = std::lower_bound(axis.begin(), axis.end(), value);
+    if (found != axis.end() && *found == value) return {value};
+    if (found == axis.begin() || found == axis.end()) throw std::logic_error("point outside its grid");
+    return {*(found - 1), *found};
   };
-  const std::pair<std::size_t, std::size_t> steps[3] = {{1, 0}, {0, 1}, {1, 1}};
-  for (auto& task : tasks) {
-    for (int k = 0; k < 3; ++k)
-      task->neighbours[k] = at(*task, task->kind, task->edge, task->q_rises, steps[k].first, steps[k].second);
-    for (const auto& [clock_down, data_down] : steps) {
-      if (task->kind == Kind::setup) {
-        if (SearchTask* neighbour = at(*task, Kind::setup, task->edge, task->q_rises, clock_down, data_down))
-          task->waits_for.push_back(neighbour);
-        continue;
-      }
-      bool pulse = task->kind == Kind::high_pulse || task->kind == Kind::low_pulse;
-      for (Kind kind : pulse ? std::vector<Kind>{Kind::high_pulse, Kind::low_pulse} : std::vector<Kind>{Kind::capture, Kind::hold})
-        for (const char* edge : pulse ? std::vector<const char*>{"high", "low"} : std::vector<const char*>{"rise", "fall"})
-          for (bool q_rises : {true, false})
-            if (SearchTask* neighbour = at(*task, kind, edge, q_rises, clock_down, data_down))
-              task->waits_for.push_back(neighbour);
-    }
-  }
+  std::vector<PointKey> corners;
+  for (double clock : ends(grid.first(), point.first))
+    for (double data : ends(grid.second(), point.second)) corners.push_back({clock, data});
+  return corners;
+}
 
-  int round = 0;
+// A point added by refinement starts from the searches at its corners: the
+// interval between their least and greatest result, widened to the floor
+// about its middle
+void preset_from_corners(const ConstraintGrid& grid, PointKey point, const std::vector<SearchTask*>& searches,
+                         const FlopOptions& flop_options) {
+  std::vector<PointKey> corners = corners_of(grid.grid, point);
+  for (std::size_t k = 0; k < searches.size(); ++k) {
+    SearchTask& task = *searches[k];
+    bool setup = task.kind == Kind::setup;
+    double least = infinity, greatest = -infinity;
+    bool low_works = false;
+    for (const PointKey& corner : corners) {
+      const SearchTask* source = grid.searches.at(corner)[k];
+      double figure = setup ? source->value - source->after->value : source->value;
+      least = std::min(least, figure);
+      greatest = std::max(greatest, figure);
+      if (source->bisection) low_works = source->bisection->low_works();
+    }
+    double floor = setup ? flop_options.setup_floor : flop_options.bracket_floor;
+    task.preset = Prediction{0.5 * (least + greatest), std::max(floor, 0.5 * (greatest - least)), low_works};
+  }
+}
+
+// Lockstep rounds until every search has finished: one probe a search in
+// each batch, with the clock-to-Q table passes alongside
+void run_rounds(std::vector<std::unique_ptr<SearchTask>>& tasks, std::vector<std::unique_ptr<FlopJob>>& jobs, Batch& batch,
+                SpicePool& pool, const Templates& templates, const CharOptions& run_options,
+                const FlopOptions& flop_options, int& round) {
   while (true) {
     for (auto& task : tasks) {
       if (task->active || task->finished || !can_start(*task, flop_options)) continue;
@@ -1664,7 +1650,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
         fail_task(*task, "capture limit failed");
         continue;
       }
-      if (task->kind == Kind::hold && !task->job->settled.count({task->clock, task->data, task->q_rises})) {
+      if (task->kind == Kind::hold && !task->job->settled.count({task->clock_slew, task->data_slew, task->q_rises})) {
         fail_task(*task, "no settled clock-to-Q");
         continue;
       }
@@ -1710,6 +1696,358 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
   }
   for (auto& task : tasks)
     if (!task->finished) fail_task(*task, "its neighbours never finished");
+}
+
+}  // namespace
+
+void take_committed(FlopRecord& record, const FlopRecord& committed, double tolerance, const SplitRule& rule,
+                    std::vector<std::string>& failures) {
+  std::string where = fmt::format("committed record of {} at {}", committed.cell, committed.corner);
+  if (committed.cell != record.cell || committed.corner != record.corner) {
+    failures.push_back(fmt::format("{} is not of {} at {}", where, record.cell, record.corner));
+    return;
+  }
+  if (committed.status != "pass") {
+    failures.push_back(fmt::format("{} has status {}", where, committed.status));
+    return;
+  }
+  if (committed.search_load != record.search_load) {
+    failures.push_back(fmt::format("{} was searched at a Q load of {:.4g} F, not {:.4g} F", where, committed.search_load,
+                                   record.search_load));
+    return;
+  }
+  auto index = [](const std::vector<double>& axis, double value) -> std::optional<std::size_t> {
+    auto found = std::find(axis.begin(), axis.end(), value);
+    if (found == axis.end()) return std::nullopt;
+    return std::size_t(found - axis.begin());
+  };
+  std::vector<std::pair<std::string, std::string>> names;
+  for (const char* edge : {"rise", "fall"})
+    for (const char* name : {"setup", "hold", "push_out", "capture_limit"}) names.push_back({name, edge});
+  names.push_back({"min_pulse_width", "high"});
+  names.push_back({"min_pulse_width", "low"});
+  std::size_t before = failures.size();
+  for (const auto& [name, edge] : names) {
+    auto fresh = std::find_if(record.tables.begin(), record.tables.end(),
+                              [&](const FlopTable& table) { return table.name == name && table.edge == edge; });
+    if (fresh == record.tables.end()) continue;
+    const FlopTable* kept = nullptr;
+    for (const FlopTable& table : committed.tables)
+      if (table.name == name && table.edge == edge) kept = &table;
+    if (!kept) {
+      failures.push_back(fmt::format("{} has no table {} {}", where, name, edge));
+      continue;
+    }
+    std::size_t fresh_columns = std::max<std::size_t>(1, fresh->data_slews.size());
+    for (std::size_t clock = 0; clock < fresh->clock_slews.size(); ++clock)
+      for (std::size_t data = 0; data < fresh_columns; ++data) {
+        double data_slew = fresh->data_slews.empty() ? 0 : fresh->data_slews[data];
+        std::optional<std::size_t> row = index(kept->clock_slews, fresh->clock_slews[clock]);
+        std::optional<std::size_t> column = fresh->data_slews.empty() ? std::optional<std::size_t>(0)
+                                                                      : index(kept->data_slews, data_slew);
+        if (!row || !column || kept->data_slews.empty() != fresh->data_slews.empty()) {
+          failures.push_back(fmt::format("{}: table {} {} has no point at CLK slew {:.4g} ps D slew {:.4g} ps", where, name,
+                                         edge, fresh->clock_slews[clock] * 1e12, data_slew * 1e12));
+          continue;
+        }
+        double searched = fresh->at(clock, data), written = kept->at(*row, *column);
+        if (!(std::fabs(searched - written) <= tolerance))
+          failures.push_back(fmt::format("{}: {} {} at CLK slew {:.4g} ps D slew {:.4g} ps is {:.2f} ps, searched afresh "
+                                         "{:.2f} ps",
+                                         where, name, edge, fresh->clock_slews[clock] * 1e12, data_slew * 1e12,
+                                         written * 1e12, searched * 1e12));
+      }
+  }
+  if (failures.size() != before) return;
+
+  // The committed grids must pass refinement under this rule with the
+  // searches they record, so that a record refined more loosely, or not at
+  // all, is refused
+  std::map<std::tuple<std::string, std::string, bool, double, double>, double> searched;
+  for (const FlopSearch& search : committed.searches)
+    searched[{search.name, search.edge, search.q_rises, search.clock_slew, search.data_slew}] = search.value;
+  struct Group {
+    std::string edge;
+    std::vector<std::string> figures;
+  };
+  std::vector<Group> groups = {{"rise", {"setup", "push_out"}}, {"fall", {"setup", "push_out"}}, {"rise", {"hold"}},
+                               {"fall", {"hold"}},              {"high", {"min_pulse_width"}},   {"low", {"min_pulse_width"}}};
+  for (const Group& group : groups) {
+    const std::string& first = group.figures.front();
+    bool present = std::any_of(record.tables.begin(), record.tables.end(),
+                               [&](const FlopTable& table) { return table.name == first && table.edge == group.edge; });
+    if (!present) continue;
+    const FlopTable& table = flop_table(committed, first, group.edge);
+    bool pulse = first == "min_pulse_width";
+    std::vector<double> datas = pulse ? std::vector<double>{0.0} : table.data_slews;
+    FigureGrid grid(table.clock_slews, datas, group.figures, rule, "CLK slew", "D slew");
+    auto value = [&](const std::string& name, double clock, double data) -> std::optional<double> {
+      bool rises = group.edge == "rise";
+      std::vector<bool> q_edges = pulse ? std::vector<bool>{true, false} : std::vector<bool>{name == "hold" ? !rises : rises};
+      std::optional<double> largest;
+      for (bool q_rises : q_edges) {
+        auto found = searched.find({name, group.edge, q_rises, clock, data});
+        if (found == searched.end()) return std::nullopt;
+        largest = largest ? std::max(*largest, found->second) : found->second;
+      }
+      return largest;
+    };
+    std::vector<PointKey> points = grid.needed();
+    std::string missing;
+    for (const PointKey& point : points) {
+      std::vector<double> values;
+      for (const std::string& name : group.figures)
+        if (std::optional<double> found = value(name, point.first, point.second)) values.push_back(*found);
+        else if (missing.empty())
+          missing = fmt::format("{} {} at CLK slew {:.4g} ps D slew {:.4g} ps", name, group.edge, point.first * 1e12,
+                                point.second * 1e12);
+      if (values.size() == group.figures.size()) grid.add(point, values);
+    }
+    if (!missing.empty()) {
+      failures.push_back(fmt::format("{} holds no search of {}", where, missing));
+      continue;
+    }
+    for (std::size_t figure = 0; figure < group.figures.size(); ++figure) {
+      const FlopTable& written = flop_table(committed, group.figures[figure], group.edge);
+      for (std::size_t clock = 0; clock < written.clock_slews.size(); ++clock)
+        for (std::size_t data = 0; data < datas.size(); ++data)
+          if (written.at(clock, data) != grid.at(written.clock_slews[clock], datas[data])[figure])
+            failures.push_back(fmt::format("{}: table {} {} differs from its search at CLK slew {:.4g} ps", where,
+                                           group.figures[figure], group.edge, written.clock_slews[clock] * 1e12));
+    }
+    RefineResult check = grid.refine();
+    if (!check.done)
+      failures.push_back(fmt::format("{}: {} {} misses {:.2f} % at {}, more than the split rule allows", where, first,
+                                     group.edge, check.worst_percent, check.worst_where));
+  }
+  if (failures.size() != before) return;
+
+  for (const auto& [name, edge] : names)
+    for (FlopTable& table : record.tables)
+      if (table.name == name && table.edge == edge) table = flop_table(committed, name, edge);
+  record.searches = committed.searches;
+  std::vector<std::string> notes;
+  for (const std::string& note : record.notes)
+    if (note.find(" grid ") == std::string::npos || note.find(" passes, ") == std::string::npos) notes.push_back(note);
+  for (const std::string& note : committed.notes)
+    if (note.find(" grid ") != std::string::npos && note.find(" passes, ") != std::string::npos) notes.push_back(note);
+  record.notes = notes;
+  record.notes.push_back(fmt::format("constraint tables from the {}; every first-grid point searched afresh lies within "
+                                     "{:.2f} ps of it",
+                                     where, tolerance * 1e12));
+}
+
+CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptions& options,
+                               const FlopOptions& flop_options, SpicePool& pool) {
+  Templates templates{read_text((fs::path(options.decks) / "flop_cell.sp").string()),
+                      read_text((fs::path(options.decks) / "flop_probe.inc").string()),
+                      read_text((fs::path(options.decks) / "flop_energy.inc").string()),
+                      read_text((fs::path(options.decks) / "flop_leakage.inc").string()),
+                      read_text((fs::path(options.decks) / "flop_operating.sp").string()),
+                      read_text((fs::path(options.decks) / "flop_state.inc").string())};
+  CharOptions run_options = options;
+  run_options.model_cards = model_cards(options.models, options.corner.process);
+  long runs_before = pool.runs();
+
+  std::vector<std::unique_ptr<FlopJob>> jobs;
+  for (const KitSpec& kit : kits)
+    for (const FlopSpec& flop : kit.flops) {
+      auto job = std::make_unique<FlopJob>();
+      job->kit = &kit;
+      job->flop = &flop;
+      job->levels = thresholds(kit_header(options.corner, kit.key), options.corner.voltage);
+      job->netlist = (fs::path(options.extracted) / (flop.name + ".spice")).string();
+      job->ports = flop_ports(job->netlist, flop);
+      job->cell = subckt_nodes(job->netlist, flop.name);
+      job->record.cell = flop.name;
+      job->record.corner = options.corner.name;
+      job->record.search_load = flop_options.search_load;
+      job->leakage.corner = options.corner.name;
+      for (int k = 0; k < 2; ++k) {
+        ClockTable& table = job->tables[k];
+        table.q_rises = k == 0;
+        table.record.cell = flop.name;
+        table.record.input = flop.clock;
+        table.record.input_edge = "rise";
+        table.record.edge = table.q_rises ? "rise" : "fall";
+        table.record.corner = options.corner.name;
+      }
+      jobs.push_back(std::move(job));
+    }
+
+  for (const auto& [cell, record] : flop_options.committed)
+    if (std::none_of(jobs.begin(), jobs.end(), [&](const auto& job) { return job->flop->name == cell; }))
+      throw std::runtime_error(fmt::format("the committed record of {} names no flip-flop of this run", cell));
+
+  // first pass: settled clock-to-Q, leakage states, energies and the load probe
+  Batch batch;
+  std::vector<std::vector<EnergyPoint>> energies(jobs.size());
+  for (std::size_t index = 0; index < jobs.size(); ++index) {
+    FlopJob& job = *jobs[index];
+    std::vector<PointKey> first_grid;
+    for (double clock : flop_options.clock_slews)
+      for (double data : flop_options.data_slews) first_grid.push_back({clock, data});
+    settled_decks(batch, job, templates, run_options, flop_options, first_grid);
+    state_deck(batch, job, templates, run_options, flop_options);
+    for (const char* name : {"data_energy", "data_energy_clock_high"})
+      energy_deck(batch, job, templates, run_options, flop_options, name, flop_options.data_slews, {false, true},
+                  energies[index]);
+    if (flop_options.clock_to_q_tables) load_probe_deck(batch, job, templates, run_options, flop_options);
+  }
+  batch.run(pool);
+  for (auto& job : jobs) operating_deck(batch, *job, templates, run_options);
+  batch.run(pool);
+  for (std::size_t index = 0; index < jobs.size(); ++index) {
+    FlopJob& job = *jobs[index];
+    double unused_rise = 0, unused_fall = 0;
+    finish_energy(job, "data_energy", flop_options.data_slews, energies[index], flop_options.data_slews.size() / 2,
+                  job.record.data_rise_capacitance, job.record.data_fall_capacitance);
+    finish_energy(job, "data_energy_clock_high", flop_options.data_slews, energies[index],
+                  flop_options.data_slews.size() / 2, unused_rise, unused_fall);
+  }
+
+  // clock-to-Q grids, the load axis ending where either Q edge reaches its slew
+  for (auto& job : jobs) {
+    double last_load = 0;
+    for (ClockTable& table : job->tables) {
+      if (!table.active) continue;
+      double reach = 100e-15 + (options.slew_at_max_load - table.estimate.slew(100e-15)) / table.estimate.slope;
+      reach = std::round(reach * 1e17) / 1e17;
+      last_load = last_load == 0 ? reach : std::min(last_load, reach);
+    }
+    for (ClockTable& table : job->tables) {
+      if (!table.active) continue;
+      if (!(last_load > options.load_first * 4)) {
+        table.active = false;
+        table.record.status = "failed";
+        table.record.detail = fmt::format("load axis ends at {:.3g} F", last_load);
+        continue;
+      }
+      table.plan = TablePlan(geometric_axis(options.slew_first, options.slew_last, options.first_points),
+                             geometric_axis(options.load_first, last_load, options.first_points), options.rule);
+    }
+  }
+
+  // searches on the first grid
+  std::vector<std::unique_ptr<SearchTask>> tasks;
+  std::vector<std::unique_ptr<ConstraintGrid>> grids;
+  for (auto& job : jobs) {
+    const std::vector<double>& clocks = flop_options.clock_slews;
+    const std::vector<double>& datas = flop_options.data_slews;
+    for (const char* edge : {"rise", "fall"})
+      for (Kind kind : {Kind::setup, Kind::hold})
+        grids.push_back(std::make_unique<ConstraintGrid>(
+            *job, kind, edge,
+            FigureGrid(clocks, datas, kind == Kind::setup ? std::vector<std::string>{"setup", "push_out"} : std::vector<std::string>{"hold"},
+                       flop_options.rule, "CLK slew", "D slew")));
+    for (Kind kind : {Kind::high_pulse, Kind::low_pulse})
+      grids.push_back(std::make_unique<ConstraintGrid>(*job, kind, kind == Kind::high_pulse ? "high" : "low",
+                                                       FigureGrid(clocks, {0.0}, {"min_pulse_width"}, flop_options.rule,
+                                                                  "CLK slew", "D slew")));
+  }
+  for (auto& grid : grids)
+    for (std::size_t clock = 0; clock < grid->grid.first().size(); ++clock)
+      for (std::size_t data = 0; data < grid->grid.second().size(); ++data) {
+        PointKey point{grid->grid.first()[clock], grid->grid.second()[data]};
+        std::vector<SearchTask*> searches = point_tasks(tasks, *grid->job, grid->kind, grid->edge, point, flop_options);
+        for (SearchTask* task : searches) {
+          task->clock = clock;
+          task->data = data;
+        }
+        grid->searches[point] = searches;
+      }
+
+  // neighbours on the grid and what each warm start waits for
+  std::map<std::tuple<const FlopJob*, Kind, std::string, bool, std::size_t, std::size_t>, SearchTask*> index;
+  for (auto& task : tasks)
+    index[{task->job, task->kind, task->edge, task->q_rises, task->clock, task->data}] = task.get();
+  auto at = [&index](const SearchTask& task, Kind kind, const std::string& edge, bool q_rises, std::size_t clock_down,
+                     std::size_t data_down) -> SearchTask* {
+    if (clock_down > task.clock || data_down > task.data) return nullptr;
+    auto found = index.find({task.job, kind, edge, q_rises, task.clock - clock_down, task.data - data_down});
+    return found == index.end() ? nullptr : found->second;
+  };
+  const std::pair<std::size_t, std::size_t> steps[3] = {{1, 0}, {0, 1}, {1, 1}};
+  for (auto& task : tasks) {
+    for (int k = 0; k < 3; ++k)
+      task->neighbours[k] = at(*task, task->kind, task->edge, task->q_rises, steps[k].first, steps[k].second);
+    for (const auto& [clock_down, data_down] : steps) {
+      if (task->kind == Kind::setup) {
+        if (SearchTask* neighbour = at(*task, Kind::setup, task->edge, task->q_rises, clock_down, data_down))
+          task->waits_for.push_back(neighbour);
+        continue;
+      }
+      bool pulse = task->kind == Kind::high_pulse || task->kind == Kind::low_pulse;
+      for (Kind kind : pulse ? std::vector<Kind>{Kind::high_pulse, Kind::low_pulse} : std::vector<Kind>{Kind::capture, Kind::hold})
+        for (const char* edge : pulse ? std::vector<const char*>{"high", "low"} : std::vector<const char*>{"rise", "fall"})
+          for (bool q_rises : {true, false})
+            if (SearchTask* neighbour = at(*task, kind, edge, q_rises, clock_down, data_down))
+              task->waits_for.push_back(neighbour);
+    }
+  }
+
+  int round = 0;
+  run_rounds(tasks, jobs, batch, pool, templates, run_options, flop_options, round);
+
+  // Refinement: each pass searches the middle of every interval and the
+  // centre of every cell of the grids that still miss, then splits
+  auto collect = [&]() {
+    for (auto& grid : grids) {
+      if (grid->status != "refining") continue;
+      for (const auto& [point, searches] : grid->searches) {
+        if (grid->grid.has(point)) continue;
+        try {
+          grid->grid.add(point, point_figures(*grid, searches));
+        } catch (const std::exception& error) {
+          grid->status = "failed";
+          grid->detail = fmt::format("CLK slew {:.4g} ps D slew {:.4g} ps: {}", point.first * 1e12, point.second * 1e12,
+                                     error.what());
+          break;
+        }
+      }
+    }
+  };
+  collect();
+  for (auto& grid : grids)
+    if (grid->status == "refining" && flop_options.committed.count(grid->job->flop->name)) grid->status = "pass";
+  while (flop_options.refine) {
+    std::size_t added = 0;
+    std::map<FlopJob*, std::vector<PointKey>> settled_points;
+    for (auto& grid : grids) {
+      if (grid->status != "refining") continue;
+      std::vector<PointKey> points = grid->grid.needed();
+      if (points.empty()) {
+        grid->last = grid->grid.refine();
+        ++grid->passes;
+        std::cout << fmt::format("{:<30} {:<20} pass {:>2}: grid {} x {}, worst {:.2f} % {}\n", grid->job->flop->name,
+                                 grid->title(), grid->passes, grid->grid.first().size(), grid->grid.second().size(),
+                                 grid->last.worst_percent, grid->last.worst_where);
+        if (grid->last.done) grid->status = "pass";
+        else if (grid->last.capped) grid->status = "miss";
+        if (grid->status != "refining") continue;
+        points = grid->grid.needed();
+      }
+      for (const PointKey& point : points) {
+        std::vector<SearchTask*> searches = point_tasks(tasks, *grid->job, grid->kind, grid->edge, point, flop_options);
+        preset_from_corners(*grid, point, searches, flop_options);
+        grid->searches[point] = searches;
+        if (!grid->pulse()) settled_points[grid->job].push_back(point);
+        added += searches.size();
+      }
+    }
+    if (added == 0) break;
+    for (auto& [job, points] : settled_points) settled_decks(batch, *job, templates, run_options, flop_options, points);
+    batch.run(pool);
+    run_rounds(tasks, jobs, batch, pool, templates, run_options, flop_options, round);
+    collect();
+  }
+  for (auto& grid : grids) {
+    if (grid->status == "refining") grid->status = "pass";
+    if (grid->status == "miss")
+      grid->job->failures.push_back(fmt::format("{} misses {:.2f} % ({}) with an axis at {} points", grid->title(),
+                                                grid->last.worst_percent, grid->last.worst_where, flop_options.rule.cap));
+    if (grid->status == "failed") grid->job->failures.push_back(fmt::format("{}: {}", grid->title(), grid->detail));
+  }
 
   // clock_energy over the final slew axis of the clock-to-Q tables
   for (std::size_t index = 0; index < jobs.size(); ++index) {
@@ -1745,20 +2083,6 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     FlopRecord& record = job->record;
     std::map<std::string, int> probes;
     int warm = 0, widened = 0, searches = 0;
-    for (const char* edge : {"rise", "fall"})
-      for (const char* name : {"setup", "hold", "push_out", "capture_limit"})
-        record.tables.push_back(grid_table(name, edge, flop_options));
-    for (const char* edge : {"high", "low"}) {
-      FlopTable table{"min_pulse_width", edge, flop_options.clock_slews, {}, {}};
-      table.values.assign(flop_options.clock_slews.size(), -infinity);
-      record.tables.push_back(table);
-    }
-    auto table_of = [&record](const std::string& name, const std::string& edge) -> FlopTable& {
-      for (FlopTable& table : record.tables)
-        if (table.name == name && table.edge == edge) return table;
-      throw std::logic_error("no table " + name);
-    };
-    std::size_t columns = flop_options.data_slews.size();
     for (auto& task : tasks) {
       if (task->job != job.get()) continue;
       auto tally = [&](const auto& search) {
@@ -1770,20 +2094,55 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
       probes.emplace(task->name, 0);
       if (task->golden) tally(*task->golden);
       else if (task->bisection) tally(*task->bisection);
-      if (!task->failure.empty()) continue;
-      if (task->kind == Kind::high_pulse || task->kind == Kind::low_pulse) {
-        double& worst = table_of("min_pulse_width", task->edge).values[task->clock];
-        worst = std::max(worst, task->value);
+    }
+
+    // tables on each grid's final axes; a grid that failed or missed writes none
+    for (auto& grid : grids) {
+      if (grid->job != job.get()) continue;
+      if (grid->status == "failed" || grid->status == "miss") {
+        std::cout << fmt::format("{:<30} {:<20} {:<6} {}\n", job->flop->name, grid->title(), grid->status,
+                                 grid->status == "miss" ? grid->last.worst_where : grid->detail);
         continue;
       }
-      std::size_t at = task->clock * columns + task->data;
-      if (task->kind == Kind::capture) table_of("capture_limit", task->edge).values[at] = task->value;
-      else if (task->kind == Kind::hold) table_of("hold", task->edge).values[at] = task->value;
-      else {
-        table_of("setup", task->edge).values[at] = task->value;
-        table_of("push_out", task->edge).values[at] = task->clock_to_q - settled_of(*task);
+      const std::vector<double>& clocks = grid->grid.first();
+      std::vector<double> datas = grid->pulse() ? std::vector<double>{} : grid->grid.second();
+      auto table = [&](const char* name, auto value) {
+        FlopTable written{name, grid->edge, clocks, datas, {}};
+        for (double clock : clocks)
+          for (double data : grid->grid.second()) written.values.push_back(value(grid->searches.at({clock, data})));
+        record.tables.push_back(written);
+      };
+      if (grid->kind == Kind::setup) {
+        table("setup", [](const std::vector<SearchTask*>& point) { return point[1]->value; });
+        table("push_out", [](const std::vector<SearchTask*>& point) { return point[1]->clock_to_q - settled_of(*point[1]); });
+        table("capture_limit", [](const std::vector<SearchTask*>& point) { return point[0]->value; });
+      } else if (grid->kind == Kind::hold) {
+        table("hold", [](const std::vector<SearchTask*>& point) { return point[0]->value; });
+      } else {
+        table("min_pulse_width",
+              [](const std::vector<SearchTask*>& point) { return std::max(point[0]->value, point[1]->value); });
       }
+      for (const auto& [point, searches] : grid->searches) {
+        if (std::any_of(searches.begin(), searches.end(), [](const SearchTask* task) { return !task->failure.empty(); }))
+          continue;
+        for (const SearchTask* task : searches) {
+          record.searches.push_back({task->name, task->edge, task->q_rises, point.first, point.second, task->value});
+          if (task->kind == Kind::setup)
+            record.searches.push_back(
+                {"push_out", task->edge, task->q_rises, point.first, point.second, task->clock_to_q - settled_of(*task)});
+        }
+      }
+      std::string worst = grid->passes == 0 ? "not refined"
+                                            : fmt::format("worst {:.2f} % {}", grid->last.worst_percent, grid->last.worst_where);
+      record.notes.push_back(fmt::format("{} {} grid {} x {} after {} passes, {}", grid->title(), grid->status, clocks.size(),
+                                         std::max<std::size_t>(1, datas.size()), grid->passes, worst));
+      std::cout << fmt::format("{:<30} {:<20} {:<6} grid {:>2} x {:<2} passes {:>2}  {}\n", job->flop->name, grid->title(),
+                               grid->status, clocks.size(), std::max<std::size_t>(1, datas.size()), grid->passes, worst);
     }
+
+    auto committed = flop_options.committed.find(job->flop->name);
+    if (committed != flop_options.committed.end())
+      take_committed(record, committed->second, flop_options.resolution, flop_options.rule, job->failures);
 
     record.runs = job->runs;
     record.notes.push_back(fmt::format("warm starts {} of {} searches, {} widened to the full bracket", warm, searches, widened));
@@ -1840,6 +2199,140 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
   }
   summary.runs = pool.runs() - runs_before;
   return summary;
+}
+
+namespace {
+
+Kind point_kind(const std::string& name, const std::string& edge) {
+  if (name == "setup") return Kind::setup;
+  if (name == "hold") return Kind::hold;
+  if (name == "min_pulse_width") return edge == "high" ? Kind::high_pulse : Kind::low_pulse;
+  throw std::invalid_argument(fmt::format("no search is named {}", name));
+}
+
+}  // namespace
+
+void search_points(const KitSpec& kit, const FlopSpec& flop, const CharOptions& options, const FlopOptions& flop_options,
+                   std::vector<ConstraintPoint>& points, SpicePool& pool) {
+  Templates templates{read_text((fs::path(options.decks) / "flop_cell.sp").string()),
+                      read_text((fs::path(options.decks) / "flop_probe.inc").string()), "", "", "", ""};
+  CharOptions run_options = options;
+  run_options.model_cards = model_cards(options.models, options.corner.process);
+
+  std::vector<std::unique_ptr<FlopJob>> jobs;
+  jobs.push_back(std::make_unique<FlopJob>());
+  FlopJob& job = *jobs.front();
+  job.kit = &kit;
+  job.flop = &flop;
+  job.levels = thresholds(kit_header(options.corner, kit.key), options.corner.voltage);
+  job.netlist = (fs::path(options.extracted) / (flop.name + ".spice")).string();
+  job.ports = flop_ports(job.netlist, flop);
+  job.cell = subckt_nodes(job.netlist, flop.name);
+
+  // Hinted searches start from the narrowest interval that still lets
+  // their final probes prove the result
+  const double bisection_width = 0.5 * flop_options.resolution, golden_width = 4 * flop_options.resolution;
+  std::vector<std::unique_ptr<SearchTask>> tasks;
+  std::vector<std::vector<SearchTask*>> searches;
+  std::vector<PointKey> settled_points;
+  std::vector<PointTiming> timings;
+  for (ConstraintPoint& point : points) {
+    Kind kind = point_kind(point.name, point.edge);
+    bool pulse = kind == Kind::high_pulse || kind == Kind::low_pulse;
+    PointKey key{point.clock_slew, pulse ? 0.0 : point.data_slew};
+    timings.push_back(point_timing(key.first, key.second, job.levels, flop_options.margin));
+    if (!point.search) {
+      if (!point.hints.empty()) throw std::invalid_argument(fmt::format("{} {} runs no search to hint", point.name, point.edge));
+      if (!point.written || kind == Kind::setup)
+        throw std::invalid_argument(fmt::format("{} {} without a search needs a written hold or pulse width", point.name,
+                                                point.edge));
+      searches.push_back({});
+      continue;
+    }
+    searches.push_back(point_tasks(tasks, job, kind, point.edge, key, flop_options));
+    if (!point.hints.empty() && point.hints.size() != searches.back().size())
+      throw std::invalid_argument(fmt::format("{} {} takes {} hints", point.name, point.edge, searches.back().size()));
+    for (std::size_t k = 0; k < point.hints.size(); ++k) {
+      if (!point.hints[k]) continue;
+      SearchTask& task = *searches.back()[k];
+      bool golden = task.kind == Kind::setup;
+      task.preset = Prediction{*point.hints[k], golden ? golden_width : bisection_width, false};
+      task.centre_absolute = true;
+    }
+    if (!pulse) settled_points.push_back(key);
+  }
+  Batch batch;
+  settled_decks(batch, job, templates, run_options, flop_options, settled_points);
+  batch.run(pool);
+  int round = 0;
+  FlopOptions warm = flop_options;
+  warm.warm_starts = true;
+  run_rounds(tasks, jobs, batch, pool, templates, run_options, warm, round);
+
+  // the flop at the written hold or pulse width
+  std::vector<std::pair<std::size_t, Probe>> written;
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const ConstraintPoint& point = points[index];
+    if (!point.written) continue;
+    const PointTiming& timing = timings[index];
+    Kind kind = point_kind(point.name, point.edge);
+    if (kind == Kind::hold)
+      written.push_back(
+          {index, hold_probe(timing, *point.written, point.edge == "rise", flop_options.search_load, job.levels)});
+    else if (kind == Kind::high_pulse || kind == Kind::low_pulse)
+      for (bool q_rises : {true, false})
+        written.push_back({index, pulse_probe(timing.clock_ramp, *point.written, timing.clock_ramp + 3 * flop_options.margin,
+                                              kind == Kind::high_pulse, q_rises, flop_options.search_load, job.levels)});
+  }
+  // one deck a worker, the probes dealt out in turn
+  std::map<std::size_t, int> working;
+  std::map<std::size_t, std::string> problems;
+  std::size_t decks = std::min<std::size_t>(pool.workers(), written.size());
+  for (std::size_t part = 0; part < decks; ++part) {
+    std::vector<std::size_t> owned;
+    std::string blocks;
+    for (std::size_t k = part; k < written.size(); k += decks) {
+      blocks += probe_block(templates, job, written[k].second, int(owned.size()), run_options);
+      owned.push_back(k);
+    }
+    batch.add(job.runs, fmt::format("{}.written.{}", flop.name, part),
+              cell_deck(templates, job, run_options, "written constraints", "", flop_options.search_load, blocks),
+              [&, owned](const SpiceResult& result) {
+                MeasureLog log;
+                std::string problem;
+                if (result.exit_code != 0) problem = fmt::format("ngspice exit {}", result.exit_code);
+                else log = parse_log(result.log);
+                for (std::size_t id = 0; id < owned.size(); ++id) {
+                  const auto& [index, probe] = written[owned[id]];
+                  ProbeReading reading =
+                      read_probe(log, int(id), probe_measures, fmt::format("{} probe {}", result.deck_path, id));
+                  if (!problem.empty()) reading.problem = problem;
+                  if (!reading.problem.empty()) problems[index] = reading.problem;
+                  working[index] += took_new_value(reading, job.levels.vdd, probe.q_rises);
+                }
+              });
+  }
+  batch.run(pool);
+
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    ConstraintPoint& point = points[index];
+    const std::vector<SearchTask*>& point_searches = searches[index];
+    for (const SearchTask* task : point_searches)
+      if (!task->failure.empty() && point.failure.empty()) point.failure = fmt::format("{}: {}", task->name, task->failure);
+    if (problems.count(index) && point.failure.empty()) point.failure = "written value: " + problems.at(index);
+    if (!point.failure.empty()) continue;
+    Kind kind = point_kind(point.name, point.edge);
+    point.works_at_written = point.written && working[index] == (kind == Kind::hold ? 1 : 2);
+    if (!point.search) continue;
+    const SearchTask& last = *point_searches.back();
+    if (last.kind == Kind::setup) {
+      point.value = last.value;
+      point.push_out = last.clock_to_q - settled_of(last);
+    } else {
+      point.value = point_searches.front()->value;
+      for (const SearchTask* task : point_searches) point.value = std::max(point.value, task->value);
+    }
+  }
 }
 
 }  // namespace olct

@@ -24,23 +24,6 @@ class SearchError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// Grid and stops of the searches
-struct FlopOptions {
-  std::vector<double> clock_slews = {10e-12, 223.6e-12, 5e-9};
-  std::vector<double> data_slews = {10e-12, 223.6e-12, 5e-9};
-  double search_load = 5e-15;   // Q load of the searches
-  double margin = 1e-9;         // bracket beyond the two full ramps on either side
-  double resolution = 0.5e-12;  // stop of every search
-  bool clock_to_q_tables = true;  // false leaves out the clock-to-Q tables (tests of one point)
-  bool warm_starts = true;        // false searches every point on its full bracket
-
-  // predicted intervals of the warm starts
-  double bracket_floor = 10e-12;  // least half width of a bisection's interval
-  double setup_floor = 20e-12;    // least half width around the setup point
-  double plane_share = 0.15;      // of the neighbours' differences, for a value off three neighbours
-  double ramp_share = 0.5;        // of the ramp change, for a value off one neighbour
-};
-
 // One figure over the flip-flop's slew grid, in seconds or joules,
 // row-major over clock_slews then data_slews; data_slews is empty for a
 // figure over the clock slew alone, clock_slews for one over the data
@@ -55,6 +38,17 @@ struct FlopTable {
   double at(std::size_t clock, std::size_t data) const { return values[clock * std::max<std::size_t>(1, data_slews.size()) + data]; }
 };
 
+// The result of one search at one point, a grid point or a point that
+// refinement checked between grid points
+struct FlopSearch {
+  std::string name;  // capture_limit, setup, push_out, hold or min_pulse_width
+  std::string edge;  // D edge, or the CLK pulse
+  bool q_rises = true;
+  double clock_slew = 0;
+  double data_slew = 0;  // 0 for a pulse width
+  double value = 0;
+};
+
 struct FlopRecord {
   std::string cell;
   std::string corner;
@@ -66,8 +60,43 @@ struct FlopRecord {
   double data_rise_capacitance = 0;
   double data_fall_capacitance = 0;
   std::vector<FlopTable> tables;
+  std::vector<FlopSearch> searches;
   long runs = 0;
   std::vector<std::string> notes;  // written as "# note" lines
+};
+
+// Grid and stops of the searches
+struct FlopOptions {
+  std::vector<double> clock_slews = {10e-12, 223.6e-12, 5e-9};
+  std::vector<double> data_slews = {10e-12, 223.6e-12, 5e-9};
+  double search_load = 5e-15;   // Q load of the searches
+  double margin = 1e-9;         // bracket beyond the two full ramps on either side
+  double resolution = 0.5e-12;  // stop of every search
+  bool clock_to_q_tables = true;  // false leaves out the clock-to-Q tables (tests of one point)
+  bool warm_starts = true;        // false searches every point on its full bracket
+
+  // Constraint grids split where interpolation misses the specification's
+  // 5 % or 2 ps. A search stops within 0.5 ps, so at half that bound, as
+  // the driver tables split, the quantisation of three searches alone could
+  // call for a split. false for refine writes the first grid as searched.
+  SplitRule rule{0.05, 2e-12, 16};
+  bool refine = true;
+
+  // Committed records by cell. A cell found here is searched on the first
+  // grid alone, and its constraint tables are taken from the record once
+  // every first-grid point agrees within the resolution.
+  std::map<std::string, FlopRecord> committed;
+
+  // Step bound of the setup and settled probes. D-to-Q is flat within
+  // 0.05 ps over several ps around the setup point, and a 10 or 20 ps step
+  // moves the least value by a few ps from probe to probe.
+  double setup_step = 5e-12;
+
+  // predicted intervals of the warm starts
+  double bracket_floor = 10e-12;  // least half width of a bisection's interval
+  double setup_floor = 20e-12;    // least half width around the setup point
+  double plane_share = 0.15;      // of the neighbours' differences, for a value off three neighbours
+  double ramp_share = 0.5;        // of the ramp change, for a value off one neighbour
 };
 
 // char_dir/KIT/CELL.flop.tsv
@@ -75,7 +104,8 @@ std::string flop_path(const std::string& char_dir, const std::string& kit, const
 void write_flop_record(const FlopRecord& record, const std::string& path);
 
 // Throws StoreError naming the file and line on any line it cannot read,
-// a missing field, or a table whose value count does not fit its axes
+// a missing field, a table whose value count does not fit its axes, or a
+// search given twice
 FlopRecord read_flop_record(const std::string& path);
 
 // The table of that name and edge; throws StoreError when absent
@@ -235,5 +265,41 @@ SubcktNodes subckt_nodes(const std::string& netlist, const std::string& cell);
 // every (clock, data, stored output) state to leakage_path.
 CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptions& options,
                                const FlopOptions& flop_options, SpicePool& pool);
+
+// The constraint tables and searches of a committed record replace those of
+// record, once every value of record lies within tolerance of the committed
+// table at the same point, and the committed grids with their recorded
+// searches pass refinement under rule. Each point that is missing or
+// differs adds a line to failures, and record is then left as it was.
+void take_committed(FlopRecord& record, const FlopRecord& committed, double tolerance, const SplitRule& rule,
+                    std::vector<std::string>& failures);
+
+// ----------------------------------------------------------------------
+// Searches at single points
+// ----------------------------------------------------------------------
+
+// The characteriser's searches at one point, for checks between grid
+// points. hints holds a value for each search of the point (capture limit
+// and setup; hold; min_pulse_width with Q rising and falling), or none for a
+// search on its full bracket. A hinted search starts from a narrow interval
+// about its hint, and its final probes prove the result that the full
+// bracket gives. When written is set, the flop is also run once at that
+// hold or pulse width. A point with search false runs that alone.
+struct ConstraintPoint {
+  std::string name;  // setup, hold or min_pulse_width
+  std::string edge;  // D edge, or high / low
+  double clock_slew = 0, data_slew = 0;
+  bool search = true;
+  std::vector<std::optional<double>> hints;
+  std::optional<double> written;
+
+  double value = 0;     // the larger of both Q edges for a pulse width
+  double push_out = 0;  // setup only
+  bool works_at_written = false;  // hold: Q keeps the captured value; pulse: Q takes the new value on both edges
+  std::string failure;
+};
+
+void search_points(const KitSpec& kit, const FlopSpec& flop, const CharOptions& options, const FlopOptions& flop_options,
+                   std::vector<ConstraintPoint>& points, SpicePool& pool);
 
 }  // namespace olct

@@ -28,9 +28,16 @@ std::vector<double> geometric_axis(double first, double last, std::size_t points
   return axis;
 }
 
-TablePlan::TablePlan(std::vector<double> slews, std::vector<double> loads, SplitRule rule)
-    : slews_(std::move(slews)), loads_(std::move(loads)), rule_(rule) {
-  if (slews_.size() < 2 || loads_.size() < 2) throw std::invalid_argument("a table needs two points an axis");
+FigureGrid::FigureGrid(std::vector<double> first, std::vector<double> second, std::vector<std::string> figures,
+                       SplitRule rule, std::string first_name, std::string second_name)
+    : first_(std::move(first)),
+      second_(std::move(second)),
+      figures_(std::move(figures)),
+      rule_(rule),
+      first_name_(std::move(first_name)),
+      second_name_(std::move(second_name)) {
+  if (first_.empty() || second_.empty()) throw std::invalid_argument("a grid needs a point on each axis");
+  if (figures_.empty()) throw std::invalid_argument("a grid needs a figure");
 }
 
 namespace {
@@ -41,94 +48,110 @@ double middle(const std::vector<double>& axis, std::size_t interval) {
 
 }  // namespace
 
-std::vector<PointKey> TablePlan::needed() const {
-  std::vector<double> slew_lines = slews_, load_lines = loads_;
-  for (std::size_t a = 0; a + 1 < slews_.size(); ++a) slew_lines.push_back(middle(slews_, a));
-  for (std::size_t b = 0; b + 1 < loads_.size(); ++b) load_lines.push_back(middle(loads_, b));
+std::vector<PointKey> FigureGrid::needed() const {
+  std::vector<double> first_lines = first_, second_lines = second_;
+  for (std::size_t a = 0; a + 1 < first_.size(); ++a) first_lines.push_back(middle(first_, a));
+  for (std::size_t b = 0; b + 1 < second_.size(); ++b) second_lines.push_back(middle(second_, b));
 
   // every grid point, every interval middle on a grid line, every cell centre
   std::vector<PointKey> points;
-  for (std::size_t i = 0; i < slew_lines.size(); ++i)
-    for (std::size_t j = 0; j < load_lines.size(); ++j) {
-      PointKey point{slew_lines[i], load_lines[j]};
-      if (!samples_.count(point)) points.push_back(point);
+  for (std::size_t i = 0; i < first_lines.size(); ++i)
+    for (std::size_t j = 0; j < second_lines.size(); ++j) {
+      PointKey point{first_lines[i], second_lines[j]};
+      if (!values_.count(point)) points.push_back(point);
     }
   return points;
 }
 
-Sample TablePlan::at(double slew, double load) const {
-  auto found = samples_.find({slew, load});
-  if (found == samples_.end())
-    throw std::logic_error(fmt::format("point slew {:.6g} load {:.6g} was not simulated", slew, load));
+void FigureGrid::add(PointKey point, std::vector<double> values) {
+  if (values.size() != figures_.size())
+    throw std::invalid_argument(fmt::format("{} values for {} figures", values.size(), figures_.size()));
+  values_[point] = std::move(values);
+}
+
+const std::vector<double>& FigureGrid::at(double first, double second) const {
+  auto found = values_.find({first, second});
+  if (found == values_.end())
+    throw std::logic_error(
+        fmt::format("point {} {:.6g} {} {:.6g} was not simulated", first_name_, first, second_name_, second));
   return found->second;
 }
 
-RefineResult TablePlan::refine() {
+RefineResult FigureGrid::refine() {
   if (!needed().empty()) throw std::logic_error("refine() before every midpoint was simulated");
 
   RefineResult result;
-  auto judge = [&](double interpolated_delay, double interpolated_slew, const Sample& simulated,
-                   const std::string& where) {
+  auto judge = [&](const std::vector<double>& interpolated, const std::vector<double>& simulated, double first,
+                   double second) {
     double worst = 0;
-    for (auto [figure, interpolated, value] :
-         {std::tuple{"delay", interpolated_delay, simulated.delay}, std::tuple{"slew", interpolated_slew, simulated.slew}}) {
-      double ratio = rule_.ratio(interpolated, value);
+    for (std::size_t figure = 0; figure < figures_.size(); ++figure) {
+      double ratio = rule_.ratio(interpolated[figure], simulated[figure]);
       worst = std::max(worst, ratio);
       if (ratio > result.worst_ratio) {
         result.worst_ratio = ratio;
-        result.worst_percent = 100.0 * std::fabs(interpolated - value) / std::fabs(value);
-        result.worst_where = fmt::format("{} at {}", figure, where);
+        result.worst_percent =
+            100.0 * std::fabs(interpolated[figure] - simulated[figure]) / std::fabs(simulated[figure]);
+        result.worst_where = fmt::format("{} at {} {:.4g}", figures_[figure], first_name_, first);
+        if (second_.size() > 1) result.worst_where += fmt::format(" {} {:.4g}", second_name_, second);
       }
     }
     return worst;
   };
+  auto mean = [&](std::initializer_list<const std::vector<double>*> corners) {
+    std::vector<double> values(figures_.size(), 0);
+    for (const std::vector<double>* corner : corners)
+      for (std::size_t figure = 0; figure < figures_.size(); ++figure)
+        values[figure] += (*corner)[figure] / double(corners.size());
+    return values;
+  };
 
   // interval middles along grid lines
-  std::vector<double> slew_miss(slews_.size() - 1, 0), load_miss(loads_.size() - 1, 0);
-  for (std::size_t a = 0; a + 1 < slews_.size(); ++a)
-    for (double load : loads_) {
-      Sample low = at(slews_[a], load), high = at(slews_[a + 1], load);
-      double slew = middle(slews_, a);
-      slew_miss[a] = std::max(slew_miss[a], judge(0.5 * (low.delay + high.delay), 0.5 * (low.slew + high.slew),
-                                                  at(slew, load), fmt::format("slew {:.4g} load {:.4g}", slew, load)));
+  std::vector<double> first_miss(first_.size() - 1, 0), second_miss(second_.size() - 1, 0);
+  for (std::size_t a = 0; a + 1 < first_.size(); ++a)
+    for (double second : second_) {
+      double first = middle(first_, a);
+      first_miss[a] = std::max(first_miss[a], judge(mean({&at(first_[a], second), &at(first_[a + 1], second)}),
+                                                    at(first, second), first, second));
     }
-  for (std::size_t b = 0; b + 1 < loads_.size(); ++b)
-    for (double slew : slews_) {
-      Sample low = at(slew, loads_[b]), high = at(slew, loads_[b + 1]);
-      double load = middle(loads_, b);
-      load_miss[b] = std::max(load_miss[b], judge(0.5 * (low.delay + high.delay), 0.5 * (low.slew + high.slew),
-                                                  at(slew, load), fmt::format("slew {:.4g} load {:.4g}", slew, load)));
+  for (std::size_t b = 0; b + 1 < second_.size(); ++b)
+    for (double first : first_) {
+      double second = middle(second_, b);
+      second_miss[b] = std::max(second_miss[b], judge(mean({&at(first, second_[b]), &at(first, second_[b + 1])}),
+                                                      at(first, second), first, second));
     }
 
   // cell centres: a miss there that neither edge explains is the cross
   // term, which a split of either axis halves, so it goes to the worse
   // axis, or to the one that still has room
-  for (std::size_t a = 0; a + 1 < slews_.size(); ++a)
-    for (std::size_t b = 0; b + 1 < loads_.size(); ++b) {
-      Sample corners[4] = {at(slews_[a], loads_[b]), at(slews_[a], loads_[b + 1]), at(slews_[a + 1], loads_[b]),
-                           at(slews_[a + 1], loads_[b + 1])};
-      double delay = 0.25 * (corners[0].delay + corners[1].delay + corners[2].delay + corners[3].delay);
-      double slew_value = 0.25 * (corners[0].slew + corners[1].slew + corners[2].slew + corners[3].slew);
-      double slew = middle(slews_, a), load = middle(loads_, b);
-      double ratio = judge(delay, slew_value, at(slew, load), fmt::format("slew {:.4g} load {:.4g}", slew, load));
-      if (ratio > 1 && slew_miss[a] <= 1 && load_miss[b] <= 1) {
-        bool slew_full = slews_.size() >= rule_.cap, load_full = loads_.size() >= rule_.cap;
-        bool to_slew = slew_full != load_full ? load_full : slew_miss[a] >= load_miss[b];
-        if (to_slew)
-          slew_miss[a] = std::max(slew_miss[a], ratio);
+  for (std::size_t a = 0; a + 1 < first_.size(); ++a)
+    for (std::size_t b = 0; b + 1 < second_.size(); ++b) {
+      double first = middle(first_, a), second = middle(second_, b);
+      std::vector<double> centre = mean({&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]),
+                                         &at(first_[a + 1], second_[b]), &at(first_[a + 1], second_[b + 1])});
+      double ratio = judge(centre, at(first, second), first, second);
+      if (ratio > 1 && first_miss[a] <= 1 && second_miss[b] <= 1) {
+        bool first_full = first_.size() >= rule_.cap, second_full = second_.size() >= rule_.cap;
+        bool to_first = first_full != second_full ? second_full : first_miss[a] >= second_miss[b];
+        if (to_first)
+          first_miss[a] = std::max(first_miss[a], ratio);
         else
-          load_miss[b] = std::max(load_miss[b], ratio);
+          second_miss[b] = std::max(second_miss[b], ratio);
       }
     }
 
-  // split the worst intervals, a few a pass so that later passes can aim
+  // Split the worst intervals, a few a pass so that later passes can aim.
+  // A miss on an axis at its cap ends refinement with neither axis split,
+  // so that every point of the final axes has been simulated.
+  auto misses = [](const std::vector<double>& miss) {
+    return std::any_of(miss.begin(), miss.end(), [](double m) { return m > 1; });
+  };
+  result.capped = (misses(first_miss) && first_.size() >= rule_.cap) || (misses(second_miss) && second_.size() >= rule_.cap);
   auto split = [&](std::vector<double>& axis, const std::vector<double>& miss, std::size_t& count) {
     std::vector<std::size_t> order;
     for (std::size_t interval = 0; interval < miss.size(); ++interval)
       if (miss[interval] > 1) order.push_back(interval);
     std::sort(order.begin(), order.end(), [&](std::size_t x, std::size_t y) { return miss[x] > miss[y]; });
-    std::size_t room = axis.size() < rule_.cap ? rule_.cap - axis.size() : 0;
-    if (!order.empty() && room == 0) result.capped = true;
+    std::size_t room = axis.size() < rule_.cap && !result.capped ? rule_.cap - axis.size() : 0;
     order.resize(std::min({order.size(), room, rule_.splits_per_pass}));
     std::vector<double> added;
     for (std::size_t interval : order) added.push_back(middle(axis, interval));
@@ -136,13 +159,28 @@ RefineResult TablePlan::refine() {
     std::sort(axis.begin(), axis.end());
     count = added.size();
   };
-  split(slews_, slew_miss, result.split_slew);
-  split(loads_, load_miss, result.split_load);
+  split(first_, first_miss, result.split_slew);
+  split(second_, second_miss, result.split_load);
 
-  bool any_miss = std::any_of(slew_miss.begin(), slew_miss.end(), [](double m) { return m > 1; }) ||
-                  std::any_of(load_miss.begin(), load_miss.end(), [](double m) { return m > 1; });
-  result.done = !any_miss;
+  result.done = !misses(first_miss) && !misses(second_miss);
   return result;
+}
+
+TablePlan::TablePlan(std::vector<double> slews, std::vector<double> loads, SplitRule rule)
+    : grid_((slews.size() < 2 || loads.size() < 2) ? throw std::invalid_argument("a table needs two points an axis")
+                                                   : FigureGrid(std::move(slews), std::move(loads), {"delay", "slew"},
+                                                                rule, "slew", "load")) {}
+
+void TablePlan::add(PointKey point, Sample sample) {
+  grid_.add(point, {sample.delay, sample.slew});
+  samples_[point] = sample;
+}
+
+Sample TablePlan::at(double slew, double load) const {
+  auto found = samples_.find({slew, load});
+  if (found == samples_.end())
+    throw std::logic_error(fmt::format("point slew {:.6g} load {:.6g} was not simulated", slew, load));
+  return found->second;
 }
 
 }  // namespace olct

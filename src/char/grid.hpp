@@ -50,34 +50,66 @@ struct RefineResult {
   std::size_t split_load = 0;
 };
 
-// A table under refinement: its axes and every point simulated so far.
-// Each pass simulates the grid, the middle of every interval along each
-// grid line, and the centre of every cell; refine() then splits each
-// interval whose midpoints miss, reusing those midpoints as grid points.
-class TablePlan {
+// Named figures at every simulated point of a grid under midpoint
+// refinement. Each pass simulates the grid, the middle of every interval
+// along each grid line, and the centre of every cell; refine() then splits
+// each interval whose midpoints miss, reusing those midpoints as grid
+// points. An axis may hold a single point, which is never split, so the
+// second holds one for figures over the first axis alone.
+class FigureGrid {
  public:
-  TablePlan(std::vector<double> slews, std::vector<double> loads, SplitRule rule = {});
+  FigureGrid(std::vector<double> first, std::vector<double> second, std::vector<std::string> figures, SplitRule rule,
+             std::string first_name, std::string second_name);
 
-  const std::vector<double>& slews() const { return slews_; }
-  const std::vector<double>& loads() const { return loads_; }
-  const std::map<PointKey, Sample>& samples() const { return samples_; }
+  const std::vector<double>& first() const { return first_; }
+  const std::vector<double>& second() const { return second_; }
   const SplitRule& rule() const { return rule_; }
 
   // Points still to simulate before refine() can run
   std::vector<PointKey> needed() const;
 
-  void add(PointKey point, Sample sample) { samples_[point] = sample; }
+  // Throws std::invalid_argument when the count of values is not that of the figures
+  void add(PointKey point, std::vector<double> values);
+  bool has(PointKey point) const { return values_.count(point) > 0; }
+
+  // Throws std::logic_error for a point not simulated
+  const std::vector<double>& at(double first, double second) const;
+
+  // Throws std::logic_error when a needed point is missing. split_slew
+  // counts the first axis's splits and split_load the second's.
+  RefineResult refine();
+
+ private:
+  std::vector<double> first_;
+  std::vector<double> second_;
+  std::vector<std::string> figures_;
+  std::map<PointKey, std::vector<double>> values_;
+  SplitRule rule_;
+  std::string first_name_, second_name_;
+};
+
+// A delay and slew table under refinement, with every sample kept
+class TablePlan {
+ public:
+  TablePlan(std::vector<double> slews, std::vector<double> loads, SplitRule rule = {});
+
+  const std::vector<double>& slews() const { return grid_.first(); }
+  const std::vector<double>& loads() const { return grid_.second(); }
+  const std::map<PointKey, Sample>& samples() const { return samples_; }
+  const SplitRule& rule() const { return grid_.rule(); }
+
+  std::vector<PointKey> needed() const { return grid_.needed(); }
+
+  void add(PointKey point, Sample sample);
 
   // Throws std::logic_error when a needed point is missing
-  RefineResult refine();
+  RefineResult refine() { return grid_.refine(); }
 
   Sample at(double slew, double load) const;
 
  private:
-  std::vector<double> slews_;
-  std::vector<double> loads_;
+  FigureGrid grid_;
   std::map<PointKey, Sample> samples_;
-  SplitRule rule_;
 };
 
 }  // namespace olct

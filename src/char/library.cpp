@@ -557,7 +557,38 @@ std::vector<SetupRow> read_setup_csv(const std::string& path) {
   }
   if (column.empty()) throw StoreError(fmt::format("{}: no header line", path));
   if (rows.empty()) throw StoreError(fmt::format("{}: no row", path));
+  std::set<std::pair<std::string, std::string>> edges;
+  for (const SetupRow& row : rows)
+    if (edges.insert({row.cell, row.d_edge}).second) setup_csv_table(rows, row.cell, row.d_edge, "setup", path);
   return rows;
+}
+
+Table setup_csv_table(const std::vector<SetupRow>& rows, const std::string& cell, const std::string& d_edge,
+                      const std::string& figure, const std::string& where) {
+  if (figure != "setup" && figure != "push_out")
+    throw std::invalid_argument(fmt::format("setup.csv has no figure {}", figure));
+  std::set<double> clocks, datas;
+  std::map<std::pair<double, double>, double> values;
+  for (const SetupRow& row : rows) {
+    if (row.cell != cell || row.d_edge != d_edge) continue;
+    clocks.insert(row.clock_slew);
+    datas.insert(row.data_slew);
+    values[{row.clock_slew, row.data_slew}] = figure == "setup" ? row.setup : row.push_out;
+  }
+  if (values.empty()) throw StoreError(fmt::format("{}: no row of {} D {}", where, cell, d_edge));
+  Table table;
+  table.index_1.assign(clocks.begin(), clocks.end());
+  table.index_2.assign(datas.begin(), datas.end());
+  for (double clock : table.index_1)
+    for (double data : table.index_2) {
+      auto found = values.find({clock, data});
+      if (found == values.end())
+        throw StoreError(fmt::format("{}: the rows of {} D {} hold no point at CLK slew {:.6g} ns D slew {:.6g} ns of "
+                                     "their grid",
+                                     where, cell, d_edge, clock * 1e9, data * 1e9));
+      table.values.push_back(found->second);
+    }
+  return table;
 }
 
 }  // namespace olct

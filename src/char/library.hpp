@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "char/driver.hpp"
+#include "liberty/table.hpp"
 #include "liberty/model.hpp"
 
 namespace olct {
@@ -38,8 +39,15 @@ struct SetupRow {
 };
 
 // Throws StoreError naming the file and line on a missing file, a missing
-// or unknown column, a garbled number or edge, a row given twice, or a
-// file without rows
+// or unknown column, a garbled number or edge, a row given twice, a file
+// without rows, or a cell and D edge whose rows are not a full grid
 std::vector<SetupRow> read_setup_csv(const std::string& path);
+
+// The setup or push_out of one cell and D edge, in seconds over CLK slew
+// (index_1) and D slew (index_2). Each edge has a grid of its own. Throws
+// StoreError naming where when the edge has no row or its rows leave a
+// point of their grid out.
+Table setup_csv_table(const std::vector<SetupRow>& rows, const std::string& cell, const std::string& d_edge,
+                      const std::string& figure, const std::string& where = "setup.csv");
 
 }  // namespace olct

@@ -358,4 +358,73 @@ ArcTables read_arc(const LibertyLibrary& library, const std::string& cell, const
   return arc;
 }
 
+// ----------------------------------------------------------------------
+// read_check
+// ----------------------------------------------------------------------
+
+Table read_check(const LibertyLibrary& library, const std::string& cell, const std::string& pin,
+                 const std::string& related_pin, const std::string& timing_type, const std::string& table_name) {
+  const Where where{library, cell};
+  if (table_name != "rise_constraint" && table_name != "fall_constraint")
+    where.fail(library.root.line, fmt::format("'{}' is neither rise_constraint nor fall_constraint", table_name));
+  const LibertyGroup* cell_group = find_cell_group(library, cell);
+  if (!cell_group) where.fail(library.root.line, "no such cell in the library");
+  const LibertyGroup* pin_group = find_pin_group(*cell_group, pin);
+  if (!pin_group) where.fail(cell_group->line, fmt::format("has no pin {}", pin));
+
+  // the one timing group of that check
+  const LibertyGroup* timing = nullptr;
+  for (const auto& group : pin_group->groups) {
+    if (group.type != "timing") continue;
+    const std::string* related = group.attribute("related_pin");
+    const std::string* type = group.attribute("timing_type");
+    if (!related || !names_pin(*related, related_pin) || !type || *type != timing_type) continue;
+    if (timing) where.fail(group.line, fmt::format("pin {} gives {} from {} twice", pin, timing_type, related_pin));
+    timing = &group;
+  }
+  if (!timing) where.fail(pin_group->line, fmt::format("pin {} has no {} from {}", pin, timing_type, related_pin));
+
+  const LibertyGroup* group = nullptr;
+  for (const auto& child : timing->groups) {
+    if (child.type != table_name) continue;
+    if (group) where.fail(child.line, fmt::format("{} check gives {} twice", timing_type, table_name));
+    group = &child;
+  }
+  if (!group) where.fail(timing->line, fmt::format("{} check has no {}", timing_type, table_name));
+  if (group->args.size() != 1) where.fail(group->line, fmt::format("{} needs exactly one template name", table_name));
+  const LibertyGroup* pattern = find_template(library, group->args[0]);
+  if (!pattern)
+    where.fail(group->line, fmt::format("{} names template {}, which the library lacks", table_name, group->args[0]));
+
+  // related pin on index_1, the constrained pin on index_2 when present
+  const std::string* variable_1 = pattern->attribute("variable_1");
+  const std::string* variable_2 = pattern->attribute("variable_2");
+  if (!variable_1 || *variable_1 != "related_pin_transition" ||
+      (variable_2 && *variable_2 != "constrained_pin_transition"))
+    where.fail(pattern->line, fmt::format("template {} is not indexed by related_pin_transition and "
+                                          "constrained_pin_transition",
+                                          group->args[0]));
+  const double scale = time_scale(library, where);
+  Table table;
+  for (int k = 0; k < (variable_2 ? 2 : 1); ++k) {
+    const std::string name = k == 0 ? "index_1" : "index_2";
+    const std::vector<std::string>* own = complex_once(*group, name, where);
+    if (!own) own = complex_once(*pattern, name, where);
+    if (!own) where.fail(group->line, fmt::format("{} has no {} and neither has its template", table_name, name));
+    std::vector<double>& axis = k == 0 ? table.index_1 : table.index_2;
+    axis = numbers(*own, name + " of " + table_name, group->line, where);
+    for (double& slew : axis) slew *= scale;
+  }
+  const std::vector<std::string>* values = complex_once(*group, "values", where);
+  if (!values) where.fail(group->line, fmt::format("{} has no values", table_name));
+  table.values = numbers(*values, "values of " + table_name, group->line, where);
+  for (double& value : table.values) value *= scale;
+  try {
+    table.check_shape();
+  } catch (const TableShapeError& error) {
+    where.fail(group->line, fmt::format("{}: {}", table_name, error.what()));
+  }
+  return table;
+}
+
 }  // namespace olct

@@ -62,4 +62,13 @@ LibraryThresholds library_thresholds(const LibertyLibrary& library);
 ArcTables read_arc(const LibertyLibrary& library, const std::string& cell, const std::string& input,
                    const std::string& output);
 
+// The rise_constraint or fall_constraint (table) of one timing check, in
+// seconds: index_1 the related pin's slew, index_2 the constrained pin's
+// slew, or none for a 1-D table such as min_pulse_width. Throws
+// LibertyError naming the library and cell when the cell, pin, check or
+// table is missing, the check is given twice, or the template is indexed
+// by other variables.
+Table read_check(const LibertyLibrary& library, const std::string& cell, const std::string& pin,
+                 const std::string& related_pin, const std::string& timing_type, const std::string& table);
+
 }  // namespace olct

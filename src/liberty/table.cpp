@@ -70,4 +70,13 @@ double Table::lookup(double slew, double load) const {
   return (1 - t) * (1 - u) * v00 + (1 - t) * u * v01 + t * (1 - u) * v10 + t * u * v11;
 }
 
+double Table::lookup(double index) const {
+  check_shape();
+  if (!one_dimensional())
+    throw LookupError(fmt::format("a table over {} by {} points needs two indices", index_1.size(), index_2.size()));
+  double t = 0;
+  const std::size_t i = locate(index_1, index, "index", "index_1", t);
+  return (1 - t) * values[i] + t * values[i + 1];
+}
+
 }  // namespace olct

@@ -40,6 +40,10 @@ struct Table {
   // Calls check_shape first.
   double lookup(double slew, double load) const;
 
+  // Linear interpolation of a 1-D table on the same terms; a 2-D table is
+  // refused with LookupError
+  double lookup(double index) const;
+
   // Throws TableShapeError when values.size() != index_1.size() *
   // index_2.size() (index_1.size() for a 1-D table), an axis has fewer
   // than 2 points or is not strictly increasing, or an index or value is

@@ -275,3 +275,82 @@ TEST(Arc, HeaderFaultsRefused) {
   const std::string points = arc_error([&] { read_arc(mismatch, "nokit_buf", "A", "X"); });
   EXPECT_TRUE(contains(points, "rise_transition index_2 has 2 points; its template slew_by_load_3x3 has 3")) << points;
 }
+
+// ----------------------------------------------------------------------
+// Timing checks
+// ----------------------------------------------------------------------
+
+namespace {
+
+const std::string kCheckTables = kSource + "/tests/cases/liberty/check_tables.lib";
+constexpr double ps = 1e-12;
+
+}  // namespace
+
+TEST(Check, SetupTablesInSecondsWithOwnAndTemplateIndices) {
+  const LibertyLibrary library = read_liberty(kCheckTables);
+  const Table rise = read_check(library, "nokit_dff", "D", "CLK", "setup_rising", "rise_constraint");
+  ASSERT_EQ(rise.index_1.size(), 2u);
+  ASSERT_EQ(rise.index_2.size(), 3u);
+  EXPECT_DOUBLE_EQ(rise.index_1[1], 100 * ps);
+  EXPECT_DOUBLE_EQ(rise.index_2[2], 1000 * ps);
+  EXPECT_DOUBLE_EQ(rise.at(1, 0), 150 * ps);
+  EXPECT_DOUBLE_EQ(rise.at(0, 2), 900 * ps);
+
+  const Table fall = read_check(library, "nokit_dff", "D", "CLK", "setup_rising", "fall_constraint");
+  EXPECT_DOUBLE_EQ(fall.index_1[0], 20 * ps);
+  EXPECT_DOUBLE_EQ(fall.index_2[2], 2000 * ps);
+  EXPECT_DOUBLE_EQ(fall.at(1, 2), 1550 * ps);
+
+  // off the grid in both axes, in the last interval of each, by hand
+  const double t = (60.0 - 10) / 90, u = (550.0 - 100) / 900;
+  const double by_hand = (1 - t) * (1 - u) * 300 + (1 - t) * u * 900 + t * (1 - u) * 210 + t * u * 820;
+  EXPECT_NEAR(rise.lookup(60 * ps, 550 * ps), by_hand * ps, 1e-18);
+}
+
+TEST(Check, HoldIsReadApartFromSetup) {
+  const LibertyLibrary library = read_liberty(kCheckTables);
+  const Table hold = read_check(library, "nokit_dff", "D", "CLK", "hold_rising", "fall_constraint");
+  EXPECT_DOUBLE_EQ(hold.at(0, 0), -80 * ps);
+  EXPECT_DOUBLE_EQ(hold.at(1, 2), -800 * ps);
+}
+
+TEST(Check, PulseWidthIsOneDimensionalAndLinear) {
+  const LibertyLibrary library = read_liberty(kCheckTables);
+  const Table high = read_check(library, "nokit_dff", "CLK", "CLK", "min_pulse_width", "rise_constraint");
+  EXPECT_TRUE(high.one_dimensional());
+  EXPECT_DOUBLE_EQ(high.lookup(10 * ps), 400 * ps);
+  EXPECT_NEAR(high.lookup(40 * ps), (400 + 100.0 * 30 / 90) * ps, 1e-18);
+  EXPECT_NEAR(high.lookup(700 * ps), (500 + 800.0 * 600 / 900) * ps, 1e-18);  // last interval
+  EXPECT_THROW(high.lookup(1001 * ps), LookupError);
+  EXPECT_THROW(high.lookup(100 * ps, 100 * ps), LookupError);
+
+  const Table low = read_check(library, "nokit_dff", "CLK", "CLK", "min_pulse_width", "fall_constraint");
+  EXPECT_DOUBLE_EQ(low.index_1[2], 2000 * ps);
+  EXPECT_NEAR(low.lookup(1100 * ps), (900 + 1600.0 * 900 / 1800) * ps, 1e-18);
+
+  const Table setup = read_check(library, "nokit_dff", "D", "CLK", "setup_rising", "rise_constraint");
+  EXPECT_THROW(setup.lookup(50 * ps), LookupError);
+}
+
+TEST(Check, MissingTwiceAndWrongIndicesRefused) {
+  const LibertyLibrary library = read_liberty(kCheckTables);
+  const std::string cell = arc_error([&] { read_check(library, "nokit_none", "D", "CLK", "setup_rising", "rise_constraint"); });
+  EXPECT_TRUE(contains(cell, "nokit_none")) << cell;
+  const std::string pin = arc_error([&] { read_check(library, "nokit_dff", "E", "CLK", "setup_rising", "rise_constraint"); });
+  EXPECT_TRUE(contains(pin, "pin E")) << pin;
+  const std::string check = arc_error([&] { read_check(library, "nokit_dff", "D", "CLK", "recovery_rising", "rise_constraint"); });
+  EXPECT_TRUE(contains(check, "no recovery_rising from CLK")) << check;
+  const std::string related = arc_error([&] { read_check(library, "nokit_dff", "D", "RESET", "setup_rising", "rise_constraint"); });
+  EXPECT_TRUE(contains(related, "from RESET")) << related;
+  const std::string table = arc_error([&] { read_check(library, "nokit_dff", "D", "CLK", "setup_rising", "cell_rise"); });
+  EXPECT_TRUE(contains(table, "cell_rise")) << table;
+  const std::string twice = arc_error([&] { read_check(library, "nokit_twice", "D", "CLK", "setup_rising", "rise_constraint"); });
+  EXPECT_TRUE(contains(twice, "twice")) << twice;
+  const std::string absent = arc_error([&] { read_check(library, "nokit_twice", "D", "CLK", "setup_rising", "fall_constraint"); });
+  EXPECT_TRUE(contains(absent, "twice") || contains(absent, "no fall_constraint")) << absent;
+  const std::string order =
+      arc_error([&] { read_check(library, "nokit_data_first", "D", "CLK", "setup_rising", "rise_constraint"); });
+  EXPECT_TRUE(contains(order, "data_by_clock_2x2")) << order;
+  EXPECT_TRUE(contains(order, "related_pin_transition")) << order;
+}

@@ -319,3 +319,78 @@ TEST(WarmGoldenSection, NoNumberFails) {
   GoldenSection warm(0, 1 * ns, 0.5 * ps, Prediction{0.3 * ns, 20 * ps, false});
   EXPECT_THROW(warm.report(std::nan("")), SearchError);
 }
+
+// ----------------------------------------------------------------------
+// Hints at a recorded result
+// ----------------------------------------------------------------------
+
+// A check between grid points starts each bisection 0.25 ps about the
+// recorded result and each golden section 2 ps about it; both must give the
+// full search's result in fewer probes
+TEST(HintedSearch, BisectionAtItsOwnResultTakesFewProbes) {
+  const double span = 17.6667 * ns;
+  for (double boundary : {-2.95 * ns, 0.0397 * ns, 1.754 * ns}) {
+    auto works = [&](double x) { return x >= boundary; };
+    Bisection full(-span, span, 0.5 * ps);
+    run_bisection(full, works);
+    Bisection hinted(-span, span, 0.5 * ps, Prediction{full.passing(), 0.25 * ps, false});
+    run_recorded(hinted, works);
+    EXPECT_EQ(hinted.passing(), full.passing()) << boundary;
+    EXPECT_FALSE(hinted.widened()) << boundary;
+    EXPECT_LE(hinted.probes(), 3) << boundary;
+  }
+}
+
+TEST(HintedSearch, GoldenSectionAtItsOwnResultTakesFewProbes) {
+  const double limit = 0.132 * ns, span = 1.0333 * ns;
+  GoldenSection full(limit, span, 0.5 * ps);
+  double least = run_golden(full, d_to_q);
+  GoldenSection hinted(limit, span, 0.5 * ps, Prediction{least, 2 * ps, false});
+  run_recorded(hinted, d_to_q);
+  EXPECT_EQ(hinted.best(), least);
+  EXPECT_FALSE(hinted.widened());
+  EXPECT_LT(hinted.probes(), full.probes());
+  std::cout << "golden section from its own result: " << hinted.probes() << " probes, full " << full.probes() << "\n";
+}
+
+// A wrong hint costs probes, never the result
+TEST(HintedSearch, HintOffTheResultWidens) {
+  const double span = 2 * ns, boundary = 0.5 * ns;
+  auto works = [&](double x) { return x >= boundary; };
+  Bisection full(-span, span, 0.5 * ps);
+  run_bisection(full, works);
+  for (double offset : {-3 * ps, 3 * ps}) {
+    Bisection hinted(-span, span, 0.5 * ps, Prediction{full.passing() + offset, 0.25 * ps, false});
+    run_recorded(hinted, works);
+    EXPECT_TRUE(hinted.widened()) << offset;
+    EXPECT_EQ(hinted.passing(), full.passing()) << offset;
+  }
+}
+
+TEST(SearchPoints, WrongHintCountOrNameRefused) {
+  const auto source = olct::test::source_dir();
+  const std::string netlist = (source / "build/extracted/sky130_fd_sc_hd__dfxtp_1.spice").string();
+  ASSERT_TRUE(std::filesystem::exists(netlist)) << "run make build/extracted/.done";
+  std::map<std::string, KitSpec> kits = read_cells((source / "decks/cells.toml").string());
+  CharOptions options;
+  options.corner = select_corner(kits.at("hd").liberty, kits.at("hdll").liberty);
+  options.models = model_library();
+  options.decks = (source / "decks").string();
+  options.extracted = (source / "build/extracted").string();
+  olct::test::TempDir runs;
+  SpicePool pool(runs.str(), 1);
+  const KitSpec& kit = kits.at("hd");
+
+  ConstraintPoint setup;
+  setup.name = "setup";
+  setup.edge = "rise";
+  setup.clock_slew = setup.data_slew = 0.1 * ns;
+  setup.hints = {std::nullopt};
+  std::vector<ConstraintPoint> points = {setup};
+  EXPECT_THROW(search_points(kit, kit.flops.front(), options, FlopOptions{}, points, pool), std::invalid_argument);
+
+  points[0].hints.clear();
+  points[0].name = "recovery";
+  EXPECT_THROW(search_points(kit, kit.flops.front(), options, FlopOptions{}, points, pool), std::invalid_argument);
+  EXPECT_EQ(pool.runs(), 0);
+}

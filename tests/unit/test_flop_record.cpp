@@ -179,6 +179,191 @@ std::string netlist_message(const TempDir& dir, const std::string& text) {
 
 }  // namespace
 
+TEST(FlopRecord, SearchLinesRoundTrip) {
+  TempDir dir;
+  FlopRecord record = sample_record();
+  record.searches = {{"setup", "rise", true, 1e-11, 1.1e-10, 2.5e-10},
+                     {"hold", "fall", true, 2.6e-9, 1e-11, -4.2e-11},
+                     {"min_pulse_width", "low", false, 7e-10, 0, 1.3e-9}};
+  write_flop_record(record, dir.file("searches.tsv"));
+  FlopRecord back = read_flop_record(dir.file("searches.tsv"));
+  ASSERT_EQ(back.searches.size(), 3u);
+  EXPECT_EQ(back.searches[1].name, "hold");
+  EXPECT_EQ(back.searches[1].edge, "fall");
+  EXPECT_TRUE(back.searches[1].q_rises);
+  EXPECT_DOUBLE_EQ(back.searches[1].clock_slew, 2.6e-9);
+  EXPECT_DOUBLE_EQ(back.searches[1].value, -4.2e-11);
+  EXPECT_FALSE(back.searches[2].q_rises);
+  EXPECT_DOUBLE_EQ(back.searches[2].data_slew, 0);
+}
+
+TEST(FlopRecord, GarbledOrRepeatedSearchFails) {
+  TempDir dir;
+  FlopRecord record = sample_record();
+  record.searches = {{"setup", "rise", true, 1e-11, 1.1e-10, 2.5e-10}};
+  write_flop_record(record, dir.file("good.tsv"));
+  const std::string text = slurp(dir.file("good.tsv"));
+  const std::string line = "search setup rise rise 9.9999999999999994e-12 1.0999999999999999e-10 2.5000000000000002e-10";
+  ASSERT_TRUE(contains(text, line)) << text;
+  auto message = [&](const std::string& replacement) {
+    std::string changed = text;
+    changed.replace(changed.find(line), line.size(), replacement);
+    write_text(dir / "bad.tsv", changed);
+    return thrown_message<StoreError>([&] { read_flop_record(dir.file("bad.tsv")); });
+  };
+  EXPECT_TRUE(contains(message("search setup rise rise 1e-11 1.1e-10 x"), "bad.tsv:")) << "garbled value";
+  EXPECT_TRUE(contains(message("search setup rise rise 1e-11 1.1e-10"), "three numbers")) << "short line";
+  EXPECT_TRUE(contains(message("search setup rise rise 1e-11 1.1e-10 2e-10 3e-10"), "three numbers")) << "long line";
+  EXPECT_TRUE(contains(message("search recovery rise rise 1e-11 1.1e-10 2e-10"), "no search is named recovery"));
+  EXPECT_TRUE(contains(message("search setup rise up 1e-11 1.1e-10 2e-10"), "Q edge"));
+  EXPECT_TRUE(contains(message(line + "\n" + line), "given twice"));
+}
+
+// ----------------------------------------------------------------------
+// Constraint tables from a committed record
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Bilinear setups and push-outs and linear pulse widths, which every
+// middle and centre meets exactly, so a committed record made of them
+// passes refinement
+double setup_at(double clock, double data) { return 3e-10 - 0.2 * clock + 0.3 * data + 1e7 * clock * data; }
+double push_out_at(double clock, double data) { return 8e-11 - 0.01 * clock + 0.002 * data; }
+double pulse_at(double clock, bool q_rises) { return 4e-10 + 0.5 * clock + (q_rises ? 1e-11 : 0); }
+
+const std::vector<double> kFirst = {1e-11, 5e-9};
+const SplitRule kRule = FlopOptions().rule;
+
+std::vector<double> with_middles(const std::vector<double>& axis) {
+  std::vector<double> out = axis;
+  for (std::size_t k = 0; k + 1 < axis.size(); ++k) out.push_back(0.5 * (axis[k] + axis[k + 1]));
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+// A record of setup rise and min_pulse_width high on the given axes, with
+// a search at every grid point, middle and centre
+FlopRecord grid_record(const std::vector<double>& clocks, const std::vector<double>& datas) {
+  FlopRecord record;
+  record.cell = "nokit_cell";
+  record.corner = "ss_n40C_1v44";
+  record.status = "pass";
+  record.search_load = 5e-15;
+  FlopTable setup{"setup", "rise", clocks, datas, {}}, push_out{"push_out", "rise", clocks, datas, {}};
+  FlopTable pulse{"min_pulse_width", "high", clocks, {}, {}};
+  for (double clock : clocks) {
+    for (double data : datas) {
+      setup.values.push_back(setup_at(clock, data));
+      push_out.values.push_back(push_out_at(clock, data));
+    }
+    pulse.values.push_back(std::max(pulse_at(clock, true), pulse_at(clock, false)));
+  }
+  record.tables = {setup, push_out, pulse};
+  for (double clock : with_middles(clocks)) {
+    for (double data : with_middles(datas)) {
+      record.searches.push_back({"setup", "rise", true, clock, data, setup_at(clock, data)});
+      record.searches.push_back({"push_out", "rise", true, clock, data, push_out_at(clock, data)});
+    }
+    for (bool q_rises : {true, false}) record.searches.push_back({"min_pulse_width", "high", q_rises, clock, 0, pulse_at(clock, q_rises)});
+  }
+  return record;
+}
+
+FlopRecord fresh_grid() {
+  FlopRecord record = grid_record(kFirst, kFirst);
+  record.searches.clear();
+  return record;
+}
+
+FlopRecord committed_grid() { return grid_record(with_middles(kFirst), kFirst); }
+
+}  // namespace
+
+TEST(TakeCommitted, AgreeingFirstGridTakesTheCommittedTables) {
+  FlopRecord record = fresh_grid();
+  std::vector<std::string> failures;
+  take_committed(record, committed_grid(), 0.5e-12, kRule, failures);
+  EXPECT_TRUE(failures.empty()) << failures.front();
+  EXPECT_EQ(flop_table(record, "setup", "rise").clock_slews.size(), 3u);
+  EXPECT_DOUBLE_EQ(flop_table(record, "min_pulse_width", "high").at(1, 0), pulse_at(2.505e-9, true));
+  EXPECT_EQ(record.searches.size(), committed_grid().searches.size());
+}
+
+// Just inside and just past the tolerance, each sign, a setup and a pulse width
+TEST(TakeCommitted, DifferenceJustPastTheToleranceFailsInBothSenses) {
+  for (double offset : {0.49e-12, -0.49e-12, 0.51e-12, -0.51e-12})
+    for (std::size_t table : {0u, 2u}) {
+      FlopRecord record = fresh_grid();
+      record.tables[table].values[1] += offset;
+      std::vector<std::string> failures;
+      take_committed(record, committed_grid(), 0.5e-12, kRule, failures);
+      bool past = std::fabs(offset) > 0.5e-12;
+      EXPECT_EQ(failures.size(), past ? 1u : 0u) << offset << " table " << table;
+      EXPECT_EQ(flop_table(record, "setup", "rise").clock_slews.size(), past ? 2u : 3u) << offset;
+      if (past) {
+        EXPECT_TRUE(contains(failures.front(), "searched afresh")) << failures.front();
+      }
+    }
+}
+
+TEST(TakeCommitted, MissingPointTableOrOtherCellFails) {
+  std::vector<std::string> failures;
+  FlopRecord record = fresh_grid();
+  FlopRecord committed = grid_record({1e-11, 2.505e-9}, kFirst);
+  take_committed(record, committed, 0.5e-12, kRule, failures);
+  ASSERT_EQ(failures.size(), 5u) << "setup and push_out at two D slews, and the pulse width";
+  EXPECT_TRUE(contains(failures.front(), "no point at CLK slew 5000 ps")) << failures.front();
+
+  failures.clear();
+  committed = committed_grid();
+  committed.tables.pop_back();
+  take_committed(record, committed, 0.5e-12, kRule, failures);
+  ASSERT_EQ(failures.size(), 1u);
+  EXPECT_TRUE(contains(failures.front(), "no table min_pulse_width high")) << failures.front();
+
+  for (const char* fault : {"cell", "status", "load"}) {
+    failures.clear();
+    committed = committed_grid();
+    if (std::string(fault) == "cell") committed.cell = "nokit_other";
+    if (std::string(fault) == "status") committed.status = "failed";
+    if (std::string(fault) == "load") committed.search_load = 10e-15;
+    take_committed(record, committed, 0.5e-12, kRule, failures);
+    ASSERT_EQ(failures.size(), 1u) << fault;
+    EXPECT_TRUE(contains(failures.front(), std::string(fault) == "cell"     ? "not of nokit_cell"
+                                           : std::string(fault) == "status" ? "status failed"
+                                                                            : "Q load"))
+        << failures.front();
+    EXPECT_EQ(flop_table(record, "setup", "rise").clock_slews.size(), 2u);
+  }
+}
+
+// A committed record refined more loosely than the rule, or not at all, is
+// refused: a middle that misses by more, and a record without its searches
+TEST(TakeCommitted, RecordThatFailsRefinementIsRefused) {
+  for (double miss : {0.049, 0.051}) {
+    FlopRecord committed = committed_grid();
+    for (FlopSearch& search : committed.searches)
+      if (search.name == "setup" && search.clock_slew == 2.505e-9 && search.data_slew == 2.505e-9)
+        search.value /= 1 - miss;
+    FlopRecord record = fresh_grid();
+    std::vector<std::string> failures;
+    take_committed(record, committed, 0.5e-12, kRule, failures);
+    EXPECT_EQ(failures.size(), miss > 0.05 ? 1u : 0u) << miss;
+    if (!failures.empty()) {
+      EXPECT_TRUE(contains(failures.front(), "more than the split rule allows")) << failures.front();
+    }
+  }
+
+  FlopRecord bare = fresh_grid();
+  bare.tables = committed_grid().tables;
+  FlopRecord record = fresh_grid();
+  std::vector<std::string> failures;
+  take_committed(record, bare, 0.5e-12, kRule, failures);
+  ASSERT_FALSE(failures.empty());
+  EXPECT_TRUE(contains(failures.front(), "holds no search of setup rise")) << failures.front();
+}
+
 TEST(SubcktNodes, ReadsEveryCardWithContinuations) {
   SubcktNodes found = subckt_nodes(nodes_case, "nokit_cell");
   EXPECT_EQ(found.ports, (std::vector<std::string>{"a", "y", "vgnd", "vpwr"}));
@@ -232,9 +417,12 @@ TEST(SubcktNodes, MissingOrGarbledNetlistNamesFileAndLine) {
 // Warm starts against the full brackets
 // ----------------------------------------------------------------------
 
-// build/char holds the characterisation of make run, whose searches start
-// from their neighbouring grid points. The committed record was written by
-// olclocktree characterise --full-brackets, every point on its full bracket.
+// build/char holds the record of make run: its constraint tables are the
+// committed refinement's, whose searches started from their neighbouring
+// grid points or from the points around them. The committed fixture was
+// written by olclocktree characterise --full-brackets, the first grid
+// alone with every search on its full bracket. Both must agree within the
+// search's stop at every point of the fixture.
 TEST(FlopSearches, WarmGridWithinTheStopOfTheFullBrackets) {
   const fs::path source = olct::test::source_dir();
   const FlopRecord built = read_flop_record((source / "build/char/hd/sky130_fd_sc_hd__dfxtp_1.flop.tsv").string());
@@ -245,26 +433,36 @@ TEST(FlopSearches, WarmGridWithinTheStopOfTheFullBrackets) {
   int warm = -1, searches = -1, widened = -1;
   for (const std::string& note : built.notes)
     std::sscanf(note.c_str(), "warm starts %d of %d searches, %d widened", &warm, &searches, &widened);
-  EXPECT_EQ(searches, 66);
-  EXPECT_EQ(warm, 56) << "every search but those of CLK 10 ps and D 10 ps";
+  EXPECT_GE(searches, 66);
+  EXPECT_EQ(warm, searches - 10) << "every search but those of CLK 10 ps and D 10 ps";
 
   const double stop = 0.5e-12;
   double largest = 0;
+  int compared = 0;
   std::vector<std::pair<std::string, std::string>> tables;
   for (const char* edge : {"rise", "fall"})
     for (const char* name : {"capture_limit", "setup", "hold", "push_out"}) tables.push_back({name, edge});
   tables.push_back({"min_pulse_width", "high"});
   tables.push_back({"min_pulse_width", "low"});
+  auto index = [](const std::vector<double>& axis, double value) {
+    return std::size_t(std::find(axis.begin(), axis.end(), value) - axis.begin());
+  };
   for (const auto& [name, edge] : tables) {
     const FlopTable& ours = flop_table(built, name, edge);
     const FlopTable& reference = flop_table(full, name, edge);
-    ASSERT_EQ(ours.clock_slews, reference.clock_slews) << name << " " << edge;
-    ASSERT_EQ(ours.data_slews, reference.data_slews) << name << " " << edge;
-    for (std::size_t k = 0; k < ours.values.size(); ++k) {
-      EXPECT_NEAR(ours.values[k], reference.values[k], stop) << name << " " << edge << " point " << k;
-      largest = std::max(largest, std::fabs(ours.values[k] - reference.values[k]));
-    }
+    std::size_t columns = std::max<std::size_t>(1, reference.data_slews.size());
+    for (std::size_t clock = 0; clock < reference.clock_slews.size(); ++clock)
+      for (std::size_t data = 0; data < columns; ++data) {
+        std::size_t row = index(ours.clock_slews, reference.clock_slews[clock]);
+        std::size_t column = reference.data_slews.empty() ? 0 : index(ours.data_slews, reference.data_slews[data]);
+        ASSERT_LT(row, ours.clock_slews.size()) << name << " " << edge << " lacks a first-grid CLK slew";
+        ASSERT_LT(column, std::max<std::size_t>(1, ours.data_slews.size())) << name << " " << edge;
+        EXPECT_NEAR(ours.at(row, column), reference.at(clock, data), stop) << name << " " << edge << " point " << clock
+                                                                            << ", " << data;
+        largest = std::max(largest, std::fabs(ours.at(row, column) - reference.at(clock, data)));
+        ++compared;
+      }
   }
   std::cout << "warm starts " << warm << " of " << searches << ", " << widened << " widened; largest difference "
-            << largest * 1e12 << " ps\n";
+            << largest * 1e12 << " ps over " << compared << " points of the first grid\n";
 }

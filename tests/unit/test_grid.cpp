@@ -12,6 +12,7 @@
 
 #include <gtest/gtest.h>
 
+#include "char/flipflop.hpp"
 #include "char/grid.hpp"
 
 using namespace olct;
@@ -305,4 +306,112 @@ TEST(GridRefine, NoisyTableStopsWithinCap) {
   EXPECT_LE(plan.slews().size(), 12u);
   EXPECT_LE(plan.loads().size(), 12u);
   EXPECT_GT(plan.slews().size() + plan.loads().size(), 4u);
+}
+
+// ----------------------------------------------------------------------
+// Figure grids of the flip-flop constraints
+// ----------------------------------------------------------------------
+
+namespace {
+
+const SplitRule kConstraintRule = FlopOptions().rule;
+const std::vector<double> kClocks = {10 * ps, 5000 * ps};
+const double kMidClock = mid(kClocks[0], kClocks[1]);
+
+FigureGrid pulse_grid() { return FigureGrid(kClocks, {0.0}, {"min_pulse_width"}, kConstraintRule, "CLK slew", "D slew"); }
+
+// Widths linear in the CLK slew except at the middle
+void simulate_pulse(FigureGrid& grid, double middle) {
+  for (const PointKey& point : grid.needed())
+    grid.add(point, {point.first == kMidClock ? middle : 400 * ps + 0.5 * point.first});
+}
+
+}  // namespace
+
+TEST(FigureGrid, OnePointSecondAxisIsOneDimensional) {
+  FigureGrid grid = pulse_grid();
+  const std::vector<PointKey> needed = grid.needed();
+  ASSERT_EQ(needed.size(), 3u);
+  for (const PointKey& point : needed) EXPECT_EQ(point.second, 0.0);
+  simulate_pulse(grid, 400 * ps + 0.5 * kMidClock);
+  RefineResult result = grid.refine();
+  EXPECT_TRUE(result.done);
+  EXPECT_EQ(result.split_load, 0u);
+  EXPECT_EQ(grid.second(), std::vector<double>{0.0});
+}
+
+TEST(FigureGrid, MissJustPastFivePercentSplits) {
+  const double straight = 400 * ps + 0.5 * kMidClock;
+  FigureGrid past = pulse_grid(), under = pulse_grid();
+  simulate_pulse(past, missed_by(straight, 5.01));
+  simulate_pulse(under, missed_by(straight, 4.99));
+  RefineResult split = past.refine(), kept = under.refine();
+  EXPECT_FALSE(split.done);
+  EXPECT_EQ(split.split_slew, 1u);
+  EXPECT_EQ(past.first().size(), 3u);
+  EXPECT_EQ(split.worst_where.rfind("min_pulse_width at CLK slew", 0), 0u) << split.worst_where;
+  EXPECT_EQ(split.worst_where.find("D slew"), std::string::npos) << split.worst_where;
+  EXPECT_TRUE(kept.done);
+  EXPECT_EQ(under.first().size(), 2u);
+}
+
+// A hold near zero is held to 2 ps, not to 5 % of itself
+TEST(FigureGrid, SmallValueMissAroundTwoPicosecondsInBothSenses) {
+  for (double miss : {2.05 * ps, -2.05 * ps, 1.95 * ps, -1.95 * ps}) {
+    FigureGrid grid(kClocks, {10 * ps, 20 * ps}, {"hold"}, kConstraintRule, "CLK slew", "D slew");
+    for (const PointKey& point : grid.needed())
+      grid.add(point, {point.first == kMidClock && point.second == 10 * ps ? miss : 0.0});
+    RefineResult result = grid.refine();
+    EXPECT_EQ(result.done, std::fabs(miss) < 2 * ps) << miss / ps;
+    EXPECT_EQ(result.split_slew, std::fabs(miss) < 2 * ps ? 0u : 1u) << miss / ps;
+  }
+}
+
+// The worse of two figures names the miss, whichever it is
+TEST(FigureGrid, WorseOfTwoFiguresReportedInBothOrders) {
+  for (bool setup_worse : {true, false}) {
+    FigureGrid grid(kClocks, {0.0}, {"setup", "push_out"}, kConstraintRule, "CLK slew", "D slew");
+    for (const PointKey& point : grid.needed()) {
+      bool middle = point.first == kMidClock;
+      double setup = 500 * ps + (middle ? (setup_worse ? 60 : 30) * ps : 0);
+      double push_out = 40 * ps + (middle ? (setup_worse ? 3 : 6) * ps : 0);
+      grid.add(point, {setup, push_out});
+    }
+    RefineResult result = grid.refine();
+    EXPECT_EQ(result.worst_where.rfind(setup_worse ? "setup" : "push_out", 0), 0u) << result.worst_where;
+  }
+}
+
+TEST(FigureGrid, WrongValueCountAndEmptyAxisRefused) {
+  FigureGrid grid = pulse_grid();
+  EXPECT_THROW(grid.add({kClocks[0], 0.0}, {1 * ps, 2 * ps}), std::invalid_argument);
+  EXPECT_THROW(grid.add({kClocks[0], 0.0}, {}), std::invalid_argument);
+  EXPECT_THROW(FigureGrid({}, {0.0}, {"hold"}, kConstraintRule, "CLK slew", "D slew"), std::invalid_argument);
+  EXPECT_THROW(FigureGrid(kClocks, {}, {"hold"}, kConstraintRule, "CLK slew", "D slew"), std::invalid_argument);
+  EXPECT_THROW(FigureGrid(kClocks, {0.0}, {}, kConstraintRule, "CLK slew", "D slew"), std::invalid_argument);
+  EXPECT_THROW(grid.at(kMidClock, 0.0), std::logic_error);
+}
+
+// With one axis at its cap and both missing, neither axis grows, so that
+// every point of the final axes has been simulated
+TEST(FigureGrid, CapOnOneAxisSplitsNeither) {
+  for (bool clock_capped : {true, false}) {
+    std::vector<double> capped = geometric_axis(10 * ps, 5000 * ps, kConstraintRule.cap);
+    std::vector<double> clocks = clock_capped ? capped : kClocks;
+    std::vector<double> datas = clock_capped ? kClocks : capped;
+    FigureGrid grid(clocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
+    const double miss_clock = mid(clocks[0], clocks[1]), miss_data = mid(datas[0], datas[1]);
+    for (const PointKey& point : grid.needed())
+      grid.add(point, {(point.first == miss_clock && point.second == datas[0]) ||
+                               (point.first == clocks[0] && point.second == miss_data)
+                           ? 50 * ps
+                           : 0.0});
+    RefineResult result = grid.refine();
+    EXPECT_TRUE(result.capped) << clock_capped;
+    EXPECT_FALSE(result.done) << clock_capped;
+    EXPECT_EQ(result.split_slew + result.split_load, 0u) << clock_capped;
+    EXPECT_EQ(grid.first(), clocks);
+    EXPECT_EQ(grid.second(), datas);
+    EXPECT_TRUE(grid.needed().empty());
+  }
 }

@@ -106,7 +106,7 @@ TEST(LibertyReader, CommittedHdLibrary) {
 
   const LibertyCell* cell = library.find_cell("sky130_fd_sc_hd__clkbuf_2");
   ASSERT_NE(cell, nullptr);
-  EXPECT_EQ(cell->line, 176);
+  EXPECT_EQ(cell->line, 198);
   EXPECT_EQ(library.find_cell("nokit_cell"), nullptr);
   EXPECT_EQ(cell->find_pin("VPWR"), nullptr);
 }

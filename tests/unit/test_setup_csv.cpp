@@ -200,3 +200,45 @@ TEST(ReadSetupCsv, DuplicateRowThrows) {
   write_text(path, kHeader + "\n" + row + "nokit_cell,fall,fall,0.01,0.2236,0.15,0.02\n");
   EXPECT_EQ(read_setup_csv(path).size(), 2u);
 }
+
+// Rise and fall each on a grid of their own, as refinement leaves them
+TEST(ReadSetupCsv, EachEdgeOnItsOwnGrid) {
+  TempDir dir;
+  const std::string path = dir.file("setup.csv");
+  write_text(path, kHeader + "\n"
+                   "nokit_cell,rise,rise,0.01,0.01,0.25,0.081\n"
+                   "nokit_cell,rise,rise,0.01,5,1.9,0.082\n"
+                   "nokit_cell,rise,rise,5,0.01,-0.8,0.021\n"
+                   "nokit_cell,rise,rise,5,5,0.8,0.039\n"
+                   "nokit_cell,fall,fall,0.01,0.01,0.52,0.037\n"
+                   "nokit_cell,fall,fall,0.01,5,3.6,0.034\n"
+                   "nokit_cell,fall,fall,2.6,0.01,-0.3,0.041\n"
+                   "nokit_cell,fall,fall,2.6,5,2.7,0.044\n"
+                   "nokit_cell,fall,fall,5,0.01,-1.1,0.043\n"
+                   "nokit_cell,fall,fall,5,5,1.9,0.049\n");
+  const std::vector<SetupRow> rows = read_setup_csv(path);
+  ASSERT_EQ(rows.size(), 10u);
+  const Table rise = setup_csv_table(rows, "nokit_cell", "rise", "push_out");
+  const Table fall = setup_csv_table(rows, "nokit_cell", "fall", "setup");
+  ASSERT_EQ(rise.index_1.size(), 2u);
+  ASSERT_EQ(fall.index_1.size(), 3u);
+  EXPECT_DOUBLE_EQ(fall.index_1[1], 2.6e-9);
+  EXPECT_DOUBLE_EQ(rise.at(1, 0), 0.021e-9);
+  EXPECT_DOUBLE_EQ(rise.at(0, 1), 0.082e-9);
+  EXPECT_DOUBLE_EQ(fall.at(1, 1), 2.7e-9);
+  EXPECT_THROW(setup_csv_table(rows, "nokit_cell", "high", "setup"), StoreError);
+  EXPECT_THROW(setup_csv_table(rows, "nokit_cell", "rise", "hold"), std::invalid_argument);
+}
+
+TEST(ReadSetupCsv, EdgeWithAPointOfItsGridMissingThrows) {
+  TempDir dir;
+  const std::string path = dir.file("setup.csv");
+  std::string text = kHeader + "\n";
+  text += "nokit_cell,rise,rise,0.01,0.01,0.25,0.08\n";
+  text += "nokit_cell,rise,rise,0.01,5,1.9,0.08\n";
+  text += "nokit_cell,rise,rise,5,0.01,-0.8,0.02\n";
+  const std::string message = refusal(dir, text);
+  EXPECT_NE(message.find(path + ": the rows of nokit_cell D rise hold no point at CLK slew 5 ns D slew 5 ns"),
+            std::string::npos)
+      << message;
+}

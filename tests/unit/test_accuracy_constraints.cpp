@@ -1,0 +1,341 @@
+// ----------------------------------------------------------------------
+// test_accuracy_constraints.cpp: dfxtp_1 checks between grid points
+// ----------------------------------------------------------------------
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <optional>
+
+#include "char/flipflop.hpp"
+#include "char/library.hpp"
+#include "liberty/arc.hpp"
+#include "support.hpp"
+
+namespace fs = std::filesystem;
+using namespace olct;
+using namespace olct::test;
+
+namespace {
+
+const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
+const double ps = 1e-12, ns = 1e-9;
+
+// Points off the grid that the fault report named, searched afresh on
+// their full brackets
+const std::vector<std::pair<double, double>> named_points = {{0.5 * ns, 0.3 * ns}, {1.0 * ns, 1.0 * ns}, {2.5 * ns, 0.1 * ns}};
+const std::vector<double> named_clocks = {0.5 * ns, 0.7 * ns, 1.2 * ns, 2.0 * ns};
+
+// One point of one table. Interval middles and cell centres take the
+// search that refinement recorded there; named and sampled points are
+// searched afresh on their full brackets.
+struct Check {
+  std::string table;  // setup, hold or min_pulse_width
+  std::string edge;
+  std::string where;  // interval middle, cell centre or named
+  double clock = 0, data = 0;
+  double written = 0, push_out_written = 0;
+  std::optional<double> recorded, recorded_push_out;
+  std::optional<std::size_t> simulated;  // index into points
+};
+
+Check check_at(const std::string& table, const std::string& edge, const std::string& where, double clock, double data) {
+  Check check;
+  check.table = table;
+  check.edge = edge;
+  check.where = where;
+  check.clock = clock;
+  check.data = data;
+  return check;
+}
+
+std::vector<double> middles(const std::vector<double>& axis) {
+  std::vector<double> out;
+  for (std::size_t k = 0; k + 1 < axis.size(); ++k) out.push_back(0.5 * (axis[k] + axis[k + 1]));
+  return out;
+}
+
+bool inside(const std::vector<double>& axis, double value) { return value >= axis.front() && value <= axis.back(); }
+
+// Distance on log axes from CLK 0.5 ns, D 0.3 ns, which picks the sample
+double from_sample_point(double clock, double data) {
+  double distance = std::fabs(std::log(clock / (0.5 * ns)));
+  if (data > 0) distance += std::fabs(std::log(data / (0.3 * ns)));
+  return distance;
+}
+
+class accuracy_constraints : public ::testing::Test {
+ protected:
+  static void SetUpTestSuite() {
+    if (checks) return;
+    const fs::path source = source_dir();
+    kits = new std::map<std::string, KitSpec>(read_cells((source / "decks/cells.toml").string()));
+    CharOptions options;
+    options.corner = select_corner(kits->at("hd").liberty, kits->at("hdll").liberty);
+    options.models = model_library();
+    options.decks = (source / "decks").string();
+    options.extracted = (source / "build/extracted").string();
+    if (!fs::exists(options.extracted + "/" + cell + ".spice")) return;
+
+    const LibertyLibrary library = read_liberty((source / "lib/olclocktree_hd__ss_n40C_1v44.lib").string());
+    const std::vector<SetupRow> setup_rows = read_setup_csv((source / "lib/olclocktree_hd__ss_n40C_1v44.setup.csv").string());
+    const FlopRecord record = read_flop_record((source / "lib" / (cell + "__ss_n40C_1v44.flop.tsv")).string());
+
+    // The Liberty gives its indices in ns, which need not read back to the
+    // record's seconds bit for bit, so points match to 1e-9 of themselves
+    // and then take the record's own point
+    auto close = [](double one, double other) { return std::fabs(one - other) <= 1e-9 * std::fabs(other); };
+    auto recorded = [&](const std::string& name, const std::string& edge, bool q_rises, double& clock,
+                        double& data) -> std::optional<double> {
+      for (const FlopSearch& search : record.searches)
+        if (search.name == name && search.edge == edge && search.q_rises == q_rises && close(clock, search.clock_slew) &&
+            close(data, search.data_slew)) {
+          clock = search.clock_slew;
+          data = search.data_slew;
+          return search.value;
+        }
+      return std::nullopt;
+    };
+
+    checks = new std::vector<Check>;
+    points = new std::vector<ConstraintPoint>;
+    auto simulate = [&](Check& check, bool search, std::vector<std::optional<double>> hints) {
+      ConstraintPoint point;
+      point.name = check.table;
+      point.edge = check.edge;
+      point.clock_slew = check.clock;
+      point.data_slew = check.data;
+      point.search = search;
+      point.hints = std::move(hints);
+      if (check.table != "setup") point.written = check.written;
+      check.simulated = points->size();
+      points->push_back(point);
+    };
+
+    for (const char* timing : {"setup_rising", "hold_rising"})
+      for (const char* edge : {"rise", "fall"}) {
+        const Table table = read_check(library, cell, "D", "CLK", timing, std::string(edge) + "_constraint");
+        const std::string name = std::string(timing) == "setup_rising" ? "setup" : "hold";
+        const bool rises = std::string(edge) == "rise";
+        const bool q_rises = name == "setup" ? rises : !rises;
+        std::vector<std::tuple<double, double, std::string>> places;
+        for (double clock : middles(table.index_1))
+          for (double data : table.index_2) places.push_back({clock, data, "interval middle"});
+        for (double clock : table.index_1)
+          for (double data : middles(table.index_2)) places.push_back({clock, data, "interval middle"});
+        for (double clock : middles(table.index_1))
+          for (double data : middles(table.index_2)) places.push_back({clock, data, "cell centre"});
+
+        std::optional<std::size_t> sample;
+        for (auto [clock, data, where] : places) {
+          Check check = check_at(name, edge, where, clock, data);
+          check.recorded = recorded(name, edge, q_rises, check.clock, check.data);
+          if (name == "setup") check.recorded_push_out = recorded("push_out", edge, q_rises, check.clock, check.data);
+          checks->push_back(check);
+          if (!sample || from_sample_point(clock, data) < from_sample_point(checks->at(*sample).clock, checks->at(*sample).data))
+            sample = checks->size() - 1;
+        }
+        for (auto [clock, data] : named_points)
+          if (inside(table.index_1, clock) && inside(table.index_2, data)) checks->push_back(check_at(name, edge, "named", clock, data));
+
+        // written values at every point, searches at the named points and
+        // at the recorded point nearest the first named one
+        for (Check& check : *checks) {
+          if (check.table != name || check.edge != edge) continue;
+          check.written = table.lookup(check.clock, check.data);
+          if (name == "setup")
+            check.push_out_written = setup_csv_table(setup_rows, cell, edge, "push_out").lookup(check.clock, check.data);
+        }
+        for (std::size_t k = 0; k < checks->size(); ++k) {
+          Check& check = (*checks)[k];
+          if (check.table != name || check.edge != edge) continue;
+          bool named = check.where == "named";
+          if (named) simulate(check, true, {});
+          else if (sample && k == *sample && check.recorded) simulate(check, true, {});
+          else if (name == "hold") {
+            simulate(check, false, {});
+          }
+        }
+      }
+
+    for (const char* edge : {"high", "low"}) {
+      const Table table = read_check(library, cell, "CLK", "CLK", "min_pulse_width",
+                                     std::string(edge) == "high" ? "rise_constraint" : "fall_constraint");
+      std::optional<std::size_t> sample;
+      std::size_t first = checks->size();
+      for (double clock : middles(table.index_1)) {
+        Check check = check_at("min_pulse_width", edge, "interval middle", clock, 0);
+        double data = 0;
+        std::optional<double> rising = recorded("min_pulse_width", edge, true, check.clock, data);
+        std::optional<double> falling = recorded("min_pulse_width", edge, false, check.clock, data);
+        if (rising && falling) check.recorded = std::max(*rising, *falling);
+        checks->push_back(check);
+        if (!sample || from_sample_point(clock, 0) < from_sample_point(checks->at(*sample).clock, 0))
+          sample = checks->size() - 1;
+      }
+      for (double clock : named_clocks)
+        if (inside(table.index_1, clock)) checks->push_back(check_at("min_pulse_width", edge, "named", clock, 0));
+      for (std::size_t k = first; k < checks->size(); ++k) {
+        Check& check = (*checks)[k];
+        check.written = table.lookup(check.clock);
+        if (check.where == "named") {
+          simulate(check, true, {});
+        } else if (sample && k == *sample && check.recorded) {
+          simulate(check, true, {});
+        } else {
+          simulate(check, false, {});
+        }
+      }
+    }
+
+    KitSpec kit = kits->at("hd");
+    const fs::path runs = binary_dir() / "test_runs" / "accuracy_constraints";
+    fs::remove_all(runs);
+    SpicePool pool(runs.string(), requested_workers());
+    search_points(kit, kit.flops.front(), options, FlopOptions{}, *points, pool);
+    std::cout << fmt::format("{} checks, {} of them simulated in {} ngspice runs\n", checks->size(), points->size(),
+                             pool.runs());
+
+    std::cout << fmt::format("{:<16} {:<5} {:<16} {:>9} {:>9} {:>10} {:>10} {:>10} {:>9}  {}\n", "table", "edge", "point",
+                             "CLK ps", "D ps", "table ps", "recorded", "searched", "push ps", "at written value");
+    for (const Check& check : *checks) {
+      const ConstraintPoint* point = check.simulated ? &points->at(*check.simulated) : nullptr;
+      std::string recorded_text = check.recorded ? fmt::format("{:.1f}", *check.recorded / ps) : "-";
+      std::string searched_text = point && point->search && point->failure.empty() ? fmt::format("{:.1f}", point->value / ps) : "-";
+      std::string push_text = "-";
+      if (check.table == "setup") {
+        std::optional<double> push_out = point && point->search ? std::optional<double>(point->push_out) : check.recorded_push_out;
+        if (push_out) push_text = fmt::format("{:.1f}", (check.push_out_written - *push_out) / ps);
+      }
+      std::string at_written = !point                   ? "-"
+                               : !point->failure.empty() ? point->failure
+                               : point->written          ? (point->works_at_written ? "works" : "fails")
+                                                         : "-";
+      std::cout << fmt::format("{:<16} {:<5} {:<16} {:>9.1f} {:>9.1f} {:>10.1f} {:>10} {:>10} {:>9}  {}\n", check.table,
+                               check.edge, check.where, check.clock / ps, check.data / ps, check.written / ps,
+                               recorded_text, searched_text, push_text, at_written);
+    }
+  }
+
+  // The suites below share one simulation, which the process ends with
+  static void TearDownTestSuite() {}
+
+  void SetUp() override { ASSERT_NE(checks, nullptr) << "no extracted dfxtp_1: run make build/extracted/.done"; }
+
+  // Every check of one table within 5 % or 2 ps of its search, recorded or
+  // fresh, and a setup's push-out within the same bound of setup.csv
+  static void within_bound(const std::string& table, const std::string& edge) {
+    int count = 0;
+    for (const Check& check : *checks) {
+      if (check.table != table || check.edge != edge) continue;
+      ++count;
+      std::string where = fmt::format("{} {} {} at CLK {:.1f} ps D {:.1f} ps", table, edge, check.where, check.clock / ps,
+                                      check.data / ps);
+      const ConstraintPoint* point = check.simulated ? &points->at(*check.simulated) : nullptr;
+      std::optional<double> value = check.recorded, push_out = check.recorded_push_out;
+      if (point && point->search) {
+        ASSERT_TRUE(point->failure.empty()) << where << ": " << point->failure;
+        value = point->value;
+        push_out = point->push_out;
+      }
+      ASSERT_TRUE(value) << where << ": the committed record holds no search here";
+      double allowed = std::max(0.05 * std::fabs(*value), 2 * ps);
+      EXPECT_LE(std::fabs(check.written - *value), allowed)
+          << where << ": table " << check.written / ps << " ps, search " << *value / ps << " ps";
+      if (table != "setup") continue;
+      ASSERT_TRUE(push_out) << where << ": the committed record holds no push-out here";
+      double allowed_push_out = std::max(0.05 * std::fabs(*push_out), 2 * ps);
+      EXPECT_LE(std::fabs(check.push_out_written - *push_out), allowed_push_out)
+          << where << ": push-out in setup.csv " << check.push_out_written / ps << " ps, search " << *push_out / ps << " ps";
+    }
+    EXPECT_GT(count, 0) << table << " " << edge << " has no point between grid points";
+  }
+
+  // The flop keeps the captured value with D moved at the written hold,
+  // and takes the new value at the written pulse width for both Q edges.
+  // The hold's own definition, a clock-to-Q at most 10 % above settled, is
+  // held by the 5 % or 2 ps bound, which lets the written hold lie a little
+  // before the searched one.
+  static void works_at_written(const std::string& table) {
+    int count = 0;
+    for (const Check& check : *checks) {
+      if (check.table != table) continue;
+      ++count;
+      ASSERT_TRUE(check.simulated) << table << " " << check.edge << " " << check.where << " was not run";
+      const ConstraintPoint& point = points->at(*check.simulated);
+      ASSERT_TRUE(point.failure.empty()) << point.failure;
+      EXPECT_TRUE(point.works_at_written) << table << " " << check.edge << " " << check.where << " at CLK "
+                                          << check.clock / ps << " ps D " << check.data / ps
+                                          << " ps: the flop fails at the written " << check.written / ps << " ps";
+    }
+    EXPECT_GT(count, 0);
+  }
+
+  static std::map<std::string, KitSpec>* kits;
+  static std::vector<Check>* checks;
+  static std::vector<ConstraintPoint>* points;
+};
+
+std::map<std::string, KitSpec>* accuracy_constraints::kits = nullptr;
+std::vector<Check>* accuracy_constraints::checks = nullptr;
+std::vector<ConstraintPoint>* accuracy_constraints::points = nullptr;
+
+}  // namespace
+
+TEST_F(accuracy_constraints, setup_rise_between_grid_points) { within_bound("setup", "rise"); }
+TEST_F(accuracy_constraints, setup_fall_between_grid_points) { within_bound("setup", "fall"); }
+TEST_F(accuracy_constraints, hold_rise_between_grid_points) { within_bound("hold", "rise"); }
+TEST_F(accuracy_constraints, hold_fall_between_grid_points) { within_bound("hold", "fall"); }
+TEST_F(accuracy_constraints, pulse_high_between_grid_points) { within_bound("min_pulse_width", "high"); }
+TEST_F(accuracy_constraints, pulse_low_between_grid_points) { within_bound("min_pulse_width", "low"); }
+TEST_F(accuracy_constraints, flop_keeps_the_captured_value_at_the_written_hold) { works_at_written("hold"); }
+
+// Within 5 % or 2 ps a pulse-width table can still lie below the searched
+// width where the width bends, and the flop then loses the new value at
+// the written width. Until it takes it everywhere the miss stands on the
+// pending list.
+class written_pulse_width : public accuracy_constraints {};
+
+TEST_F(written_pulse_width, flop_takes_the_new_value_at_the_written_pulse_width) {
+  const std::string key = "olclocktree:pulse_width_written";
+  int fails = 0;
+  for (const Check& check : *checks) {
+    if (check.table != "min_pulse_width") continue;
+    ASSERT_TRUE(check.simulated);
+    const ConstraintPoint& point = points->at(*check.simulated);
+    ASSERT_TRUE(point.failure.empty()) << point.failure;
+    if (point.works_at_written) continue;
+    ++fails;
+    std::cout << fmt::format("min_pulse_width {} {} at CLK {:.1f} ps: the flop fails at the written {:.1f} ps\n", check.edge,
+                             check.where, check.clock / ps, check.written / ps);
+  }
+  if (fails) {
+    EXPECT_TRUE(pending_lists(key)) << fails << " pulse-width points fail and " << key << " is not listed";
+  } else {
+    EXPECT_FALSE(pending_lists(key)) << key << " stands on signoff/pending although every point works";
+  }
+}
+
+// The recorded search nearest CLK 0.5 ns, D 0.3 ns of each table, which
+// refinement started from the points around it, gives the recorded result
+// within the search's stop when searched afresh on its full bracket
+TEST_F(accuracy_constraints, recorded_searches_reproduce) {
+  int count = 0;
+  for (const Check& check : *checks) {
+    if (check.where == "named" || !check.simulated) continue;
+    const ConstraintPoint& point = points->at(*check.simulated);
+    if (!point.search) continue;
+    ++count;
+    ASSERT_TRUE(point.failure.empty()) << point.failure;
+    ASSERT_TRUE(check.recorded);
+    EXPECT_NEAR(point.value, *check.recorded, 0.5 * ps) << check.table << " " << check.edge << " at CLK " << check.clock / ps;
+    if (check.table == "setup") {
+      EXPECT_NEAR(point.push_out, *check.recorded_push_out, 0.5 * ps) << check.edge;
+    }
+  }
+  EXPECT_EQ(count, 6) << "one point of each of the six tables";
+}

@@ -19,8 +19,12 @@ Both commands start from a clean clone and do all of their own set-up.
 
 `JOBS=N` limits the ngspice workers (default: one a core), and `make run
 CASE=tests/cases/tree_vias` times another case. `make char` characterises
-afresh. `.ci/run` installs the Debian packages, runs both commands and prints
-the step times.
+afresh, except that dfxtp_1's refined setup, hold and pulse-width tables
+come from the committed record in lib/ once its first 3 by 3 grid, searched
+afresh, agrees with that record within the search's 0.5 ps stop. `make
+char-full` refines those tables too and writes that record, and `make
+lib-sample` then copies the libraries to lib/. `.ci/run` installs the Debian packages, runs both
+commands and prints the step times.
 
 After `make run`, `cmake --install build/cmake --prefix PREFIX` installs
 PREFIX/bin/olclocktree with the deck templates, the cell list and the
