@@ -334,6 +334,7 @@ FlopRecord read_flop_record(const std::string& path) {
   FlopRecord record;
   std::set<std::string> seen, tables;
   std::set<std::string> table_parts;
+  std::set<std::tuple<std::string, std::string, bool, double, double>> searched;
   std::string table_line;
   bool ended = false;
   int line_number = 0;
@@ -404,10 +405,8 @@ FlopRecord read_flop_record(const std::string& path) {
       search.clock_slew = record_number(numbers[0], where);
       search.data_slew = record_number(numbers[1], where);
       search.value = record_number(numbers[2], where);
-      for (const FlopSearch& other : record.searches)
-        if (other.name == search.name && other.edge == search.edge && other.q_rises == search.q_rises &&
-            other.clock_slew == search.clock_slew && other.data_slew == search.data_slew)
-          throw StoreError(fmt::format("{}: search {} {} given twice at one point", where, search.name, search.edge));
+      if (!searched.emplace(search.name, search.edge, search.q_rises, search.clock_slew, search.data_slew).second)
+        throw StoreError(fmt::format("{}: search {} {} given twice at one point", where, search.name, search.edge));
       record.searches.push_back(search);
       continue;
     }
@@ -1355,6 +1354,9 @@ double settled_of(const SearchTask& task) {
   return found->second;
 }
 
+// Clock-to-Q at a finished setup search's point less the settled one
+double push_out_of(const SearchTask& setup) { return setup.clock_to_q - settled_of(setup); }
+
 // Takes one reading; throws SearchError or MeasureError to fail the task
 void report(SearchTask& task, double argument, const ProbeReading& reading) {
   task.readings[argument] = reading;
@@ -1595,7 +1597,7 @@ std::vector<SearchTask*> point_tasks(std::vector<std::unique_ptr<SearchTask>>& t
 std::vector<double> point_figures(const ConstraintGrid& grid, const std::vector<SearchTask*>& searches) {
   for (const SearchTask* task : searches)
     if (!task->failure.empty()) throw SearchError(fmt::format("{}: {}", task->name, task->failure));
-  if (grid.kind == Kind::setup) return {searches[1]->value, searches[1]->clock_to_q - settled_of(*searches[1])};
+  if (grid.kind == Kind::setup) return {searches[1]->value, push_out_of(*searches[1])};
   if (grid.kind == Kind::hold) return {searches[0]->value};
   return {std::max(searches[0]->value, searches[1]->value)};
 }
@@ -2114,7 +2116,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
       };
       if (grid->kind == Kind::setup) {
         table("setup", [](const std::vector<SearchTask*>& point) { return point[1]->value; });
-        table("push_out", [](const std::vector<SearchTask*>& point) { return point[1]->clock_to_q - settled_of(*point[1]); });
+        table("push_out", [](const std::vector<SearchTask*>& point) { return push_out_of(*point[1]); });
         table("capture_limit", [](const std::vector<SearchTask*>& point) { return point[0]->value; });
       } else if (grid->kind == Kind::hold) {
         table("hold", [](const std::vector<SearchTask*>& point) { return point[0]->value; });
@@ -2129,7 +2131,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
           record.searches.push_back({task->name, task->edge, task->q_rises, point.first, point.second, task->value});
           if (task->kind == Kind::setup)
             record.searches.push_back(
-                {"push_out", task->edge, task->q_rises, point.first, point.second, task->clock_to_q - settled_of(*task)});
+                {"push_out", task->edge, task->q_rises, point.first, point.second, push_out_of(*task)});
         }
       }
       std::string worst = grid->passes == 0 ? "not refined"
@@ -2327,7 +2329,7 @@ void search_points(const KitSpec& kit, const FlopSpec& flop, const CharOptions& 
     const SearchTask& last = *point_searches.back();
     if (last.kind == Kind::setup) {
       point.value = last.value;
-      point.push_out = last.clock_to_q - settled_of(last);
+      point.push_out = push_out_of(last);
     } else {
       point.value = point_searches.front()->value;
       for (const SearchTask* task : point_searches) point.value = std::max(point.value, task->value);
