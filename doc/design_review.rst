@@ -1091,11 +1091,11 @@ simulation. The fault that the change mends is the first row.
      - Fix or reason for none
      - Covered by
    * - F38
-     - Constraints missed between their fixed 3 by 3 grid points
-     - At CLK 0.5 ns, D 0.3 ns the written hold let the flop store the
-       wrong value, and setup missed by 39 to 127 ps elsewhere.
+     - Constraints missed between fixed grid points
+     - At CLK 0.5 ns, D 0.3 ns the flop lost its value at the written
+       hold; setup missed by up to 127 ps.
      - high
-     - Constraint grids are refined as section 2.2 gives.
+     - Grids refined (section 2.2).
      - accuracy_constraints.*
    * - R1
      - Judging middles at the full bound lets a bend pass
