@@ -1561,6 +1561,13 @@ struct ConstraintGrid {
   std::string title() const { return fmt::format("{} {}", pulse() ? "min_pulse_width" : kind == Kind::setup ? "setup" : "hold", edge); }
 };
 
+// The figures that refinement judges on each kind of grid
+std::vector<std::string> grid_figures(Kind kind) {
+  if (kind == Kind::setup) return {"setup", "push_out"};
+  if (kind == Kind::hold) return {"hold"};
+  return {"min_pulse_width"};
+}
+
 // The searches of one point: capture limit and setup, hold, or the pulse
 // width for Q rising and falling
 std::vector<SearchTask*> point_tasks(std::vector<std::unique_ptr<SearchTask>>& tasks, FlopJob& job, Kind kind,
@@ -1770,17 +1777,21 @@ void take_committed(FlopRecord& record, const FlopRecord& committed, double tole
     searched[{search.name, search.edge, search.q_rises, search.clock_slew, search.data_slew}] = search.value;
   struct Group {
     std::string edge;
+    Kind kind;
     std::vector<std::string> figures;
   };
-  std::vector<Group> groups = {{"rise", {"setup", "push_out"}}, {"fall", {"setup", "push_out"}}, {"rise", {"hold"}},
-                               {"fall", {"hold"}},              {"high", {"min_pulse_width"}},   {"low", {"min_pulse_width"}}};
+  std::vector<Group> groups;
+  for (const char* edge : {"rise", "fall"})
+    for (Kind kind : {Kind::setup, Kind::hold}) groups.push_back({edge, kind, grid_figures(kind)});
+  groups.push_back({"high", Kind::high_pulse, grid_figures(Kind::high_pulse)});
+  groups.push_back({"low", Kind::low_pulse, grid_figures(Kind::low_pulse)});
   for (const Group& group : groups) {
     const std::string& first = group.figures.front();
     bool present = std::any_of(record.tables.begin(), record.tables.end(),
                                [&](const FlopTable& table) { return table.name == first && table.edge == group.edge; });
     if (!present) continue;
     const FlopTable& table = flop_table(committed, first, group.edge);
-    bool pulse = first == "min_pulse_width";
+    bool pulse = group.kind == Kind::high_pulse || group.kind == Kind::low_pulse;
     std::vector<double> datas = pulse ? std::vector<double>{0.0} : table.data_slews;
     FigureGrid grid(table.clock_slews, datas, group.figures, rule, "CLK slew", "D slew");
     auto value = [&](const std::string& name, double clock, double data) -> std::optional<double> {
@@ -1940,11 +1951,10 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
       for (Kind kind : {Kind::setup, Kind::hold})
         grids.push_back(std::make_unique<ConstraintGrid>(
             *job, kind, edge,
-            FigureGrid(clocks, datas, kind == Kind::setup ? std::vector<std::string>{"setup", "push_out"} : std::vector<std::string>{"hold"},
-                       flop_options.rule, "CLK slew", "D slew")));
+            FigureGrid(clocks, datas, grid_figures(kind), flop_options.rule, "CLK slew", "D slew")));
     for (Kind kind : {Kind::high_pulse, Kind::low_pulse})
       grids.push_back(std::make_unique<ConstraintGrid>(*job, kind, kind == Kind::high_pulse ? "high" : "low",
-                                                       FigureGrid(clocks, {0.0}, {"min_pulse_width"}, flop_options.rule,
+                                                       FigureGrid(clocks, {0.0}, grid_figures(kind), flop_options.rule,
                                                                   "CLK slew", "D slew")));
   }
   for (auto& grid : grids)

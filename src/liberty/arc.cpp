@@ -136,15 +136,22 @@ struct Scales {
   double load = 1e-12;
 };
 
-Table read_table(const LibertyLibrary& library, const LibertyGroup& timing, const std::string& type,
-                 const Scales& scales, const Where& where) {
+// The one child group of that type, which owner names in messages
+const LibertyGroup* child_once(const LibertyGroup& parent, const std::string& type, const std::string& owner,
+                               const Where& where) {
   const LibertyGroup* group = nullptr;
-  for (const auto& child : timing.groups) {
+  for (const auto& child : parent.groups) {
     if (child.type != type) continue;
-    if (group) where.fail(child.line, fmt::format("timing group gives {} twice", type));
+    if (group) where.fail(child.line, fmt::format("{} gives {} twice", owner, type));
     group = &child;
   }
-  if (!group) where.fail(timing.line, fmt::format("timing group has no {} table", type));
+  if (!group) where.fail(parent.line, fmt::format("{} has no {} table", owner, type));
+  return group;
+}
+
+Table read_table(const LibertyLibrary& library, const LibertyGroup& timing, const std::string& type,
+                 const Scales& scales, const Where& where) {
+  const LibertyGroup* group = child_once(timing, type, "timing group", where);
   if (group->args.size() != 1) where.fail(group->line, fmt::format("{} needs exactly one template name", type));
 
   const std::string& template_name = group->args[0];
@@ -384,13 +391,7 @@ Table read_check(const LibertyLibrary& library, const std::string& cell, const s
   }
   if (!timing) where.fail(pin_group->line, fmt::format("pin {} has no {} from {}", pin, timing_type, related_pin));
 
-  const LibertyGroup* group = nullptr;
-  for (const auto& child : timing->groups) {
-    if (child.type != table_name) continue;
-    if (group) where.fail(child.line, fmt::format("{} check gives {} twice", timing_type, table_name));
-    group = &child;
-  }
-  if (!group) where.fail(timing->line, fmt::format("{} check has no {}", timing_type, table_name));
+  const LibertyGroup* group = child_once(*timing, table_name, timing_type + " check", where);
   if (group->args.size() != 1) where.fail(group->line, fmt::format("{} needs exactly one template name", table_name));
   const LibertyGroup* pattern = find_template(library, group->args[0]);
   if (!pattern)
