@@ -1108,8 +1108,8 @@ simulation. The fault that the change mends is the first row.
        1 ps is twice a search's stop. Refinement splits at 5 % or 2 ps as
        the issue sets, so a bend between a middle and its ends can still
        miss by up to twice that.
-     - FigureGrid.MissJustPastFivePercentSplits; the named points of
-       accuracy_constraints, which refinement never searched
+     - FigureGrid.MissJustPastFivePercentOfTheLeastEndSplits; the named
+       points of accuracy_constraints, which refinement never searched
    * - R2
      - The gate repeats the searches that refinement accepted
      - Its middles and centres are the points of the last pass, started
@@ -1195,3 +1195,11 @@ simulation. The fault that the change mends is the first row.
        cell and D edge of setup.csv must form a full grid.
      - ReadSetupCsv.EachEdgeOnItsOwnGrid,
        ReadSetupCsv.EdgeWithAPointOfItsGridMissingThrows
+   * - F41
+     - Setup and hold missed 2 ps where they change sign
+     - Setup D fall at CLK 5 ns, D 1.7989 ns: table -0.01 ps, search 3.19
+       ps.
+     - high
+     - Least bound inside each interval; crossings searched.
+     - accuracy_constraints.*,
+       FigureGrid.ZeroCrossingJustPastTwoPicosecondsSplits

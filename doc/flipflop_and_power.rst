@@ -13,8 +13,9 @@ and edge and leakage_power in each input state. All figures below come from
 the project's own ngspice runs of the netlists that ``signoff extract``
 writes, at ss_n40C_1v44. The driver, NAND and power tables are those of the
 characterisation run of 2026-12-22 committed in lib/ at commit 3ccf233 (run
-char-10), which run char-16 of section 2.4 wrote again unchanged. The
-flip-flop's constraint tables are those of run char-14 (section 2.4).
+char-10), which runs char-17 and char-18 of section 2.4 wrote again
+unchanged. The flip-flop's constraint tables are those of run char-17
+(section 2.4).
 
 1. Gating NAND
 ==============
@@ -117,7 +118,11 @@ it wrote. The probes of one round are shared over as many decks
 as there are workers, longest transient first onto the deck with the least
 simulated time, so that a round keeps every worker busy. Each probe is a
 transient of its own after the one before it is destroyed, and a probe's
-result does not depend on the deck that holds it.
+result does not depend on the deck that holds it. A deck that ngspice aborts
+with "Timestep too small" runs once more with every step bound 2 % smaller,
+and a second abort fails its probes. The settled clock-to-Q at CLK 4471.2 ps,
+D 2611.8 ps aborted at the start of the clock ramp with a 5 ps bound and ran
+at 4.9 ps.
 
 The setup probes and the settled clock-to-Q probes run with a step of at
 most 5 ps, the others with half their faster ramp, held between 10 ps and
@@ -151,15 +156,24 @@ high and low
 
 Each grid starts at 10 ps, 223.6 ps and 5 ns on every axis, searched as
 above. A pass then searches the middle of every interval along each grid
-line and the centre of every cell, and an interval is split where linear or
-bilinear interpolation misses one of its figures (setup and push-out, hold,
-or the pulse width) by more than 5 % or 2 ps, whichever is larger. That is
-the specification's bound itself. The driver tables of
-doc/characterisation.rst split at half their bound, but a search stops
-within 0.5 ps, so at half this bound the rounding of three searches alone
-could call for a split. Note that inside an interval without an inflection
-the miss can reach twice the miss at its middle, which the points of
-section 2.3 that refinement never searched are there to catch. Only the
+line and the centre of every cell. On each interval and cell whose ends or
+corners differ in sign it also searches the point where the interpolated
+figure crosses zero: on a grid line, where the straight line between the
+ends does, and in a cell, the point of the bilinear zero line nearest the
+cell's centre (solved on 2001 lines of each axis). An interval is split
+where linear or bilinear interpolation misses one of its figures (setup and
+push-out, hold, or the pulse width) at a middle, centre or crossing by more
+than the least bound that applies anywhere inside the interval or cell.
+That bound is 2 ps where the values at its ends or corners and at the judged
+point differ in sign, and otherwise 5 % of the smallest magnitude among
+them, or 2 ps if that is larger. This is the specification's 5 % or 2 ps,
+taken at the smallest value there, so that setup and hold are held to 2 ps
+where they change sign. The driver tables of doc/characterisation.rst split
+at half their bound, taken at the judged point's own value, but a search
+stops within 0.5 ps, so at half this bound the rounding of three searches
+alone could call for a split. Note that inside an interval without an
+inflection the miss can reach twice the miss at its middle, which the points
+of section 2.3 that refinement never searched are there to catch. Only the
 worst interval of an axis is split in one pass, and an axis stops at 16
 points. A grid that still misses there, or one of whose searches fails,
 writes no table and fails the cell's record, so the cell is left out of the
@@ -195,12 +209,25 @@ Points                   Search
 middle of every          the one that refinement recorded there
 interval on each grid
 line, centre of every
+cell, and where the
+written table crosses
+zero on each grid-line
+interval and in each
 cell
 CLK 0.5 ns D 0.3 ns,     afresh on the full bracket
 1.0 ns 1.0 ns and
 2.5 ns 0.1 ns; pulse
 widths at CLK 0.5, 0.7,
 1.2 and 2.0 ns
+setup D fall at CLK      afresh on the full bracket
+5.0 ns D 1.7989 ns and
+4.0927 ns 1.4177 ns;
+hold D fall at 4.1322 ns
+2.0147 ns; hold D rise
+at 1.5839 ns 0.8206 ns,
+4.4712 ns 2.6118 ns and
+5.0 ns 2.95, 3.06 and
+2.9103 ns
 the recorded point       afresh on the full bracket, and it must give the
 nearest CLK 0.5 ns D     recorded result within 0.5 ps
 0.3 ns of each table
@@ -216,54 +243,55 @@ take the recorded searches.
 2.4 Results
 -----------
 
-Run char-14 refined the grids of dfxtp_1 alone (``olclocktree characterise
---kit hd --cell sky130_fd_sc_hd__dfxtp_1 -j 8``) in 38 min 24 s on 8
-workers, with 4088 ngspice runs. Its record is the one in lib/. The final
-grids are given below, with the worst miss of the last pass as a share of
-the searched value (near a zero crossing that share is large while the
-miss itself is within 2 ps).
+Run char-17 (``make char-full`` on 8 workers, 2026-12-24) characterised
+both kits and refined the grids of dfxtp_1 in 71 min 3 s, of which the
+flip-flop took 4162 s and 4726 ngspice runs. Its record is the one in lib/,
+and every other table of both libraries came out as before. The final grids
+are given below, with the worst miss of the last pass and its share of the
+bound that refinement applied there.
 
-====================  ========  ======  ============================================
+====================  ========  ======  ================================================
 Grid                  Points    Passes  Worst miss of the last pass
-====================  ========  ======  ============================================
-setup, D rise         15 x 9    13      36.84 %, setup at CLK 1716 ps, D 522.1 ps
-setup, D fall         10 x 7    8       4.51 %, setup at CLK 1268 ps, D 36.7 ps
-hold, D rise          11 x 10   9       4.98 %, hold at CLK 5 ns, D 3209 ps
-hold, D fall          9 x 9     7       4.72 %, hold at CLK 5 ns, D 2313 ps
-min_pulse_width high  4         2       3.89 % at CLK 1418 ps
-min_pulse_width low   3         1       4.19 % at CLK 2612 ps
-====================  ========  ======  ============================================
+====================  ========  ======  ================================================
+setup, D rise         15 x 10   13      1.86 ps, 0.93, setup at CLK 4403 ps, D 1716 ps
+setup, D fall         14 x 10   12      1.67 ps, 0.83, push-out at CLK 116.8 ps, D 63.4 ps
+hold, D rise          13 x 13   11      1.96 ps, 0.98, hold at CLK 4403 ps, D 2612 ps
+hold, D fall          14 x 11   12      1.94 ps, 0.97, hold at CLK 1716 ps, D 820.6 ps
+min_pulse_width high  5         3       13.24 ps, 0.58, at CLK 116.8 ps
+min_pulse_width low   4         2       13.89 ps, 0.32, at CLK 1418 ps
+====================  ========  ======  ================================================
 
-The CLK axes gain most of their points between 223.6 ps and 2.6 ns, and the
-D axes below 2.6 ns. Each axis is listed below in ps.
+Each axis is listed below in ps.
 
 ====================  ==========================================================
 Axis                  Points
 ====================  ==========================================================
 setup rise, CLK       10, 116.8, 223.6, 372.9, 522.1, 671.4, 820.6, 1119, 1418,
                       2015, 2612, 3209, 3806, 4403, 5000
-setup rise, D         10, 223.6, 522.1, 820.6, 1119, 1418, 2015, 2612, 5000
-setup fall, CLK       10, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 2612, 3806, 5000
-setup fall, D         10, 63.4, 116.8, 223.6, 1418, 2612, 5000
-hold rise, CLK        10, 116.8, 223.6, 522.1, 820.6, 1119, 1418, 2612, 3209,
+setup rise, D         10, 223.6, 522.1, 820.6, 1119, 1418, 2015, 2612, 3806, 5000
+setup fall, CLK       10, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 1716, 2015,
+                      2612, 3209, 3806, 4403, 5000
+setup fall, D         10, 36.7, 63.4, 116.8, 223.6, 820.6, 1418, 2015, 2612, 5000
+hold rise, CLK        10, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 2015,
+                      2612, 3209, 3806, 5000
+hold rise, D          10, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 2015,
+                      2612, 3209, 3806, 5000
+hold fall, CLK        10, 63.4, 116.8, 223.6, 522.1, 820.6, 1119, 1418, 2015,
+                      2612, 3209, 3806, 4403, 5000
+hold fall, D          10, 63.4, 116.8, 223.6, 522.1, 820.6, 1418, 2015, 2612,
                       3806, 5000
-hold rise, D          10, 223.6, 372.9, 522.1, 820.6, 1418, 2015, 2612, 3806, 5000
-hold fall, CLK        10, 223.6, 522.1, 820.6, 1418, 2015, 2612, 3806, 5000
-hold fall, D          10, 63.4, 116.8, 223.6, 820.6, 1418, 2015, 2612, 5000
-pulse high, CLK       10, 223.6, 2612, 5000
-pulse low, CLK        10, 223.6, 5000
+pulse high, CLK       10, 223.6, 1418, 2612, 5000
+pulse low, CLK        10, 223.6, 2612, 5000
 ====================  ==========================================================
 
-Its searches took 25729 probes in 468 rounds (capture limit 7593, setup
-10562, hold 7273, min_pulse_width 301). Of its 2192 searches, 2182 started
-from a predicted interval and 8 of those widened to the full bracket. Run
+Its searches took 43948 probes in 476 rounds (capture limit 12466, setup
+17325, hold 13752, min_pulse_width 405). Of its 3828 searches, 3818 started
+from a predicted interval and 17 of those widened to the full bracket. Run
 char-15 searched the first grid alone on full brackets
 (``--full-brackets``, 2 workers, 330 s), and tests/cases/flipflop holds its
-record. Run char-16, ``make char`` on 8 workers, searched the first grid
-from neighbours in 271 setup, 221 capture-limit, 219 hold and 162 pulse-width
-probes, 56 of its 66 searches warm and none widened, and took 168 s for the
-flip-flop. Its first grid lay within 0.5 ps of char-14's record at every
-point, so it took that record's tables. Both clock-to-Q tables passed the
+record. Run char-18, ``make char`` on 8 workers, searched the first grid
+from neighbours and took char-17's record, every first-grid point lying
+within 0.5 ps of it. Both clock-to-Q tables passed the
 refinement rule on a 5 by 3 grid (worst 2.32 % rising and 2.47 % falling).
 Pin capacitance is 1.597 fF (CLK rise), 1.452 fF (CLK fall), 1.656 fF
 (D rise) and 1.432 fF (D fall).
@@ -291,35 +319,39 @@ CLK slew           Hold, D rise                        Hold, D fall
 5 ns               0.974       0.872       -0.515      1.559       1.399       -1.472
 =================  ==========  ==========  ==========  ==========  ==========  ==========
 
-min_pulse_width is 0.458, 0.511, 1.964 and 3.103 ns high at CLK 10 ps,
-223.6 ps, 2.612 ns and 5 ns, and 0.812, 0.855 and 6.157 ns low at CLK
-10 ps, 223.6 ps and 5 ns. The push-out at the setup point runs from 20.1 to
+min_pulse_width is 0.458, 0.511, 1.288, 1.964 and 3.103 ns high at CLK
+10 ps, 223.6 ps, 1.418 ns, 2.612 ns and 5 ns, and 0.812, 0.855, 3.659 and
+6.157 ns low at CLK 10 ps, 223.6 ps, 2.612 ns and 5 ns. The push-out at the setup point runs from 20.1 to
 90.9 ps on a rising D and from 34.0 to 49.3 ps on a falling D.
 
-The run of accuracy_constraints on this record (8 workers, 75 s) judged
-1057 points and simulated 524 of them in 305 ngspice runs. The largest
-misses as a share of the bound are given below, and every check passed it.
-The bound's 5 % is taken of the searched value.
+The run of accuracy_constraints on this record (8 workers, 168 s alone)
+judged 1818 points and simulated 984 of them in 325 ngspice runs. The
+largest misses as a share of the bound are given below, and every check
+passed it. The bound's 5 % is taken of the searched value.
 
 =====================  ======  ===========  ==========================================
 Table                  Points  Worst share  At
 =====================  ======  ===========  ==========================================
-setup, D rise          361     0.75         CLK 1417.7 ps, D 372.9 ps: -1.5 ps
-setup, D fall          180     0.92         CLK 1268.4 ps, D 36.7 ps: 2.1 ps
-hold, D rise           292     1.00         CLK 2014.8 ps, D 820.6 ps: -4.7 ps of 94.4
-hold, D fall           211     0.95         CLK 5 ns, D 2313.3 ps: 1.9 ps
-min_pulse_width high   7       0.79         CLK 1.2 ns: -45.3 ps of 1150.5
-min_pulse_width low    6       0.94         CLK 2.0 ns: -139.1 ps of 2966.0
+setup, D rise          435     0.80         zero crossing at CLK 1704.1 ps, D 522.1
+                                            ps: 1.59 ps
+setup, D fall          409     0.67         zero crossing at CLK 2267.9 ps, D 618.0
+                                            ps: 1.34 ps
+hold, D rise           505     0.98         CLK 4403.0 ps, D 2611.8 ps: -1.96 ps
+hold, D fall           454     0.92         CLK 5 ns, D 2313.3 ps: 1.84 ps
+min_pulse_width high   8       0.60         CLK 0.5 ns: 20.2 ps of 670.6
+min_pulse_width low    7       0.98         CLK 0.5 ns: 55.3 ps of 1124.0
 =====================  ======  ===========  ==========================================
 
-The push-out in setup.csv lay within 2.4 ps (D rise) and 1.7 ps (D fall) of
-the searches. At the named points setup and hold came within 3.0 ps of the
-searches, and at every hold point the flop kept the captured value with D
-moved at the written hold. A CLK pulse of the written width lost the new
-value at eight of the 13 pulse-width points, among them CLK 0.7, 1.2 and
-2.0 ns high and 1.2 and 2.0 ns low. Each of those widths lies within the
-bound but below the searched width, because between those grid points the
-width lies above the straight line through them. That miss stands on signoff/pending as
+The push-out in setup.csv lay within 0.61 (D rise) and 0.83 (D fall) of the
+bound of the searches. At the named points setup and hold came within 2.3
+ps of the searches, and at the eight points of the fault report within
+1.96 ps. At every hold point the flop kept the captured value with D moved
+at the written hold. A CLK pulse of the written width lost the new value at
+seven of the 15 pulse-width points: CLK 1.2 and 2.0 ns and the middles at
+2014.8 and 3805.9 ps high, and CLK 2.0 ns and the middles at 1417.7 and
+3805.9 ps low. Each of those widths lies within the bound but below the
+searched width, because between those grid points the width lies above the
+straight line through them. That miss stands on signoff/pending as
 olclocktree:pulse_width_written.
 
 In FlopPoint.SetupPointAtAnotherLoad, D-to-Q at a 20 fF Q load with D one
@@ -333,8 +365,8 @@ smaller. That miss stands on signoff/pending as olclocktree:setup_point_load.
 
 signoff's reference check reads the kit's dfxtp_1 tables at the same points.
 It does not judge constraints, but the hd configuration records their median
-distance as kit_median_error_ss_n40C_1v44_constraints_pct, which was 22.4 %
-in the signoff run of hd on the libraries of run char-16. The distances per
+distance as kit_median_error_ss_n40C_1v44_constraints_pct, which was 15.9 %
+in the signoff run of hd on the libraries of run char-17. The distances per
 table, taken from that run's reference.ss_n40C_1v44.csv, are given below as
 own less kit.
 
@@ -343,12 +375,12 @@ Table              Points  Median distance  Median       Largest       Mean sign
                            (ps)             distance     distance      distance (ps)
                                             (%)          (ps)
 =================  ======  ===============  ===========  ============  =============
-setup, D rise      135     90               31.7         401           +101
-setup, D fall      70      126              16.4         293           -34
-hold, D rise       110     89               21.6         363           -54
-hold, D fall       81      101              12.2         184           +87
-pulse, high        4       1434             51.6         5230          -2083
-pulse, low         3       357              26.1         2176          -885
+setup, D rise      150     95               25.6         401           +88
+setup, D fall      140     122              15.6         293           -6
+hold, D rise       169     88               20.4         363           -50
+hold, D fall       154     93               10.7         188           +83
+pulse, high        5       1369             51.5         5230          -1940
+pulse, low         4       525              21.0         2176          -837
 =================  ======  ===============  ===========  ============  =============
 
 The kit gives 8.333 ns for both pulse widths at 5 ns CLK slew, which is the

@@ -909,6 +909,23 @@ struct Batch {
   void run(SpicePool& pool) {
     if (jobs.empty()) return;
     auto results = pool.run(jobs);
+
+    // A deck that ngspice aborted with "Timestep too small" runs once
+    // more with every step bound 2 % smaller; what that run gives is read
+    std::vector<SpiceJob> again;
+    std::vector<std::size_t> which;
+    for (std::size_t k = 0; k < results.size(); ++k)
+      if (timestep_too_small(results[k].log)) {
+        again.push_back({jobs[k].name + ".rerun", smaller_step_deck(jobs[k].deck, 0.98)});
+        which.push_back(k);
+      }
+    if (!again.empty()) {
+      auto reruns = pool.run(again);
+      for (std::size_t k = 0; k < reruns.size(); ++k) {
+        ++*counters[which[k]];
+        results[which[k]] = reruns[k];
+      }
+    }
     for (std::size_t k = 0; k < results.size(); ++k) {
       ++*counters[k];
       readers[k](results[k]);
@@ -1709,6 +1726,36 @@ void run_rounds(std::vector<std::unique_ptr<SearchTask>>& tasks, std::vector<std
 
 }  // namespace
 
+bool timestep_too_small(const std::string& log) { return log.find("Timestep too small") != std::string::npos; }
+
+std::string smaller_step_deck(const std::string& deck, double share) {
+  if (!(share > 0 && share < 1)) throw std::invalid_argument(fmt::format("step share {} is not between 0 and 1", share));
+  std::istringstream in(deck);
+  std::string out;
+  int changed = 0, number = 0;
+  for (std::string line; std::getline(in, line);) {
+    // the title stays the first line
+    if (number++ == 1)
+      out += fmt::format("* run again with every step bound {:.0f} % smaller: ngspice aborted the first run with "
+                         "\"Timestep too small\"\n",
+                         100 * (1 - share));
+    std::istringstream words(line);
+    std::vector<std::string> word;
+    for (std::string w; words >> w;) word.push_back(w);
+    if (!word.empty() && word[0] == "tran") {
+      if (word.size() != 5) throw std::invalid_argument(fmt::format("tran line without a step bound: '{}'", line));
+      double bound = 0;
+      if (!parse_number(word[4], bound) || !(bound > 0))
+        throw std::invalid_argument(fmt::format("tran line with step bound '{}'", word[4]));
+      line = fmt::format("tran {} {} {} {}", word[1], word[2], word[3], spice_number(bound * share));
+      ++changed;
+    }
+    out += line + "\n";
+  }
+  if (changed == 0) throw std::invalid_argument("deck has no tran line");
+  return out;
+}
+
 void take_committed(FlopRecord& record, const FlopRecord& committed, double tolerance, const SplitRule& rule,
                     std::vector<std::string>& failures) {
   std::string where = fmt::format("committed record of {} at {}", committed.cell, committed.corner);
@@ -1805,17 +1852,19 @@ void take_committed(FlopRecord& record, const FlopRecord& committed, double tole
       }
       return largest;
     };
-    std::vector<PointKey> points = grid.needed();
+    // grid points, middles and centres first, then the zero crossings that
+    // their values place
     std::string missing;
-    for (const PointKey& point : points) {
-      std::vector<double> values;
-      for (const std::string& name : group.figures)
-        if (std::optional<double> found = value(name, point.first, point.second)) values.push_back(*found);
-        else if (missing.empty())
-          missing = fmt::format("{} {} at CLK slew {:.4g} ps D slew {:.4g} ps", name, group.edge, point.first * 1e12,
-                                point.second * 1e12);
-      if (values.size() == group.figures.size()) grid.add(point, values);
-    }
+    for (std::vector<PointKey> points = grid.needed(); !points.empty() && missing.empty(); points = grid.needed())
+      for (const PointKey& point : points) {
+        std::vector<double> values;
+        for (const std::string& name : group.figures)
+          if (std::optional<double> found = value(name, point.first, point.second)) values.push_back(*found);
+          else if (missing.empty())
+            missing = fmt::format("{} {} at CLK slew {:.4g} ps D slew {:.4g} ps", name, group.edge, point.first * 1e12,
+                                  point.second * 1e12);
+        if (values.size() == group.figures.size()) grid.add(point, values);
+      }
     if (!missing.empty()) {
       failures.push_back(fmt::format("{} holds no search of {}", where, missing));
       continue;
@@ -1830,8 +1879,10 @@ void take_committed(FlopRecord& record, const FlopRecord& committed, double tole
     }
     RefineResult check = grid.refine();
     if (!check.done)
-      failures.push_back(fmt::format("{}: {} {} misses {:.2f} % at {}, more than the split rule allows", where, first,
-                                     group.edge, check.worst_percent, check.worst_where));
+      failures.push_back(fmt::format("{}: {} {} misses {:.2f} ps, {:.2f} of the bound, at {}, more than the split rule "
+                                     "allows",
+                                     where, first, group.edge, check.worst_miss * 1e12, check.worst_ratio,
+                                     check.worst_where));
   }
   if (failures.size() != before) return;
 
@@ -2031,9 +2082,9 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
       if (points.empty()) {
         grid->last = grid->grid.refine();
         ++grid->passes;
-        std::cout << fmt::format("{:<30} {:<20} pass {:>2}: grid {} x {}, worst {:.2f} % {}\n", grid->job->flop->name,
-                                 grid->title(), grid->passes, grid->grid.first().size(), grid->grid.second().size(),
-                                 grid->last.worst_percent, grid->last.worst_where);
+        std::cout << fmt::format("{:<30} {:<20} pass {:>2}: grid {} x {}, worst {:.2f} ps, {:.2f} of the bound, {}\n",
+                                 grid->job->flop->name, grid->title(), grid->passes, grid->grid.first().size(), grid->grid.second().size(),
+                                 grid->last.worst_miss * 1e12, grid->last.worst_ratio, grid->last.worst_where);
         if (grid->last.done) grid->status = "pass";
         else if (grid->last.capped) grid->status = "miss";
         if (grid->status != "refining") continue;
@@ -2056,8 +2107,9 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
   for (auto& grid : grids) {
     if (grid->status == "refining") grid->status = "pass";
     if (grid->status == "miss")
-      grid->job->failures.push_back(fmt::format("{} misses {:.2f} % ({}) with an axis at {} points", grid->title(),
-                                                grid->last.worst_percent, grid->last.worst_where, flop_options.rule.cap));
+      grid->job->failures.push_back(fmt::format("{} misses {:.2f} ps, {:.2f} of the bound ({}), with an axis at {} points",
+                                                grid->title(), grid->last.worst_miss * 1e12, grid->last.worst_ratio,
+                                                grid->last.worst_where, flop_options.rule.cap));
     if (grid->status == "failed") grid->job->failures.push_back(fmt::format("{}: {}", grid->title(), grid->detail));
   }
 
@@ -2145,7 +2197,9 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
         }
       }
       std::string worst = grid->passes == 0 ? "not refined"
-                                            : fmt::format("worst {:.2f} % {}", grid->last.worst_percent, grid->last.worst_where);
+                                            : fmt::format("worst {:.2f} ps, {:.2f} of the bound, {}",
+                                                          grid->last.worst_miss * 1e12, grid->last.worst_ratio,
+                                                          grid->last.worst_where);
       record.notes.push_back(fmt::format("{} {} grid {} x {} after {} passes, {}", grid->title(), grid->status, clocks.size(),
                                          std::max<std::size_t>(1, datas.size()), grid->passes, worst));
       std::cout << fmt::format("{:<30} {:<20} {:<6} grid {:>2} x {:<2} passes {:>2}  {}\n", job->flop->name, grid->title(),

@@ -76,10 +76,12 @@ struct FlopOptions {
   bool warm_starts = true;        // false searches every point on its full bracket
 
   // Constraint grids split where interpolation misses the specification's
-  // 5 % or 2 ps. A search stops within 0.5 ps, so at half that bound, as
-  // the driver tables split, the quantisation of three searches alone could
+  // 5 % or 2 ps, taken as the least bound anywhere inside each interval or
+  // cell, so that setup and hold are judged against 2 ps where they change
+  // sign. A search stops within 0.5 ps, so at half that bound, as the
+  // driver tables split, the quantisation of three searches alone could
   // call for a split. false for refine writes the first grid as searched.
-  SplitRule rule{0.05, 2e-12, 16};
+  SplitRule rule{0.05, 2e-12, 16, true};
   bool refine = true;
 
   // Committed records by cell. A cell found here is searched on the first
@@ -298,6 +300,16 @@ struct ConstraintPoint {
   bool works_at_written = false;  // hold: Q keeps the captured value; pulse: Q takes the new value on both edges
   std::string failure;
 };
+
+// A log in which ngspice aborted a transient because its step fell below
+// its least
+bool timestep_too_small(const std::string& log);
+
+// The deck with the step bound (fourth value) of every tran line times
+// share, and a comment after the title line that says why. Throws
+// std::invalid_argument for a share outside (0, 1), a deck without a tran
+// line, or a tran line without a positive step bound.
+std::string smaller_step_deck(const std::string& deck, double share);
 
 void search_points(const KitSpec& kit, const FlopSpec& flop, const CharOptions& options, const FlopOptions& flop_options,
                    std::vector<ConstraintPoint>& points, SpicePool& pool);

@@ -9,12 +9,59 @@
 #include <cmath>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 namespace olct {
 
-double SplitRule::ratio(double interpolated, double simulated) const {
-  double allowed = std::max(relative * std::fabs(simulated), absolute);
-  return std::fabs(interpolated - simulated) / allowed;
+double SplitRule::allowed(const std::vector<double>& ends, double simulated) const {
+  if (!least_bound) return std::max(relative * std::fabs(simulated), absolute);
+  bool positive = simulated > 0, negative = simulated < 0;
+  double least = std::fabs(simulated);
+  for (double end : ends) {
+    positive = positive || end > 0;
+    negative = negative || end < 0;
+    least = std::min(least, std::fabs(end));
+  }
+  if (positive && negative) return absolute;
+  return std::max(relative * least, absolute);
+}
+
+std::optional<double> interval_crossing(double low, double high) {
+  if (!((low < 0 && high > 0) || (low > 0 && high < 0))) return std::nullopt;
+  return low / (low - high);
+}
+
+std::optional<std::pair<double, double>> cell_crossing(double c00, double c01, double c10, double c11) {
+  double corners[4] = {c00, c01, c10, c11};
+  if (!std::any_of(corners, corners + 4, [](double c) { return c > 0; }) ||
+      !std::any_of(corners, corners + 4, [](double c) { return c < 0; }))
+    return std::nullopt;
+  // Along each line of one coordinate the interpolation is straight in the
+  // other, so the zero line is solved on 2001 lines of each coordinate and
+  // the solution nearest the centre is kept
+  const int lines = 2001;
+  std::optional<std::pair<double, double>> best;
+  double best_distance = 0;
+  auto consider = [&](double u, double v) {
+    if (!(v >= 0 && v <= 1)) return;
+    double distance = (u - 0.5) * (u - 0.5) + (v - 0.5) * (v - 0.5);
+    if (!best || distance < best_distance) {
+      best = std::make_pair(u, v);
+      best_distance = distance;
+    }
+  };
+  for (int k = 0; k < lines; ++k) {
+    double t = double(k) / double(lines - 1);
+    // f(t, v) = a + b v, and f(u, t) = c + d u
+    double a = c00 * (1 - t) + c10 * t, b = (c01 - c00) * (1 - t) + (c11 - c10) * t;
+    if (b != 0) consider(t, -a / b);
+    double c = c00 * (1 - t) + c01 * t, d = (c10 - c00) * (1 - t) + (c11 - c01) * t;
+    if (d != 0) {
+      double u = -c / d;
+      if (u >= 0 && u <= 1) consider(u, t);
+    }
+  }
+  return best;
 }
 
 std::vector<double> geometric_axis(double first, double last, std::size_t points) {
@@ -60,7 +107,42 @@ std::vector<PointKey> FigureGrid::needed() const {
       PointKey point{first_lines[i], second_lines[j]};
       if (!values_.count(point)) points.push_back(point);
     }
+
+  // zero crossings, once the grid points that place them are all there
+  bool grid_known = true;
+  for (double first : first_)
+    for (double second : second_) grid_known = grid_known && values_.count({first, second});
+  if (grid_known) {
+    std::set<PointKey> listed(points.begin(), points.end());
+    for (const Crossing& crossing : crossings())
+      if (!values_.count(crossing.point) && listed.insert(crossing.point).second) points.push_back(crossing.point);
+  }
   return points;
+}
+
+std::vector<FigureGrid::Crossing> FigureGrid::crossings() const {
+  std::vector<Crossing> found;
+  if (!rule_.least_bound) return found;
+  for (std::size_t figure = 0; figure < figures_.size(); ++figure) {
+    auto value = [&](std::size_t i, std::size_t j) { return at(first_[i], second_[j])[figure]; };
+    for (std::size_t a = 0; a + 1 < first_.size(); ++a)
+      for (std::size_t j = 0; j < second_.size(); ++j)
+        if (std::optional<double> u = interval_crossing(value(a, j), value(a + 1, j)))
+          found.push_back({{first_[a] + *u * (first_[a + 1] - first_[a]), second_[j]}, figure, 0, a, j, *u, 0});
+    for (std::size_t i = 0; i < first_.size(); ++i)
+      for (std::size_t b = 0; b + 1 < second_.size(); ++b)
+        if (std::optional<double> v = interval_crossing(value(i, b), value(i, b + 1)))
+          found.push_back({{first_[i], second_[b] + *v * (second_[b + 1] - second_[b])}, figure, 1, i, b, 0, *v});
+    for (std::size_t a = 0; a + 1 < first_.size(); ++a)
+      for (std::size_t b = 0; b + 1 < second_.size(); ++b)
+        if (std::optional<std::pair<double, double>> uv =
+                cell_crossing(value(a, b), value(a, b + 1), value(a + 1, b), value(a + 1, b + 1))) {
+          auto [u, v] = *uv;
+          found.push_back({{first_[a] + u * (first_[a + 1] - first_[a]), second_[b] + v * (second_[b + 1] - second_[b])},
+                           figure, 2, a, b, u, v});
+        }
+  }
+  return found;
 }
 
 void FigureGrid::add(PointKey point, std::vector<double> values) {
@@ -81,27 +163,38 @@ RefineResult FigureGrid::refine() {
   if (!needed().empty()) throw std::logic_error("refine() before every midpoint was simulated");
 
   RefineResult result;
-  auto judge = [&](const std::vector<double>& interpolated, const std::vector<double>& simulated, double first,
-                   double second) {
+  // interpolated is weighted over the corners; each figure is judged
+  // against the rule's allowed miss over those corners
+  auto judge = [&](const std::vector<const std::vector<double>*>& corners, const std::vector<double>& interpolated,
+                   const std::vector<double>& simulated, double first, double second) {
     double worst = 0;
     for (std::size_t figure = 0; figure < figures_.size(); ++figure) {
-      double ratio = rule_.ratio(interpolated[figure], simulated[figure]);
+      std::vector<double> ends;
+      for (const std::vector<double>* corner : corners) ends.push_back((*corner)[figure]);
+      double miss = std::fabs(interpolated[figure] - simulated[figure]);
+      double ratio = miss / rule_.allowed(ends, simulated[figure]);
       worst = std::max(worst, ratio);
       if (ratio > result.worst_ratio) {
         result.worst_ratio = ratio;
-        result.worst_percent =
-            100.0 * std::fabs(interpolated[figure] - simulated[figure]) / std::fabs(simulated[figure]);
+        result.worst_percent = 100.0 * miss / std::fabs(simulated[figure]);
+        result.worst_miss = miss;
         result.worst_where = fmt::format("{} at {} {:.4g}", figures_[figure], first_name_, first);
         if (second_.size() > 1) result.worst_where += fmt::format(" {} {:.4g}", second_name_, second);
       }
     }
     return worst;
   };
-  auto mean = [&](std::initializer_list<const std::vector<double>*> corners) {
+  auto mean = [&](const std::vector<const std::vector<double>*>& corners) {
     std::vector<double> values(figures_.size(), 0);
     for (const std::vector<double>* corner : corners)
       for (std::size_t figure = 0; figure < figures_.size(); ++figure)
         values[figure] += (*corner)[figure] / double(corners.size());
+    return values;
+  };
+  auto weighted = [&](const std::vector<const std::vector<double>*>& corners, const std::vector<double>& weights) {
+    std::vector<double> values(figures_.size(), 0);
+    for (std::size_t k = 0; k < corners.size(); ++k)
+      for (std::size_t figure = 0; figure < figures_.size(); ++figure) values[figure] += weights[k] * (*corners[k])[figure];
     return values;
   };
 
@@ -110,34 +203,68 @@ RefineResult FigureGrid::refine() {
   for (std::size_t a = 0; a + 1 < first_.size(); ++a)
     for (double second : second_) {
       double first = middle(first_, a);
-      first_miss[a] = std::max(first_miss[a], judge(mean({&at(first_[a], second), &at(first_[a + 1], second)}),
-                                                    at(first, second), first, second));
+      std::vector<const std::vector<double>*> ends = {&at(first_[a], second), &at(first_[a + 1], second)};
+      first_miss[a] = std::max(first_miss[a], judge(ends, mean(ends), at(first, second), first, second));
     }
   for (std::size_t b = 0; b + 1 < second_.size(); ++b)
     for (double first : first_) {
       double second = middle(second_, b);
-      second_miss[b] = std::max(second_miss[b], judge(mean({&at(first, second_[b]), &at(first, second_[b + 1])}),
-                                                      at(first, second), first, second));
+      std::vector<const std::vector<double>*> ends = {&at(first, second_[b]), &at(first, second_[b + 1])};
+      second_miss[b] = std::max(second_miss[b], judge(ends, mean(ends), at(first, second), first, second));
     }
 
-  // cell centres: a miss there that neither edge explains is the cross
-  // term, which a split of either axis halves, so it goes to the worse
-  // axis, or to the one that still has room
+  // zero crossings on grid lines
+  std::vector<Crossing> crossing_points = crossings();
+  for (const Crossing& crossing : crossing_points) {
+    auto [first, second] = crossing.point;
+    if (crossing.along == 0) {
+      std::vector<const std::vector<double>*> ends = {&at(first_[crossing.first], second),
+                                                      &at(first_[crossing.first + 1], second)};
+      first_miss[crossing.first] = std::max(
+          first_miss[crossing.first],
+          judge(ends, weighted(ends, {1 - crossing.u, crossing.u}), at(first, second), first, second));
+    } else if (crossing.along == 1) {
+      std::vector<const std::vector<double>*> ends = {&at(first, second_[crossing.second]),
+                                                      &at(first, second_[crossing.second + 1])};
+      second_miss[crossing.second] = std::max(
+          second_miss[crossing.second],
+          judge(ends, weighted(ends, {1 - crossing.v, crossing.v}), at(first, second), first, second));
+    }
+  }
+
+  // Cell centres and zero crossings inside cells: a miss there that neither
+  // edge explains is the cross term, which a split of either axis halves,
+  // so it goes to the worse axis, or to the one that still has room
+  auto cell_miss = [&](std::size_t a, std::size_t b, double ratio) {
+    if (ratio > 1 && first_miss[a] <= 1 && second_miss[b] <= 1) {
+      bool first_full = first_.size() >= rule_.cap, second_full = second_.size() >= rule_.cap;
+      bool to_first = first_full != second_full ? second_full : first_miss[a] >= second_miss[b];
+      if (to_first)
+        first_miss[a] = std::max(first_miss[a], ratio);
+      else
+        second_miss[b] = std::max(second_miss[b], ratio);
+    }
+  };
+  std::vector<std::tuple<std::size_t, std::size_t, double>> cells;
   for (std::size_t a = 0; a + 1 < first_.size(); ++a)
     for (std::size_t b = 0; b + 1 < second_.size(); ++b) {
       double first = middle(first_, a), second = middle(second_, b);
-      std::vector<double> centre = mean({&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]),
-                                         &at(first_[a + 1], second_[b]), &at(first_[a + 1], second_[b + 1])});
-      double ratio = judge(centre, at(first, second), first, second);
-      if (ratio > 1 && first_miss[a] <= 1 && second_miss[b] <= 1) {
-        bool first_full = first_.size() >= rule_.cap, second_full = second_.size() >= rule_.cap;
-        bool to_first = first_full != second_full ? second_full : first_miss[a] >= second_miss[b];
-        if (to_first)
-          first_miss[a] = std::max(first_miss[a], ratio);
-        else
-          second_miss[b] = std::max(second_miss[b], ratio);
-      }
+      std::vector<const std::vector<double>*> corners = {&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]),
+                                                         &at(first_[a + 1], second_[b]), &at(first_[a + 1], second_[b + 1])};
+      cells.push_back({a, b, judge(corners, mean(corners), at(first, second), first, second)});
     }
+  for (const Crossing& crossing : crossing_points) {
+    if (crossing.along != 2) continue;
+    std::size_t a = crossing.first, b = crossing.second;
+    double u = crossing.u, v = crossing.v;
+    std::vector<const std::vector<double>*> corners = {&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]),
+                                                       &at(first_[a + 1], second_[b]), &at(first_[a + 1], second_[b + 1])};
+    std::vector<double> weights = {(1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v};
+    cells.push_back(
+        {a, b, judge(corners, weighted(corners, weights), at(crossing.point.first, crossing.point.second),
+                     crossing.point.first, crossing.point.second)});
+  }
+  for (const auto& [a, b, ratio] : cells) cell_miss(a, b, ratio);
 
   // Split the worst intervals, a few a pass so that later passes can aim.
   // A miss on an axis at its cap ends refinement with neither axis split,

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -27,14 +28,35 @@ struct SplitRule {
   double absolute = 1e-12;
   std::size_t cap = 12;  // points an axis
 
+  // With least_bound an interval or cell is judged against the least bound
+  // that applies anywhere inside it: the absolute floor where its ends or
+  // corners and the judged point differ in sign, and otherwise the relative
+  // share of the smallest magnitude among them, or the floor if that is
+  // larger. The grid then also searches, on each interval and cell whose
+  // ends or corners differ in sign, the point where the interpolated figure
+  // crosses zero, and judges it against the floor.
+  bool least_bound = false;
+
   // Each split adds a whole grid line, so only the worst interval of an
   // axis is split in one pass and the next pass judges again
   std::size_t splits_per_pass = 1;
 
-  // Miss of an interpolated value against the simulated one, in units of
-  // the allowed miss: above 1 splits
-  double ratio(double interpolated, double simulated) const;
+  // Allowed miss at a point whose value is simulated, inside an interval or
+  // cell whose ends or corners hold the values in ends. A miss larger than
+  // this splits.
+  double allowed(const std::vector<double>& ends, double simulated) const;
 };
+
+// The point of a grid-line interval, in its own coordinate from 0 to 1,
+// where the straight line between values of opposite sign crosses zero;
+// none when they do not differ in sign
+std::optional<double> interval_crossing(double low, double high);
+
+// The point nearest the centre of a cell, in its own coordinates from 0 to
+// 1 on each axis, where the bilinear interpolation of its corners crosses
+// zero; none when the corners do not differ in sign. Corners are (0,0),
+// (0,1), (1,0), (1,1), the first coordinate first.
+std::optional<std::pair<double, double>> cell_crossing(double c00, double c01, double c10, double c11);
 
 std::vector<double> geometric_axis(double first, double last, std::size_t points);
 
@@ -45,6 +67,7 @@ struct RefineResult {
   bool capped = false;        // an interval misses on an axis already at its cap
   double worst_ratio = 0;     // largest miss over the allowed miss
   double worst_percent = 0;   // that miss as a share of the simulated value
+  double worst_miss = 0;      // that miss, in the figure's own unit
   std::string worst_where;    // which figure and point
   std::size_t split_slew = 0; // intervals split in this step
   std::size_t split_load = 0;
@@ -52,9 +75,10 @@ struct RefineResult {
 
 // Named figures at every simulated point of a grid under midpoint
 // refinement. Each pass simulates the grid, the middle of every interval
-// along each grid line, and the centre of every cell; refine() then splits
-// each interval whose midpoints miss, reusing those midpoints as grid
-// points. An axis may hold a single point, which is never split, so the
+// along each grid line, and the centre of every cell, and under a
+// least_bound rule the zero crossings of intervals and cells whose ends or
+// corners differ in sign; refine() then splits each interval whose
+// midpoints or crossings miss, reusing the midpoints as grid points. An axis may hold a single point, which is never split, so the
 // second holds one for figures over the first axis alone.
 class FigureGrid {
  public:
@@ -65,8 +89,24 @@ class FigureGrid {
   const std::vector<double>& second() const { return second_; }
   const SplitRule& rule() const { return rule_; }
 
-  // Points still to simulate before refine() can run
+  // Points still to simulate before refine() can run. Zero crossings come
+  // once every grid point has its values, since they are placed from them.
   std::vector<PointKey> needed() const;
+
+  // Where one figure crosses zero on a grid-line interval or in a cell
+  struct Crossing {
+    PointKey point;
+    std::size_t figure = 0;
+    int along = 0;            // 0 an interval of the first axis, 1 of the second, 2 a cell
+    std::size_t first = 0;    // index of the interval, or of the grid line, on the first axis
+    std::size_t second = 0;   // the same on the second axis
+    double u = 0, v = 0;      // the point in the interval's or cell's own coordinates
+  };
+
+  // Zero crossings of the figures over the grid's intervals and cells;
+  // empty under a rule without least_bound. Throws std::logic_error when a
+  // grid point is missing.
+  std::vector<Crossing> crossings() const;
 
   // Throws std::invalid_argument when the count of values is not that of the figures
   void add(PointKey point, std::vector<double> values);

@@ -12,6 +12,7 @@
 #include <optional>
 
 #include "char/flipflop.hpp"
+#include "char/grid.hpp"
 #include "char/library.hpp"
 #include "liberty/arc.hpp"
 #include "support.hpp"
@@ -30,13 +31,26 @@ const double ps = 1e-12, ns = 1e-9;
 const std::vector<std::pair<double, double>> named_points = {{0.5 * ns, 0.3 * ns}, {1.0 * ns, 1.0 * ns}, {2.5 * ns, 0.1 * ns}};
 const std::vector<double> named_clocks = {0.5 * ns, 0.7 * ns, 1.2 * ns, 2.0 * ns};
 
+// Points near where setup and hold change sign that a later fault report
+// named, each in its own table, searched afresh on their full brackets
+struct ReportedPoint {
+  std::string table, edge;
+  double clock, data;
+};
+const std::vector<ReportedPoint> reported_points = {
+    {"setup", "fall", 5.0 * ns, 1.7989 * ns},   {"setup", "fall", 4.0927 * ns, 1.4177 * ns},
+    {"hold", "fall", 4.1322 * ns, 2.0147 * ns},  {"hold", "rise", 1.5839 * ns, 0.8206 * ns},
+    {"hold", "rise", 4.4712 * ns, 2.6118 * ns},  {"hold", "rise", 5.0 * ns, 2.95 * ns},
+    {"hold", "rise", 5.0 * ns, 3.06 * ns},       {"hold", "rise", 5.0 * ns, 2.9103 * ns},
+};
+
 // One point of one table. Interval middles and cell centres take the
 // search that refinement recorded there; named and sampled points are
 // searched afresh on their full brackets.
 struct Check {
   std::string table;  // setup, hold or min_pulse_width
   std::string edge;
-  std::string where;  // interval middle, cell centre or named
+  std::string where;  // interval middle, cell centre, zero crossing, named or reported
   double clock = 0, data = 0;
   double written = 0, push_out_written = 0;
   std::optional<double> recorded, recorded_push_out;
@@ -130,6 +144,24 @@ class accuracy_constraints : public ::testing::Test {
         for (double clock : middles(table.index_1))
           for (double data : middles(table.index_2)) places.push_back({clock, data, "cell centre"});
 
+        // where the written table crosses zero on a grid line or in a cell
+        const std::size_t rows = table.index_1.size(), columns = table.index_2.size();
+        auto written_at = [&](std::size_t i, std::size_t j) { return table.values[i * columns + j]; };
+        auto along = [](const std::vector<double>& axis, std::size_t k, double t) { return axis[k] + t * (axis[k + 1] - axis[k]); };
+        for (std::size_t i = 0; i < rows; ++i)
+          for (std::size_t j = 0; j < columns; ++j) {
+            if (i + 1 < rows)
+              if (std::optional<double> u = interval_crossing(written_at(i, j), written_at(i + 1, j)))
+                places.push_back({along(table.index_1, i, *u), table.index_2[j], "zero crossing"});
+            if (j + 1 < columns)
+              if (std::optional<double> v = interval_crossing(written_at(i, j), written_at(i, j + 1)))
+                places.push_back({table.index_1[i], along(table.index_2, j, *v), "zero crossing"});
+            if (i + 1 < rows && j + 1 < columns)
+              if (std::optional<std::pair<double, double>> uv = cell_crossing(
+                      written_at(i, j), written_at(i, j + 1), written_at(i + 1, j), written_at(i + 1, j + 1)))
+                places.push_back({along(table.index_1, i, uv->first), along(table.index_2, j, uv->second), "zero crossing"});
+          }
+
         std::optional<std::size_t> sample;
         for (auto [clock, data, where] : places) {
           Check check = check_at(name, edge, where, clock, data);
@@ -141,6 +173,8 @@ class accuracy_constraints : public ::testing::Test {
         }
         for (auto [clock, data] : named_points)
           if (inside(table.index_1, clock) && inside(table.index_2, data)) checks->push_back(check_at(name, edge, "named", clock, data));
+        for (const ReportedPoint& point : reported_points)
+          if (point.table == name && point.edge == edge) checks->push_back(check_at(name, edge, "reported", point.clock, point.data));
 
         // written values at every point, searches at the named points and
         // at the recorded point nearest the first named one
@@ -153,7 +187,7 @@ class accuracy_constraints : public ::testing::Test {
         for (std::size_t k = 0; k < checks->size(); ++k) {
           Check& check = (*checks)[k];
           if (check.table != name || check.edge != edge) continue;
-          bool named = check.where == "named";
+          bool named = check.where == "named" || check.where == "reported";
           if (named) simulate(check, true, {});
           else if (sample && k == *sample && check.recorded) simulate(check, true, {});
           else if (name == "hold") {
@@ -230,6 +264,8 @@ class accuracy_constraints : public ::testing::Test {
   // fresh, and a setup's push-out within the same bound of setup.csv
   static void within_bound(const std::string& table, const std::string& edge) {
     int count = 0;
+    double worst = -1, worst_push_out = -1;
+    std::string worst_at, worst_push_out_at;
     for (const Check& check : *checks) {
       if (check.table != table || check.edge != edge) continue;
       ++count;
@@ -246,13 +282,26 @@ class accuracy_constraints : public ::testing::Test {
       double allowed = std::max(0.05 * std::fabs(*value), 2 * ps);
       EXPECT_LE(std::fabs(check.written - *value), allowed)
           << where << ": table " << check.written / ps << " ps, search " << *value / ps << " ps";
+      if (std::fabs(check.written - *value) / allowed > worst) {
+        worst = std::fabs(check.written - *value) / allowed;
+        worst_at = fmt::format("{}: {:+.2f} ps of {:.2f} ps", where, (check.written - *value) / ps, *value / ps);
+      }
       if (table != "setup") continue;
       ASSERT_TRUE(push_out) << where << ": the committed record holds no push-out here";
       double allowed_push_out = std::max(0.05 * std::fabs(*push_out), 2 * ps);
       EXPECT_LE(std::fabs(check.push_out_written - *push_out), allowed_push_out)
           << where << ": push-out in setup.csv " << check.push_out_written / ps << " ps, search " << *push_out / ps << " ps";
+      if (std::fabs(check.push_out_written - *push_out) / allowed_push_out > worst_push_out) {
+        worst_push_out = std::fabs(check.push_out_written - *push_out) / allowed_push_out;
+        worst_push_out_at = fmt::format("{}: {:+.2f} ps of {:.2f} ps", where, (check.push_out_written - *push_out) / ps,
+                                        *push_out / ps);
+      }
     }
     EXPECT_GT(count, 0) << table << " " << edge << " has no point between grid points";
+    std::cout << fmt::format("{} {}: {} points, worst share of the bound {:.2f} at {}\n", table, edge, count, worst, worst_at);
+    if (table == "setup")
+      std::cout << fmt::format("push-out {}: worst share of the bound {:.2f} at {}\n", edge, worst_push_out,
+                               worst_push_out_at);
   }
 
   // The flop keeps the captured value with D moved at the written hold,
@@ -326,7 +375,7 @@ TEST_F(written_pulse_width, flop_takes_the_new_value_at_the_written_pulse_width)
 TEST_F(accuracy_constraints, recorded_searches_reproduce) {
   int count = 0;
   for (const Check& check : *checks) {
-    if (check.where == "named" || !check.simulated) continue;
+    if (check.where == "named" || check.where == "reported" || !check.simulated) continue;
     const ConstraintPoint& point = points->at(*check.simulated);
     if (!point.search) continue;
     ++count;

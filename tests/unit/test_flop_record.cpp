@@ -11,6 +11,7 @@
 #include <regex>
 
 #include "char/flipflop.hpp"
+#include "char/grid.hpp"
 #include "support.hpp"
 
 namespace fs = std::filesystem;
@@ -242,8 +243,19 @@ std::vector<double> with_middles(const std::vector<double>& axis) {
   return out;
 }
 
+// Where the setup of a grid crosses zero, as refinement places it
+std::vector<PointKey> setup_crossings(const std::vector<double>& clocks, const std::vector<double>& datas) {
+  FigureGrid grid(clocks, datas, {"setup"}, kRule, "CLK slew", "D slew");
+  for (double clock : clocks)
+    for (double data : datas) grid.add({clock, data}, {setup_at(clock, data)});
+  std::vector<PointKey> points;
+  for (const FigureGrid::Crossing& crossing : grid.crossings()) points.push_back(crossing.point);
+  return points;
+}
+
 // A record of setup rise and min_pulse_width high on the given axes, with
-// a search at every grid point, middle and centre
+// a search at every grid point, middle and centre, and where the setup
+// crosses zero
 FlopRecord grid_record(const std::vector<double>& clocks, const std::vector<double>& datas) {
   FlopRecord record;
   record.cell = "nokit_cell";
@@ -266,6 +278,10 @@ FlopRecord grid_record(const std::vector<double>& clocks, const std::vector<doub
       record.searches.push_back({"push_out", "rise", true, clock, data, push_out_at(clock, data)});
     }
     for (bool q_rises : {true, false}) record.searches.push_back({"min_pulse_width", "high", q_rises, clock, 0, pulse_at(clock, q_rises)});
+  }
+  for (auto [clock, data] : setup_crossings(clocks, datas)) {
+    record.searches.push_back({"setup", "rise", true, clock, data, setup_at(clock, data)});
+    record.searches.push_back({"push_out", "rise", true, clock, data, push_out_at(clock, data)});
   }
   return record;
 }
@@ -339,26 +355,47 @@ TEST(TakeCommitted, MissingPointTableOrOtherCellFails) {
 }
 
 // A committed record refined more loosely than the rule, or not at all, is
-// refused: a middle that misses by more, and a record without its searches
+// refused: a middle or a zero crossing that misses by more, and a record
+// without its searches. Setup at CLK 2505 ps runs from -198 ps at D 10 ps to
+// 1420 ps at D 5 ns, so its middle at D 2505 ps is held to 2 ps, not to 5 %
+// of its own 613 ps; the crossing on that line is held to 2 ps.
 TEST(TakeCommitted, RecordThatFailsRefinementIsRefused) {
-  for (double miss : {0.049, 0.051}) {
-    FlopRecord committed = committed_grid();
-    for (FlopSearch& search : committed.searches)
-      if (search.name == "setup" && search.clock_slew == 2.505e-9 && search.data_slew == 2.505e-9)
-        search.value /= 1 - miss;
-    FlopRecord record = fresh_grid();
-    std::vector<std::string> failures;
-    take_committed(record, committed, 0.5e-12, kRule, failures);
-    EXPECT_EQ(failures.size(), miss > 0.05 ? 1u : 0u) << miss;
-    if (!failures.empty()) {
-      EXPECT_TRUE(contains(failures.front(), "more than the split rule allows")) << failures.front();
+  const std::vector<PointKey> crossings = setup_crossings(with_middles(kFirst), kFirst);
+  ASSERT_FALSE(crossings.empty());
+  const PointKey crossing = crossings.front();
+  for (double miss : {1.98e-12, -1.98e-12, 2.02e-12, -2.02e-12})
+    for (bool at_crossing : {false, true}) {
+      FlopRecord committed = committed_grid();
+      for (FlopSearch& search : committed.searches) {
+        PointKey point{search.clock_slew, search.data_slew};
+        if (search.name == "setup" && point == (at_crossing ? crossing : PointKey{2.505e-9, 2.505e-9})) search.value += miss;
+      }
+      FlopRecord record = fresh_grid();
+      std::vector<std::string> failures;
+      take_committed(record, committed, 0.5e-12, kRule, failures);
+      EXPECT_EQ(failures.size(), std::fabs(miss) > 2e-12 ? 1u : 0u) << miss << " at crossing " << at_crossing;
+      if (!failures.empty()) {
+        EXPECT_TRUE(contains(failures.front(), "more than the split rule allows")) << failures.front();
+      }
     }
-  }
+
+  // a record refined before zero crossings were searched
+  FlopRecord without = committed_grid();
+  without.searches.erase(std::remove_if(without.searches.begin(), without.searches.end(),
+                                        [&](const FlopSearch& search) {
+                                          return search.clock_slew == crossing.first && search.data_slew == crossing.second;
+                                        }),
+                         without.searches.end());
+  FlopRecord record = fresh_grid();
+  std::vector<std::string> failures;
+  take_committed(record, without, 0.5e-12, kRule, failures);
+  ASSERT_EQ(failures.size(), 1u);
+  EXPECT_TRUE(contains(failures.front(), "holds no search of setup rise")) << failures.front();
 
   FlopRecord bare = fresh_grid();
   bare.tables = committed_grid().tables;
-  FlopRecord record = fresh_grid();
-  std::vector<std::string> failures;
+  record = fresh_grid();
+  failures.clear();
   take_committed(record, bare, 0.5e-12, kRule, failures);
   ASSERT_FALSE(failures.empty());
   EXPECT_TRUE(contains(failures.front(), "holds no search of setup rise")) << failures.front();
@@ -465,4 +502,35 @@ TEST(FlopSearches, WarmGridWithinTheStopOfTheFullBrackets) {
   }
   std::cout << "warm starts " << warm << " of " << searches << ", " << widened << " widened; largest difference "
             << largest * 1e12 << " ps over " << compared << " points of the first grid\n";
+}
+
+// ----------------------------------------------------------------------
+// Decks run again after ngspice aborts on its least step
+// ----------------------------------------------------------------------
+
+TEST(SmallerStepDeck, EveryTranStepBoundScaledAndTheReasonFirst) {
+  const std::string deck =
+      "* nokit deck\n.control\nalter cload c = 5e-15\ntran 5e-12 3.75125e-08 0 5e-12\nmeas tran dq_0 find v(q) at=1e-9\n"
+      "destroy all\ntran 1e-11 2e-08 0 2e-11\n.endc\n";
+  const std::string again = smaller_step_deck(deck, 0.98);
+  EXPECT_EQ(again.rfind("* nokit deck\n* run again with every step bound 2 % smaller", 0), 0u) << again;
+  EXPECT_TRUE(contains(again, "\ntran 5e-12 3.75125e-08 0 4.9e-12\n")) << again;
+  EXPECT_TRUE(contains(again, "\ntran 1e-11 2e-08 0 1.96e-11\n")) << again;
+  EXPECT_TRUE(contains(again, "\nmeas tran dq_0 find v(q) at=1e-9\n")) << again;
+  EXPECT_TRUE(contains(again, "\nalter cload c = 5e-15\n")) << again;
+}
+
+TEST(SmallerStepDeck, MissingOrGarbledStepBoundAndShareThrow) {
+  EXPECT_THROW(smaller_step_deck("* nokit\n.control\nop\n.endc\n", 0.98), std::invalid_argument);
+  EXPECT_THROW(smaller_step_deck("tran 5e-12 3e-08\n", 0.98), std::invalid_argument);
+  EXPECT_THROW(smaller_step_deck("tran 5e-12 3e-08 0 5x\n", 0.98), std::invalid_argument);
+  EXPECT_THROW(smaller_step_deck("tran 5e-12 3e-08 0 0\n", 0.98), std::invalid_argument);
+  EXPECT_THROW(smaller_step_deck("tran 5e-12 3e-08 0 5e-12\n", 1.0), std::invalid_argument);
+  EXPECT_THROW(smaller_step_deck("tran 5e-12 3e-08 0 5e-12\n", 0.0), std::invalid_argument);
+}
+
+TEST(SmallerStepDeck, OnlyAnAbortOnTheLeastStepCallsForIt) {
+  EXPECT_TRUE(timestep_too_small("doAnalyses: TRAN:  Timestep too small; time = 2.70605e-08, timestep = 6.25e-24"));
+  EXPECT_FALSE(timestep_too_small("Error: measure  dq_0  trig(TRIG) : out of interval"));
+  EXPECT_FALSE(timestep_too_small(""));
 }

@@ -5,6 +5,7 @@
 #include <functional>
 #include <limits>
 #include <map>
+#include <optional>
 #include <random>
 #include <stdexcept>
 #include <tuple>
@@ -340,19 +341,157 @@ TEST(FigureGrid, OnePointSecondAxisIsOneDimensional) {
   EXPECT_EQ(grid.second(), std::vector<double>{0.0});
 }
 
-TEST(FigureGrid, MissJustPastFivePercentSplits) {
+// The bound of an interval is 5 % of the least value at its ends, here the
+// 405 ps at 10 ps CLK slew, not 5 % of the 1655 ps at its middle
+TEST(FigureGrid, MissJustPastFivePercentOfTheLeastEndSplits) {
   const double straight = 400 * ps + 0.5 * kMidClock;
+  const double least = 400 * ps + 0.5 * kClocks[0];
   FigureGrid past = pulse_grid(), under = pulse_grid();
-  simulate_pulse(past, missed_by(straight, 5.01));
-  simulate_pulse(under, missed_by(straight, 4.99));
+  simulate_pulse(past, straight + 0.0501 * least);
+  simulate_pulse(under, straight + 0.0499 * least);
   RefineResult split = past.refine(), kept = under.refine();
   EXPECT_FALSE(split.done);
   EXPECT_EQ(split.split_slew, 1u);
   EXPECT_EQ(past.first().size(), 3u);
+  EXPECT_NEAR(split.worst_ratio, 1.002, 1e-9);
+  EXPECT_NEAR(split.worst_miss, 0.0501 * least, 1e-18);
   EXPECT_EQ(split.worst_where.rfind("min_pulse_width at CLK slew", 0), 0u) << split.worst_where;
   EXPECT_EQ(split.worst_where.find("D slew"), std::string::npos) << split.worst_where;
   EXPECT_TRUE(kept.done);
   EXPECT_EQ(under.first().size(), 2u);
+}
+
+// The least bound, with the smaller end on either side, and with the
+// judged point smaller than both ends
+TEST(SplitRuleLeastBound, LeastMagnitudeAmongEndsAndPointInBothOrders) {
+  const SplitRule rule = kConstraintRule;
+  EXPECT_DOUBLE_EQ(rule.allowed({100 * ps, 400 * ps}, 250 * ps), 5 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({400 * ps, 100 * ps}, 250 * ps), 5 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({-400 * ps, -100 * ps}, -250 * ps), 5 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({400 * ps, 300 * ps}, 60 * ps), 3 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({41 * ps, 400 * ps}, 250 * ps), 2.05 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({39 * ps, 400 * ps}, 250 * ps), 2 * ps);
+  // values that differ in sign anywhere leave the floor
+  EXPECT_DOUBLE_EQ(rule.allowed({-70 * ps, 400 * ps}, 160 * ps), 2 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({400 * ps, -70 * ps}, 160 * ps), 2 * ps);
+  EXPECT_DOUBLE_EQ(rule.allowed({300 * ps, 400 * ps}, -1 * ps), 2 * ps);
+  // without least_bound the point's own value sets the bound, as the driver tables take it
+  SplitRule own = rule;
+  own.least_bound = false;
+  EXPECT_DOUBLE_EQ(own.allowed({-70 * ps, 400 * ps}, 160 * ps), 8 * ps);
+}
+
+TEST(ZeroCrossing, IntervalPlacesTheStraightLineZeroInBothSenses) {
+  ASSERT_TRUE(interval_crossing(-30 * ps, 90 * ps));
+  EXPECT_DOUBLE_EQ(*interval_crossing(-30 * ps, 90 * ps), 0.25);
+  EXPECT_DOUBLE_EQ(*interval_crossing(90 * ps, -30 * ps), 0.75);
+  EXPECT_FALSE(interval_crossing(30 * ps, 90 * ps));
+  EXPECT_FALSE(interval_crossing(-30 * ps, -90 * ps));
+  EXPECT_FALSE(interval_crossing(0.0, 90 * ps));  // a zero at a grid point is that grid point
+  EXPECT_FALSE(interval_crossing(std::nan(""), 90 * ps));
+}
+
+TEST(ZeroCrossing, CellPointLiesOnTheBilinearZeroNearestTheCentre) {
+  auto bilinear = [](const double c[4], double u, double v) {
+    return c[0] * (1 - u) * (1 - v) + c[1] * (1 - u) * v + c[2] * u * (1 - v) + c[3] * u * v;
+  };
+  // every corner differs: a zero line across the cell, and one that cuts a corner
+  const double across[4] = {-40, -10, 30, 70}, corner[4] = {-5, 20, 30, 80}, other[4] = {80, 30, 20, -5};
+  for (const double* c : {across, corner, other}) {
+    std::optional<std::pair<double, double>> point = cell_crossing(c[0], c[1], c[2], c[3]);
+    ASSERT_TRUE(point);
+    auto [u, v] = *point;
+    EXPECT_NEAR(bilinear(c, u, v), 0, 1e-9);
+    EXPECT_GE(u, 0);
+    EXPECT_LE(u, 1);
+    EXPECT_GE(v, 0);
+    EXPECT_LE(v, 1);
+    // no point of the zero line on 201 lines of either coordinate lies nearer the centre
+    double distance = (u - 0.5) * (u - 0.5) + (v - 0.5) * (v - 0.5);
+    for (int k = 0; k <= 200; ++k) {
+      double t = k / 200.0;
+      double a = c[0] * (1 - t) + c[2] * t, b = (c[1] - c[0]) * (1 - t) + (c[3] - c[2]) * t;
+      double w = -a / b;
+      if (w >= 0 && w <= 1) EXPECT_GE((t - 0.5) * (t - 0.5) + (w - 0.5) * (w - 0.5), distance - 1e-6);
+    }
+  }
+  // the corner-cutting zero lies near the negative corner, at either end
+  EXPECT_LT(cell_crossing(corner[0], corner[1], corner[2], corner[3])->first, 0.25);
+  EXPECT_GT(cell_crossing(other[0], other[1], other[2], other[3])->first, 0.75);
+  EXPECT_FALSE(cell_crossing(10, 20, 30, 40));
+  EXPECT_FALSE(cell_crossing(-10, -20, -30, -40));
+  EXPECT_FALSE(cell_crossing(0, 20, 30, 40));
+}
+
+namespace {
+
+// A hold that rises straight from -30 ps to 90 ps over the CLK axis and
+// is flat over the D axis, except at the points in off
+void simulate_hold(FigureGrid& grid, std::map<PointKey, double> off = {}) {
+  for (const PointKey& point : grid.needed()) {
+    auto found = off.find(point);
+    double straight = -30 * ps + 120 * ps * (point.first - kClocks[0]) / (kClocks[1] - kClocks[0]);
+    grid.add(point, {found == off.end() ? straight : found->second});
+  }
+}
+
+}  // namespace
+
+// The zero crossing of each grid line is searched once the grid points
+// place it, and a miss just past 2 ps there splits, in both senses
+TEST(FigureGrid, ZeroCrossingJustPastTwoPicosecondsSplits) {
+  const std::vector<double> datas = {10 * ps, 20 * ps};
+  const double crossing = kClocks[0] + 0.25 * (kClocks[1] - kClocks[0]);
+  for (double miss : {2.02 * ps, -2.02 * ps, 1.98 * ps, -1.98 * ps}) {
+    FigureGrid grid(kClocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
+    simulate_hold(grid);
+    std::vector<PointKey> crossings = grid.needed();
+    ASSERT_EQ(crossings.size(), 3u) << "one on each grid line and one in the cell";
+    EXPECT_EQ(crossings[0], (PointKey{crossing, datas[0]}));
+    EXPECT_EQ(crossings[1], (PointKey{crossing, datas[1]}));
+    EXPECT_NEAR(crossings[2].first, crossing, 1e-18);
+    simulate_hold(grid, {{{crossing, datas[0]}, miss}});
+    EXPECT_TRUE(grid.needed().empty());
+    RefineResult result = grid.refine();
+    EXPECT_EQ(result.done, std::fabs(miss) < 2 * ps) << miss / ps;
+    EXPECT_EQ(result.split_slew, std::fabs(miss) < 2 * ps ? 0u : 1u) << miss / ps;
+    EXPECT_EQ(result.split_load, 0u);
+  }
+}
+
+// The middle of an interval whose ends differ in sign is held to 2 ps,
+// though 5 % of its own value is larger
+TEST(FigureGrid, MiddleOfAnIntervalThatChangesSignHeldToTwoPicoseconds) {
+  const std::vector<double> datas = {10 * ps};
+  for (double miss : {2.02 * ps, 1.98 * ps}) {
+    FigureGrid grid(kClocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
+    simulate_hold(grid, {{{kMidClock, datas[0]}, 30 * ps + miss}});
+    simulate_hold(grid);
+    EXPECT_EQ(grid.refine().done, miss < 2 * ps) << miss / ps;
+  }
+}
+
+// A crossing inside a cell that misses goes to an axis though both edges pass
+TEST(FigureGrid, CellCrossingMissSplitsAnAxis) {
+  const std::vector<double> datas = {10 * ps, 20 * ps};
+  FigureGrid grid(kClocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
+  simulate_hold(grid);
+  std::vector<PointKey> crossings = grid.needed();
+  ASSERT_EQ(crossings.size(), 3u);
+  simulate_hold(grid, {{crossings[2], 2.5 * ps}});
+  RefineResult result = grid.refine();
+  EXPECT_FALSE(result.done);
+  EXPECT_EQ(result.split_slew + result.split_load, 1u);
+}
+
+// Without least_bound no crossing is searched
+TEST(FigureGrid, NoCrossingsWithoutLeastBound) {
+  SplitRule rule = kConstraintRule;
+  rule.least_bound = false;
+  FigureGrid grid(kClocks, {10 * ps, 20 * ps}, {"hold"}, rule, "CLK slew", "D slew");
+  simulate_hold(grid);
+  EXPECT_TRUE(grid.needed().empty());
+  EXPECT_TRUE(grid.crossings().empty());
 }
 
 // A hold near zero is held to 2 ps, not to 5 % of itself
