@@ -415,16 +415,16 @@ point starts from node sets at that transient's final voltages, so it keeps
 the state. Its eight states run from 0.43 to 0.94 pW. The one-point checks
 below compare each kind of figure with a second simulation.
 
-=============================================  ==========================  ========
-Check                                          Result                      Bound
-=============================================  ==========================  ========
-hd clkbuf_2 energy, both edges, longer run     within 0.02 % (mid point)   5 %
-dfxtp_1 Q arc energy, two-clock-edge deck      3.4 % rise, 3.2 % fall      5 %
-dfxtp_1 leakage against a 1 ms transient       1.2 % and 4.7 %             5 %
-hd clkbuf_2 and nand2_1 leakage, second op     5 of 6 states; !A&B 30.5 %  5 %
-dfxtp_1 min_pulse_width, second run            works at 1.05x, fails 0.7x  as stated
-dfxtp_1 setup point at 20 fF, per D edge       0.27 ps and 0.04 ps         1 ps
-=============================================  ==========================  ========
+=============================================  ==========================================  =========
+Check                                          Result                                      Bound
+=============================================  ==========================================  =========
+hd clkbuf_2 energy, both edges, longer run     within 0.02 % (mid point)                   5 %
+dfxtp_1 Q arc energy, two-clock-edge deck      3.4 % rise, 3.2 % fall                      5 %
+dfxtp_1 leakage against a 1 ms transient       1.2 % and 4.7 %                             5 %
+hd clkbuf_2 and nand2_1 leakage, second op     5 of 6 states; !A&B 30.5 %                  5 %
+dfxtp_1 min_pulse_width, second run            works at 1.05x, fails 0.7x                  as stated
+dfxtp_1 setup point at 20 fF, per D edge       1.70 ps rise (fails, listed), 0.79 ps fall  1 ps
+=============================================  ==========================================  =========
 
 The nand2_1 state !A&B draws a few fW, where ngspice does not resolve the
 supply current at the operating point. Three decks that differ only in how
