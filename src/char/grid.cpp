@@ -198,18 +198,32 @@ RefineResult FigureGrid::refine() {
     return values;
   };
 
+  // the ends of an interval of either axis through a point on its grid
+  // line, and the corners of a cell
+  using Corners = std::vector<const std::vector<double>*>;
+  auto first_ends = [&](std::size_t a, double second) -> Corners {
+    return {&at(first_[a], second), &at(first_[a + 1], second)};
+  };
+  auto second_ends = [&](double first, std::size_t b) -> Corners {
+    return {&at(first, second_[b]), &at(first, second_[b + 1])};
+  };
+  auto cell_corners = [&](std::size_t a, std::size_t b) -> Corners {
+    return {&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]), &at(first_[a + 1], second_[b]),
+            &at(first_[a + 1], second_[b + 1])};
+  };
+
   // interval middles along grid lines
   std::vector<double> first_miss(first_.size() - 1, 0), second_miss(second_.size() - 1, 0);
   for (std::size_t a = 0; a + 1 < first_.size(); ++a)
     for (double second : second_) {
       double first = middle(first_, a);
-      std::vector<const std::vector<double>*> ends = {&at(first_[a], second), &at(first_[a + 1], second)};
+      Corners ends = first_ends(a, second);
       first_miss[a] = std::max(first_miss[a], judge(ends, mean(ends), at(first, second), first, second));
     }
   for (std::size_t b = 0; b + 1 < second_.size(); ++b)
     for (double first : first_) {
       double second = middle(second_, b);
-      std::vector<const std::vector<double>*> ends = {&at(first, second_[b]), &at(first, second_[b + 1])};
+      Corners ends = second_ends(first, b);
       second_miss[b] = std::max(second_miss[b], judge(ends, mean(ends), at(first, second), first, second));
     }
 
@@ -218,17 +232,15 @@ RefineResult FigureGrid::refine() {
   for (const Crossing& crossing : crossing_points) {
     auto [first, second] = crossing.point;
     if (crossing.along == 0) {
-      std::vector<const std::vector<double>*> ends = {&at(first_[crossing.first], second),
-                                                      &at(first_[crossing.first + 1], second)};
-      first_miss[crossing.first] = std::max(
-          first_miss[crossing.first],
-          judge(ends, weighted(ends, {1 - crossing.u, crossing.u}), at(first, second), first, second));
+      Corners ends = first_ends(crossing.first, second);
+      first_miss[crossing.first] =
+          std::max(first_miss[crossing.first],
+                   judge(ends, weighted(ends, {1 - crossing.u, crossing.u}), at(first, second), first, second));
     } else if (crossing.along == 1) {
-      std::vector<const std::vector<double>*> ends = {&at(first, second_[crossing.second]),
-                                                      &at(first, second_[crossing.second + 1])};
-      second_miss[crossing.second] = std::max(
-          second_miss[crossing.second],
-          judge(ends, weighted(ends, {1 - crossing.v, crossing.v}), at(first, second), first, second));
+      Corners ends = second_ends(first, crossing.second);
+      second_miss[crossing.second] =
+          std::max(second_miss[crossing.second],
+                   judge(ends, weighted(ends, {1 - crossing.v, crossing.v}), at(first, second), first, second));
     }
   }
 
@@ -249,16 +261,14 @@ RefineResult FigureGrid::refine() {
   for (std::size_t a = 0; a + 1 < first_.size(); ++a)
     for (std::size_t b = 0; b + 1 < second_.size(); ++b) {
       double first = middle(first_, a), second = middle(second_, b);
-      std::vector<const std::vector<double>*> corners = {&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]),
-                                                         &at(first_[a + 1], second_[b]), &at(first_[a + 1], second_[b + 1])};
+      Corners corners = cell_corners(a, b);
       cells.push_back({a, b, judge(corners, mean(corners), at(first, second), first, second)});
     }
   for (const Crossing& crossing : crossing_points) {
     if (crossing.along != 2) continue;
     std::size_t a = crossing.first, b = crossing.second;
     double u = crossing.u, v = crossing.v;
-    std::vector<const std::vector<double>*> corners = {&at(first_[a], second_[b]), &at(first_[a], second_[b + 1]),
-                                                       &at(first_[a + 1], second_[b]), &at(first_[a + 1], second_[b + 1])};
+    Corners corners = cell_corners(a, b);
     std::vector<double> weights = {(1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v};
     cells.push_back(
         {a, b, judge(corners, weighted(corners, weights), at(crossing.point.first, crossing.point.second),

@@ -146,19 +146,18 @@ class accuracy_constraints : public ::testing::Test {
 
         // where the written table crosses zero on a grid line or in a cell
         const std::size_t rows = table.index_1.size(), columns = table.index_2.size();
-        auto written_at = [&](std::size_t i, std::size_t j) { return table.values[i * columns + j]; };
         auto along = [](const std::vector<double>& axis, std::size_t k, double t) { return axis[k] + t * (axis[k + 1] - axis[k]); };
         for (std::size_t i = 0; i < rows; ++i)
           for (std::size_t j = 0; j < columns; ++j) {
             if (i + 1 < rows)
-              if (std::optional<double> u = interval_crossing(written_at(i, j), written_at(i + 1, j)))
+              if (std::optional<double> u = interval_crossing(table.at(i, j), table.at(i + 1, j)))
                 places.push_back({along(table.index_1, i, *u), table.index_2[j], "zero crossing"});
             if (j + 1 < columns)
-              if (std::optional<double> v = interval_crossing(written_at(i, j), written_at(i, j + 1)))
+              if (std::optional<double> v = interval_crossing(table.at(i, j), table.at(i, j + 1)))
                 places.push_back({table.index_1[i], along(table.index_2, j, *v), "zero crossing"});
             if (i + 1 < rows && j + 1 < columns)
               if (std::optional<std::pair<double, double>> uv = cell_crossing(
-                      written_at(i, j), written_at(i, j + 1), written_at(i + 1, j), written_at(i + 1, j + 1)))
+                      table.at(i, j), table.at(i, j + 1), table.at(i + 1, j), table.at(i + 1, j + 1)))
                 places.push_back({along(table.index_1, i, uv->first), along(table.index_2, j, uv->second), "zero crossing"});
           }
 
