@@ -2083,8 +2083,8 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
         grid->last = grid->grid.refine();
         ++grid->passes;
         std::cout << fmt::format("{:<30} {:<20} pass {:>2}: grid {} x {}, worst {:.2f} ps, {:.2f} of the bound, {}\n",
-                                 grid->job->flop->name, grid->title(), grid->passes, grid->grid.first().size(), grid->grid.second().size(),
-                                 grid->last.worst_miss * 1e12, grid->last.worst_ratio, grid->last.worst_where);
+                                 grid->job->flop->name, grid->title(), grid->passes, grid->grid.first().size(),
+                                 grid->grid.second().size(), grid->last.worst_miss * 1e12, grid->last.worst_ratio, grid->last.worst_where);
         if (grid->last.done) grid->status = "pass";
         else if (grid->last.capped) grid->status = "miss";
         if (grid->status != "refining") continue;

@@ -163,10 +163,12 @@ RefineResult FigureGrid::refine() {
   if (!needed().empty()) throw std::logic_error("refine() before every midpoint was simulated");
 
   RefineResult result;
+  using Corners = std::vector<const std::vector<double>*>;
+
   // interpolated is weighted over the corners; each figure is judged
   // against the rule's allowed miss over those corners
-  auto judge = [&](const std::vector<const std::vector<double>*>& corners, const std::vector<double>& interpolated,
-                   const std::vector<double>& simulated, double first, double second) {
+  auto judge = [&](const Corners& corners, const std::vector<double>& interpolated, const std::vector<double>& simulated,
+                   double first, double second) {
     double worst = 0;
     for (std::size_t figure = 0; figure < figures_.size(); ++figure) {
       std::vector<double> ends;
@@ -184,23 +186,19 @@ RefineResult FigureGrid::refine() {
     }
     return worst;
   };
-  auto mean = [&](const std::vector<const std::vector<double>*>& corners) {
-    std::vector<double> values(figures_.size(), 0);
-    for (const std::vector<double>* corner : corners)
-      for (std::size_t figure = 0; figure < figures_.size(); ++figure)
-        values[figure] += (*corner)[figure] / double(corners.size());
-    return values;
-  };
-  auto weighted = [&](const std::vector<const std::vector<double>*>& corners, const std::vector<double>& weights) {
+  auto weighted = [&](const Corners& corners, const std::vector<double>& weights) {
     std::vector<double> values(figures_.size(), 0);
     for (std::size_t k = 0; k < corners.size(); ++k)
       for (std::size_t figure = 0; figure < figures_.size(); ++figure) values[figure] += weights[k] * (*corners[k])[figure];
     return values;
   };
+  // equal weights of a half or a quarter, exact in binary
+  auto mean = [&](const Corners& corners) {
+    return weighted(corners, std::vector<double>(corners.size(), 1.0 / double(corners.size())));
+  };
 
   // the ends of an interval of either axis through a point on its grid
   // line, and the corners of a cell
-  using Corners = std::vector<const std::vector<double>*>;
   auto first_ends = [&](std::size_t a, double second) -> Corners {
     return {&at(first_[a], second), &at(first_[a + 1], second)};
   };

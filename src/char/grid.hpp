@@ -78,8 +78,9 @@ struct RefineResult {
 // along each grid line, and the centre of every cell, and under a
 // least_bound rule the zero crossings of intervals and cells whose ends or
 // corners differ in sign; refine() then splits each interval whose
-// midpoints or crossings miss, reusing the midpoints as grid points. An axis may hold a single point, which is never split, so the
-// second holds one for figures over the first axis alone.
+// midpoints or crossings miss, reusing the midpoints as grid points. An
+// axis may hold a single point, which is never split, so the second holds
+// one for figures over the first axis alone.
 class FigureGrid {
  public:
   FigureGrid(std::vector<double> first, std::vector<double> second, std::vector<std::string> figures, SplitRule rule,

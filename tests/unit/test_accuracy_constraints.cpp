@@ -263,8 +263,18 @@ class accuracy_constraints : public ::testing::Test {
   // fresh, and a setup's push-out within the same bound of setup.csv
   static void within_bound(const std::string& table, const std::string& edge) {
     int count = 0;
-    double worst = -1, worst_push_out = -1;
-    std::string worst_at, worst_push_out_at;
+    // each figure's worst share of its bound, and where
+    std::map<std::string, std::pair<double, std::string>> worst;
+    auto judge = [&](const std::string& figure, const std::string& where, double written, double searched) {
+      double allowed = std::max(0.05 * std::fabs(searched), 2 * ps);
+      EXPECT_LE(std::fabs(written - searched), allowed)
+          << where << ": " << figure << " written " << written / ps << " ps, search " << searched / ps << " ps";
+      auto& [share, at] = worst.emplace(figure, std::make_pair(-1.0, std::string())).first->second;
+      if (std::fabs(written - searched) / allowed > share) {
+        share = std::fabs(written - searched) / allowed;
+        at = fmt::format("{}: {:+.2f} ps of {:.2f} ps", where, (written - searched) / ps, searched / ps);
+      }
+    };
     for (const Check& check : *checks) {
       if (check.table != table || check.edge != edge) continue;
       ++count;
@@ -278,29 +288,15 @@ class accuracy_constraints : public ::testing::Test {
         push_out = point->push_out;
       }
       ASSERT_TRUE(value) << where << ": the committed record holds no search here";
-      double allowed = std::max(0.05 * std::fabs(*value), 2 * ps);
-      EXPECT_LE(std::fabs(check.written - *value), allowed)
-          << where << ": table " << check.written / ps << " ps, search " << *value / ps << " ps";
-      if (std::fabs(check.written - *value) / allowed > worst) {
-        worst = std::fabs(check.written - *value) / allowed;
-        worst_at = fmt::format("{}: {:+.2f} ps of {:.2f} ps", where, (check.written - *value) / ps, *value / ps);
-      }
+      judge(table, where, check.written, *value);
       if (table != "setup") continue;
       ASSERT_TRUE(push_out) << where << ": the committed record holds no push-out here";
-      double allowed_push_out = std::max(0.05 * std::fabs(*push_out), 2 * ps);
-      EXPECT_LE(std::fabs(check.push_out_written - *push_out), allowed_push_out)
-          << where << ": push-out in setup.csv " << check.push_out_written / ps << " ps, search " << *push_out / ps << " ps";
-      if (std::fabs(check.push_out_written - *push_out) / allowed_push_out > worst_push_out) {
-        worst_push_out = std::fabs(check.push_out_written - *push_out) / allowed_push_out;
-        worst_push_out_at = fmt::format("{}: {:+.2f} ps of {:.2f} ps", where, (check.push_out_written - *push_out) / ps,
-                                        *push_out / ps);
-      }
+      judge("push-out", where, check.push_out_written, *push_out);
     }
     EXPECT_GT(count, 0) << table << " " << edge << " has no point between grid points";
-    std::cout << fmt::format("{} {}: {} points, worst share of the bound {:.2f} at {}\n", table, edge, count, worst, worst_at);
-    if (table == "setup")
-      std::cout << fmt::format("push-out {}: worst share of the bound {:.2f} at {}\n", edge, worst_push_out,
-                               worst_push_out_at);
+    for (const auto& [figure, share_at] : worst)
+      std::cout << fmt::format("{} {}: {} points, worst share of the bound {:.2f} at {}\n", figure, edge, count,
+                               share_at.first, share_at.second);
   }
 
   // The flop keeps the captured value with D moved at the written hold,
