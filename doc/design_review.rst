@@ -1105,9 +1105,10 @@ simulation. The fault that the change mends is the first row.
      - None in the split rule. A run that split at half the bound, as the
        driver tables do, still missed after seven passes with its setup
        grid at 10 by 10 points, largely where setup and hold cross zero and
-       1 ps is twice a search's stop. Refinement splits at 5 % or 2 ps as
-       the issue sets, so a bend between a middle and its ends can still
-       miss by up to twice that.
+       1 ps is twice a search's stop. Refinement splits at 5 % or 2 ps less
+       the search's stop, with quarter points where a middle shows half
+       that and every eighth of a pulse interval, so a bend between judged
+       points can still miss.
      - FigureGrid.MissJustPastFivePercentOfTheLeastEndSplits; the named
        points of accuracy_constraints, which refinement never searched
    * - R2
@@ -1121,8 +1122,10 @@ simulation. The fault that the change mends is the first row.
        run. The named points are searched afresh on their full brackets,
        one recorded point of each table is searched again and must give
        its recorded result, the flop runs at the written hold and pulse
-       width at every point, and push-out is held to setup.csv. No point a
-       quarter of the way into an interval is searched.
+       width at every point, and push-out is held to setup.csv. Every
+       recorded search is judged against the written table, and points
+       between judged points are searched afresh only where a fault report
+       named them.
      - accuracy_constraints.*
    * - R3
      - A stale or unrefined committed record is accepted
@@ -1202,4 +1205,13 @@ simulation. The fault that the change mends is the first row.
      - high
      - Least bound inside each interval; crossings searched.
      - accuracy_constraints.*,
-       FigureGrid.ZeroCrossingJustPastTwoPicosecondsSplits
+       FigureGrid.ZeroCrossingJustPastTheFloorLessTheStopSplits
+   * - F49
+     - Misses between judged points
+     - Low pulse width at CLK 0.35 ns: table 1003.1 ps, search 945.5 ps.
+     - high
+     - Stop taken off the bound; quarter points; pulse eighths; push-out
+       keeps the full bound.
+     - accuracy_constraints.between_judged_points,
+       accuracy_constraints.every_recorded_search,
+       FigureGrid.PushOutIsNotJudgedAtQuarterPoints

@@ -13,8 +13,8 @@ and edge and leakage_power in each input state. All figures below come from
 the project's own ngspice runs of the netlists that ``signoff extract``
 writes, at ss_n40C_1v44. The driver, NAND and power tables are those of the
 characterisation run of 2026-12-22 committed in lib/ at commit 3ccf233 (run
-char-10), which runs char-17 and char-18 of section 2.4 wrote again
-unchanged. The flip-flop's constraint tables are those of run char-17
+char-10), which run char-23 (``make char``, section 2.4) wrote again
+unchanged. The flip-flop's constraint tables are those of run char-22
 (section 2.4).
 
 1. Gating NAND
@@ -160,24 +160,37 @@ line and the centre of every cell. On each interval and cell whose ends or
 corners differ in sign it also searches the point where the interpolated
 figure crosses zero: on a grid line, where the straight line between the
 ends does, and in a cell, the point of the bilinear zero line nearest the
-cell's centre (solved on 2001 lines of each axis). An interval is split
-where linear or bilinear interpolation misses one of its figures (setup and
-push-out, hold, or the pulse width) at a middle, centre or crossing by more
-than the least bound that applies anywhere inside the interval or cell.
-That bound is 2 ps where the values at its ends or corners and at the judged
-point differ in sign, and otherwise 5 % of the smallest magnitude among
-them, or 2 ps if that is larger. This is the specification's 5 % or 2 ps,
-taken at the smallest value there, so that setup and hold are held to 2 ps
-where they change sign. The driver tables of doc/characterisation.rst split
-at half their bound, taken at the judged point's own value, but a search
-stops within 0.5 ps, so at half this bound the rounding of three searches
-alone could call for a split. Note that inside an interval without an
-inflection the miss can reach twice the miss at its middle, which the points
-of section 2.3 that refinement never searched are there to catch. Only the
-worst interval of an axis is split in one pass, and an axis stops at 16
-points. A grid that still misses there, or one of whose searches fails,
-writes no table and fails the cell's record, so the cell is left out of the
-library.
+cell's centre (solved on 2001 lines of each axis). An interval of a setup or
+hold grid whose middle misses the setup or hold by more than half the bound
+below is searched at its quarter points as well. A pulse width is the larger
+of its two Q edges, and where they meet the width bends at any point of an
+interval, so every interval of a pulse grid is searched at each eighth. Each
+of these points is the middle of two others, so the halves of a split
+interval keep its searches.
+
+An interval is split where linear or bilinear interpolation misses one of
+its figures (setup, hold, or the pulse width) at a judged point by more than
+the least bound that applies anywhere inside the interval or cell, less the
+0.5 ps stop of the searches, or misses the push-out at a middle, centre or
+crossing by more than that bound. That bound is 2 ps where the values at its
+ends or corners and at the judged point differ in sign, and otherwise 5 % of
+the smallest magnitude among them, or 2 ps if that is larger. This is the
+specification's 5 % or 2 ps, taken at the smallest value there, so that
+setup and hold are held to 2 ps where they change sign. The stop is taken
+off because the search at a judged point can lie up to 0.5 ps from the
+boundary it searched, so a point judged just inside the bound could still
+miss past it. The push-out is the clock-to-Q at the setup point, where
+D-to-Q is flat within about 0.05 ps over several ps, so it moves with the
+setup point by more than the stop, and it keeps the full bound at the points
+that it had before. The driver tables of doc/characterisation.rst split at
+half their bound, taken at the judged point's own value, but at half this
+bound the rounding of three searches alone could call for a split. Between
+judged points the miss can still be larger than at any of them, which the
+points of section 2.3 that refinement never searched are there to catch.
+Only the worst interval of an axis is split in one pass, and an axis stops
+at 24 points. A grid that still misses there, or one of whose searches
+fails, writes no table and fails the cell's record, so the cell is left out
+of the library.
 
 A search between grid points starts from the results at the ends of its
 interval or the corners of its cell. Its predicted interval is centred
@@ -228,6 +241,14 @@ at 1.5839 ns 0.8206 ns,
 4.4712 ns 2.6118 ns and
 5.0 ns 2.95, 3.06 and
 2.9103 ns
+low pulse widths at CLK  afresh on the full bracket, to 0.1 ps
+0.35, 0.40 and 0.45 ns;
+hold D rise at D 2.6118
+ns and CLK 4.46, 4.4712,
+4.4954, 4.55 and 4.6 ns
+every setup, push-out,   the one recorded there (capture limits are not
+hold and pulse-width     written)
+search of the record
 the recorded point       afresh on the full bracket, and it must give the
 nearest CLK 0.5 ns D     recorded result within 0.5 ps
 0.3 ns of each table
@@ -243,22 +264,23 @@ take the recorded searches.
 2.4 Results
 -----------
 
-Run char-17 (``make char-full`` on 8 workers, 2026-12-24) characterised
-both kits and refined the grids of dfxtp_1 in 71 min 3 s, of which the
-flip-flop took 4162 s and 4726 ngspice runs. Its record is the one in lib/,
-and every other table of both libraries came out as before. The final grids
-are given below, with the worst miss of the last pass and its share of the
-bound that refinement applied there.
+Run char-22 (``olclocktree characterise --kit hd --cell
+sky130_fd_sc_hd__dfxtp_1`` on 8 workers, 2026-12-26), the refinement of
+``make char-full`` for dfxtp_1 alone, refined its grids in 91 min 45 s, of
+which the flip-flop took 5505 s and 6696 ngspice runs. Its record is the
+one in lib/. The final grids are given below, with the worst miss of the
+last pass and its share of the bound that refinement applied there, the
+stop included.
 
 ====================  ========  ======  ================================================
 Grid                  Points    Passes  Worst miss of the last pass
 ====================  ========  ======  ================================================
-setup, D rise         15 x 10   13      1.86 ps, 0.93, setup at CLK 4403 ps, D 1716 ps
-setup, D fall         14 x 10   12      1.67 ps, 0.83, push-out at CLK 116.8 ps, D 63.4 ps
-hold, D rise          13 x 13   11      1.96 ps, 0.98, hold at CLK 4403 ps, D 2612 ps
-hold, D fall          14 x 11   12      1.94 ps, 0.97, hold at CLK 1716 ps, D 820.6 ps
-min_pulse_width high  5         3       13.24 ps, 0.58, at CLK 116.8 ps
-min_pulse_width low   4         2       13.89 ps, 0.32, at CLK 1418 ps
+setup, D rise         16 x 13   14      1.44 ps, 0.97, setup at CLK 708.7 ps, D 10 ps
+setup, D fall         15 x 10   13      1.45 ps, 0.98, setup at CLK 969.9 ps, D 50.05 ps
+hold, D rise          16 x 14   14      1.49 ps, 1.00, hold at CLK 1119 ps, D 671.4 ps
+hold, D fall          15 x 14   14      1.60 ps, 0.99, hold at CLK 2313 ps, D 1418 ps
+min_pulse_width high  5         3       19.62 ps, 0.79, at CLK 372.9 ps
+min_pulse_width low   7         5       36.84 ps, 0.87, at CLK 335.5 ps
 ====================  ========  ======  ================================================
 
 Each axis is listed below in ps.
@@ -267,30 +289,31 @@ Each axis is listed below in ps.
 Axis                  Points
 ====================  ==========================================================
 setup rise, CLK       10, 116.8, 223.6, 372.9, 522.1, 671.4, 820.6, 1119, 1418,
-                      2015, 2612, 3209, 3806, 4403, 5000
-setup rise, D         10, 223.6, 522.1, 820.6, 1119, 1418, 2015, 2612, 3806, 5000
+                      1716, 2015, 2612, 3209, 3806, 4403, 5000
+setup rise, D         10, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 1716,
+                      2015, 2612, 3806, 5000
 setup fall, CLK       10, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 1716, 2015,
-                      2612, 3209, 3806, 4403, 5000
+                      2313, 2612, 3209, 3806, 4403, 5000
 setup fall, D         10, 36.7, 63.4, 116.8, 223.6, 820.6, 1418, 2015, 2612, 5000
-hold rise, CLK        10, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 2015,
-                      2612, 3209, 3806, 5000
-hold rise, D          10, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 2015,
-                      2612, 3209, 3806, 5000
-hold fall, CLK        10, 63.4, 116.8, 223.6, 522.1, 820.6, 1119, 1418, 2015,
-                      2612, 3209, 3806, 4403, 5000
-hold fall, D          10, 63.4, 116.8, 223.6, 522.1, 820.6, 1418, 2015, 2612,
-                      3806, 5000
+hold rise, CLK        10, 63.4, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418,
+                      1716, 2015, 2612, 3209, 3806, 4403, 5000
+hold rise, D          10, 116.8, 223.6, 372.9, 522.1, 820.6, 1119, 1418, 1716,
+                      2015, 2612, 3209, 3806, 5000
+hold fall, CLK        10, 63.4, 116.8, 223.6, 522.1, 820.6, 1119, 1418, 1716,
+                      2015, 2612, 3209, 3806, 4403, 5000
+hold fall, D          10, 36.7, 63.4, 116.8, 223.6, 522.1, 820.6, 1418, 1716,
+                      2015, 2313, 2612, 3806, 5000
 pulse high, CLK       10, 223.6, 1418, 2612, 5000
-pulse low, CLK        10, 223.6, 2612, 5000
+pulse low, CLK        10, 223.6, 522.1, 820.6, 1418, 2612, 5000
 ====================  ==========================================================
 
-Its searches took 43948 probes in 476 rounds (capture limit 12466, setup
-17325, hold 13752, min_pulse_width 405). Of its 3828 searches, 3818 started
-from a predicted interval and 17 of those widened to the full bracket. Run
+Its searches took 60053 probes in 695 rounds (capture limit 16165, setup
+22725, hold 19222, min_pulse_width 1941). Of its 5284 searches, 5274 started
+from a predicted interval and 29 of those widened to the full bracket. Run
 char-15 searched the first grid alone on full brackets
 (``--full-brackets``, 2 workers, 330 s), and tests/cases/flipflop holds its
-record. Run char-18, ``make char`` on 8 workers, searched the first grid
-from neighbours and took char-17's record, every first-grid point lying
+record. Run char-23, ``make char`` on 8 workers, searched the first grid
+from neighbours and took char-22's record, every first-grid point lying
 within 0.5 ps of it. Both clock-to-Q tables passed the
 refinement rule on a 5 by 3 grid (worst 2.32 % rising and 2.47 % falling).
 Pin capacitance is 1.597 fF (CLK rise), 1.452 fF (CLK fall), 1.656 fF
@@ -320,39 +343,47 @@ CLK slew           Hold, D rise                        Hold, D fall
 =================  ==========  ==========  ==========  ==========  ==========  ==========
 
 min_pulse_width is 0.458, 0.511, 1.288, 1.964 and 3.103 ns high at CLK
-10 ps, 223.6 ps, 1.418 ns, 2.612 ns and 5 ns, and 0.812, 0.855, 3.659 and
-6.157 ns low at CLK 10 ps, 223.6 ps, 2.612 ns and 5 ns. The push-out at the setup point runs from 20.1 to
-90.9 ps on a rising D and from 34.0 to 49.3 ps on a falling D.
+10 ps, 223.6 ps, 1.418 ns, 2.612 ns and 5 ns, and 0.812, 0.855, 1.151,
+1.520, 2.271, 3.659 and 6.157 ns low at CLK 10 ps, 223.6 ps, 522.1 ps,
+820.6 ps, 1.418 ns, 2.612 ns and 5 ns. The push-out at the setup point runs
+from 20.1 to 90.9 ps on a rising D and from 34.0 to 49.3 ps on a falling D.
 
-The run of accuracy_constraints on this record (8 workers, 168 s alone)
-judged 1818 points and simulated 984 of them in 325 ngspice runs. The
+The run of accuracy_constraints on this record (8 workers, 226 s alone,
+2026-12-26) judged 2356 points and simulated 1318 of them, and searched the
+eight points between judged points to 0.1 ps, in 484 ngspice runs. The
 largest misses as a share of the bound are given below, and every check
 passed it. The bound's 5 % is taken of the searched value.
 
 =====================  ======  ===========  ==========================================
 Table                  Points  Worst share  At
 =====================  ======  ===========  ==========================================
-setup, D rise          435     0.80         zero crossing at CLK 1704.1 ps, D 522.1
-                                            ps: 1.59 ps
-setup, D fall          409     0.67         zero crossing at CLK 2267.9 ps, D 618.0
-                                            ps: 1.34 ps
-hold, D rise           505     0.98         CLK 4403.0 ps, D 2611.8 ps: -1.96 ps
-hold, D fall           454     0.92         CLK 5 ns, D 2313.3 ps: 1.84 ps
+setup, D rise          609     0.72         zero crossing at CLK 2303.4 ps, D 820.6
+                                            ps: 1.44 ps
+setup, D fall          439     0.60         CLK 1268.4 ps, D 36.7 ps: 1.36 ps
+hold, D rise           668     0.66         CLK 1417.7 ps, D 671.4 ps: 1.32 ps
+hold, D fall           622     0.71         zero crossing at CLK 398.8 ps, D 165.4
+                                            ps: -1.42 ps
 min_pulse_width high   8       0.60         CLK 0.5 ns: 20.2 ps of 670.6
-min_pulse_width low    7       0.98         CLK 0.5 ns: 55.3 ps of 1124.0
+min_pulse_width low    10      0.63         CLK 372.9 ps: 30.7 ps of 972.1
 =====================  ======  ===========  ==========================================
 
-The push-out in setup.csv lay within 0.61 (D rise) and 0.83 (D fall) of the
+The push-out in setup.csv lay within 0.91 (D rise) and 0.83 (D fall) of the
 bound of the searches. At the named points setup and hold came within 2.3
-ps of the searches, and at the eight points of the fault report within
-1.96 ps. At every hold point the flop kept the captured value with D moved
-at the written hold. A CLK pulse of the written width lost the new value at
-seven of the 15 pulse-width points: CLK 1.2 and 2.0 ns and the middles at
-2014.8 and 3805.9 ps high, and CLK 2.0 ns and the middles at 1417.7 and
-3805.9 ps low. Each of those widths lies within the bound but below the
-searched width, because between those grid points the width lies above the
-straight line through them. That miss stands on signoff/pending as
-olclocktree:pulse_width_written.
+ps of the searches, and at the eight points of the fault reports of
+section 2.3 within 1.1 ps. Between judged points, the low pulse widths at
+CLK 0.35, 0.40 and 0.45 ns came within 0.73, 0.51 and 0.30 of the bound
+(written 980.09, 1029.70 and 1079.30 ps, searched 945.48, 1003.95 and
+1063.44 ps), and the hold D rise at D 2.6118 ns and CLK 4.46 to 4.6 ns
+within 0.07 to 0.18 (0.12 ps at the crossing at CLK 4.4712 ns). Each of the
+5202 searches of the record lay within the bound of the written table, the
+worst at 0.91 (push-out, D rise). At every hold point the flop kept the
+captured value with D moved at the written hold. A CLK pulse of the written
+width lost the new value at nine of the 18 pulse-width points: CLK 1.2 and
+2.0 ns and the middles at 2014.8 and 3805.9 ps high, and CLK 1.2 and 2.0 ns
+and the middles at 1119.2, 2014.8 and 3805.9 ps low. Each of those widths
+lies within the bound but below the searched width, because between those
+grid points the width lies above the straight line through them. That miss
+stands on signoff/pending as olclocktree:pulse_width_written.
 
 In FlopPoint.SetupPointAtAnotherLoad, D-to-Q at a 20 fF Q load with D one
 setup ahead came 1.70 ps below the setup plus the settled clock-to-Q plus
@@ -365,22 +396,22 @@ smaller. That miss stands on signoff/pending as olclocktree:setup_point_load.
 
 signoff's reference check reads the kit's dfxtp_1 tables at the same points.
 It does not judge constraints, but the hd configuration records their median
-distance as kit_median_error_ss_n40C_1v44_constraints_pct, which was 15.9 %
-in the signoff run of hd on the libraries of run char-17. The distances per
-table, taken from that run's reference.ss_n40C_1v44.csv, are given below as
-own less kit.
+distance as kit_median_error_ss_n40C_1v44_constraints_pct, which was 17.6 %
+in the signoff run of hd (``make test``, 2026-12-26) on the libraries of
+runs char-22 and char-23. The distances per table, taken from that run's
+reference.ss_n40C_1v44.csv, are given below as own less kit.
 
 =================  ======  ===============  ===========  ============  =============
 Table              Points  Median distance  Median       Largest       Mean signed
                            (ps)             distance     distance      distance (ps)
                                             (%)          (ps)
 =================  ======  ===============  ===========  ============  =============
-setup, D rise      150     95               25.6         401           +88
-setup, D fall      140     122              15.6         293           -6
-hold, D rise       169     88               20.4         363           -50
-hold, D fall       154     93               10.7         188           +83
+setup, D rise      208     97               33.8         401           +99
+setup, D fall      150     119              15.1         293           -2
+hold, D rise       224     91               20.6         363           -58
+hold, D fall       210     97               11.4         188           +84
 pulse, high        5       1369             51.5         5230          -1940
-pulse, low         4       525              21.0         2176          -837
+pulse, low         7       467              23.5         2176          -679
 =================  ======  ===============  ===========  ============  =============
 
 The kit gives 8.333 ns for both pulse widths at 5 ns CLK slew, which is the

@@ -1757,7 +1757,7 @@ std::string smaller_step_deck(const std::string& deck, double share) {
 }
 
 void take_committed(FlopRecord& record, const FlopRecord& committed, double tolerance, const SplitRule& rule,
-                    std::vector<std::string>& failures) {
+                    const SplitRule& pulse_rule, std::vector<std::string>& failures) {
   std::string where = fmt::format("committed record of {} at {}", committed.cell, committed.corner);
   if (committed.cell != record.cell || committed.corner != record.corner) {
     failures.push_back(fmt::format("{} is not of {} at {}", where, record.cell, record.corner));
@@ -1840,7 +1840,7 @@ void take_committed(FlopRecord& record, const FlopRecord& committed, double tole
     const FlopTable& table = flop_table(committed, first, group.edge);
     bool pulse = group.kind == Kind::high_pulse || group.kind == Kind::low_pulse;
     std::vector<double> datas = pulse ? std::vector<double>{0.0} : table.data_slews;
-    FigureGrid grid(table.clock_slews, datas, group.figures, rule, "CLK slew", "D slew");
+    FigureGrid grid(table.clock_slews, datas, group.figures, pulse ? pulse_rule : rule, "CLK slew", "D slew");
     auto value = [&](const std::string& name, double clock, double data) -> std::optional<double> {
       bool rises = group.edge == "rise";
       std::vector<bool> q_edges = pulse ? std::vector<bool>{true, false} : std::vector<bool>{name == "hold" ? !rises : rises};
@@ -2005,7 +2005,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
             FigureGrid(clocks, datas, grid_figures(kind), flop_options.rule, "CLK slew", "D slew")));
     for (Kind kind : {Kind::high_pulse, Kind::low_pulse})
       grids.push_back(std::make_unique<ConstraintGrid>(*job, kind, kind == Kind::high_pulse ? "high" : "low",
-                                                       FigureGrid(clocks, {0.0}, grid_figures(kind), flop_options.rule,
+                                                       FigureGrid(clocks, {0.0}, grid_figures(kind), flop_options.pulse_rule,
                                                                   "CLK slew", "D slew")));
   }
   for (auto& grid : grids)
@@ -2109,7 +2109,7 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
     if (grid->status == "miss")
       grid->job->failures.push_back(fmt::format("{} misses {:.2f} ps, {:.2f} of the bound ({}), with an axis at {} points",
                                                 grid->title(), grid->last.worst_miss * 1e12, grid->last.worst_ratio,
-                                                grid->last.worst_where, flop_options.rule.cap));
+                                                grid->last.worst_where, grid->grid.rule().cap));
     if (grid->status == "failed") grid->job->failures.push_back(fmt::format("{}: {}", grid->title(), grid->detail));
   }
 
@@ -2208,7 +2208,8 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
 
     auto committed = flop_options.committed.find(job->flop->name);
     if (committed != flop_options.committed.end())
-      take_committed(record, committed->second, flop_options.resolution, flop_options.rule, job->failures);
+      take_committed(record, committed->second, flop_options.resolution, flop_options.rule, flop_options.pulse_rule,
+                     job->failures);
 
     record.runs = job->runs;
     record.notes.push_back(fmt::format("warm starts {} of {} searches, {} widened to the full bracket", warm, searches, widened));

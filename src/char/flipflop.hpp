@@ -80,8 +80,17 @@ struct FlopOptions {
   // cell, so that setup and hold are judged against 2 ps where they change
   // sign. A search stops within 0.5 ps, so at half that bound, as the
   // driver tables split, the quantisation of three searches alone could
-  // call for a split. false for refine writes the first grid as searched.
-  SplitRule rule{0.05, 2e-12, 16, true};
+  // call for a split. Instead the stop is added to every judged miss.
+  // Setup and hold intervals whose middle shows more than half the bound
+  // are judged at their quarter points too. A pulse width is the larger of
+  // its two Q edges, and where they meet the table bends at any point of
+  // an interval, so pulse grids are judged at every eighth. The push-out
+  // is the clock-to-Q at the setup point, where D-to-Q is flat, so it
+  // moves with the setup point by more than the stop and keeps the full
+  // bound at middles, centres and crossings. false for refine writes the
+  // first grid as searched.
+  SplitRule rule{0.05, 2e-12, 24, true, 1, 0.5e-12, 4, 0.5, {"push_out"}};
+  SplitRule pulse_rule{0.05, 2e-12, 24, true, 1, 0.5e-12, 8, 0, {}};
   bool refine = true;
 
   // Committed records by cell. A cell found here is searched on the first
@@ -271,10 +280,11 @@ CharSummary characterise_flops(const std::vector<KitSpec>& kits, const CharOptio
 // The constraint tables and searches of a committed record replace those of
 // record, once every value of record lies within tolerance of the committed
 // table at the same point, and the committed grids with their recorded
-// searches pass refinement under rule. Each point that is missing or
-// differs adds a line to failures, and record is then left as it was.
+// searches pass refinement under rule (pulse_rule for pulse widths). Each
+// point that is missing or differs adds a line to failures, and record is
+// then left as it was.
 void take_committed(FlopRecord& record, const FlopRecord& committed, double tolerance, const SplitRule& rule,
-                    std::vector<std::string>& failures);
+                    const SplitRule& pulse_rule, std::vector<std::string>& failures);
 
 // ----------------------------------------------------------------------
 // Searches at single points

@@ -64,6 +64,20 @@ std::optional<std::pair<double, double>> cell_crossing(double c00, double c01, d
   return best;
 }
 
+std::vector<double> interval_parts(double low, double high, std::size_t parts) {
+  if (parts < 2 || (parts & (parts - 1)) != 0) throw std::invalid_argument(fmt::format("{} parts is not a power of 2", parts));
+  std::vector<double> points;
+  auto halve = [&points](auto& self, double from, double to, std::size_t count) -> void {
+    if (count < 2) return;
+    double middle = 0.5 * (from + to);
+    self(self, from, middle, count / 2);
+    points.push_back(middle);
+    self(self, middle, to, count / 2);
+  };
+  halve(halve, low, high, parts);
+  return points;
+}
+
 std::vector<double> geometric_axis(double first, double last, std::size_t points) {
   if (points < 2 || !(first > 0) || !(last > first))
     throw std::invalid_argument(fmt::format("geometric axis {} to {} in {} points", first, last, points));
@@ -95,6 +109,39 @@ double middle(const std::vector<double>& axis, std::size_t interval) {
 
 }  // namespace
 
+FigureGrid::Judged FigureGrid::judged(const Corners& corners, const std::vector<double>& interpolated,
+                                      const std::vector<double>& simulated, bool part) const {
+  Judged worst;
+  for (std::size_t figure = 0; figure < figures_.size(); ++figure) {
+    bool full = std::find(rule_.full_bound.begin(), rule_.full_bound.end(), figures_[figure]) != rule_.full_bound.end();
+    if (full && part) continue;
+    std::vector<double> ends;
+    for (const std::vector<double>* corner : corners) ends.push_back((*corner)[figure]);
+    double miss = std::fabs(interpolated[figure] - simulated[figure]);
+    double ratio = (miss + (full ? 0 : rule_.stop)) / rule_.allowed(ends, simulated[figure]);
+    if (ratio > worst.ratio) worst = {ratio, figure, miss};
+  }
+  return worst;
+}
+
+std::vector<double> FigureGrid::judged_parts(int along, std::size_t interval, std::size_t line) const {
+  if (rule_.parts <= 2) return {};
+  const std::vector<double>& axis = along == 0 ? first_ : second_;
+  auto key = [&](double position) { return along == 0 ? PointKey{position, second_[line]} : PointKey{first_[line], position}; };
+  if (rule_.parts_above > 0) {
+    auto low = values_.find(key(axis[interval])), high = values_.find(key(axis[interval + 1]));
+    auto centre = values_.find(key(middle(axis, interval)));
+    if (low == values_.end() || high == values_.end() || centre == values_.end()) return {};
+    std::vector<double> mean(figures_.size());
+    for (std::size_t figure = 0; figure < figures_.size(); ++figure)
+      mean[figure] = 0.5 * low->second[figure] + 0.5 * high->second[figure];
+    if (judged({&low->second, &high->second}, mean, centre->second, true).ratio <= rule_.parts_above) return {};
+  }
+  std::vector<double> parts = interval_parts(axis[interval], axis[interval + 1], rule_.parts);
+  parts.erase(parts.begin() + std::ptrdiff_t(parts.size() / 2));
+  return parts;
+}
+
 std::vector<PointKey> FigureGrid::needed() const {
   std::vector<double> first_lines = first_, second_lines = second_;
   for (std::size_t a = 0; a + 1 < first_.size(); ++a) first_lines.push_back(middle(first_, a));
@@ -107,16 +154,25 @@ std::vector<PointKey> FigureGrid::needed() const {
       PointKey point{first_lines[i], second_lines[j]};
       if (!values_.count(point)) points.push_back(point);
     }
+  std::set<PointKey> listed(points.begin(), points.end());
+  auto list = [&](PointKey point) {
+    if (!values_.count(point) && listed.insert(point).second) points.push_back(point);
+  };
+
+  // finer parts of grid-line intervals
+  for (std::size_t a = 0; a + 1 < first_.size(); ++a)
+    for (std::size_t j = 0; j < second_.size(); ++j)
+      for (double first : judged_parts(0, a, j)) list({first, second_[j]});
+  for (std::size_t i = 0; i < first_.size(); ++i)
+    for (std::size_t b = 0; b + 1 < second_.size(); ++b)
+      for (double second : judged_parts(1, b, i)) list({first_[i], second});
 
   // zero crossings, once the grid points that place them are all there
   bool grid_known = true;
   for (double first : first_)
     for (double second : second_) grid_known = grid_known && values_.count({first, second});
-  if (grid_known) {
-    std::set<PointKey> listed(points.begin(), points.end());
-    for (const Crossing& crossing : crossings())
-      if (!values_.count(crossing.point) && listed.insert(crossing.point).second) points.push_back(crossing.point);
-  }
+  if (grid_known)
+    for (const Crossing& crossing : crossings()) list(crossing.point);
   return points;
 }
 
@@ -163,28 +219,20 @@ RefineResult FigureGrid::refine() {
   if (!needed().empty()) throw std::logic_error("refine() before every midpoint was simulated");
 
   RefineResult result;
-  using Corners = std::vector<const std::vector<double>*>;
 
   // interpolated is weighted over the corners; each figure is judged
   // against the rule's allowed miss over those corners
   auto judge = [&](const Corners& corners, const std::vector<double>& interpolated, const std::vector<double>& simulated,
-                   double first, double second) {
-    double worst = 0;
-    for (std::size_t figure = 0; figure < figures_.size(); ++figure) {
-      std::vector<double> ends;
-      for (const std::vector<double>* corner : corners) ends.push_back((*corner)[figure]);
-      double miss = std::fabs(interpolated[figure] - simulated[figure]);
-      double ratio = miss / rule_.allowed(ends, simulated[figure]);
-      worst = std::max(worst, ratio);
-      if (ratio > result.worst_ratio) {
-        result.worst_ratio = ratio;
-        result.worst_percent = 100.0 * miss / std::fabs(simulated[figure]);
-        result.worst_miss = miss;
-        result.worst_where = fmt::format("{} at {} {:.4g}", figures_[figure], first_name_, first);
-        if (second_.size() > 1) result.worst_where += fmt::format(" {} {:.4g}", second_name_, second);
-      }
+                   double first, double second, bool part = false) {
+    Judged worst = judged(corners, interpolated, simulated, part);
+    if (worst.ratio > result.worst_ratio) {
+      result.worst_ratio = worst.ratio;
+      result.worst_percent = 100.0 * worst.miss / std::fabs(simulated[worst.figure]);
+      result.worst_miss = worst.miss;
+      result.worst_where = fmt::format("{} at {} {:.4g}", figures_[worst.figure], first_name_, first);
+      if (second_.size() > 1) result.worst_where += fmt::format(" {} {:.4g}", second_name_, second);
     }
-    return worst;
+    return worst.ratio;
   };
   auto weighted = [&](const Corners& corners, const std::vector<double>& weights) {
     std::vector<double> values(figures_.size(), 0);
@@ -224,6 +272,26 @@ RefineResult FigureGrid::refine() {
       Corners ends = second_ends(first, b);
       second_miss[b] = std::max(second_miss[b], judge(ends, mean(ends), at(first, second), first, second));
     }
+
+  // finer parts of intervals along grid lines
+  auto along_line = [&](const Corners& ends, double low, double high, double position) {
+    double share = (position - low) / (high - low);
+    return weighted(ends, {1 - share, share});
+  };
+  for (std::size_t a = 0; a + 1 < first_.size(); ++a)
+    for (std::size_t j = 0; j < second_.size(); ++j)
+      for (double first : judged_parts(0, a, j)) {
+        Corners ends = first_ends(a, second_[j]);
+        first_miss[a] = std::max(first_miss[a], judge(ends, along_line(ends, first_[a], first_[a + 1], first),
+                                                      at(first, second_[j]), first, second_[j], true));
+      }
+  for (std::size_t i = 0; i < first_.size(); ++i)
+    for (std::size_t b = 0; b + 1 < second_.size(); ++b)
+      for (double second : judged_parts(1, b, i)) {
+        Corners ends = second_ends(first_[i], b);
+        second_miss[b] = std::max(second_miss[b], judge(ends, along_line(ends, second_[b], second_[b + 1], second),
+                                                        at(first_[i], second), first_[i], second, true));
+      }
 
   // zero crossings on grid lines
   std::vector<Crossing> crossing_points = crossings();

@@ -41,11 +41,33 @@ struct SplitRule {
   // axis is split in one pass and the next pass judges again
   std::size_t splits_per_pass = 1;
 
+  // The stop of the searches behind the figure, added to every judged
+  // miss: a point judged just inside the bound can still miss past it by
+  // that much
+  double stop = 0;
+
+  // Intervals along grid lines are also judged at every k / parts of
+  // their length (parts a power of 2), but only where the middle already
+  // shows more than parts_above of the allowed miss
+  std::size_t parts = 2;
+  double parts_above = 0;
+
+  // Figures judged without the stop and only at middles, centres and
+  // crossings: their value is not the point that a search stops on, so
+  // the stop does not bound it
+  std::vector<std::string> full_bound;
+
   // Allowed miss at a point whose value is simulated, inside an interval or
   // cell whose ends or corners hold the values in ends. A miss larger than
-  // this splits.
+  // this, less the stop, splits.
   double allowed(const std::vector<double>& ends, double simulated) const;
 };
+
+// The points of an interval at k / parts of its length, k from 1 to
+// parts - 1, each the middle of two others, so that the halves of a split
+// interval hold the same points. Throws std::invalid_argument when parts
+// is not a power of 2.
+std::vector<double> interval_parts(double low, double high, std::size_t parts);
 
 // The point of a grid-line interval, in its own coordinate from 0 to 1,
 // where the straight line between values of opposite sign crosses zero;
@@ -75,10 +97,11 @@ struct RefineResult {
 
 // Named figures at every simulated point of a grid under midpoint
 // refinement. Each pass simulates the grid, the middle of every interval
-// along each grid line, and the centre of every cell, and under a
-// least_bound rule the zero crossings of intervals and cells whose ends or
-// corners differ in sign; refine() then splits each interval whose
-// midpoints or crossings miss, reusing the midpoints as grid points. An
+// along each grid line, and the centre of every cell, the finer parts of
+// intervals under the rule's parts, and under a least_bound rule the zero
+// crossings of intervals and cells whose ends or corners differ in sign;
+// refine() then splits each interval whose judged points miss, reusing the
+// midpoints as grid points. An
 // axis may hold a single point, which is never split, so the second holds
 // one for figures over the first axis alone.
 class FigureGrid {
@@ -91,7 +114,8 @@ class FigureGrid {
   const SplitRule& rule() const { return rule_; }
 
   // Points still to simulate before refine() can run. Zero crossings come
-  // once every grid point has its values, since they are placed from them.
+  // once every grid point has its values, since they are placed from them,
+  // and an interval's finer parts once its middle shows its miss.
   std::vector<PointKey> needed() const;
 
   // Where one figure crosses zero on a grid-line interval or in a cell
@@ -121,6 +145,23 @@ class FigureGrid {
   RefineResult refine();
 
  private:
+  using Corners = std::vector<const std::vector<double>*>;
+
+  // The worst judged miss over the figures: its share of the allowed miss
+  // with the stop added, its figure and the miss itself; at a finer part
+  // (part) the rule's full_bound figures are left out
+  struct Judged {
+    double ratio = 0;
+    std::size_t figure = 0;
+    double miss = 0;
+  };
+  Judged judged(const Corners& corners, const std::vector<double>& interpolated, const std::vector<double>& simulated,
+                bool part) const;
+
+  // The finer parts judged on an interval of the first axis (along 0) or
+  // the second (along 1) on grid line line; none until its middle is known
+  std::vector<double> judged_parts(int along, std::size_t interval, std::size_t line) const;
+
   std::vector<double> first_;
   std::vector<double> second_;
   std::vector<std::string> figures_;

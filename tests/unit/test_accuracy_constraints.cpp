@@ -44,6 +44,23 @@ const std::vector<ReportedPoint> reported_points = {
     {"hold", "rise", 5.0 * ns, 3.06 * ns},       {"hold", "rise", 5.0 * ns, 2.9103 * ns},
 };
 
+// Points between the points that refinement judges, where a third fault
+// report found the written table off, searched afresh to 0.1 ps
+const std::vector<ReportedPoint> between_points = {
+    {"min_pulse_width", "low", 0.35 * ns, 0},      {"min_pulse_width", "low", 0.40 * ns, 0},
+    {"min_pulse_width", "low", 0.45 * ns, 0},      {"hold", "rise", 4.46 * ns, 2.6118 * ns},
+    {"hold", "rise", 4.4712 * ns, 2.6118 * ns},    {"hold", "rise", 4.4954 * ns, 2.6118 * ns},
+    {"hold", "rise", 4.55 * ns, 2.6118 * ns},      {"hold", "rise", 4.60 * ns, 2.6118 * ns},
+};
+const double between_stop = 0.1 * ps;
+
+// A search of the committed record beside the written table at its point
+struct RecordedCheck {
+  std::string figure, edge;
+  double clock = 0, data = 0;
+  double written = 0, searched = 0;
+};
+
 // One point of one table. Interval middles and cell centres take the
 // search that refinement recorded there; named and sampled points are
 // searched afresh on their full brackets.
@@ -225,13 +242,62 @@ class accuracy_constraints : public ::testing::Test {
       }
     }
 
+    // every search of the record beside the written table; capture limits
+    // are not written, and a pulse width is the larger of both Q edges
+    std::map<std::string, Table> written_tables;
+    auto written_at = [&](const std::string& figure, const std::string& edge, double clock, double data) {
+      auto found = written_tables.find(figure + " " + edge);
+      if (found == written_tables.end()) {
+        Table table = figure == "push_out"          ? setup_csv_table(setup_rows, cell, edge, "push_out")
+                      : figure == "min_pulse_width" ? read_check(library, cell, "CLK", "CLK", "min_pulse_width",
+                                                                 edge == "high" ? "rise_constraint" : "fall_constraint")
+                                                    : read_check(library, cell, "D", "CLK", figure + "_rising", edge + "_constraint");
+        found = written_tables.emplace(figure + " " + edge, table).first;
+      }
+      return figure == "min_pulse_width" ? found->second.lookup(clock) : found->second.lookup(clock, data);
+    };
+    recorded_checks = new std::vector<RecordedCheck>;
+    std::map<std::pair<std::string, double>, std::vector<double>> pulse_searches;
+    for (const FlopSearch& search : record.searches) {
+      if (search.name == "capture_limit") continue;
+      if (search.name == "min_pulse_width") {
+        pulse_searches[{search.edge, search.clock_slew}].push_back(search.value);
+        continue;
+      }
+      recorded_checks->push_back({search.name, search.edge, search.clock_slew, search.data_slew,
+                                  written_at(search.name, search.edge, search.clock_slew, search.data_slew), search.value});
+    }
+    for (const auto& [key, values] : pulse_searches) {
+      if (values.size() != 2) throw std::runtime_error(fmt::format("the record holds {} pulse searches at CLK {} ps", values.size(), key.second / ps));
+      recorded_checks->push_back({"min_pulse_width", key.first, key.second, 0, written_at("min_pulse_width", key.first, key.second, 0),
+                                  std::max(values[0], values[1])});
+    }
+
+    between = new std::vector<Check>;
+    between_searches = new std::vector<ConstraintPoint>;
+    for (const ReportedPoint& place : between_points) {
+      Check check = check_at(place.table, place.edge, "between judged points", place.clock, place.data);
+      check.written = written_at(place.table, place.edge, place.clock, place.data);
+      check.simulated = between_searches->size();
+      between->push_back(check);
+      ConstraintPoint point;
+      point.name = place.table;
+      point.edge = place.edge;
+      point.clock_slew = place.clock;
+      point.data_slew = place.data;
+      between_searches->push_back(point);
+    }
+
     KitSpec kit = kits->at("hd");
     const fs::path runs = binary_dir() / "test_runs" / "accuracy_constraints";
     fs::remove_all(runs);
     SpicePool pool(runs.string(), requested_workers());
     search_points(kit, kit.flops.front(), options, FlopOptions{}, *points, pool);
-    std::cout << fmt::format("{} checks, {} of them simulated in {} ngspice runs\n", checks->size(), points->size(),
-                             pool.runs());
+    FlopOptions fine;
+    fine.resolution = between_stop;
+    search_points(kit, kit.flops.front(), options, fine, *between_searches, pool);
+    std::cout << fmt::format("{} checks, {} of them simulated, and {} points searched to {:.1f} ps, in {} ngspice runs\n",
+                             checks->size(), points->size(), between_searches->size(), between_stop / ps, pool.runs());
 
     std::cout << fmt::format("{:<16} {:<5} {:<16} {:>9} {:>9} {:>10} {:>10} {:>10} {:>9}  {}\n", "table", "edge", "point",
                              "CLK ps", "D ps", "table ps", "recorded", "searched", "push ps", "at written value");
@@ -322,11 +388,17 @@ class accuracy_constraints : public ::testing::Test {
   static std::map<std::string, KitSpec>* kits;
   static std::vector<Check>* checks;
   static std::vector<ConstraintPoint>* points;
+  static std::vector<Check>* between;
+  static std::vector<ConstraintPoint>* between_searches;
+  static std::vector<RecordedCheck>* recorded_checks;
 };
 
 std::map<std::string, KitSpec>* accuracy_constraints::kits = nullptr;
 std::vector<Check>* accuracy_constraints::checks = nullptr;
 std::vector<ConstraintPoint>* accuracy_constraints::points = nullptr;
+std::vector<Check>* accuracy_constraints::between = nullptr;
+std::vector<ConstraintPoint>* accuracy_constraints::between_searches = nullptr;
+std::vector<RecordedCheck>* accuracy_constraints::recorded_checks = nullptr;
 
 }  // namespace
 
@@ -382,4 +454,46 @@ TEST_F(accuracy_constraints, recorded_searches_reproduce) {
     }
   }
   EXPECT_EQ(count, 6) << "one point of each of the six tables";
+}
+
+// Points between those that refinement judges, searched to 0.1 ps, within
+// 5 % or 2 ps of the written table
+TEST_F(accuracy_constraints, between_judged_points) {
+  for (const Check& check : *between) {
+    const ConstraintPoint& point = between_searches->at(*check.simulated);
+    std::string where = fmt::format("{} {} at CLK {:.1f} ps D {:.1f} ps", check.table, check.edge, check.clock / ps,
+                                    check.data / ps);
+    ASSERT_TRUE(point.failure.empty()) << where << ": " << point.failure;
+    double allowed = std::max(0.05 * std::fabs(point.value), 2 * ps);
+    double miss = check.written - point.value;
+    std::cout << fmt::format("{}: written {:.2f} ps, searched {:.2f} ps, {:+.2f} ps, {:.2f} of the bound\n", where,
+                             check.written / ps, point.value / ps, miss / ps, std::fabs(miss) / allowed);
+    EXPECT_LE(std::fabs(miss), allowed) << where;
+  }
+  EXPECT_EQ(between->size(), between_points.size());
+}
+
+// Every search that the committed record holds, at grid points, judged
+// points and points of earlier grids alike, within 5 % or 2 ps of the
+// written table
+TEST_F(accuracy_constraints, every_recorded_search) {
+  std::map<std::string, std::pair<int, double>> worst;
+  int misses = 0;
+  for (const RecordedCheck& check : *recorded_checks) {
+    double allowed = std::max(0.05 * std::fabs(check.searched), 2 * ps);
+    double share = std::fabs(check.written - check.searched) / allowed;
+    auto& [count, largest] = worst[check.figure + " " + check.edge];
+    ++count;
+    largest = std::max(largest, share);
+    if (share <= 1) continue;
+    ++misses;
+    std::cout << fmt::format("{} {} at CLK {:.1f} ps D {:.1f} ps: written {:.2f} ps, recorded {:.2f} ps, {:.2f} of the bound\n",
+                             check.figure, check.edge, check.clock / ps, check.data / ps, check.written / ps,
+                             check.searched / ps, share);
+  }
+  for (const auto& [figure, count_largest] : worst)
+    std::cout << fmt::format("{}: {} recorded searches, worst share of the bound {:.2f}\n", figure, count_largest.first,
+                             count_largest.second);
+  EXPECT_EQ(worst.size(), 8u) << "setup, push-out and hold of both D edges, and both pulse widths";
+  EXPECT_EQ(misses, 0);
 }

@@ -235,10 +235,20 @@ double pulse_at(double clock, bool q_rises) { return 4e-10 + 0.5 * clock + (q_ri
 
 const std::vector<double> kFirst = {1e-11, 5e-9};
 const SplitRule kRule = FlopOptions().rule;
+const SplitRule kPulseRule = FlopOptions().pulse_rule;
 
 std::vector<double> with_middles(const std::vector<double>& axis) {
   std::vector<double> out = axis;
   for (std::size_t k = 0; k + 1 < axis.size(); ++k) out.push_back(0.5 * (axis[k] + axis[k + 1]));
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+// The axis with every eighth of each interval, where pulse grids are judged
+std::vector<double> with_eighths(const std::vector<double>& axis) {
+  std::vector<double> out = axis;
+  for (std::size_t k = 0; k + 1 < axis.size(); ++k)
+    for (double point : interval_parts(axis[k], axis[k + 1], 8)) out.push_back(point);
   std::sort(out.begin(), out.end());
   return out;
 }
@@ -254,8 +264,8 @@ std::vector<PointKey> setup_crossings(const std::vector<double>& clocks, const s
 }
 
 // A record of setup rise and min_pulse_width high on the given axes, with
-// a search at every grid point, middle and centre, and where the setup
-// crosses zero
+// a search at every grid point, middle, centre and quarter point of a grid
+// line, at every eighth of the pulse axis, and where the setup crosses zero
 FlopRecord grid_record(const std::vector<double>& clocks, const std::vector<double>& datas) {
   FlopRecord record;
   record.cell = "nokit_cell";
@@ -272,17 +282,23 @@ FlopRecord grid_record(const std::vector<double>& clocks, const std::vector<doub
     pulse.values.push_back(std::max(pulse_at(clock, true), pulse_at(clock, false)));
   }
   record.tables = {setup, push_out, pulse};
-  for (double clock : with_middles(clocks)) {
-    for (double data : with_middles(datas)) {
-      record.searches.push_back({"setup", "rise", true, clock, data, setup_at(clock, data)});
-      record.searches.push_back({"push_out", "rise", true, clock, data, push_out_at(clock, data)});
-    }
-    for (bool q_rises : {true, false}) record.searches.push_back({"min_pulse_width", "high", q_rises, clock, 0, pulse_at(clock, q_rises)});
-  }
-  for (auto [clock, data] : setup_crossings(clocks, datas)) {
+  auto setup_search = [&](double clock, double data) {
     record.searches.push_back({"setup", "rise", true, clock, data, setup_at(clock, data)});
     record.searches.push_back({"push_out", "rise", true, clock, data, push_out_at(clock, data)});
-  }
+  };
+  for (double clock : with_middles(clocks))
+    for (double data : with_middles(datas)) setup_search(clock, data);
+  for (std::size_t i = 0; i + 1 < clocks.size(); ++i)
+    for (double clock : interval_parts(clocks[i], clocks[i + 1], 4))
+      if (clock != 0.5 * (clocks[i] + clocks[i + 1]))
+        for (double data : datas) setup_search(clock, data);
+  for (std::size_t j = 0; j + 1 < datas.size(); ++j)
+    for (double data : interval_parts(datas[j], datas[j + 1], 4))
+      if (data != 0.5 * (datas[j] + datas[j + 1]))
+        for (double clock : clocks) setup_search(clock, data);
+  for (double clock : with_eighths(clocks))
+    for (bool q_rises : {true, false}) record.searches.push_back({"min_pulse_width", "high", q_rises, clock, 0, pulse_at(clock, q_rises)});
+  for (auto [clock, data] : setup_crossings(clocks, datas)) setup_search(clock, data);
   return record;
 }
 
@@ -299,7 +315,7 @@ FlopRecord committed_grid() { return grid_record(with_middles(kFirst), kFirst); 
 TEST(TakeCommitted, AgreeingFirstGridTakesTheCommittedTables) {
   FlopRecord record = fresh_grid();
   std::vector<std::string> failures;
-  take_committed(record, committed_grid(), 0.5e-12, kRule, failures);
+  take_committed(record, committed_grid(), 0.5e-12, kRule, kPulseRule, failures);
   EXPECT_TRUE(failures.empty()) << failures.front();
   EXPECT_EQ(flop_table(record, "setup", "rise").clock_slews.size(), 3u);
   EXPECT_DOUBLE_EQ(flop_table(record, "min_pulse_width", "high").at(1, 0), pulse_at(2.505e-9, true));
@@ -313,7 +329,7 @@ TEST(TakeCommitted, DifferenceJustPastTheToleranceFailsInBothSenses) {
       FlopRecord record = fresh_grid();
       record.tables[table].values[1] += offset;
       std::vector<std::string> failures;
-      take_committed(record, committed_grid(), 0.5e-12, kRule, failures);
+      take_committed(record, committed_grid(), 0.5e-12, kRule, kPulseRule, failures);
       bool past = std::fabs(offset) > 0.5e-12;
       EXPECT_EQ(failures.size(), past ? 1u : 0u) << offset << " table " << table;
       EXPECT_EQ(flop_table(record, "setup", "rise").clock_slews.size(), past ? 2u : 3u) << offset;
@@ -327,14 +343,14 @@ TEST(TakeCommitted, MissingPointTableOrOtherCellFails) {
   std::vector<std::string> failures;
   FlopRecord record = fresh_grid();
   FlopRecord committed = grid_record({1e-11, 2.505e-9}, kFirst);
-  take_committed(record, committed, 0.5e-12, kRule, failures);
+  take_committed(record, committed, 0.5e-12, kRule, kPulseRule, failures);
   ASSERT_EQ(failures.size(), 5u) << "setup and push_out at two D slews, and the pulse width";
   EXPECT_TRUE(contains(failures.front(), "no point at CLK slew 5000 ps")) << failures.front();
 
   failures.clear();
   committed = committed_grid();
   committed.tables.pop_back();
-  take_committed(record, committed, 0.5e-12, kRule, failures);
+  take_committed(record, committed, 0.5e-12, kRule, kPulseRule, failures);
   ASSERT_EQ(failures.size(), 1u);
   EXPECT_TRUE(contains(failures.front(), "no table min_pulse_width high")) << failures.front();
 
@@ -344,7 +360,7 @@ TEST(TakeCommitted, MissingPointTableOrOtherCellFails) {
     if (std::string(fault) == "cell") committed.cell = "nokit_other";
     if (std::string(fault) == "status") committed.status = "failed";
     if (std::string(fault) == "load") committed.search_load = 10e-15;
-    take_committed(record, committed, 0.5e-12, kRule, failures);
+    take_committed(record, committed, 0.5e-12, kRule, kPulseRule, failures);
     ASSERT_EQ(failures.size(), 1u) << fault;
     EXPECT_TRUE(contains(failures.front(), std::string(fault) == "cell"     ? "not of nokit_cell"
                                            : std::string(fault) == "status" ? "status failed"
@@ -358,12 +374,12 @@ TEST(TakeCommitted, MissingPointTableOrOtherCellFails) {
 // refused: a middle or a zero crossing that misses by more, and a record
 // without its searches. Setup at CLK 2505 ps runs from -198 ps at D 10 ps to
 // 1420 ps at D 5 ns, so its middle at D 2505 ps is held to 2 ps, not to 5 %
-// of its own 613 ps; the crossing on that line is held to 2 ps.
+// of its own 613 ps, less the 0.5 ps stop; so is the crossing on that line.
 TEST(TakeCommitted, RecordThatFailsRefinementIsRefused) {
   const std::vector<PointKey> crossings = setup_crossings(with_middles(kFirst), kFirst);
   ASSERT_FALSE(crossings.empty());
   const PointKey crossing = crossings.front();
-  for (double miss : {1.98e-12, -1.98e-12, 2.02e-12, -2.02e-12})
+  for (double miss : {1.48e-12, -1.48e-12, 1.52e-12, -1.52e-12})
     for (bool at_crossing : {false, true}) {
       FlopRecord committed = committed_grid();
       for (FlopSearch& search : committed.searches) {
@@ -372,8 +388,8 @@ TEST(TakeCommitted, RecordThatFailsRefinementIsRefused) {
       }
       FlopRecord record = fresh_grid();
       std::vector<std::string> failures;
-      take_committed(record, committed, 0.5e-12, kRule, failures);
-      EXPECT_EQ(failures.size(), std::fabs(miss) > 2e-12 ? 1u : 0u) << miss << " at crossing " << at_crossing;
+      take_committed(record, committed, 0.5e-12, kRule, kPulseRule, failures);
+      EXPECT_EQ(failures.size(), std::fabs(miss) > 1.5e-12 ? 1u : 0u) << miss << " at crossing " << at_crossing;
       if (!failures.empty()) {
         EXPECT_TRUE(contains(failures.front(), "more than the split rule allows")) << failures.front();
       }
@@ -388,7 +404,7 @@ TEST(TakeCommitted, RecordThatFailsRefinementIsRefused) {
                          without.searches.end());
   FlopRecord record = fresh_grid();
   std::vector<std::string> failures;
-  take_committed(record, without, 0.5e-12, kRule, failures);
+  take_committed(record, without, 0.5e-12, kRule, kPulseRule, failures);
   ASSERT_EQ(failures.size(), 1u);
   EXPECT_TRUE(contains(failures.front(), "holds no search of setup rise")) << failures.front();
 
@@ -396,7 +412,7 @@ TEST(TakeCommitted, RecordThatFailsRefinementIsRefused) {
   bare.tables = committed_grid().tables;
   record = fresh_grid();
   failures.clear();
-  take_committed(record, bare, 0.5e-12, kRule, failures);
+  take_committed(record, bare, 0.5e-12, kRule, kPulseRule, failures);
   ASSERT_FALSE(failures.empty());
   EXPECT_TRUE(contains(failures.front(), "holds no search of setup rise")) << failures.front();
 }

@@ -316,23 +316,28 @@ TEST(GridRefine, NoisyTableStopsWithinCap) {
 namespace {
 
 const SplitRule kConstraintRule = FlopOptions().rule;
+const SplitRule kPulseRule = FlopOptions().pulse_rule;
+const double kStop = kConstraintRule.stop;
 const std::vector<double> kClocks = {10 * ps, 5000 * ps};
 const double kMidClock = mid(kClocks[0], kClocks[1]);
 
-FigureGrid pulse_grid() { return FigureGrid(kClocks, {0.0}, {"min_pulse_width"}, kConstraintRule, "CLK slew", "D slew"); }
+FigureGrid pulse_grid() { return FigureGrid(kClocks, {0.0}, {"min_pulse_width"}, kPulseRule, "CLK slew", "D slew"); }
 
-// Widths linear in the CLK slew except at the middle
-void simulate_pulse(FigureGrid& grid, double middle) {
-  for (const PointKey& point : grid.needed())
-    grid.add(point, {point.first == kMidClock ? middle : 400 * ps + 0.5 * point.first});
+// Widths linear in the CLK slew except at the points in off
+void simulate_pulse(FigureGrid& grid, std::map<double, double> off) {
+  for (const PointKey& point : grid.needed()) {
+    auto found = off.find(point.first);
+    grid.add(point, {found == off.end() ? 400 * ps + 0.5 * point.first : found->second});
+  }
 }
+void simulate_pulse(FigureGrid& grid, double middle) { simulate_pulse(grid, {{kMidClock, middle}}); }
 
 }  // namespace
 
 TEST(FigureGrid, OnePointSecondAxisIsOneDimensional) {
   FigureGrid grid = pulse_grid();
   const std::vector<PointKey> needed = grid.needed();
-  ASSERT_EQ(needed.size(), 3u);
+  ASSERT_EQ(needed.size(), 9u) << "both ends and every eighth between";
   for (const PointKey& point : needed) EXPECT_EQ(point.second, 0.0);
   simulate_pulse(grid, 400 * ps + 0.5 * kMidClock);
   RefineResult result = grid.refine();
@@ -342,19 +347,21 @@ TEST(FigureGrid, OnePointSecondAxisIsOneDimensional) {
 }
 
 // The bound of an interval is 5 % of the least value at its ends, here the
-// 405 ps at 10 ps CLK slew, not 5 % of the 1655 ps at its middle
+// 405 ps at 10 ps CLK slew, not 5 % of the 1655 ps at its middle, and the
+// miss with the stop added must lie within it
 TEST(FigureGrid, MissJustPastFivePercentOfTheLeastEndSplits) {
   const double straight = 400 * ps + 0.5 * kMidClock;
   const double least = 400 * ps + 0.5 * kClocks[0];
+  const double limit = 0.05 * least - kStop;
   FigureGrid past = pulse_grid(), under = pulse_grid();
-  simulate_pulse(past, straight + 0.0501 * least);
-  simulate_pulse(under, straight + 0.0499 * least);
+  simulate_pulse(past, straight + limit + 0.02 * ps);
+  simulate_pulse(under, straight + limit - 0.02 * ps);
   RefineResult split = past.refine(), kept = under.refine();
   EXPECT_FALSE(split.done);
   EXPECT_EQ(split.split_slew, 1u);
   EXPECT_EQ(past.first().size(), 3u);
-  EXPECT_NEAR(split.worst_ratio, 1.002, 1e-9);
-  EXPECT_NEAR(split.worst_miss, 0.0501 * least, 1e-18);
+  EXPECT_NEAR(split.worst_ratio, (0.05 * least + 0.02 * ps) / (0.05 * least), 1e-9);
+  EXPECT_NEAR(split.worst_miss, limit + 0.02 * ps, 1e-18);
   EXPECT_EQ(split.worst_where.rfind("min_pulse_width at CLK slew", 0), 0u) << split.worst_where;
   EXPECT_EQ(split.worst_where.find("D slew"), std::string::npos) << split.worst_where;
   EXPECT_TRUE(kept.done);
@@ -426,8 +433,9 @@ TEST(ZeroCrossing, CellPointLiesOnTheBilinearZeroNearestTheCentre) {
 namespace {
 
 // A hold that rises straight from -30 ps to 90 ps over the CLK axis and
-// is flat over the D axis, except at the points in off
-void simulate_hold(FigureGrid& grid, std::map<PointKey, double> off = {}) {
+// is flat over the D axis, except at the points in off, at the points
+// that needed() lists now
+void simulate_hold_once(FigureGrid& grid, const std::map<PointKey, double>& off = {}) {
   for (const PointKey& point : grid.needed()) {
     auto found = off.find(point);
     double straight = -30 * ps + 120 * ps * (point.first - kClocks[0]) / (kClocks[1] - kClocks[0]);
@@ -435,39 +443,44 @@ void simulate_hold(FigureGrid& grid, std::map<PointKey, double> off = {}) {
   }
 }
 
+// The same until refine() can run
+void simulate_hold(FigureGrid& grid, const std::map<PointKey, double>& off = {}) {
+  while (!grid.needed().empty()) simulate_hold_once(grid, off);
+}
+
 }  // namespace
 
 // The zero crossing of each grid line is searched once the grid points
-// place it, and a miss just past 2 ps there splits, in both senses
-TEST(FigureGrid, ZeroCrossingJustPastTwoPicosecondsSplits) {
+// place it, and a miss just past 2 ps less the stop there splits, in both
+// senses
+TEST(FigureGrid, ZeroCrossingJustPastTheFloorLessTheStopSplits) {
   const std::vector<double> datas = {10 * ps, 20 * ps};
   const double crossing = kClocks[0] + 0.25 * (kClocks[1] - kClocks[0]);
-  for (double miss : {2.02 * ps, -2.02 * ps, 1.98 * ps, -1.98 * ps}) {
+  for (double miss : {1.52 * ps, -1.52 * ps, 1.48 * ps, -1.48 * ps}) {
     FigureGrid grid(kClocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
-    simulate_hold(grid);
+    simulate_hold_once(grid);
     std::vector<PointKey> crossings = grid.needed();
     ASSERT_EQ(crossings.size(), 3u) << "one on each grid line and one in the cell";
     EXPECT_EQ(crossings[0], (PointKey{crossing, datas[0]}));
     EXPECT_EQ(crossings[1], (PointKey{crossing, datas[1]}));
     EXPECT_NEAR(crossings[2].first, crossing, 1e-18);
-    simulate_hold(grid, {{{crossing, datas[0]}, miss}});
+    simulate_hold_once(grid, {{{crossing, datas[0]}, miss}});
     EXPECT_TRUE(grid.needed().empty());
     RefineResult result = grid.refine();
-    EXPECT_EQ(result.done, std::fabs(miss) < 2 * ps) << miss / ps;
-    EXPECT_EQ(result.split_slew, std::fabs(miss) < 2 * ps ? 0u : 1u) << miss / ps;
+    EXPECT_EQ(result.done, std::fabs(miss) < 1.5 * ps) << miss / ps;
+    EXPECT_EQ(result.split_slew, std::fabs(miss) < 1.5 * ps ? 0u : 1u) << miss / ps;
     EXPECT_EQ(result.split_load, 0u);
   }
 }
 
-// The middle of an interval whose ends differ in sign is held to 2 ps,
-// though 5 % of its own value is larger
+// The middle of an interval whose ends differ in sign is held to 2 ps
+// less the stop, though 5 % of its own value is larger
 TEST(FigureGrid, MiddleOfAnIntervalThatChangesSignHeldToTwoPicoseconds) {
   const std::vector<double> datas = {10 * ps};
-  for (double miss : {2.02 * ps, 1.98 * ps}) {
+  for (double miss : {1.52 * ps, 1.48 * ps}) {
     FigureGrid grid(kClocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
     simulate_hold(grid, {{{kMidClock, datas[0]}, 30 * ps + miss}});
-    simulate_hold(grid);
-    EXPECT_EQ(grid.refine().done, miss < 2 * ps) << miss / ps;
+    EXPECT_EQ(grid.refine().done, miss < 1.5 * ps) << miss / ps;
   }
 }
 
@@ -475,7 +488,7 @@ TEST(FigureGrid, MiddleOfAnIntervalThatChangesSignHeldToTwoPicoseconds) {
 TEST(FigureGrid, CellCrossingMissSplitsAnAxis) {
   const std::vector<double> datas = {10 * ps, 20 * ps};
   FigureGrid grid(kClocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
-  simulate_hold(grid);
+  simulate_hold_once(grid);
   std::vector<PointKey> crossings = grid.needed();
   ASSERT_EQ(crossings.size(), 3u);
   simulate_hold(grid, {{crossings[2], 2.5 * ps}});
@@ -494,15 +507,15 @@ TEST(FigureGrid, NoCrossingsWithoutLeastBound) {
   EXPECT_TRUE(grid.crossings().empty());
 }
 
-// A hold near zero is held to 2 ps, not to 5 % of itself
+// A hold near zero is held to 2 ps less the stop, not to 5 % of itself
 TEST(FigureGrid, SmallValueMissAroundTwoPicosecondsInBothSenses) {
-  for (double miss : {2.05 * ps, -2.05 * ps, 1.95 * ps, -1.95 * ps}) {
+  for (double miss : {1.55 * ps, -1.55 * ps, 1.45 * ps, -1.45 * ps}) {
     FigureGrid grid(kClocks, {10 * ps, 20 * ps}, {"hold"}, kConstraintRule, "CLK slew", "D slew");
-    for (const PointKey& point : grid.needed())
-      grid.add(point, {point.first == kMidClock && point.second == 10 * ps ? miss : 0.0});
+    for (std::vector<PointKey> points = grid.needed(); !points.empty(); points = grid.needed())
+      for (const PointKey& point : points) grid.add(point, {point.first == kMidClock && point.second == 10 * ps ? miss : 0.0});
     RefineResult result = grid.refine();
-    EXPECT_EQ(result.done, std::fabs(miss) < 2 * ps) << miss / ps;
-    EXPECT_EQ(result.split_slew, std::fabs(miss) < 2 * ps ? 0u : 1u) << miss / ps;
+    EXPECT_EQ(result.done, std::fabs(miss) < 1.5 * ps) << miss / ps;
+    EXPECT_EQ(result.split_slew, std::fabs(miss) < 1.5 * ps ? 0u : 1u) << miss / ps;
   }
 }
 
@@ -510,12 +523,13 @@ TEST(FigureGrid, SmallValueMissAroundTwoPicosecondsInBothSenses) {
 TEST(FigureGrid, WorseOfTwoFiguresReportedInBothOrders) {
   for (bool setup_worse : {true, false}) {
     FigureGrid grid(kClocks, {0.0}, {"setup", "push_out"}, kConstraintRule, "CLK slew", "D slew");
-    for (const PointKey& point : grid.needed()) {
-      bool middle = point.first == kMidClock;
-      double setup = 500 * ps + (middle ? (setup_worse ? 60 : 30) * ps : 0);
-      double push_out = 40 * ps + (middle ? (setup_worse ? 3 : 6) * ps : 0);
-      grid.add(point, {setup, push_out});
-    }
+    for (std::vector<PointKey> points = grid.needed(); !points.empty(); points = grid.needed())
+      for (const PointKey& point : points) {
+        bool middle = point.first == kMidClock;
+        double setup = 500 * ps + (middle ? (setup_worse ? 60 : 30) * ps : 0);
+        double push_out = 40 * ps + (middle ? (setup_worse ? 3 : 6) * ps : 0);
+        grid.add(point, {setup, push_out});
+      }
     RefineResult result = grid.refine();
     EXPECT_EQ(result.worst_where.rfind(setup_worse ? "setup" : "push_out", 0), 0u) << result.worst_where;
   }
@@ -540,11 +554,12 @@ TEST(FigureGrid, CapOnOneAxisSplitsNeither) {
     std::vector<double> datas = clock_capped ? kClocks : capped;
     FigureGrid grid(clocks, datas, {"hold"}, kConstraintRule, "CLK slew", "D slew");
     const double miss_clock = mid(clocks[0], clocks[1]), miss_data = mid(datas[0], datas[1]);
-    for (const PointKey& point : grid.needed())
-      grid.add(point, {(point.first == miss_clock && point.second == datas[0]) ||
-                               (point.first == clocks[0] && point.second == miss_data)
-                           ? 50 * ps
-                           : 0.0});
+    for (std::vector<PointKey> points = grid.needed(); !points.empty(); points = grid.needed())
+      for (const PointKey& point : points)
+        grid.add(point, {(point.first == miss_clock && point.second == datas[0]) ||
+                                 (point.first == clocks[0] && point.second == miss_data)
+                             ? 50 * ps
+                             : 0.0});
     RefineResult result = grid.refine();
     EXPECT_TRUE(result.capped) << clock_capped;
     EXPECT_FALSE(result.done) << clock_capped;
@@ -552,5 +567,142 @@ TEST(FigureGrid, CapOnOneAxisSplitsNeither) {
     EXPECT_EQ(grid.first(), clocks);
     EXPECT_EQ(grid.second(), datas);
     EXPECT_TRUE(grid.needed().empty());
+  }
+}
+
+// ----------------------------------------------------------------------
+// Judged points between the middles
+// ----------------------------------------------------------------------
+
+TEST(IntervalParts, HalvesOfASplitIntervalHoldTheSamePoints) {
+  const double low = 10 * ps, high = 5000 * ps, middle = 0.5 * (low + high);
+  const std::vector<double> eighths = interval_parts(low, high, 8);
+  ASSERT_EQ(eighths.size(), 7u);
+  EXPECT_EQ(eighths[3], middle);
+  std::vector<double> halves = interval_parts(low, middle, 4);
+  halves.push_back(middle);
+  for (double point : interval_parts(middle, high, 4)) halves.push_back(point);
+  EXPECT_EQ(halves, eighths) << "bit for bit, so that a split reuses the searches";
+  EXPECT_EQ(interval_parts(low, middle, 2), std::vector<double>{eighths[1]});
+  EXPECT_NEAR(eighths[0], low + (high - low) / 8, 1e-24);
+  EXPECT_NEAR(eighths[6], low + 7 * (high - low) / 8, 1e-24);
+}
+
+TEST(IntervalParts, PartsNotAPowerOfTwoRefused) {
+  for (std::size_t parts : {0u, 1u, 3u, 6u, 12u}) EXPECT_THROW(interval_parts(0, 1, parts), std::invalid_argument) << parts;
+  EXPECT_EQ(interval_parts(0, 1, 2), std::vector<double>{0.5});
+}
+
+namespace {
+
+// A setup of 1000 ps over the CLK axis, flat except at the points in off,
+// on a grid with one D slew, simulated until refine() can run
+void simulate_flat(FigureGrid& grid, const std::map<double, double>& off) {
+  for (std::vector<PointKey> points = grid.needed(); !points.empty(); points = grid.needed())
+    for (const PointKey& point : points) {
+      auto found = off.find(point.first);
+      grid.add(point, {found == off.end() ? 1000 * ps : found->second});
+    }
+}
+
+}  // namespace
+
+// Quarter points are judged once the middle shows more than half of the
+// bound with the stop added, in both senses. Above the line the bound is
+// 50 ps; below it, 5 % of the middle itself, so the limit is 23.90 ps.
+TEST(FigureGrid, QuarterPointsWhereTheMiddleShowsHalfTheBound) {
+  const double quarter = mid(kClocks[0], kMidClock), three_quarters = mid(kMidClock, kClocks[1]);
+  for (double miss : {24.6 * ps, 24.4 * ps, -24.0 * ps, -23.8 * ps}) {
+    FigureGrid grid(kClocks, {0.0}, {"setup"}, kConstraintRule, "CLK slew", "D slew");
+    for (const PointKey& point : grid.needed()) grid.add(point, {point.first == kMidClock ? 1000 * ps + miss : 1000 * ps});
+    std::vector<PointKey> finer = grid.needed();
+    if (miss > 24.5 * ps || miss < -23.9 * ps) {
+      EXPECT_EQ(finer, (std::vector<PointKey>{{quarter, 0.0}, {three_quarters, 0.0}})) << miss / ps;
+    } else {
+      EXPECT_TRUE(finer.empty()) << miss / ps;
+    }
+  }
+}
+
+// A quarter point that misses splits though the middle passes, on either
+// side and with the other quarter point worse or better
+TEST(FigureGrid, MissAtAQuarterPointSplitsOnEitherSide) {
+  const double quarter = mid(kClocks[0], kMidClock), three_quarters = mid(kMidClock, kClocks[1]);
+  for (bool first_side : {true, false})
+    for (double miss : {49.6 * ps, 49.4 * ps}) {
+      FigureGrid grid(kClocks, {0.0}, {"setup"}, kConstraintRule, "CLK slew", "D slew");
+      double missed = first_side ? quarter : three_quarters, other = first_side ? three_quarters : quarter;
+      simulate_flat(grid, {{kMidClock, 1030 * ps}, {missed, 1000 * ps + miss}, {other, 1020 * ps}});
+      RefineResult result = grid.refine();
+      EXPECT_EQ(result.done, miss < 49.5 * ps) << first_side << " " << miss / ps;
+      EXPECT_EQ(result.split_slew, miss < 49.5 * ps ? 0u : 1u) << first_side << " " << miss / ps;
+      if (!result.done) {
+        EXPECT_NEAR(result.worst_miss, miss, 1e-18);
+      }
+    }
+}
+
+// A pulse width that bends near the first eighth of its interval, where
+// its two Q edges meet, splits though the middle meets the line
+TEST(FigureGrid, PulseBendNearAnEighthSplits) {
+  const double eighth = interval_parts(kClocks[0], kClocks[1], 8).front();
+  const double least = 400 * ps + 0.5 * kClocks[0];
+  for (double miss : {0.05 * least - kStop + 0.02 * ps, 0.05 * least - kStop - 0.02 * ps}) {
+    FigureGrid grid = pulse_grid();
+    simulate_pulse(grid, std::map<double, double>{{eighth, 400 * ps + 0.5 * eighth - miss}});
+    RefineResult result = grid.refine();
+    bool past = miss > 0.05 * least - kStop;
+    EXPECT_EQ(result.done, !past) << miss / ps;
+    EXPECT_EQ(grid.first().size(), past ? 3u : 2u) << miss / ps;
+  }
+}
+
+namespace {
+
+// setup flat at 1000 ps and push-out at 40 ps over the CLK axis, except at
+// the points in off, simulated until refine() can run
+void simulate_setup(FigureGrid& grid, const std::map<double, std::pair<double, double>>& off) {
+  for (std::vector<PointKey> points = grid.needed(); !points.empty(); points = grid.needed())
+    for (const PointKey& point : points) {
+      auto found = off.find(point.first);
+      grid.add(point, found == off.end() ? std::vector<double>{1000 * ps, 40 * ps}
+                                         : std::vector<double>{found->second.first, found->second.second});
+    }
+}
+
+}  // namespace
+
+// The push-out is judged at the middle against the full 2 ps, without the
+// stop, in both senses
+TEST(FigureGrid, PushOutAtTheMiddleKeepsTheFullBound) {
+  for (double miss : {2.02 * ps, 1.98 * ps, -2.02 * ps, -1.98 * ps}) {
+    FigureGrid grid(kClocks, {0.0}, {"setup", "push_out"}, kConstraintRule, "CLK slew", "D slew");
+    simulate_setup(grid, {{kMidClock, {1000 * ps, 40 * ps + miss}}});
+    RefineResult result = grid.refine();
+    bool past = std::fabs(miss) > 2 * ps;
+    EXPECT_EQ(result.done, !past) << miss / ps;
+    EXPECT_EQ(grid.first().size(), past ? 3u : 2u) << miss / ps;
+    EXPECT_NEAR(result.worst_ratio, std::fabs(miss) / (2 * ps), 1e-9) << miss / ps;
+  }
+}
+
+// A push-out middle near the bound lists no quarter points, and where the
+// setup's middle does, a push-out that misses at a quarter point does not
+// split while a setup that misses there does
+TEST(FigureGrid, PushOutIsNotJudgedAtQuarterPoints) {
+  FigureGrid quiet(kClocks, {0.0}, {"setup", "push_out"}, kConstraintRule, "CLK slew", "D slew");
+  for (const PointKey& point : quiet.needed())
+    quiet.add(point, {1000 * ps, 40 * ps + (point.first == kMidClock ? 1.9 * ps : 0)});
+  EXPECT_TRUE(quiet.needed().empty());
+
+  const double quarter = mid(kClocks[0], kMidClock);
+  for (bool setup_misses : {true, false}) {
+    FigureGrid grid(kClocks, {0.0}, {"setup", "push_out"}, kConstraintRule, "CLK slew", "D slew");
+    simulate_setup(grid, {{kMidClock, {1030 * ps, 40 * ps}},
+                          {quarter, setup_misses ? std::pair{1050 * ps, 40 * ps} : std::pair{1010 * ps, 45 * ps}}});
+    EXPECT_TRUE(grid.has({quarter, 0.0}));
+    RefineResult result = grid.refine();
+    EXPECT_EQ(result.done, !setup_misses) << setup_misses;
+    EXPECT_EQ(grid.first().size(), setup_misses ? 3u : 2u) << setup_misses;
   }
 }

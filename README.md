@@ -196,9 +196,9 @@ planted faults (95 s for hdll and 40 s for hd). Of ctest, the test
 test_accuracy_constraints took 620 s for dfxtp_1's checks between grid
 points. The characterise step searches only dfxtp_1's first 3 by 3 grid
 and takes the refined tables from the committed record, because the
-refinement itself (`make char-full`, which characterises every other cell
-of both kits too) took 71 min 3 s on 8 workers in run char-17
-(doc/flipflop_and_power.rst, section 2.4). Each fault's time is the
+refinement itself took 91 min 45 s on 8 workers for dfxtp_1 alone in run
+char-22 (doc/flipflop_and_power.rst, section 2.4), and `make char-full`
+characterises every other cell of both kits too. Each fault's time is the
 span from the first to the last file written in its folder under
 build/signoff/NAME/faults, because signoff prints only the faults check's
 total. Each planted fault took between 8 s and 27 s. The wire_delay_half,
