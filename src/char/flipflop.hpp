@@ -89,8 +89,8 @@ struct FlopOptions {
   // moves with the setup point by more than the stop and keeps the full
   // bound at middles, centres and crossings. false for refine writes the
   // first grid as searched.
-  SplitRule rule{0.05, 2e-12, 24, true, 1, 0.5e-12, 4, 0.5, {"push_out"}};
-  SplitRule pulse_rule{0.05, 2e-12, 24, true, 1, 0.5e-12, 8, 0, {}};
+  SplitRule rule{0.05, 2e-12, 24, true, 1, resolution, 4, 0.5, {"push_out"}};
+  SplitRule pulse_rule{0.05, 2e-12, 24, true, 1, resolution, 8, 0, {}};
   bool refine = true;
 
   // Committed records by cell. A cell found here is searched on the first
