@@ -174,26 +174,26 @@ give each step's time, the time of each configuration's planted faults and of
 each fault (with the benches that a fault simulated and read back),
 the characteriser's run count and the cores it had.
 
-CI must end within 60 minutes on two cores. Run ci-42, `.ci/run` on a clean
-clone of commit 69ecbe6 with an empty HOME under `taskset -c 0,1`, took
-35 min 13 s. Its step times are given below.
+CI must end within 60 minutes on two cores. Run ci-46, `.ci/run` on a clean
+clone of commit bb739d0 with an empty HOME under `taskset -c 0,1`, took
+34 min 30 s. Its step times are given below.
 
 | Step              | Time    |
 |-------------------|---------|
-| apt packages      | 2 s     |
-| build             | 248 s   |
-| extract           | 9 s     |
-| characterise      | 710 s   |
+| apt packages      | 4 s     |
+| build             | 249 s   |
+| extract           | 7 s     |
+| characterise      | 547 s   |
 | liberty           | 1 s     |
 | check cases       | 1 s     |
-| time default case | 2 s     |
-| make test         | 1139 s  |
+| time default case | 1 s     |
+| make test         | 1260 s  |
 
-make test holds ctest (978 s), which simulates the 56 stage benches of
+make test holds ctest (1119 s), which simulates the 56 stage benches of
 each kit and the 12 whole-tree benches (the five tree cases and the routed
 fixture flow_shift, in both kits) once, and the two signoff runs with their
-planted faults (95 s for hdll and 40 s for hd). Of ctest, the test
-test_accuracy_constraints took 620 s for dfxtp_1's checks between grid
+planted faults (76 s for hdll and 39 s for hd). Of ctest, the test
+test_accuracy_constraints took 751 s for dfxtp_1's checks between grid
 points. The characterise step searches only dfxtp_1's first 3 by 3 grid
 and takes the refined tables from the committed record, because the
 refinement itself took 91 min 45 s on 8 workers for dfxtp_1 alone in run
@@ -204,8 +204,9 @@ build/signoff/NAME/faults, because signoff prints only the faults check's
 total. Each planted fault took between 8 s and 27 s. The wire_delay_half,
 skew_swap and skew_half faults rerun accuracy_stage or accuracy_skew in
 signoff's copy and read every bench back from build/reference without a
-run. The earlier runs ci-38 (commit 0e9721e), ci-33 (commit 941e98f),
-ci-30 (commit 32fa585) and ci-20 took 23 min 50 s, 25 min 24 s, 18 min 32 s
-and 34 min 59 s on the same two-core setting.
+run. The earlier runs ci-42 (commit 69ecbe6), ci-38 (commit 0e9721e), ci-33
+(commit 941e98f), ci-30 (commit 32fa585) and ci-20 took 35 min 13 s,
+23 min 50 s, 25 min 24 s, 18 min 32 s and 34 min 59 s on the same two-core
+setting.
 doc/characterisation.rst (section 3) compares the earlier runs with the one
 before the compiler cache and the warm-started flip-flop searches.
