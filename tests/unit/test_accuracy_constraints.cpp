@@ -147,6 +147,20 @@ class accuracy_constraints : public ::testing::Test {
       points->push_back(point);
     };
 
+    // written tables by figure and edge, each read once
+    std::map<std::string, Table> written_tables;
+    auto written_at = [&](const std::string& figure, const std::string& edge, double clock, double data) {
+      auto found = written_tables.find(figure + " " + edge);
+      if (found == written_tables.end()) {
+        Table table = figure == "push_out"          ? setup_csv_table(setup_rows, cell, edge, "push_out")
+                      : figure == "min_pulse_width" ? read_check(library, cell, "CLK", "CLK", "min_pulse_width",
+                                                                 edge == "high" ? "rise_constraint" : "fall_constraint")
+                                                    : read_check(library, cell, "D", "CLK", figure + "_rising", edge + "_constraint");
+        found = written_tables.emplace(figure + " " + edge, table).first;
+      }
+      return figure == "min_pulse_width" ? found->second.lookup(clock) : found->second.lookup(clock, data);
+    };
+
     for (const char* timing : {"setup_rising", "hold_rising"})
       for (const char* edge : {"rise", "fall"}) {
         const Table table = read_check(library, cell, "D", "CLK", timing, std::string(edge) + "_constraint");
@@ -198,7 +212,7 @@ class accuracy_constraints : public ::testing::Test {
           if (check.table != name || check.edge != edge) continue;
           check.written = table.lookup(check.clock, check.data);
           if (name == "setup")
-            check.push_out_written = setup_csv_table(setup_rows, cell, edge, "push_out").lookup(check.clock, check.data);
+            check.push_out_written = written_at("push_out", edge, check.clock, check.data);
         }
         for (std::size_t k = 0; k < checks->size(); ++k) {
           Check& check = (*checks)[k];
@@ -244,18 +258,6 @@ class accuracy_constraints : public ::testing::Test {
 
     // every search of the record beside the written table; capture limits
     // are not written, and a pulse width is the larger of both Q edges
-    std::map<std::string, Table> written_tables;
-    auto written_at = [&](const std::string& figure, const std::string& edge, double clock, double data) {
-      auto found = written_tables.find(figure + " " + edge);
-      if (found == written_tables.end()) {
-        Table table = figure == "push_out"          ? setup_csv_table(setup_rows, cell, edge, "push_out")
-                      : figure == "min_pulse_width" ? read_check(library, cell, "CLK", "CLK", "min_pulse_width",
-                                                                 edge == "high" ? "rise_constraint" : "fall_constraint")
-                                                    : read_check(library, cell, "D", "CLK", figure + "_rising", edge + "_constraint");
-        found = written_tables.emplace(figure + " " + edge, table).first;
-      }
-      return figure == "min_pulse_width" ? found->second.lookup(clock) : found->second.lookup(clock, data);
-    };
     recorded_checks = new std::vector<RecordedCheck>;
     std::map<std::pair<std::string, double>, std::vector<double>> pulse_searches;
     for (const FlopSearch& search : record.searches) {
